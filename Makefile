@@ -1,0 +1,29 @@
+# ============================================================
+# Makefile  Set-up, the CI sample and its tests
+# ============================================================
+BUILD  := build/cmake
+JOBS   := 2
+CORNER := tt
+
+.PHONY: deps build lib test signoff clean
+
+deps:
+	bash scripts/install-deps.sh
+
+build: deps
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=RelWithDebInfo
+	cmake --build $(BUILD) -j $(JOBS)
+
+# Main job: characterise the CI sample and write its Liberty
+lib: build
+	$(BUILD)/cupring flows/characterise.tcl $(CORNER) config/cells.ci
+
+# Unit tests, then the written Liberty through OpenSTA and Yosys
+test: lib
+	ctest --test-dir $(BUILD) --output-on-failure -j $(JOBS)
+
+signoff: lib
+	signoff run signoff/cupring.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,16 @@
+# ============================================================
+# characterise.tcl  NLDM Liberty of the CI sample
+# ============================================================
+# usage: cupring flows/characterise.tcl ?CORNER? ?CELL_LIST?
+
+set corner    [expr {$argc > 0 ? [lindex $argv 0] : "tt"}]
+set cell_list [expr {$argc > 1 ? [lindex $argv 1] : "config/cells.ci"}]
+
+read_configuration config/configure.tcl
+
+foreach cell [read_cell_list $cell_list] {
+  read_cell $cell config/$cell.inst
+  characterise_nldm -corner $corner -cell $cell
+  write_liberty     -corner $corner -cell $cell build/lib/$corner/$cell.lib
+  write_nldm_report -corner $corner -cell $cell build/reports/$corner/$cell.nldm.txt
+}

@@ -1,0 +1,627 @@
+// ============================================================
+// Config.cpp  configure.tcl and CELL.inst commands
+// ============================================================
+#include "config/Config.h"
+
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <memory>
+#include <optional>
+#include <set>
+#include <sstream>
+
+#include "netlist/Subckt.h"
+#include "util/Text.h"
+
+namespace cupring {
+
+namespace {
+
+const std::set<std::string> kPinTypeKeys = {
+    "logic_high_name",      "logic_low_name",       "logic_high_threshold",
+    "logic_low_threshold",  "prop_delay_level",     "numsteps_slew",
+    "smallest_slew",        "largest_slew",         "explicit_points_slew",
+    "numsteps_load",        "smallest_load",        "largest_load",
+    "explicit_points_load", "driver_mode",          "driver",
+    "driver_pwl_rise",      "driver_pwl_fall"};
+
+const char* kBodyNamespace = "::cupring::pintype_body";
+
+// Interpreter state
+struct Glue {
+  Config* config = nullptr;
+  std::vector<Where> body_starts;  // first line of each open pin type body
+  std::optional<InputError> error;
+};
+
+Where caller_where(Tcl_Interp* interp, Glue& glue, std::string* command_text = nullptr) {
+  Where where;
+  if (Tcl_Eval(interp, "info frame -1") != TCL_OK) {
+    Tcl_ResetResult(interp);
+    return where;
+  }
+  Tcl_Obj* frame = Tcl_DuplicateObj(Tcl_GetObjResult(interp));
+  Tcl_IncrRefCount(frame);
+  auto field = [&](const char* key) -> std::string {
+    Tcl_Obj* value = nullptr;
+    Tcl_Obj* name = Tcl_NewStringObj(key, -1);
+    Tcl_IncrRefCount(name);
+    Tcl_DictObjGet(interp, frame, name, &value);
+    Tcl_DecrRefCount(name);
+    return value ? Tcl_GetString(value) : "";
+  };
+  std::string file = field("file");
+  std::string line = field("line");
+  if (command_text) *command_text = field("cmd");
+  int number = line.empty() ? 0 : std::atoi(line.c_str());
+  if (!file.empty()) {
+    where.file = file;
+    where.line = number;
+  } else if (!glue.body_starts.empty()) {
+    where.file = glue.body_starts.back().file;
+    where.line = glue.body_starts.back().line + number - 1;
+  }
+  Tcl_DecrRefCount(frame);
+  Tcl_ResetResult(interp);
+  return where;
+}
+
+std::vector<std::string> string_args(int objc, Tcl_Obj* const objv[], int first) {
+  std::vector<std::string> args;
+  for (int i = first; i < objc; ++i) args.emplace_back(Tcl_GetString(objv[i]));
+  return args;
+}
+
+int fail(Tcl_Interp* interp, Glue& glue, const InputError& error) {
+  if (!glue.error) glue.error = error;
+  Tcl_SetObjResult(interp, Tcl_NewStringObj(error.what(), -1));
+  return TCL_ERROR;
+}
+
+// Commands
+int opc_command(ClientData data, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
+  Glue& glue = *static_cast<Glue*>(data);
+  Where at = caller_where(interp, glue);
+  std::string name = Tcl_GetString(objv[0]);
+  auto args = string_args(objc, objv, 1);
+  try {
+    if (name == "create_operating_condition") glue.config->create_operating_condition(at, args);
+    else if (name == "set_opc_process") glue.config->set_opc_process(at, args);
+    else if (name == "add_opc_supplies") glue.config->add_opc_rails(at, args, true);
+    else if (name == "add_opc_grounds") glue.config->add_opc_rails(at, args, false);
+    else if (name == "set_opc_temperature") glue.config->set_opc_temperature(at, args);
+    else if (name == "set_opc_kit_liberty") glue.config->set_opc_kit_liberty(at, args);
+  } catch (const InputError& error) {
+    return fail(interp, glue, error);
+  }
+  return TCL_OK;
+}
+
+int body_set_command(ClientData data, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
+  Glue& glue = *static_cast<Glue*>(data);
+  if (objc == 2) {
+    Tcl_Obj* value = Tcl_ObjGetVar2(interp, objv[1], nullptr, TCL_LEAVE_ERR_MSG);
+    if (!value) return TCL_ERROR;
+    Tcl_SetObjResult(interp, value);
+    return TCL_OK;
+  }
+  Where at = caller_where(interp, glue);
+  if (objc != 3) return fail(interp, glue, InputError(at, "set takes a parameter and a value"));
+  try {
+    glue.config->set_pin_type_value(at, Tcl_GetString(objv[1]), Tcl_GetString(objv[2]));
+  } catch (const InputError& error) {
+    return fail(interp, glue, error);
+  }
+  Tcl_Obj* value = Tcl_ObjSetVar2(interp, objv[1], nullptr, objv[2], TCL_LEAVE_ERR_MSG);
+  if (!value) return TCL_ERROR;
+  Tcl_SetObjResult(interp, value);
+  return TCL_OK;
+}
+
+int pintype_command(ClientData data, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
+  Glue& glue = *static_cast<Glue*>(data);
+  std::string command_text;
+  Where at = caller_where(interp, glue, &command_text);
+  auto args = string_args(objc, objv, 1);
+  std::string parent;
+  if (args.size() == 4 && args[1] == "-parent") parent = args[2];
+  else if (args.size() != 2)
+    return fail(interp, glue, InputError(at, "usage: pintype NAME ?-parent PARENT? BODY"));
+  const std::string& body = args.back();
+  try {
+    glue.config->begin_pin_type(at, args[0], parent);
+  } catch (const InputError& error) {
+    return fail(interp, glue, error);
+  }
+
+  Where start = at;
+  size_t offset = command_text.rfind(body);
+  if (offset != std::string::npos) start.line += count_lines(command_text, offset);
+  glue.body_starts.push_back(start);
+
+  std::string reset = std::string("namespace delete ") + kBodyNamespace +
+                      "; namespace eval " + kBodyNamespace + " {}";
+  Tcl_Eval(interp, (std::string("catch {") + reset + "}").c_str());
+  Tcl_Eval(interp, (std::string("namespace eval ") + kBodyNamespace + " {}").c_str());
+  Tcl_CreateObjCommand(interp, (std::string(kBodyNamespace) + "::set").c_str(),
+                       body_set_command, &glue, nullptr);
+  Tcl_Obj* words[4] = {Tcl_NewStringObj("namespace", -1), Tcl_NewStringObj("eval", -1),
+                       Tcl_NewStringObj(kBodyNamespace, -1), objv[objc - 1]};
+  for (auto* word : words) Tcl_IncrRefCount(word);
+  int code = Tcl_EvalObjv(interp, 4, words, TCL_EVAL_NOERR);
+  for (auto* word : words) Tcl_DecrRefCount(word);
+  glue.body_starts.pop_back();
+  glue.config->end_pin_type();
+  if (code != TCL_OK && !glue.error) {
+    Where inner = start;
+    inner.line += Tcl_GetErrorLine(interp) - 1;
+    return fail(interp, glue, InputError(inner, Tcl_GetStringResult(interp)));
+  }
+  return code;
+}
+
+int cell_tcl_command(ClientData data, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
+  Glue& glue = *static_cast<Glue*>(data);
+  Where at = caller_where(interp, glue);
+  try {
+    glue.config->cell_command(at, Tcl_GetString(objv[0]), string_args(objc, objv, 1));
+  } catch (const InputError& error) {
+    return fail(interp, glue, error);
+  }
+  return TCL_OK;
+}
+
+// One glue block per interpreter, freed with it
+void free_glue(ClientData data, Tcl_Interp*) { delete static_cast<Glue*>(data); }
+
+Glue& glue_of(Tcl_Interp* interp) {
+  return *static_cast<Glue*>(Tcl_GetAssocData(interp, "cupring_config", nullptr));
+}
+
+void source_file(Tcl_Interp* interp, const std::string& path) {
+  std::ifstream probe(path);
+  if (!probe) throw InputError(path, 0, "cannot read file");
+  Glue& glue = glue_of(interp);
+  glue.error.reset();
+  if (Tcl_EvalFile(interp, path.c_str()) == TCL_OK) return;
+  if (glue.error) {
+    InputError error = *glue.error;
+    glue.error.reset();
+    throw error;
+  }
+  throw InputError(path, Tcl_GetErrorLine(interp), Tcl_GetStringResult(interp));
+}
+
+bool near_equal(double a, double b) {
+  return std::fabs(a - b) <= 1e-12 * std::max(1.0, std::fabs(b));
+}
+
+}  // namespace
+
+// ============================================================
+// Numbers
+// ============================================================
+double parse_number(const Where& at, const std::string& text, const std::string& what) {
+  std::string word = trim(text);
+  char* end = nullptr;
+  double value = std::strtod(word.c_str(), &end);
+  if (word.empty() || *end != '\0' || !std::isfinite(value))
+    throw InputError(at, what + " is not a number: '" + text + "'");
+  return value;
+}
+
+std::vector<double> parse_number_list(const Where& at, const std::string& text,
+                                      const std::string& what) {
+  std::vector<double> values;
+  for (auto& word : split_words(text)) values.push_back(parse_number(at, word, what));
+  if (values.empty()) throw InputError(at, what + " is empty");
+  return values;
+}
+
+std::vector<double> geometric_grid(double smallest, double largest, int steps) {
+  std::vector<double> grid;
+  if (steps == 1) return {smallest};
+  for (int i = 0; i < steps; ++i)
+    grid.push_back(smallest * std::pow(largest / smallest, double(i) / (steps - 1)));
+  grid.back() = largest;
+  return grid;
+}
+
+// ============================================================
+// Registration and reading
+// ============================================================
+void Config::register_commands(Tcl_Interp* interp) {
+  auto* glue = new Glue;
+  glue->config = this;
+  Tcl_SetAssocData(interp, "cupring_config", free_glue, glue);
+  for (const char* name : {"create_operating_condition", "set_opc_process", "add_opc_supplies",
+                           "add_opc_grounds", "set_opc_temperature", "set_opc_kit_liberty"})
+    Tcl_CreateObjCommand(interp, name, opc_command, glue, nullptr);
+  Tcl_CreateObjCommand(interp, "pintype", pintype_command, glue, nullptr);
+  for (const char* name : {"set_netlist", "set_kit_library", "set_lef", "set_drive_resistance",
+                           "add_pin", "add_supply", "add_ground", "add_tie", "add_function",
+                           "add_arc"})
+    Tcl_CreateObjCommand(interp, name, cell_tcl_command, glue, nullptr);
+}
+
+void Config::read_configuration(Tcl_Interp* interp, const std::string& path) {
+  source_file(interp, path);
+  if (conditions_.empty()) throw InputError(path, 0, "no operating condition");
+  for (const auto& [name, condition] : conditions_) {
+    if (condition.lib_path.empty())
+      throw InputError(condition.where, "operating condition " + name + " has no set_opc_process");
+    if (!condition.has_temperature)
+      throw InputError(condition.where, "operating condition " + name + " has no temperature");
+  }
+  for (const auto& entry : pin_types_) pin_type(entry.first);
+}
+
+std::vector<std::string> Config::read_cell_list(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw InputError(path, 0, "cannot read cell list");
+  std::vector<std::string> cells;
+  std::string line;
+  int number = 0;
+  while (std::getline(in, line)) {
+    ++number;
+    std::string text = trim(line.substr(0, line.find('#')));
+    if (text.empty()) continue;
+    if (split_words(text).size() != 1) throw InputError(path, number, "one cell name a line");
+    cells.push_back(text);
+  }
+  if (cells.empty()) throw InputError(path, 0, "cell list is empty");
+  return cells;
+}
+
+// ============================================================
+// Operating conditions
+// ============================================================
+OperatingCondition& Config::condition_at(const Where& at, const std::string& name) {
+  auto found = conditions_.find(name);
+  if (found == conditions_.end()) throw InputError(at, "unknown operating condition " + name);
+  return found->second;
+}
+
+const OperatingCondition& Config::condition(const std::string& name) const {
+  auto found = conditions_.find(name);
+  if (found == conditions_.end()) throw InputError(Where{}, "unknown operating condition " + name);
+  return found->second;
+}
+
+void Config::create_operating_condition(const Where& at, const std::vector<std::string>& args) {
+  if (args.size() != 1) throw InputError(at, "usage: create_operating_condition NAME");
+  auto found = conditions_.find(args[0]);
+  if (found != conditions_.end())
+    throw InputError(at, "duplicate operating condition " + args[0] + ", first made at " +
+                             found->second.where.str());
+  OperatingCondition condition;
+  condition.name = args[0];
+  condition.where = at;
+  conditions_[args[0]] = condition;
+  condition_order_.push_back(args[0]);
+}
+
+void Config::set_opc_process(const Where& at, const std::vector<std::string>& args) {
+  if (args.size() != 2) throw InputError(at, "usage: set_opc_process NAME {.lib 'PATH' SECTION}");
+  OperatingCondition& condition = condition_at(at, args[0]);
+  std::string spec = trim(args[1]);
+  if (spec.size() >= 2 && spec.front() == '{' && spec.back() == '}')
+    spec = trim(spec.substr(1, spec.size() - 2));
+  auto words = split_words(spec);
+  if (words.size() != 3 || lower(words[0]) != ".lib")
+    throw InputError(at, "process must read {.lib 'PATH' SECTION}: " + args[1]);
+  std::string path = words[1];
+  if (path.size() >= 2 && (path.front() == '\'' || path.front() == '"') && path.back() == path.front())
+    path = path.substr(1, path.size() - 2);
+  condition.lib_path = path;
+  condition.lib_section = words[2];
+  std::ifstream probe(path);
+  if (!probe) throw InputError(at, "model library not found: " + path);
+}
+
+void Config::add_opc_rails(const Where& at, const std::vector<std::string>& args, bool supplies) {
+  if (args.size() < 3 || args.size() % 2 != 1)
+    throw InputError(at, std::string("usage: ") + (supplies ? "add_opc_supplies" : "add_opc_grounds") +
+                             " NAME RAIL VOLTS ...");
+  OperatingCondition& condition = condition_at(at, args[0]);
+  for (size_t i = 1; i < args.size(); i += 2) {
+    if (condition.rail(args[i])) throw InputError(at, "rail " + args[i] + " given twice");
+    Rail rail{args[i], parse_number(at, args[i + 1], "volts of " + args[i])};
+    (supplies ? condition.supplies : condition.grounds).push_back(rail);
+  }
+}
+
+void Config::set_opc_temperature(const Where& at, const std::vector<std::string>& args) {
+  if (args.size() != 2) throw InputError(at, "usage: set_opc_temperature NAME CELSIUS");
+  OperatingCondition& condition = condition_at(at, args[0]);
+  condition.temperature = parse_number(at, args[1], "temperature");
+  condition.has_temperature = true;
+}
+
+void Config::set_opc_kit_liberty(const Where& at, const std::vector<std::string>& args) {
+  if (args.size() != 3) throw InputError(at, "usage: set_opc_kit_liberty NAME LIBRARY PATH");
+  OperatingCondition& condition = condition_at(at, args[0]);
+  std::ifstream probe(args[2]);
+  if (!probe) throw InputError(at, "kit Liberty not found: " + args[2]);
+  condition.kit_liberty[args[1]] = args[2];
+}
+
+// ============================================================
+// Pin types
+// ============================================================
+void Config::begin_pin_type(const Where& at, const std::string& name, const std::string& parent) {
+  auto found = pin_types_.find(name);
+  if (found != pin_types_.end())
+    throw InputError(at, "duplicate pin type " + name + ", first made at " + found->second.where.str());
+  PinTypeBody body;
+  body.name = name;
+  body.parent = parent;
+  body.where = at;
+  pin_types_[name] = body;
+  open_pin_type_ = name;
+}
+
+void Config::set_pin_type_value(const Where& at, const std::string& key, const std::string& value) {
+  if (open_pin_type_.empty()) throw InputError(at, "set outside a pin type");
+  if (!kPinTypeKeys.count(key)) throw InputError(at, "unknown parameter " + key);
+  PinTypeBody& body = pin_types_[open_pin_type_];
+  body.values[key] = value;
+  body.set_at[key] = at;
+}
+
+void Config::end_pin_type() { open_pin_type_.clear(); }
+
+void Config::resolve_into(const std::string& name, PinType& out,
+                          std::vector<std::string>& chain) const {
+  const PinTypeBody& body = pin_types_.at(name);
+  for (const auto& seen : chain) {
+    if (seen == name) {
+      std::string cycle;
+      for (const auto& member : chain) cycle += member + " -> ";
+      throw InputError(body.where, "inheritance cycle " + cycle + name);
+    }
+  }
+  chain.push_back(name);
+  if (!body.parent.empty()) {
+    if (!pin_types_.count(body.parent))
+      throw InputError(body.where, "unknown parent " + body.parent + " of pin type " + name);
+    resolve_into(body.parent, out, chain);
+  }
+}
+
+PinType Config::pin_type(const std::string& name) const {
+  if (!pin_types_.count(name)) throw InputError(Where{}, "unknown pin type " + name);
+  std::vector<std::string> chain;
+  PinType unused;
+  resolve_into(name, unused, chain);
+
+  // Values, parent first
+  std::map<std::string, std::pair<std::string, Where>> values;
+  for (auto it = chain.rbegin(); it != chain.rend(); ++it) {
+    const PinTypeBody& body = pin_types_.at(*it);
+    for (const auto& [key, value] : body.values) values[key] = {value, body.set_at.at(key)};
+  }
+  const Where& home = pin_types_.at(name).where;
+  auto text = [&](const std::string& key) -> std::optional<std::pair<std::string, Where>> {
+    auto found = values.find(key);
+    if (found == values.end()) return std::nullopt;
+    return found->second;
+  };
+  auto number = [&](const std::string& key) -> double {
+    auto value = text(key);
+    if (!value) throw InputError(home, "pin type " + name + " has no " + key);
+    return parse_number(value->second, value->first, key);
+  };
+  auto fraction = [&](const std::string& key) -> double {
+    double value = number(key);
+    if (!(value > 0.0 && value < 1.0))
+      throw InputError(text(key)->second, key + " must lie between 0 and 1");
+    return value;
+  };
+
+  PinType type;
+  type.name = name;
+  type.where = home;
+  if (auto high = text("logic_high_name")) type.logic_high_name = trim(high->first);
+  if (auto low = text("logic_low_name")) type.logic_low_name = trim(low->first);
+  if (type.logic_high_name.empty() || type.logic_low_name.empty())
+    throw InputError(home, "pin type " + name + " needs logic_high_name and logic_low_name");
+  type.logic_high_threshold = fraction("logic_high_threshold");
+  type.logic_low_threshold = fraction("logic_low_threshold");
+  type.prop_delay_level = fraction("prop_delay_level");
+  if (type.logic_low_threshold >= type.logic_high_threshold)
+    throw InputError(text("logic_low_threshold")->second,
+                     "logic_low_threshold must lie below logic_high_threshold");
+
+  // Grids
+  auto grid = [&](const std::string& axis) -> std::vector<double> {
+    if (auto points = text("explicit_points_" + axis)) {
+      auto values = parse_number_list(points->second, points->first, "explicit_points_" + axis);
+      for (size_t i = 0; i < values.size(); ++i) {
+        if (!(values[i] > 0.0)) throw InputError(points->second, "explicit_points_" + axis + " must be positive");
+        if (i && !(values[i] > values[i - 1]))
+          throw InputError(points->second, "explicit_points_" + axis + " must increase");
+      }
+      return values;
+    }
+    if (!text("numsteps_" + axis) && !text("smallest_" + axis) && !text("largest_" + axis)) return {};
+    double steps = number("numsteps_" + axis);
+    double smallest = number("smallest_" + axis);
+    double largest = number("largest_" + axis);
+    Where steps_at = text("numsteps_" + axis)->second;
+    if (steps < 1 || steps != std::floor(steps) || steps > 100)
+      throw InputError(steps_at, "numsteps_" + axis + " must be a whole number from 1 to 100");
+    if (!(smallest > 0.0)) throw InputError(text("smallest_" + axis)->second, "smallest_" + axis + " must be positive");
+    if (!(largest >= smallest) || (steps > 1 && !(largest > smallest)))
+      throw InputError(text("largest_" + axis)->second, "largest_" + axis + " must exceed smallest_" + axis);
+    return geometric_grid(smallest, largest, static_cast<int>(steps));
+  };
+  type.slews = grid("slew");
+  type.loads = grid("load");
+
+  type.driver_mode = "pwl";
+  if (auto mode = text("driver_mode")) {
+    type.driver_mode = trim(mode->first);
+    if (type.driver_mode != "pwl")
+      throw InputError(mode->second, "driver_mode " + type.driver_mode + " is not built yet; use pwl");
+  }
+  return type;
+}
+
+void Config::check_thresholds(const Cell& cell, const KitHeader& header) const {
+  auto check = [&](const PinType& type, double fraction, double pct, const char* attribute) {
+    if (!near_equal(fraction * 100.0, pct)) {
+      std::ostringstream message;
+      message << "pin type " << type.name << " gives " << format_number(fraction * 100.0) << " % where "
+              << header.path << " has " << attribute << " " << format_number(pct);
+      throw InputError(type.where, message.str());
+    }
+  };
+  for (const auto& arc : cell.arcs) {
+    PinType input = pin_type(cell.port(arc.from)->pin_type);
+    PinType output = pin_type(cell.port(arc.to)->pin_type);
+    check(input, input.prop_delay_level, header.input_threshold_pct_rise, "input_threshold_pct_rise");
+    check(input, input.prop_delay_level, header.input_threshold_pct_fall, "input_threshold_pct_fall");
+    check(output, output.prop_delay_level, header.output_threshold_pct_rise, "output_threshold_pct_rise");
+    check(output, output.prop_delay_level, header.output_threshold_pct_fall, "output_threshold_pct_fall");
+    for (const PinType* type : {&input, &output}) {
+      check(*type, type->logic_low_threshold, header.slew_lower_threshold_pct_rise, "slew_lower_threshold_pct_rise");
+      check(*type, type->logic_low_threshold, header.slew_lower_threshold_pct_fall, "slew_lower_threshold_pct_fall");
+      check(*type, type->logic_high_threshold, header.slew_upper_threshold_pct_rise, "slew_upper_threshold_pct_rise");
+      check(*type, type->logic_high_threshold, header.slew_upper_threshold_pct_fall, "slew_upper_threshold_pct_fall");
+    }
+  }
+}
+
+// ============================================================
+// Cells
+// ============================================================
+const Cell& Config::read_cell(Tcl_Interp* interp, const std::string& cell_name,
+                              const std::string& inst_path) {
+  if (cells_.count(cell_name)) throw InputError(inst_path, 0, "cell " + cell_name + " read twice");
+  Cell cell;
+  cell.name = cell_name;
+  cell.inst_path = inst_path;
+  open_cell_ = &cell;
+  try {
+    source_file(interp, inst_path);
+  } catch (...) {
+    open_cell_ = nullptr;
+    throw;
+  }
+  open_cell_ = nullptr;
+  finish_cell(cell);
+  return cells_[cell_name] = cell;
+}
+
+const Cell& Config::cell(const std::string& name) const {
+  auto found = cells_.find(name);
+  if (found == cells_.end()) throw InputError(Where{}, "unknown cell " + name);
+  return found->second;
+}
+
+void Config::cell_command(const Where& at, const std::string& command,
+                          const std::vector<std::string>& args) {
+  if (!open_cell_) throw InputError(at, command + " belongs in a CELL.inst file");
+  Cell& cell = *open_cell_;
+  auto need = [&](size_t count, const char* usage) {
+    if (args.size() != count) throw InputError(at, std::string("usage: ") + usage);
+  };
+  auto add_port = [&](Port port) {
+    if (cell.port(port.name)) throw InputError(at, "port " + port.name + " classified twice");
+    port.where = at;
+    cell.ports.push_back(port);
+  };
+
+  if (command == "set_netlist") {
+    need(1, "set_netlist PATH");
+    cell.netlist_path = args[0];
+  } else if (command == "set_kit_library") {
+    need(1, "set_kit_library NAME");
+    cell.kit_library = args[0];
+  } else if (command == "set_lef") {
+    need(1, "set_lef PATH");
+    cell.lef_path = args[0];
+  } else if (command == "set_drive_resistance") {
+    need(1, "set_drive_resistance OHMS");
+    cell.drive_resistance = parse_number(at, args[0], "drive resistance");
+    if (!(cell.drive_resistance > 0)) throw InputError(at, "drive resistance must be positive");
+  } else if (command == "add_pin") {
+    need(3, "add_pin PORT PINTYPE -input|-output");
+    if (!pin_types_.count(args[1])) throw InputError(at, "unknown pin type " + args[1]);
+    Port port;
+    port.name = args[0];
+    port.pin_type = args[1];
+    if (args[2] == "-input") port.kind = PortClass::Input;
+    else if (args[2] == "-output") port.kind = PortClass::Output;
+    else throw InputError(at, "add_pin direction must be -input or -output, not " + args[2]);
+    add_port(port);
+  } else if (command == "add_supply" || command == "add_ground" || command == "add_tie") {
+    need(2, (command + " PORT RAIL").c_str());
+    Port port;
+    port.name = args[0];
+    port.rail = args[1];
+    port.kind = command == "add_supply" ? PortClass::Supply
+              : command == "add_ground" ? PortClass::Ground : PortClass::Tie;
+    for (const auto& [name, condition] : conditions_)
+      if (!condition.rail(port.rail))
+        throw InputError(at, "rail " + port.rail + " is not in operating condition " + name);
+    add_port(port);
+  } else if (command == "add_function") {
+    need(2, "add_function PORT EXPRESSION");
+    cell.functions[args[0]] = args[1];
+  } else if (command == "add_arc") {
+    if (args.size() != 6) throw InputError(at, "usage: add_arc -from PIN -to PIN -sense SENSE");
+    Arc arc;
+    arc.where = at;
+    for (size_t i = 0; i < args.size(); i += 2) {
+      if (args[i] == "-from") arc.from = args[i + 1];
+      else if (args[i] == "-to") arc.to = args[i + 1];
+      else if (args[i] == "-sense") arc.sense = args[i + 1];
+      else throw InputError(at, "add_arc has no option " + args[i]);
+    }
+    if (arc.sense != "negative_unate" && arc.sense != "positive_unate")
+      throw InputError(at, "sense must be negative_unate or positive_unate");
+    cell.arcs.push_back(arc);
+  }
+}
+
+void Config::finish_cell(Cell& cell) const {
+  Where file{cell.inst_path, 0};
+  if (cell.netlist_path.empty()) throw InputError(file, "no set_netlist");
+  if (cell.kit_library.empty()) throw InputError(file, "no set_kit_library");
+  if (cell.drive_resistance <= 0) throw InputError(file, "no set_drive_resistance");
+  if (cell.arcs.empty()) throw InputError(file, "no add_arc");
+
+  SubcktHeader header = read_subckt_header(cell.netlist_path, cell.name);
+  cell.subckt_ports = header.ports;
+  cell.subckt_line = header.line;
+  for (const auto& name : header.ports)
+    if (!cell.port(name))
+      throw InputError(header.file, header.line,
+                       "port " + name + " of " + cell.name + " is not classified in " + cell.inst_path);
+  for (const auto& port : cell.ports) {
+    bool listed = false;
+    for (const auto& name : header.ports) listed = listed || name == port.name;
+    if (!listed) throw InputError(port.where, "port " + port.name + " is not on the .subckt line");
+  }
+  for (const auto& arc : cell.arcs) {
+    const Port* from = cell.port(arc.from);
+    const Port* to = cell.port(arc.to);
+    if (!from || from->kind != PortClass::Input) throw InputError(arc.where, arc.from + " is not an input pin");
+    if (!to || to->kind != PortClass::Output) throw InputError(arc.where, arc.to + " is not an output pin");
+    if (!cell.functions.count(arc.to)) throw InputError(arc.where, arc.to + " has no add_function");
+  }
+  for (const auto& port : cell.ports) {
+    if (port.kind != PortClass::Input && port.kind != PortClass::Output) continue;
+    PinType type = pin_type(port.pin_type);
+    for (const auto& [name, condition] : conditions_)
+      for (const auto* rail : {&type.logic_high_name, &type.logic_low_name})
+        if (!condition.rail(*rail))
+          throw InputError(type.where, "rail " + *rail + " of pin type " + type.name +
+                                           " is not in operating condition " + name);
+  }
+}
+
+}  // namespace cupring

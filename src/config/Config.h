@@ -1,0 +1,80 @@
+// ============================================================
+// Config.h  configure.tcl and CELL.inst commands
+// ============================================================
+#pragma once
+
+#include <tcl.h>
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "config/Model.h"
+
+namespace cupring {
+
+// A pin type as written, before inheritance
+struct PinTypeBody {
+  std::string name;
+  std::string parent;
+  std::map<std::string, std::string> values;
+  std::map<std::string, Where> set_at;
+  Where where;
+};
+
+class Config {
+public:
+  // Registers the configuration commands in an interpreter.
+  void register_commands(Tcl_Interp* interp);
+
+  // Sources configure.tcl and checks every pin type.
+  void read_configuration(Tcl_Interp* interp, const std::string& path);
+
+  // Sources CELL.inst and classifies every port of the kit netlist.
+  const Cell& read_cell(Tcl_Interp* interp, const std::string& cell_name,
+                        const std::string& inst_path);
+
+  // Reads a cell list, one cell name a line, # for comments.
+  static std::vector<std::string> read_cell_list(const std::string& path);
+
+  PinType pin_type(const std::string& name) const;
+  const OperatingCondition& condition(const std::string& name) const;
+  const Cell& cell(const std::string& name) const;
+  const std::vector<std::string>& condition_names() const { return condition_order_; }
+
+  // Pin types of a cell must use the kit header's thresholds exactly.
+  void check_thresholds(const Cell& cell, const KitHeader& header) const;
+
+  // Command bodies (public for the Tcl glue)
+  void create_operating_condition(const Where& at, const std::vector<std::string>& args);
+  void set_opc_process(const Where& at, const std::vector<std::string>& args);
+  void add_opc_rails(const Where& at, const std::vector<std::string>& args, bool supplies);
+  void set_opc_temperature(const Where& at, const std::vector<std::string>& args);
+  void set_opc_kit_liberty(const Where& at, const std::vector<std::string>& args);
+  void begin_pin_type(const Where& at, const std::string& name, const std::string& parent);
+  void set_pin_type_value(const Where& at, const std::string& key, const std::string& value);
+  void end_pin_type();
+  void cell_command(const Where& at, const std::string& command,
+                    const std::vector<std::string>& args);
+
+private:
+  OperatingCondition& condition_at(const Where& at, const std::string& name);
+  void finish_cell(Cell& cell) const;
+  void resolve_into(const std::string& name, PinType& out,
+                    std::vector<std::string>& chain) const;
+
+  std::map<std::string, OperatingCondition> conditions_;
+  std::vector<std::string> condition_order_;
+  std::map<std::string, PinTypeBody> pin_types_;
+  std::string open_pin_type_;
+  std::map<std::string, Cell> cells_;
+  Cell* open_cell_ = nullptr;
+};
+
+// Numbers of the configuration
+double parse_number(const Where& at, const std::string& text, const std::string& what);
+std::vector<double> parse_number_list(const Where& at, const std::string& text,
+                                      const std::string& what);
+std::vector<double> geometric_grid(double smallest, double largest, int steps);
+
+}  // namespace cupring

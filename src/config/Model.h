@@ -1,0 +1,158 @@
+// ============================================================
+// Model.h  Configuration data shared by every stage
+// ============================================================
+#pragma once
+
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace cupring {
+
+// Source location
+struct Where {
+  std::string file;
+  int line = 0;
+  std::string str() const;
+};
+
+// Every input error carries the file and line that caused it.
+class InputError : public std::runtime_error {
+public:
+  InputError(const Where& where, const std::string& message);
+  InputError(const std::string& file, int line, const std::string& message);
+  const Where& where() const { return where_; }
+
+private:
+  Where where_;
+};
+
+// Operating condition
+struct Rail {
+  std::string name;
+  double volts = 0.0;
+};
+
+struct OperatingCondition {
+  std::string name;
+  std::string lib_path;      // .lib file of the device models
+  std::string lib_section;   // section of that file, e.g. tt
+  std::vector<Rail> supplies;
+  std::vector<Rail> grounds;
+  double temperature = 0.0;
+  bool has_temperature = false;
+  std::map<std::string, std::string> kit_liberty;  // kit library -> shipped Liberty path
+  Where where;
+
+  const Rail* rail(const std::string& rail_name) const;
+};
+
+// Pin type after inheritance
+struct PinType {
+  std::string name;
+  std::string logic_high_name;
+  std::string logic_low_name;
+  double logic_high_threshold = 0.0;
+  double logic_low_threshold = 0.0;
+  double prop_delay_level = 0.0;
+  std::vector<double> slews;  // seconds
+  std::vector<double> loads;  // farads
+  std::string driver_mode;
+  Where where;
+};
+
+// Kit Liberty header
+struct KitHeader {
+  std::string path;
+  std::string library_name;
+  double input_threshold_pct_rise = 0.0;
+  double input_threshold_pct_fall = 0.0;
+  double output_threshold_pct_rise = 0.0;
+  double output_threshold_pct_fall = 0.0;
+  double slew_lower_threshold_pct_rise = 0.0;
+  double slew_lower_threshold_pct_fall = 0.0;
+  double slew_upper_threshold_pct_rise = 0.0;
+  double slew_upper_threshold_pct_fall = 0.0;
+  double slew_derate_from_library = 0.0;
+  std::string time_unit;                // as written, e.g. 1ns
+  std::string voltage_unit;
+  std::string current_unit;
+  std::string leakage_power_unit;
+  std::string pulling_resistance_unit;
+  double capacitive_load_scale = 0.0;   // capacitive_load_unit(1.0, "pf") -> 1.0
+  std::string capacitive_load_name;     // pf
+  double time_seconds = 0.0;            // 1ns -> 1e-9
+  double capacitance_farads = 0.0;      // 1pf -> 1e-12
+  double nom_process = 0.0;
+  double nom_temperature = 0.0;
+  double nom_voltage = 0.0;
+};
+
+// Port classes of CELL.inst
+enum class PortClass { Input, Output, Supply, Ground, Tie };
+
+struct Port {
+  std::string name;
+  PortClass kind = PortClass::Input;
+  std::string pin_type;  // signal pins
+  std::string rail;      // supplies, grounds and ties: rail name of the operating condition
+  Where where;
+};
+
+struct Arc {
+  std::string from;
+  std::string to;
+  std::string sense;  // negative_unate, positive_unate
+  Where where;
+};
+
+struct Cell {
+  std::string name;
+  std::string inst_path;
+  std::string netlist_path;
+  int subckt_line = 0;
+  std::vector<std::string> subckt_ports;  // order of the .SUBCKT line
+  std::string kit_library;                // e.g. sky130_fd_sc_hd
+  std::string lef_path;                   // for the area
+  double drive_resistance = 0.0;          // ohm, sizes the simulated window
+  std::vector<Port> ports;
+  std::map<std::string, std::string> functions;  // output -> Liberty function
+  std::vector<Arc> arcs;
+
+  const Port* port(const std::string& port_name) const;
+};
+
+// NLDM results of one arc
+struct NldmTable {
+  std::vector<double> index_1;             // input transition, seconds
+  std::vector<double> index_2;             // output load, farads
+  std::vector<std::vector<double>> values; // [index_1][index_2], seconds
+};
+
+struct NldmArc {
+  std::string related_pin;
+  std::string pin;
+  std::string timing_sense;
+  NldmTable cell_rise;
+  NldmTable cell_fall;
+  NldmTable rise_transition;
+  NldmTable fall_transition;
+};
+
+struct PinCapacitance {
+  std::string pin;
+  double rise = 0.0;  // farads, charge over swing on a rising input
+  double fall = 0.0;
+};
+
+struct CellResult {
+  std::string cell;
+  std::string corner;
+  double area = 0.0;  // um^2
+  std::vector<NldmArc> arcs;
+  std::vector<PinCapacitance> capacitances;
+};
+
+}  // namespace cupring

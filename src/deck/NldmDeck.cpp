@@ -1,0 +1,170 @@
+// ============================================================
+// NldmDeck.cpp  NLDM transient decks and their measures
+// ============================================================
+#include "deck/NldmDeck.h"
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+
+#include "deck/Template.h"
+#include "util/Text.h"
+#include "waveform/Driver.h"
+
+namespace cupring {
+
+namespace {
+
+// Timing of one point
+struct Window {
+  double ramp;
+  double start;
+  double half;
+  double step;
+};
+
+// Settling time after an edge, from the cell's drive resistance. The margin is
+// wide on purpose: a window that is too short fails its measure, never
+// returns a wrong value.
+Window window_of(const NldmSetup& setup, const PinType& input, const NldmPoint& point) {
+  Window window;
+  window.ramp = pwl_ramp_time(point.slew, setup.header->slew_derate_from_library,
+                              input.logic_low_threshold, input.logic_high_threshold);
+  double tau = setup.cell->drive_resistance * point.load;
+  window.start = 50e-12;
+  window.half = window.ramp + 0.3e-9 + 12.0 * tau;
+  window.step = std::clamp(std::min(window.ramp, 1.4 * tau + 5e-12) / 40.0, 0.05e-12, 20e-12);
+  return window;
+}
+
+double rail_volts(const OperatingCondition& condition, const std::string& rail) {
+  const Rail* found = condition.rail(rail);
+  if (!found) throw InputError(condition.where, "no rail " + rail + " in " + condition.name);
+  return found->volts;
+}
+
+struct Levels {
+  double low;
+  double high;
+  double at(double fraction) const { return low + fraction * (high - low); }
+};
+
+Levels levels_of(const OperatingCondition& condition, const PinType& type) {
+  return {rail_volts(condition, type.logic_low_name), rail_volts(condition, type.logic_high_name)};
+}
+
+}  // namespace
+
+RunRequest nldm_request(const NldmSetup& setup, const std::vector<NldmPoint>& points,
+                        const std::string& label) {
+  const Cell& cell = *setup.cell;
+  const Arc& arc = *setup.arc;
+  const OperatingCondition& condition = *setup.condition;
+  PinType input = setup.config->pin_type(cell.port(arc.from)->pin_type);
+  PinType output = setup.config->pin_type(cell.port(arc.to)->pin_type);
+  Levels in = levels_of(condition, input);
+  Levels out = levels_of(condition, output);
+  bool negative = arc.sense == "negative_unate";
+
+  TemplateData data;
+  auto& fields = data.fields;
+  fields["cell"] = cell.name;
+  fields["from"] = arc.from;
+  fields["to"] = arc.to;
+  fields["corner"] = condition.name;
+  fields["label"] = label;
+  fields["model_lib"] = condition.lib_path;
+  fields["model_section"] = condition.lib_section;
+  fields["netlist"] = std::filesystem::absolute(cell.netlist_path).string();
+  fields["temperature"] = format_number(condition.temperature);
+  fields["input_low"] = format_number(in.low);
+  fields["input_high"] = format_number(in.high);
+  fields["input_mid"] = format_number(in.at(input.prop_delay_level));
+  fields["output_mid"] = format_number(out.at(output.prop_delay_level));
+  fields["output_low"] = format_number(out.at(output.logic_low_threshold));
+  fields["output_high"] = format_number(out.at(output.logic_high_threshold));
+  fields["delay_in_rise"] = negative ? "cell_fall" : "cell_rise";
+  fields["delay_in_fall"] = negative ? "cell_rise" : "cell_fall";
+  fields["edge_in_rise"] = negative ? "fall" : "rise";
+  fields["edge_in_fall"] = negative ? "rise" : "fall";
+
+  std::string ports;
+  for (const auto& name : cell.subckt_ports) ports += (ports.empty() ? "" : " ") + name;
+  fields["ports"] = ports;
+
+  // Rails and ties
+  auto& rails = data.lists["rails"];
+  for (const auto& port : cell.ports) {
+    if (port.kind == PortClass::Input || port.kind == PortClass::Output) continue;
+    rails.push_back({{"port", port.name}, {"volts", format_number(rail_volts(condition, port.rail))}});
+  }
+
+  // Points
+  RunRequest request;
+  request.name = cell.name + " " + arc.from + "->" + arc.to + " " + condition.name + " " + label;
+  auto& list = data.lists["points"];
+  for (size_t i = 0; i < points.size(); ++i) {
+    Window window = window_of(setup, input, points[i]);
+    double stop = window.start + 2.0 * window.half;
+    Fields entry;
+    entry["index"] = std::to_string(i);
+    entry["slew"] = format_number(points[i].slew);
+    entry["load"] = format_number(points[i].load);
+    entry["v0"] = format_number(in.low);
+    entry["v1"] = format_number(in.high);
+    entry["start"] = format_number(window.start);
+    entry["ramp"] = format_number(window.ramp);
+    entry["width"] = format_number(window.half - window.ramp);
+    entry["period"] = format_number(4.0 * window.half);
+    entry["step"] = format_number(window.step);
+    entry["stop"] = format_number(stop);
+    entry["middle"] = format_number(window.start + window.half);
+    list.push_back(entry);
+    for (const char* name : {"cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                             "charge_in_rise", "charge_in_fall"})
+      request.measures.push_back(std::string(name) + "_" + std::to_string(i));
+  }
+
+  std::string text = read_file(setup.template_path);
+  request.deck = render_template(text, data, setup.template_path);
+  request.folder = std::filesystem::current_path().string();
+  return request;
+}
+
+std::vector<NldmPointResult> nldm_results(const NldmSetup& setup,
+                                          const std::vector<NldmPoint>& points,
+                                          const RunResult& run) {
+  const Cell& cell = *setup.cell;
+  PinType input = setup.config->pin_type(cell.port(setup.arc->from)->pin_type);
+  Levels in = levels_of(*setup.condition, input);
+  double swing = in.high - in.low;
+  double derate = setup.header->slew_derate_from_library;
+
+  std::vector<NldmPointResult> results;
+  for (size_t i = 0; i < points.size(); ++i) {
+    std::string suffix = "_" + std::to_string(i);
+    auto value = [&](const std::string& name) {
+      auto found = run.values.find(name + suffix);
+      if (found == run.values.end())
+        throw RunError("run " + run.folder + " lacks measure " + name + suffix);
+      return found->second;
+    };
+    NldmPointResult result;
+    result.cell_rise = value("cell_rise");
+    result.cell_fall = value("cell_fall");
+    result.rise_transition = value("rise_transition") / derate;
+    result.fall_transition = value("fall_transition") / derate;
+
+    // Charge delivered by the source is minus its branch current, integrated.
+    result.capacitance_rise = -value("charge_in_rise") / swing;
+    result.capacitance_fall = value("charge_in_fall") / swing;
+    if (!(result.rise_transition > 0) || !(result.fall_transition > 0))
+      throw RunError("run " + run.folder + " point " + std::to_string(i) + ": transition not positive");
+    if (!(result.capacitance_rise > 0) || !(result.capacitance_fall > 0))
+      throw RunError("run " + run.folder + " point " + std::to_string(i) + ": input charge has the wrong sign");
+    results.push_back(result);
+  }
+  return results;
+}
+
+}  // namespace cupring

@@ -1,0 +1,46 @@
+// ============================================================
+// NldmDeck.h  NLDM transient decks and their measures
+// ============================================================
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "config/Config.h"
+#include "spice/Runner.h"
+
+namespace cupring {
+
+struct NldmSetup {
+  const Config* config = nullptr;
+  const OperatingCondition* condition = nullptr;
+  const Cell* cell = nullptr;
+  const Arc* arc = nullptr;
+  const KitHeader* header = nullptr;
+  std::string template_path;
+};
+
+struct NldmPoint {
+  double slew = 0.0;  // seconds
+  double load = 0.0;  // farads
+};
+
+struct NldmPointResult {
+  double cell_rise = 0.0;
+  double cell_fall = 0.0;
+  double rise_transition = 0.0;
+  double fall_transition = 0.0;
+  double capacitance_rise = 0.0;  // input charge over swing
+  double capacitance_fall = 0.0;
+};
+
+// One deck for all points, in one ngspice process.
+RunRequest nldm_request(const NldmSetup& setup, const std::vector<NldmPoint>& points,
+                        const std::string& label);
+
+// Delays, slews and input capacitances of each point, from the run's measures.
+std::vector<NldmPointResult> nldm_results(const NldmSetup& setup,
+                                          const std::vector<NldmPoint>& points,
+                                          const RunResult& run);
+
+}  // namespace cupring

@@ -1,0 +1,16 @@
+// ============================================================
+// Liberty.h  Per-cell Liberty library text
+// ============================================================
+#pragma once
+
+#include <string>
+
+#include "config/Model.h"
+
+namespace cupring {
+
+// Library "CELL__CORNER" in the kit's units; throws InputError on a bad table.
+std::string write_liberty(const KitHeader& kit, const OperatingCondition& corner, const Cell& cell,
+                          const CellResult& result, const std::string& generator_line);
+
+}  // namespace cupring

@@ -1,0 +1,3 @@
+* Stand-in model library, only checked for existence
+.lib tt
+.endl tt

@@ -1,0 +1,49 @@
+# Cupring
+
+Cupring characterises the sky130 GPIO pad (sky130_fd_io__top_gpiov2) and the hd
+inverter sky130_fd_sc_hd__inv_2 with ngspice 45 and writes NLDM Liberty that
+OpenSTA and Yosys read. It is one C++17 program, `cupring`, with an embedded
+Tcl 8.6 interpreter that runs flow scripts from flows/. The configuration
+(config/configure.tcl and one CELL.inst a cell) follows the scheme of
+"SiliconSmart Basics: Understanding the Basic Files and Commands (Part 1)",
+sections "Global Settings" and "Pin type definitions".
+
+## 1 Set-up and use
+
+Both commands below do the whole set-up on a fresh Debian machine (the
+packages of scripts/install-deps.sh, the CMake build) before they run.
+
+| command | what it does |
+|---|---|
+| `make lib` | main job: characterises the CI sample at tt and writes build/lib/tt/CELL.lib |
+| `make test` | runs `make lib`, then every test under ctest (GoogleTest, and the written Liberty through OpenSTA and Yosys) |
+
+CI runs `bash .ci/run`, which calls `make test`, prints signoff/pending and runs
+`signoff run signoff/cupring.toml` whole.
+
+## 2 Tools the project needs
+
+The project needs these tools of the machine besides the Debian packages:
+ngspice 45, OpenSTA (`sta`), Yosys, the sky130A PDK under `$PDK_ROOT`
+(default /opt/pdk), and `signoff`, the project's sign-off command. Only a
+`signoff run` whose last line is SIGNOFF PASS is signed off. Items that are
+not met yet stand in signoff/pending with their reason.
+
+## 3 Layout
+
+The source tree is laid out as follows.
+
+| path | content |
+|---|---|
+| src/ | C++ sources, one folder per stage (config, netlist, waveform, deck, spice, writer) and app/ for the program |
+| decks/ | SPICE deck templates |
+| config/ | configure.tcl, CELL.inst files, the cell list |
+| flows/ | Tcl flow scripts run by `cupring` |
+| sta/ | OpenSTA and Yosys scripts |
+| signoff/ | cupring.toml and the pending list |
+| lib/ | committed Liberty samples, equal to the fresh ones by signoff's `rebuilt` check |
+| doc/ | design review table, budget and short reports |
+| tests/ | GoogleTest sources, tests/cases (own inputs), tests/fixtures (taken from elsewhere), tests/faults (planted bugs) |
+
+Runs are cached under build/runs/ by the SHA-256 of the rendered deck, the
+content of every file it includes and the ngspice version.
