@@ -7,8 +7,10 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include <chrono>
 #include <cstdio>
 #include <filesystem>
+#include <iomanip>
 #include <iostream>
 #include <regex>
 #include <sstream>
@@ -134,10 +136,13 @@ std::vector<RunResult> Runner::run_all(const std::vector<RunRequest>& requests) 
     }
   }
 
+  using Clock = std::chrono::steady_clock;
   std::map<pid_t, size_t> running;
+  std::map<size_t, Clock::time_point> started;
   std::string failure;
   size_t next = 0;
   auto finish = [&](size_t index, int status) {
+    double seconds = std::chrono::duration<double>(Clock::now() - started[index]).count();
     const RunRequest& request = requests[index];
     RunResult& result = results[index];
     std::string temporary = result.folder + ".part";
@@ -165,7 +170,8 @@ std::vector<RunResult> Runner::run_all(const std::vector<RunRequest>& requests) 
     fs::remove_all(result.folder);
     fs::rename(temporary, result.folder);
     ++runs_done_;
-    std::cout << "  run " << runs_done_ << ": " << request.name << " done\n" << std::flush;
+    std::cout << "  run " << runs_done_ << ": " << request.name << " done in " << std::fixed
+              << std::setprecision(1) << seconds << " s\n" << std::defaultfloat << std::flush;
   };
 
   while ((next < queue.size() && failure.empty()) || !running.empty()) {
@@ -177,6 +183,7 @@ std::vector<RunResult> Runner::run_all(const std::vector<RunRequest>& requests) 
       write_file(temporary + "/deck.sp", requests[index].deck);
       std::cout << "  deck " << next << " of " << queue.size() << ": " << requests[index].name
                 << " (" << results[index].key.substr(0, 12) << ")\n" << std::flush;
+      started[index] = Clock::now();
       running[launch(ngspice_, temporary)] = index;
     }
     int status = 0;
