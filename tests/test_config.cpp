@@ -11,6 +11,7 @@
 
 #include "config/Config.h"
 #include "config/KitHeader.h"
+#include "Support.h"
 
 using namespace cupring;
 
@@ -26,15 +27,7 @@ void expect_grid(const std::vector<double>& actual, const std::vector<double>& e
     EXPECT_NEAR(actual[i], expected[i], 1e-9 * expected[i]) << "point " << i;
 }
 
-KitHeader sky130_thresholds() {
-  KitHeader kit;
-  kit.path = "kit.lib";
-  kit.input_threshold_pct_rise      = kit.input_threshold_pct_fall      = 50.0;
-  kit.output_threshold_pct_rise     = kit.output_threshold_pct_fall     = 50.0;
-  kit.slew_lower_threshold_pct_rise = kit.slew_lower_threshold_pct_fall = 20.0;
-  kit.slew_upper_threshold_pct_rise = kit.slew_upper_threshold_pct_fall = 80.0;
-  return kit;
-}
+KitHeader sky130_thresholds() { return sky130_like_kit(); }
 
 // Inverter whose two pins use one pin type
 Cell inverter_of(const std::string& pin_type) {

@@ -11,19 +11,15 @@
 #include <sstream>
 #include <vector>
 
+#include "util/Text.h"
+
 namespace cupring {
 
 namespace {
 
-std::string num(double value) {
-  char buf[40];
-  std::snprintf(buf, sizeof buf, "%.9g", value);
-  return buf;
-}
-
 std::string list(const std::vector<double>& values, double unit) {
   std::string text;
-  for (size_t i = 0; i < values.size(); ++i) text += (i ? ", " : "") + num(values[i] / unit);
+  for (size_t i = 0; i < values.size(); ++i) text += (i ? ", " : "") + format_number(values[i] / unit);
   return text;
 }
 
@@ -127,29 +123,29 @@ private:
          << "  current_unit : \"" << kit_.current_unit << "\";\n"
          << "  leakage_power_unit : \"" << kit_.leakage_power_unit << "\";\n"
          << "  pulling_resistance_unit : \"" << kit_.pulling_resistance_unit << "\";\n"
-         << "  capacitive_load_unit (" << num(kit_.capacitive_load_scale) << ", \"" << kit_.capacitive_load_name
+         << "  capacitive_load_unit (" << format_number(kit_.capacitive_load_scale) << ", \"" << kit_.capacitive_load_name
          << "\");\n"
-         << "  input_threshold_pct_rise : " << num(kit_.input_threshold_pct_rise) << ";\n"
-         << "  input_threshold_pct_fall : " << num(kit_.input_threshold_pct_fall) << ";\n"
-         << "  output_threshold_pct_rise : " << num(kit_.output_threshold_pct_rise) << ";\n"
-         << "  output_threshold_pct_fall : " << num(kit_.output_threshold_pct_fall) << ";\n"
-         << "  slew_lower_threshold_pct_rise : " << num(kit_.slew_lower_threshold_pct_rise) << ";\n"
-         << "  slew_lower_threshold_pct_fall : " << num(kit_.slew_lower_threshold_pct_fall) << ";\n"
-         << "  slew_upper_threshold_pct_rise : " << num(kit_.slew_upper_threshold_pct_rise) << ";\n"
-         << "  slew_upper_threshold_pct_fall : " << num(kit_.slew_upper_threshold_pct_fall) << ";\n"
-         << "  slew_derate_from_library : " << num(kit_.slew_derate_from_library) << ";\n"
+         << "  input_threshold_pct_rise : " << format_number(kit_.input_threshold_pct_rise) << ";\n"
+         << "  input_threshold_pct_fall : " << format_number(kit_.input_threshold_pct_fall) << ";\n"
+         << "  output_threshold_pct_rise : " << format_number(kit_.output_threshold_pct_rise) << ";\n"
+         << "  output_threshold_pct_fall : " << format_number(kit_.output_threshold_pct_fall) << ";\n"
+         << "  slew_lower_threshold_pct_rise : " << format_number(kit_.slew_lower_threshold_pct_rise) << ";\n"
+         << "  slew_lower_threshold_pct_fall : " << format_number(kit_.slew_lower_threshold_pct_fall) << ";\n"
+         << "  slew_upper_threshold_pct_rise : " << format_number(kit_.slew_upper_threshold_pct_rise) << ";\n"
+         << "  slew_upper_threshold_pct_fall : " << format_number(kit_.slew_upper_threshold_pct_fall) << ";\n"
+         << "  slew_derate_from_library : " << format_number(kit_.slew_derate_from_library) << ";\n"
          << "  nom_process : 1;\n"
-         << "  nom_temperature : " << num(temperature) << ";\n"
-         << "  nom_voltage : " << num(voltage) << ";\n"
+         << "  nom_temperature : " << format_number(temperature) << ";\n"
+         << "  nom_voltage : " << format_number(voltage) << ";\n"
          << "  operating_conditions (\"" << corner_.name << "\") {\n"
          << "    process : 1;\n"
-         << "    temperature : " << num(temperature) << ";\n"
-         << "    voltage : " << num(voltage) << ";\n"
+         << "    temperature : " << format_number(temperature) << ";\n"
+         << "    voltage : " << format_number(voltage) << ";\n"
          << "  }\n"
          << "  default_operating_conditions : \"" << corner_.name << "\";\n";
     for (const Port& port : cell_.ports)
       if (is_rail(port))
-        out_ << "  voltage_map (\"" << port.name << "\", " << num(corner_.rail(port.rail)->volts) << ");\n";
+        out_ << "  voltage_map (\"" << port.name << "\", " << format_number(corner_.rail(port.rail)->volts) << ");\n";
   }
 
   std::string grid_key(const NldmTable& table) const {
@@ -189,7 +185,7 @@ private:
     if (pwell && !is_rail(*pwell)) pwell = nullptr;
 
     out_ << "  cell (\"" << cell_.name << "\") {\n"
-         << "    area : " << num(result_.area) << ";\n";
+         << "    area : " << format_number(result_.area) << ";\n";
     for (const Port& port : cell_.ports) {
       if (!is_rail(port)) continue;
       out_ << "    pg_pin (\"" << port.name << "\") {\n"
@@ -211,9 +207,9 @@ private:
       if (port.kind == PortClass::Input) {
         const PinCapacitance* c = capacitance(port.name);
         out_ << "      direction : input;\n"
-             << "      capacitance : " << num((c->rise + c->fall) / 2.0 / kit_.capacitance_farads) << ";\n"
-             << "      rise_capacitance : " << num(c->rise / kit_.capacitance_farads) << ";\n"
-             << "      fall_capacitance : " << num(c->fall / kit_.capacitance_farads) << ";\n";
+             << "      capacitance : " << format_number((c->rise + c->fall) / 2.0 / kit_.capacitance_farads) << ";\n"
+             << "      rise_capacitance : " << format_number(c->rise / kit_.capacitance_farads) << ";\n"
+             << "      fall_capacitance : " << format_number(c->fall / kit_.capacitance_farads) << ";\n";
       } else {
         out_ << "      direction : output;\n";
         auto function = cell_.functions.find(port.name);
@@ -242,8 +238,8 @@ private:
           for (double slew : row) max_slew = std::max(max_slew, slew);
     }
     if (max_load == none) return;
-    out_ << "      max_capacitance : " << num(max_load / kit_.capacitance_farads) << ";\n"
-         << "      max_transition : " << num(max_slew / kit_.time_seconds) << ";\n";
+    out_ << "      max_capacitance : " << format_number(max_load / kit_.capacitance_farads) << ";\n"
+         << "      max_transition : " << format_number(max_slew / kit_.time_seconds) << ";\n";
   }
 
   void timing(const NldmArc& arc) {

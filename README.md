@@ -45,5 +45,6 @@ The source tree is laid out as follows.
 | doc/ | design review table, budget and short reports |
 | tests/ | GoogleTest sources, tests/cases (own inputs), tests/fixtures (taken from elsewhere), tests/faults (planted bugs) |
 
+`bash scripts/budget.sh` times each CI step from a clean build (doc/budget.rst).
 Runs are cached under build/runs/ by the SHA-256 of the rendered deck, the
 content of every file it includes and the ngspice version.
