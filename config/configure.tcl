@@ -37,3 +37,19 @@ pintype hd_input -parent default {
 pintype hd_output -parent default {
   set explicit_points_load {0.0005e-12 0.012873e-12 0.331431e-12}
 }
+
+# The pad's points are 3 x 3 subsets of the kit's own tt index. PAD loads
+# are the index values placed as the external load.
+pintype pad_core_input -parent default {
+  set explicit_points_slew {0.01e-9 0.76e-9 1.5e-9}
+}
+
+pintype pad_io -parent default {
+  set logic_high_name      vddio
+  set explicit_points_slew {0.01e-9 4.17e-9 8.34e-9}
+  set explicit_points_load {1.12721e-12 3.46242e-12 15.5797e-12}
+}
+
+pintype pad_core_output -parent default {
+  set explicit_points_load {0.01e-12 0.118509e-12 1.40443e-12}
+}

@@ -10,7 +10,11 @@ read_configuration config/configure.tcl
 
 foreach cell [read_cell_list $cell_list] {
   read_cell $cell config/$cell.inst
-  characterise_nldm -corner $corner -cell $cell
+  characterise_nldm -corner $corner -cell $cell -pending signoff/pending
   write_liberty     -corner $corner -cell $cell build/lib/$corner/$cell.lib
   write_nldm_report -corner $corner -cell $cell build/reports/$corner/$cell.nldm.txt
+  if {[kit_compared -corner $corner -cell $cell]} {
+    write_kit_histogram -corner $corner -cell $cell build/reports/$corner/$cell.kit
+  }
+  write_liberty -corner $corner -cell $cell -trial 1 build/trial/lib/$corner/$cell.lib
 }

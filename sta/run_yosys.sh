@@ -9,7 +9,7 @@ work=$root/build/sta
 script=$work/map_design.ys
 log=$work/map_design.log
 netlist=$work/small_design.mapped.v
-cell=sky130_fd_sc_hd__inv_2
+cells=(sky130_fd_sc_hd__inv_2 sky130_fd_io__top_gpiov2)
 
 # Set TMPDIR to /tmp to avoid an ABC hang seen in this environment.
 export TMPDIR=/tmp
@@ -56,11 +56,13 @@ if [[ ! -f $netlist ]]; then
   echo "run_yosys.sh: FAIL no mapped netlist $netlist"
   exit 1
 fi
-count=$(grep -c -E "^[[:space:]]*$cell[[:space:]]" "$netlist" || true)
-if [[ $count -eq 0 ]]; then
-  echo "run_yosys.sh: FAIL $netlist has no $cell instance"
-  failures=$((failures + 1))
-fi
+for cell in "${cells[@]}"; do
+  count=$(grep -c -E "^[[:space:]]*$cell[[:space:]]" "$netlist" || true)
+  if [[ $count -eq 0 ]]; then
+    echo "run_yosys.sh: FAIL $netlist has no $cell instance"
+    failures=$((failures + 1))
+  fi
+done
 if grep -q -F '\$' "$netlist"; then
   echo "run_yosys.sh: FAIL generic cells left unmapped in $netlist:"
   grep -n -F '\$' "$netlist"
@@ -75,4 +77,4 @@ fi
 if [[ $failures -ne 0 ]]; then
   exit 1
 fi
-echo "run_yosys.sh: PASS $count $cell instances in $netlist"
+echo "run_yosys.sh: PASS ${cells[*]} instantiated in $netlist"

@@ -42,7 +42,7 @@ Cell inverter_of(const std::string& pin_type) {
   output.kind = PortClass::Output;
   output.pin_type = pin_type;
   cell.ports = {input, output};
-  cell.arcs.push_back(Arc{"A", "Y", "negative_unate", Where{}});
+  cell.arcs.push_back(Arc{"A", "Y", "negative_unate", {}, "", "", Where{}});
   return cell;
 }
 
@@ -271,6 +271,33 @@ TEST_F(ConfigTest, ReadsRepositoryConfigurationAndInverter) {
   expect_grid(config.pin_type("hd_output").loads, {0.0005e-12, 0.012873e-12, 0.331431e-12});
 
   KitHeader kit = read_kit_header(config.condition("tt").kit_liberty.at("sky130_fd_sc_hd"));
+  EXPECT_NO_THROW(config.check_thresholds(cell, kit));
+}
+
+TEST_F(ConfigTest, UnclassifiedPadPortStopsTheRun) {
+  config.read_configuration(interp, "config/configure.tcl");
+  std::string kit = std::string(Tcl_GetVar(interp, "kit_lib", TCL_GLOBAL_ONLY)) + "/sky130_fd_io/spice/sky130_fd_io.spice";
+  try {
+    config.read_cell(interp, "sky130_fd_io__top_gpiov2", case_path("pad_unclassified.inst"));
+    FAIL() << "an unclassified pad port must stop the run";
+  } catch (const InputError& error) {
+    EXPECT_EQ(error.where().file, kit);
+    EXPECT_EQ(error.where().line, 7094);  // the pad's .SUBCKT line in the kit netlist
+    EXPECT_TRUE(mentions(error.what(), "IN_H")) << error.what();
+  }
+}
+
+TEST_F(ConfigTest, ReadsRepositoryPad) {
+  config.read_configuration(interp, "config/configure.tcl");
+  Tcl_SetVar(interp, "corner", "tt", TCL_GLOBAL_ONLY);
+  const Cell& cell = config.read_cell(interp, "sky130_fd_io__top_gpiov2", "config/sky130_fd_io__top_gpiov2.inst");
+  EXPECT_EQ(cell.subckt_ports.size(), 39u);
+  EXPECT_EQ(cell.prepared_edits, 1u);
+  EXPECT_EQ(cell.port("PAD")->pininfo, 'B');
+  EXPECT_EQ(cell.port("AMUXBUS_A")->tie_resistance, 1e6);
+  ASSERT_EQ(cell.arcs.size(), 2u);
+  EXPECT_EQ(cell.arcs[1].ties.size(), 2u);
+  KitHeader kit = read_kit_header(config.condition("tt").kit_liberty.at("sky130_fd_io"));
   EXPECT_NO_THROW(config.check_thresholds(cell, kit));
 }
 

@@ -137,7 +137,7 @@ TEST(Liberty, HeaderCopiesKitUnitsAndThresholds) {
   EXPECT_TRUE(has(lib, "voltage_map (\"VGND\", 0);"));
   EXPECT_TRUE(has(lib, "voltage_map (\"VPB\", 1.8);"));
   EXPECT_TRUE(has(lib, "voltage_map (\"VNB\", 0);"));
-  EXPECT_FALSE(has(lib, "TIE"));
+  EXPECT_FALSE(has(lib, "voltage_map (\"TIE\""));
 }
 
 TEST(Liberty, ConvertsSecondsAndFaradsToKitUnits) {
@@ -227,7 +227,12 @@ TEST(Liberty, PinsPowerPinsAndTiming) {
   EXPECT_TRUE(has(timing, "timing_type : combinational;"));
   for (const char* name : {"cell_rise (", "cell_fall (", "rise_transition (", "fall_transition ("})
     EXPECT_EQ(count(timing, name), 1u) << name;
-  EXPECT_FALSE(has(lib, "pin (\"TIE\")"));
+
+  // A tied mode pin is an input pin with no capacitance and no timing.
+  std::string tie = group(lib, "pin (\"TIE\")");
+  EXPECT_TRUE(has(tie, "direction : input;"));
+  EXPECT_FALSE(has(tie, "capacitance"));
+  EXPECT_FALSE(has(tie, "timing"));
 }
 
 TEST(Liberty, OneTemplatePerGrid) {

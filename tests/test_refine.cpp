@@ -91,3 +91,29 @@ TEST(Refine, WorstRanksByTheBoundNotThePercent) {
   EXPECT_EQ(worst_figure({miss, tiny}, options).table, "cell_fall");
   EXPECT_THROW(worst_figure({}, options), std::invalid_argument);
 }
+
+TEST(Refine, CentreMissSplitsOnlyWhatTheEdgesLeft) {
+  std::vector<double> slews = {1e-10, 3e-10};
+  std::vector<double> loads = {1e-15, 3e-15};
+  NldmArc tables = tables_from(slews, loads, {flat(100e-12), flat(100e-12), flat(100e-12), flat(100e-12)});
+  auto checks = check_points(slews, loads);
+  RefineOptions options;
+  size_t centre = checks.size() - 1;
+
+  // Centre alone: both axes
+  std::vector<NldmPointResult> simulated(checks.size(), flat(100e-12));
+  simulated[centre] = flat(110e-12);
+  std::vector<bool> split_slew(1, false), split_load(1, false);
+  compare_checks(tables, checks, simulated, options, split_slew, split_load);
+  EXPECT_TRUE(split_slew[0]);
+  EXPECT_TRUE(split_load[0]);
+
+  // Centre with a load-edge miss: the load axis only
+  simulated[2] = flat(110e-12);  // first load middle, at the first slew
+  ASSERT_EQ(checks[2].load_interval, 0);
+  ASSERT_EQ(checks[2].slew_interval, -1);
+  split_slew[0] = split_load[0] = false;
+  compare_checks(tables, checks, simulated, options, split_slew, split_load);
+  EXPECT_FALSE(split_slew[0]);
+  EXPECT_TRUE(split_load[0]);
+}

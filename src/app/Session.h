@@ -11,14 +11,24 @@
 
 #include "config/Config.h"
 #include "deck/NldmTable.h"
+#include "report/KitCompare.h"
 #include "spice/Runner.h"
 
 namespace cupring {
 
+// Own tables of one arc against the kit's, under both load conventions
+struct KitVerdict {
+  std::string key;  // plan:arc:CELL/FROM-TO/CORNER
+  std::vector<KitComparison> comparisons;
+  bool met = false;
+};
+
 struct CellRun {
   CellResult result;
   KitHeader header;
-  std::vector<ArcCharacterisation> arcs;
+  std::vector<ArcCharacterisation> arcs;  // arcs in the written Liberty
+  std::vector<KitVerdict> kit;
+  std::vector<NldmArc> missed;  // grid tables of arcs left out, for trial libraries only
 };
 
 class Session {
@@ -30,6 +40,7 @@ public:
   std::unique_ptr<Runner> runner;
   std::string deck_folder = "decks";
   RefineOptions refine;
+  double kit_bound_percent = 25.0;  // median against the kit's tables, plain netlist
 };
 
 // Registers read_configuration, read_cell, read_cell_list, characterise_nldm,

@@ -11,6 +11,7 @@
 #include <set>
 #include <sstream>
 
+#include "netlist/Prepare.h"
 #include "netlist/Subckt.h"
 #include "util/Text.h"
 
@@ -239,9 +240,10 @@ void Config::register_commands(Tcl_Interp* interp) {
                            "add_opc_grounds", "set_opc_temperature", "set_opc_kit_liberty"})
     Tcl_CreateObjCommand(interp, name, opc_command, glue, nullptr);
   Tcl_CreateObjCommand(interp, "pintype", pintype_command, glue, nullptr);
-  for (const char* name : {"set_netlist", "set_kit_library", "set_lef", "set_drive_resistance",
-                           "add_pin", "add_supply", "add_ground", "add_tie", "add_function",
-                           "add_arc"})
+  for (const char* name : {"set_netlist", "set_kit_library", "set_lef", "set_drive_resistance", "set_timing_window",
+                           "add_pin", "add_supply", "add_ground", "add_tie", "add_open",
+                           "add_function", "add_three_state", "add_arc", "add_capacitance",
+                           "prepare_netlist"})
     Tcl_CreateObjCommand(interp, name, cell_tcl_command, glue, nullptr);
 }
 
@@ -547,44 +549,127 @@ void Config::cell_command(const Where& at, const std::string& command,
     need(1, "set_drive_resistance OHMS");
     cell.drive_resistance = parse_number(at, args[0], "drive resistance");
     if (!(cell.drive_resistance > 0)) throw InputError(at, "drive resistance must be positive");
+  } else if (command == "set_timing_window") {
+    if (args.size() != 4) throw InputError(at, "usage: set_timing_window -intrinsic SECONDS -edge SECONDS");
+    for (size_t i = 0; i < args.size(); i += 2) {
+      double value = parse_number(at, args[i + 1], args[i]);
+      if (!(value > 0)) throw InputError(at, args[i] + " must be positive");
+      if (args[i] == "-intrinsic") cell.intrinsic_delay = value;
+      else if (args[i] == "-edge") cell.fastest_edge = value;
+      else throw InputError(at, "set_timing_window has no option " + args[i]);
+    }
   } else if (command == "add_pin") {
-    need(3, "add_pin PORT PINTYPE -input|-output");
+    need(3, "add_pin PORT PINTYPE -input|-output|-inout");
     if (!pin_types_.count(args[1])) throw InputError(at, "unknown pin type " + args[1]);
     Port port;
     port.name = args[0];
     port.pin_type = args[1];
     if (args[2] == "-input") port.kind = PortClass::Input;
     else if (args[2] == "-output") port.kind = PortClass::Output;
-    else throw InputError(at, "add_pin direction must be -input or -output, not " + args[2]);
+    else if (args[2] == "-inout") port.kind = PortClass::Inout;
+    else throw InputError(at, "add_pin direction must be -input, -output or -inout, not " + args[2]);
     add_port(port);
   } else if (command == "add_supply" || command == "add_ground" || command == "add_tie") {
-    need(2, (command + " PORT RAIL").c_str());
+    bool resistor = command == "add_tie" && args.size() == 4 && args[2] == "-resistance";
+    if (!resistor) need(2, (command + " PORT RAIL" + (command == "add_tie" ? " ?-resistance OHMS?" : "")).c_str());
     Port port;
     port.name = args[0];
     port.rail = args[1];
     port.kind = command == "add_supply" ? PortClass::Supply
               : command == "add_ground" ? PortClass::Ground : PortClass::Tie;
-    for (const auto& [name, condition] : conditions_)
-      if (!condition.rail(port.rail))
-        throw InputError(at, "rail " + port.rail + " is not in operating condition " + name);
+    if (resistor) {
+      port.tie_resistance = parse_number(at, args[3], "tie resistance");
+      if (!(port.tie_resistance > 0)) throw InputError(at, "tie resistance must be positive");
+    }
+    check_rail(at, port.rail);
     add_port(port);
+  } else if (command == "add_open") {
+    if (args.size() != 1 && !(args.size() == 3 && args[1] == "-rails"))
+      throw InputError(at, "usage: add_open PORT ?-rails {POWER GROUND}?");
+    Port port;
+    port.name = args[0];
+    port.kind = PortClass::Open;
+    if (args.size() == 3) {
+      auto rails = split_words(args[2]);
+      if (rails.size() != 2) throw InputError(at, "-rails takes a power and a ground rail");
+      check_rail(at, rails[0]);
+      check_rail(at, rails[1]);
+      port.power_rail = rails[0];
+      port.ground_rail = rails[1];
+    }
+    add_port(port);
+  } else if (command == "add_three_state") {
+    need(2, "add_three_state PIN ENABLE");
+    cell.three_states[args[0]] = args[1];
+  } else if (command == "add_capacitance") {
+    CapacitanceRequest request;
+    request.where = at;
+    if (args.size() != 2 && args.size() != 4) throw InputError(at, "usage: add_capacitance -pin PIN ?-tie {PIN RAIL ...}?");
+    for (size_t i = 0; i < args.size(); i += 2) {
+      if (args[i] == "-pin") request.pin = args[i + 1];
+      else if (args[i] == "-tie") request.ties = parse_ties(at, args[i + 1]);
+      else throw InputError(at, "add_capacitance has no option " + args[i]);
+    }
+    if (request.pin.empty()) throw InputError(at, "add_capacitance needs -pin");
+    cell.capacitance_requests.push_back(request);
+  } else if (command == "prepare_netlist") {
+    prepare_cell_netlist(at, cell, args);
   } else if (command == "add_function") {
     need(2, "add_function PORT EXPRESSION");
     cell.functions[args[0]] = args[1];
   } else if (command == "add_arc") {
-    if (args.size() != 6) throw InputError(at, "usage: add_arc -from PIN -to PIN -sense SENSE");
+    if (args.size() < 6 || args.size() % 2) throw InputError(at, "usage: add_arc -from PIN -to PIN -sense SENSE ?-tie {PIN RAIL ...}? ?-when WHEN? ?-kit_when WHEN?");
     Arc arc;
     arc.where = at;
     for (size_t i = 0; i < args.size(); i += 2) {
       if (args[i] == "-from") arc.from = args[i + 1];
       else if (args[i] == "-to") arc.to = args[i + 1];
       else if (args[i] == "-sense") arc.sense = args[i + 1];
+      else if (args[i] == "-tie") arc.ties = parse_ties(at, args[i + 1]);
+      else if (args[i] == "-kit_when") arc.kit_when = args[i + 1];
+      else if (args[i] == "-when") arc.when = args[i + 1];
       else throw InputError(at, "add_arc has no option " + args[i]);
     }
     if (arc.sense != "negative_unate" && arc.sense != "positive_unate")
       throw InputError(at, "sense must be negative_unate or positive_unate");
     cell.arcs.push_back(arc);
   }
+}
+
+std::vector<PinTie> Config::parse_ties(const Where& at, const std::string& text) const {
+  auto words = split_words(text);
+  if (words.empty() || words.size() % 2) throw InputError(at, "-tie takes pairs of PIN RAIL");
+  std::vector<PinTie> ties;
+  for (size_t i = 0; i < words.size(); i += 2) {
+    check_rail(at, words[i + 1]);
+    ties.push_back({words[i], words[i + 1]});
+  }
+  return ties;
+}
+
+void Config::check_rail(const Where& at, const std::string& rail) const {
+  for (const auto& [name, condition] : conditions_)
+    if (!condition.rail(rail)) throw InputError(at, "rail " + rail + " is not in operating condition " + name);
+}
+
+void Config::prepare_cell_netlist(const Where& at, Cell& cell, const std::vector<std::string>& args) {
+  std::string kit;
+  std::string model_file;
+  std::string output;
+  std::vector<std::string> models;
+  if (args.size() % 2) throw InputError(at, "usage: prepare_netlist -kit PATH -model_file PATH -models {NAME ...} -output PATH");
+  for (size_t i = 0; i < args.size(); i += 2) {
+    if (args[i] == "-kit") kit = args[i + 1];
+    else if (args[i] == "-model_file") model_file = args[i + 1];
+    else if (args[i] == "-models") models = split_words(args[i + 1]);
+    else if (args[i] == "-output") output = args[i + 1];
+    else throw InputError(at, "prepare_netlist has no option " + args[i]);
+  }
+  if (kit.empty() || model_file.empty() || output.empty() || models.empty())
+    throw InputError(at, "prepare_netlist needs -kit, -model_file, -models and -output");
+  PreparedNetlist prepared = prepare_netlist(kit, cell.name, model_file, models, output);
+  cell.netlist_path = prepared.path;
+  cell.prepared_edits = prepared.edits.size();
 }
 
 void Config::finish_cell(Cell& cell) const {
@@ -601,21 +686,53 @@ void Config::finish_cell(Cell& cell) const {
     if (!cell.port(name))
       throw InputError(header.file, header.line,
                        "port " + name + " of " + cell.name + " is not classified in " + cell.inst_path);
-  for (const auto& port : cell.ports) {
+  for (auto& port : cell.ports) {
     bool listed = false;
     for (const auto& name : header.ports) listed = listed || name == port.name;
     if (!listed) throw InputError(port.where, "port " + port.name + " is not on the .subckt line");
+    auto info = header.pininfo.find(port.name);
+    if (info == header.pininfo.end()) continue;
+    port.pininfo = info->second;
+    char wanted = port.kind == PortClass::Input ? 'I' : port.kind == PortClass::Output ? 'O'
+                : port.kind == PortClass::Inout ? 'B' : 0;
+    if (wanted && wanted != port.pininfo)
+      throw InputError(port.where, "port " + port.name + " is " + std::string(1, port.pininfo) +
+                                       " in *.PININFO of " + header.file);
+  }
+  auto check_ties = [&](const std::vector<PinTie>& ties, const std::string& driven, const Where& at) {
+    for (const auto& tie : ties) {
+      const Port* port = cell.port(tie.pin);
+      if (!port || !port->is_signal() || port->kind == PortClass::Output || tie.pin == driven)
+        throw InputError(at, "-tie names " + tie.pin + ", which is not another input pin");
+    }
+    for (const auto& port : cell.ports) {
+      if (port.kind != PortClass::Input || port.name == driven) continue;
+      bool tied = false;
+      for (const auto& tie : ties) tied = tied || tie.pin == port.name;
+      if (!tied) throw InputError(at, "input pin " + port.name + " needs a -tie level here");
+    }
+  };
+  for (const auto& request : cell.capacitance_requests) {
+    const Port* port = cell.port(request.pin);
+    if (!port || port->kind != PortClass::Input)
+      throw InputError(request.where, request.pin + " is not an input pin");
+    check_ties(request.ties, request.pin, request.where);
   }
   for (const auto& arc : cell.arcs) {
     const Port* from = cell.port(arc.from);
     const Port* to = cell.port(arc.to);
-    if (!from || from->kind != PortClass::Input) throw InputError(arc.where, arc.from + " is not an input pin");
-    if (!to || to->kind != PortClass::Output) throw InputError(arc.where, arc.to + " is not an output pin");
+    if (!from || (from->kind != PortClass::Input && from->kind != PortClass::Inout))
+      throw InputError(arc.where, arc.from + " is not an input pin");
+    if (!to || (to->kind != PortClass::Output && to->kind != PortClass::Inout))
+      throw InputError(arc.where, arc.to + " is not an output pin");
     if (!cell.functions.count(arc.to)) throw InputError(arc.where, arc.to + " has no add_function");
+    check_ties(arc.ties, arc.from, arc.where);
   }
-  for (const auto& port : cell.ports) {
-    if (port.kind != PortClass::Input && port.kind != PortClass::Output) continue;
+  for (auto& port : cell.ports) {
+    if (!port.is_signal()) continue;
     PinType type = pin_type(port.pin_type);
+    port.power_rail = type.logic_high_name;
+    port.ground_rail = type.logic_low_name;
     for (const auto& [name, condition] : conditions_)
       for (const auto* rail : {&type.logic_high_name, &type.logic_low_name})
         if (!condition.rail(*rail))

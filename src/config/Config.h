@@ -60,6 +60,9 @@ public:
 private:
   OperatingCondition& condition_at(const Where& at, const std::string& name);
   void finish_cell(Cell& cell) const;
+  std::vector<PinTie> parse_ties(const Where& at, const std::string& text) const;
+  void check_rail(const Where& at, const std::string& rail) const;
+  void prepare_cell_netlist(const Where& at, Cell& cell, const std::vector<std::string>& args);
   void resolve_into(const std::string& name, PinType& out,
                     std::vector<std::string>& chain) const;
 

@@ -91,20 +91,44 @@ struct KitHeader {
 };
 
 // Port classes of CELL.inst
-enum class PortClass { Input, Output, Supply, Ground, Tie };
+enum class PortClass { Input, Output, Inout, Supply, Ground, Tie, Open };
 
 struct Port {
   std::string name;
   PortClass kind = PortClass::Input;
   std::string pin_type;  // signal pins
   std::string rail;      // supplies, grounds and ties: rail name of the operating condition
+  double tie_resistance = 0.0;  // ties: 0 for a source, else a resistor to the rail
+  char pininfo = 0;             // I, O or B from *.PININFO, 0 when the netlist has none
+  std::string power_rail;       // signal pins: rails of their pin type
+  std::string ground_rail;
   Where where;
+
+  bool is_signal() const {
+    return kind == PortClass::Input || kind == PortClass::Output || kind == PortClass::Inout;
+  }
+};
+
+// Level of a signal pin held during one arc
+struct PinTie {
+  std::string pin;
+  std::string rail;
 };
 
 struct Arc {
   std::string from;
   std::string to;
-  std::string sense;  // negative_unate, positive_unate
+  std::string sense;     // negative_unate, positive_unate
+  std::vector<PinTie> ties;  // other signal inputs, held for this arc
+  std::string when;      // `when` written in Liberty; empty: from the ties
+  std::string kit_when;  // `when` of the kit's group to compare with, empty for none
+  Where where;
+};
+
+// Input capacitance measured on its own deck
+struct CapacitanceRequest {
+  std::string pin;
+  std::vector<PinTie> ties;
   Where where;
 };
 
@@ -117,9 +141,14 @@ struct Cell {
   std::string kit_library;                // e.g. sky130_fd_sc_hd
   std::string lef_path;                   // for the area
   double drive_resistance = 0.0;          // ohm, sizes the simulated window
+  double intrinsic_delay = 0.3e-9;        // seconds added to each edge's window
+  double fastest_edge = 5e-12;            // seconds, floor of the time step's edge
+  size_t prepared_edits = 0;              // instances re-pointed by prepare_netlist
   std::vector<Port> ports;
-  std::map<std::string, std::string> functions;  // output -> Liberty function
+  std::map<std::string, std::string> functions;    // output -> Liberty function
+  std::map<std::string, std::string> three_states; // output -> enable expression
   std::vector<Arc> arcs;
+  std::vector<CapacitanceRequest> capacitance_requests;
 
   const Port* port(const std::string& port_name) const;
 };
@@ -135,6 +164,7 @@ struct NldmArc {
   std::string related_pin;
   std::string pin;
   std::string timing_sense;
+  std::string when;
   NldmTable cell_rise;
   NldmTable cell_fall;
   NldmTable rise_transition;

@@ -7,6 +7,7 @@
 #include <cmath>
 #include <filesystem>
 
+#include "deck/Fixture.h"
 #include "deck/Template.h"
 #include "util/Text.h"
 #include "waveform/Driver.h"
@@ -23,24 +24,22 @@ struct Window {
   double step;
 };
 
-// Settling time after an edge, from the cell's drive resistance. The margin is
+// Settling time after an edge, from the cell's window settings. The margin is
 // wide on purpose: a window that is too short fails its measure, never
-// returns a wrong value.
+// returns a wrong value. The input ramp's corners are breakpoints, so the
+// step follows the output edge, at most the ramp, never below the cell's
+// fastest edge.
 Window window_of(const NldmSetup& setup, const PinType& input, const NldmPoint& point) {
+  const Cell& cell = *setup.cell;
   Window window;
   window.ramp = pwl_ramp_time(point.slew, setup.header->slew_derate_from_library,
                               input.logic_low_threshold, input.logic_high_threshold);
-  double tau = setup.cell->drive_resistance * point.load;
+  double tau = cell.drive_resistance * point.load;
   window.start = 50e-12;
-  window.half = window.ramp + 0.3e-9 + 12.0 * tau;
-  window.step = std::clamp(std::min(window.ramp, 1.4 * tau + 5e-12) / 40.0, 0.05e-12, 20e-12);
+  window.half = window.ramp + cell.intrinsic_delay + 12.0 * tau;
+  double edge = std::min(std::max(window.ramp, cell.fastest_edge), 1.4 * tau + cell.fastest_edge);
+  window.step = std::clamp(edge / 40.0, 0.05e-12, 20e-12);
   return window;
-}
-
-double rail_volts(const OperatingCondition& condition, const std::string& rail) {
-  const Rail* found = condition.rail(rail);
-  if (!found) throw InputError(condition.where, "no rail " + rail + " in " + condition.name);
-  return found->volts;
 }
 
 struct Levels {
@@ -88,16 +87,11 @@ RunRequest nldm_request(const NldmSetup& setup, const std::vector<NldmPoint>& po
   fields["edge_in_rise"] = negative ? "fall" : "rise";
   fields["edge_in_fall"] = negative ? "rise" : "fall";
 
-  std::string ports;
-  for (const auto& name : cell.subckt_ports) ports += (ports.empty() ? "" : " ") + name;
-  fields["ports"] = ports;
-
-  // Rails and ties
-  auto& rails = data.lists["rails"];
-  for (const auto& port : cell.ports) {
-    if (port.kind == PortClass::Input || port.kind == PortClass::Output) continue;
-    rails.push_back({{"port", port.name}, {"volts", format_number(rail_volts(condition, port.rail))}});
-  }
+  Fixture fixture = fixture_of(cell, condition, arc.ties);
+  fields["nodes"] = fixture.nodes;
+  fields["from_node"] = node_of(arc.from);
+  fields["to_node"] = node_of(arc.to);
+  data.lists["sources"] = fixture.sources;
 
   // Points
   RunRequest request;

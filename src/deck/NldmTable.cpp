@@ -62,6 +62,7 @@ std::vector<CheckFigure> compare_checks(const NldmArc& tables, const std::vector
                                         const RefineOptions& options, std::vector<bool>& split_slew,
                                         std::vector<bool>& split_load) {
   std::vector<CheckFigure> figures;
+  std::vector<const CheckPoint*> centre_misses;
   for (size_t k = 0; k < checks.size(); ++k) {
     const CheckPoint& check = checks[k];
     const NldmPointResult& sim = simulated.at(k);
@@ -70,6 +71,7 @@ std::vector<CheckFigure> compare_checks(const NldmArc& tables, const std::vector
         {"cell_fall", {&tables.cell_fall, sim.cell_fall}},
         {"rise_transition", {&tables.rise_transition, sim.rise_transition}},
         {"fall_transition", {&tables.fall_transition, sim.fall_transition}}};
+    bool missed = false;
     for (const auto& [name, entry] : rows) {
       CheckFigure figure;
       figure.table = name;
@@ -80,14 +82,46 @@ std::vector<CheckFigure> compare_checks(const NldmArc& tables, const std::vector
       figure.error_percent = 100.0 * (figure.table_value - figure.simulated) /
                              std::max(std::fabs(figure.simulated), 1e-30);
       figure.met = within_bound(figure.table_value, figure.simulated, options.percent, options.absolute);
-      if (!figure.met) {
-        if (check.slew_interval >= 0) split_slew.at(check.slew_interval) = true;
-        if (check.load_interval >= 0) split_load.at(check.load_interval) = true;
-      }
+      missed = missed || !figure.met;
       figures.push_back(figure);
     }
+    if (!missed) continue;
+    if (check.slew_interval >= 0 && check.load_interval >= 0) centre_misses.push_back(&check);
+    else if (check.slew_interval >= 0) split_slew.at(check.slew_interval) = true;
+    else split_load.at(check.load_interval) = true;
+  }
+
+  // A miss at a cell's centre splits only the axes its edges did not already
+  // split, and both when neither did.
+  for (const CheckPoint* check : centre_misses) {
+    if (split_slew.at(check->slew_interval) || split_load.at(check->load_interval)) continue;
+    split_slew.at(check->slew_interval) = true;
+    split_load.at(check->load_interval) = true;
   }
   return figures;
+}
+
+std::vector<NldmPoint> grid_points(const std::vector<double>& slews, const std::vector<double>& loads) {
+  std::vector<NldmPoint> grid;
+  for (double slew : slews)
+    for (double load : loads) grid.push_back({slew, load});
+  return grid;
+}
+
+RunRequest grid_request(const NldmSetup& setup, const std::vector<double>& slews, const std::vector<double>& loads) {
+  std::string tag = std::to_string(slews.size()) + "x" + std::to_string(loads.size());
+  return nldm_request(setup, grid_points(slews, loads), "grid " + tag);
+}
+
+std::string when_of(const Arc& arc, const OperatingCondition& condition) {
+  if (!arc.when.empty()) return arc.when;
+  std::string when;
+  for (const auto& tie : arc.ties) {
+    const Rail* rail = condition.rail(tie.rail);
+    if (!rail) throw InputError(arc.where, "no rail " + tie.rail + " in " + condition.name);
+    when += (when.empty() ? "" : " & ") + std::string(rail->volts > 0.0 ? "" : "!") + tie.pin;
+  }
+  return when;
 }
 
 CheckFigure worst_figure(const std::vector<CheckFigure>& figures, const RefineOptions& options) {
@@ -118,9 +152,7 @@ ArcCharacterisation characterise_arc(const NldmSetup& setup, Runner& runner,
 
   ArcCharacterisation out;
   for (int round = 1;; ++round) {
-    std::vector<NldmPoint> grid;
-    for (double slew : slews)
-      for (double load : loads) grid.push_back({slew, load});
+    std::vector<NldmPoint> grid = grid_points(slews, loads);
     auto checks = check_points(slews, loads);
     std::vector<NldmPoint> check_list;
     for (const auto& check : checks) check_list.push_back(check.point);
@@ -128,7 +160,7 @@ ArcCharacterisation characterise_arc(const NldmSetup& setup, Runner& runner,
     std::string tag = std::to_string(slews.size()) + "x" + std::to_string(loads.size());
     log << cell.name << " " << arc.from << "->" << arc.to << " round " << round << ": grid " << tag
         << ", " << checks.size() << " points between\n" << std::flush;
-    auto runs = runner.run_all({nldm_request(setup, grid, "grid " + tag),
+    auto runs = runner.run_all({grid_request(setup, slews, loads),
                                 nldm_request(setup, check_list, "between " + tag)});
     auto grid_results = nldm_results(setup, grid, runs[0]);
     auto check_results = nldm_results(setup, check_list, runs[1]);
@@ -164,6 +196,7 @@ ArcCharacterisation characterise_arc(const NldmSetup& setup, Runner& runner,
   out.arc.related_pin = arc.from;
   out.arc.pin = arc.to;
   out.arc.timing_sense = arc.sense;
+  out.arc.when = when_of(arc, *setup.condition);
   return out;
 }
 

@@ -36,6 +36,14 @@ struct ArcCharacterisation {
   CheckFigure worst;  // worst check point of the last round
 };
 
+// Grid deck of an arc; characterise_arc renders the same deck for its first
+// round, so running this one first leaves that round in the cache.
+RunRequest grid_request(const NldmSetup& setup, const std::vector<double>& slews, const std::vector<double>& loads);
+std::vector<NldmPoint> grid_points(const std::vector<double>& slews, const std::vector<double>& loads);
+
+// `when` of the arc's timing group, from the levels its other inputs are held at.
+std::string when_of(const Arc& arc, const OperatingCondition& condition);
+
 // Grids from the pin types, refined where a point between grid points misses
 // the bound. Splits the interval of each missed check at its geometric mean.
 ArcCharacterisation characterise_arc(const NldmSetup& setup, Runner& runner,

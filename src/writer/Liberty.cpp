@@ -88,8 +88,9 @@ private:
       std::string name = "arc " + arc.related_pin + " -> " + arc.pin;
       const Port* to = cell_.port(arc.pin);
       const Port* from = cell_.port(arc.related_pin);
-      if (!to || to->kind != PortClass::Output) fail(name + ": " + arc.pin + " is not an output of " + cell_.name);
-      if (!from || from->kind != PortClass::Input)
+      if (!to || (to->kind != PortClass::Output && to->kind != PortClass::Inout))
+        fail(name + ": " + arc.pin + " is not an output of " + cell_.name);
+      if (!from || (from->kind != PortClass::Input && from->kind != PortClass::Inout))
         fail(name + ": " + arc.related_pin + " is not an input of " + cell_.name);
       const std::string& sense = arc.timing_sense;
       if (sense != "positive_unate" && sense != "negative_unate" && sense != "non_unate")
@@ -105,6 +106,8 @@ private:
                          "rail " + port.rail + " of port " + port.name + " is not in corner " + corner_.name);
       if (port.kind == PortClass::Input && !capacitance(port.name))
         fail("no capacitance for input pin " + port.name);
+      if (port.kind == PortClass::Inout && cell_.three_states.count(port.name) && !capacitance(port.name))
+        fail("no capacitance for three-state pin " + port.name);
     }
   }
 
@@ -202,27 +205,49 @@ private:
       out_ << "    }\n";
     }
     for (const Port& port : cell_.ports) {
-      if (port.kind != PortClass::Input && port.kind != PortClass::Output) continue;
-      out_ << "    pin (\"" << port.name << "\") {\n";
-      if (port.kind == PortClass::Input) {
-        const PinCapacitance* c = capacitance(port.name);
-        out_ << "      direction : input;\n"
-             << "      capacitance : " << format_number((c->rise + c->fall) / 2.0 / kit_.capacitance_farads) << ";\n"
+      if (is_rail(port)) continue;
+      out_ << "    pin (\"" << port.name << "\") {\n"
+           << "      direction : " << direction(port) << ";\n";
+      const PinCapacitance* c = capacitance(port.name);
+      if (c)
+        out_ << "      capacitance : " << format_number((c->rise + c->fall) / 2.0 / kit_.capacitance_farads) << ";\n"
              << "      rise_capacitance : " << format_number(c->rise / kit_.capacitance_farads) << ";\n"
              << "      fall_capacitance : " << format_number(c->fall / kit_.capacitance_farads) << ";\n";
-      } else {
-        out_ << "      direction : output;\n";
-        auto function = cell_.functions.find(port.name);
-        if (function != cell_.functions.end()) out_ << "      function : \"" << function->second << "\";\n";
-        output_limits(port.name);
-      }
-      if (power) out_ << "      related_power_pin : \"" << power->name << "\";\n";
-      if (ground) out_ << "      related_ground_pin : \"" << ground->name << "\";\n";
+      auto function = cell_.functions.find(port.name);
+      if (function != cell_.functions.end()) out_ << "      function : \"" << function->second << "\";\n";
+      auto enable = cell_.three_states.find(port.name);
+      if (enable != cell_.three_states.end()) out_ << "      three_state : \"" << enable->second << "\";\n";
+      output_limits(port.name);
+      const Port* pin_power = related(PortClass::Supply, port.power_rail, power);
+      const Port* pin_ground = related(PortClass::Ground, port.ground_rail, ground);
+      if (pin_power) out_ << "      related_power_pin : \"" << pin_power->name << "\";\n";
+      if (pin_ground) out_ << "      related_ground_pin : \"" << pin_ground->name << "\";\n";
       for (const NldmArc& arc : result_.arcs)
-        if (port.kind == PortClass::Output && arc.pin == port.name) timing(arc);
+        if (arc.pin == port.name) timing(arc);
       out_ << "    }\n";
     }
     out_ << "  }\n";
+  }
+
+  // Liberty direction: signal pins by their class, mode pins and open pins by *.PININFO
+  static const char* direction(const Port& port) {
+    switch (port.kind) {
+      case PortClass::Input: return "input";
+      case PortClass::Output: return "output";
+      case PortClass::Inout: return "inout";
+      default: break;
+    }
+    if (port.pininfo == 'O') return "output";
+    if (port.pininfo == 'B') return "inout";
+    if (port.pininfo == 'I') return "input";
+    return port.kind == PortClass::Open ? "output" : "input";
+  }
+
+  // First rail port on the pin's own rail, else the cell's primary one
+  const Port* related(PortClass kind, const std::string& rail, const Port* fallback) const {
+    for (const Port& port : cell_.ports)
+      if (port.kind == kind && !is_body(port) && !rail.empty() && port.rail == rail) return &port;
+    return fallback;
   }
 
   void output_limits(const std::string& pin) {
@@ -247,6 +272,7 @@ private:
          << "        related_pin : \"" << arc.related_pin << "\";\n"
          << "        timing_sense : " << arc.timing_sense << ";\n"
          << "        timing_type : combinational;\n";
+    if (!arc.when.empty()) out_ << "        when : \"" << arc.when << "\";\n";
     table("cell_rise", arc.cell_rise);
     table("cell_fall", arc.cell_fall);
     table("rise_transition", arc.rise_transition);

@@ -1,0 +1,69 @@
+// ============================================================
+// KitCompare.cpp  Own NLDM tables against the kit's tables
+// ============================================================
+#include "report/KitCompare.h"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+#include "report/KitTable.h"
+
+namespace cupring {
+
+KitComparison compare_with_kit(const NldmArc& own, const NldmArc& kit, const std::string& convention,
+                               double kit_pin_capacitance) {
+  if (convention != "index" && convention != "physical")
+    throw std::invalid_argument("unknown convention " + convention + " (index or physical)");
+  double shift = convention == "physical" ? kit_pin_capacitance : 0.0;
+  const struct {
+    const char* name;
+    const NldmTable& own;
+    const NldmTable& kit;
+  } tables[] = {{"cell_rise", own.cell_rise, kit.cell_rise},
+                {"cell_fall", own.cell_fall, kit.cell_fall},
+                {"rise_transition", own.rise_transition, kit.rise_transition},
+                {"fall_transition", own.fall_transition, kit.fall_transition}};
+
+  KitComparison out;
+  out.convention = convention;
+  std::vector<double> errors;
+  for (const auto& t : tables) {
+    if (t.own.index_1.empty() || t.own.index_2.empty() || t.own.values.empty())
+      throw std::invalid_argument(std::string("own ") + t.name + " table is empty");
+    if (t.kit.index_1.empty() || t.kit.index_2.empty() || t.kit.values.empty())
+      throw std::invalid_argument(std::string("kit ") + t.name + " table is empty");
+    if (t.own.values.size() != t.own.index_1.size())
+      throw std::invalid_argument(std::string("own ") + t.name + " rows do not match index_1");
+    for (size_t i = 0; i < t.own.index_1.size(); ++i) {
+      if (t.own.values[i].size() != t.own.index_2.size())
+        throw std::invalid_argument(std::string("own ") + t.name + " row does not match index_2");
+      for (size_t j = 0; j < t.own.index_2.size(); ++j) {
+        KitEntry e;
+        e.table = t.name;
+        e.slew = t.own.index_1[i];
+        e.load = t.own.index_2[j];
+        e.kit_load = e.load + shift;
+        e.own = t.own.values[i][j];
+        e.kit = kit_lookup(t.kit, e.slew, e.kit_load);
+        if (e.kit == 0.0)
+          throw std::invalid_argument(std::string("kit ") + t.name + " is zero at a compared point");
+        e.error_percent = 100.0 * (e.own - e.kit) / e.kit;
+        errors.push_back(e.error_percent);
+        out.entries.push_back(e);
+      }
+    }
+  }
+  out.median_abs_percent = median_abs(errors);
+  return out;
+}
+
+double median_abs(std::vector<double> values) {
+  if (values.empty()) throw std::invalid_argument("median of no values");
+  for (double& v : values) v = std::fabs(v);
+  std::sort(values.begin(), values.end());
+  size_t n = values.size();
+  return n % 2 ? values[n / 2] : 0.5 * (values[n / 2 - 1] + values[n / 2]);
+}
+
+}  // namespace cupring

@@ -1,0 +1,41 @@
+// ============================================================
+// KitCompare.h  Own NLDM tables against the kit's tables
+// ============================================================
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "config/Model.h"
+
+namespace cupring {
+
+// One compared entry
+struct KitEntry {
+  std::string table;  // cell_rise, cell_fall, rise_transition, fall_transition
+  double slew = 0.0;  // seconds
+  double load = 0.0;  // farads, the own table's index (external load)
+  double kit_load = 0.0;  // farads, where the kit table was read
+  double own = 0.0;
+  double kit = 0.0;
+  double error_percent = 0.0;  // 100 (own - kit) / kit
+};
+
+struct KitComparison {
+  std::string convention;  // "index" or "physical"
+  std::vector<KitEntry> entries;
+  double median_abs_percent = 0.0;
+};
+
+// Compares every entry of the own four tables with the kit's. Convention
+// "index" reads the kit at the own index value; "physical" reads it at the
+// own index plus `kit_pin_capacitance` (the kit's own capacitance of the
+// driven pin, which its index includes). Throws std::invalid_argument on an
+// empty table or a kit value of zero.
+KitComparison compare_with_kit(const NldmArc& own, const NldmArc& kit, const std::string& convention,
+                               double kit_pin_capacitance);
+
+// Median of |values|; throws std::invalid_argument when empty.
+double median_abs(std::vector<double> values);
+
+}  // namespace cupring

@@ -1,0 +1,21 @@
+/* Made-up kit Liberty for test_kit_table: index_2 of cell_fall repeats a value */
+library ("bad") {
+  time_unit : "1ns";
+  capacitive_load_unit(1, "pf");
+  cell ("c") {
+    pin (Y) {
+      timing () {
+        related_pin : "A";
+        cell_rise ("t") { index_1("1, 2"); index_2("1, 2"); values("1, 2", "3, 4"); }
+        cell_fall ("t") {
+          index_1("1, 2");
+          index_2("1, 1");
+          values("1, 2", "3, 4");
+        }
+        rise_transition ("t") { index_1("1, 2"); index_2("1, 2"); values("1, 2", "3, 4"); }
+        fall_transition ("t") { index_1("1, 2"); index_2("1, 2"); values("1, 2", "3, 4"); }
+      }
+
+    }
+  }
+}

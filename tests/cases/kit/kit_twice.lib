@@ -1,0 +1,20 @@
+/* Made-up kit Liberty for test_kit_table: the timing group of Y from A is present twice */
+library ("bad") {
+  time_unit : "1ns";
+  capacitive_load_unit(1, "pf");
+  cell ("c") {
+    pin (Y) {
+      timing () {
+        related_pin : "A";
+        cell_rise ("t") { index_1("1, 2"); index_2("1, 2"); values("1, 2", "3, 4"); }
+        cell_fall ("t") { index_1("1, 2"); index_2("1, 2"); values("1, 2", "3, 4"); }
+        rise_transition ("t") { index_1("1, 2"); index_2("1, 2"); values("1, 2", "3, 4"); }
+        fall_transition ("t") { index_1("1, 2"); index_2("1, 2"); values("1, 2", "3, 4"); }
+      }
+      timing () {
+        related_pin : "A";
+        cell_fall ("t") { index_1("1, 2"); index_2("1, 2"); values("1, 2", "3, 4"); }
+      }
+    }
+  }
+}
