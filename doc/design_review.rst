@@ -8,8 +8,8 @@ Cupring design review table
 Cupring characterises the sky130 GPIO pad (sky130_fd_io__top_gpiov2) and the hd
 inverter sky130_fd_sc_hd__inv_2 with ngspice, fits a current-source model to each
 arc, writes NLDM Liberty and predicts the period of a ring of three pads and the
-inverter. What is built now is the walking skeleton, which characterises
-sky130_fd_sc_hd__inv_2 at tt and writes NLDM only.
+inverter. What is built now characterises sky130_fd_sc_hd__inv_2 and the pad at tt
+and writes NLDM only.
 
 This table holds every finding of the "Design review of the Cupring architecture"
 together with its fix and the test or run that covers it. Severities are those given
@@ -66,10 +66,10 @@ architecture" are listed below.
        one ngspice process per table with ``alter``, and stop time and step follow
        from slew and transition. max_transition and max_capacitance are stated at
        the largest point, and the whole grid runs in ``make full`` (3.4).
-     - The CI sample of 3 x 3 kit index points for the inverter at tt. All points
-       of one table run in one ngspice process with ``alter``, with stop time and step
-       from slew and load. The measured CI time is in doc/budget.rst. The pad's
-       sample is built by the pad issue.
+     - The CI sample of 3 x 3 kit index points for the inverter and both pad arcs
+       at tt. All points of one table run in one ngspice process with ``alter``,
+       with stop time and step from slew and load. The measured CI time is in
+       doc/budget.rst.
    * - DR-4
      - high
      - The kit's pad load index includes the PAD pin's own 1.117 pF. The plain
@@ -83,8 +83,10 @@ architecture" are listed below.
        (3.4, 8.2). Probes of the 3 x 3 sample gave medians of
        25.7 % (OUT to PAD) and 29 % (PAD to IN), so a study of the kit's C-extracted
        layout comes before any change of netlist.
-     - Pad issue, with the measured median at tt, and the extracted-pad study.
-       Stands on signoff/pending until then.
+     - The pad's own kit comparison at tt under both conventions
+       (doc/pad_at_tt.rst): OUT to PAD misses (25.6 % and 28.2 %) and stands on
+       signoff/pending, PAD to IN is written (20.5 %). The extracted-pad study
+       stands on signoff/pending.
    * - DR-5
      - high
      - One latency per edge cannot follow the kit's slew dependence (about 7 % worst
@@ -165,9 +167,11 @@ architecture" are listed below.
        The comparison of the pad with the kit's tables stands in as the accuracy
        gate. The probe took 8.3 min for one 2 x 2 table at one corner, so CI signs
        off a tt sample and ``make full`` the three corners (8.2, 9).
-     - The inverter's signoff/cupring.toml is built and ``signoff run`` gates CI. The
-       pad's ``netlist`` key and ``step_ns`` come with the pad issue and stand as a
-       pending row until then.
+     - signoff/cupring.toml holds both cells, the pad with ``netlist``, ``bias``,
+       ``fixture`` and ``step_ns``, and ``signoff run`` gates CI. The
+       high-impedance step still fails at step_ns 60 and 2000, because signoff's
+       pull leaves PAD near 1 V, so it stands as a 'tool:' row with
+       tests/test_pad_states.cpp in its place (doc/pad_at_tt.rst).
 
 3 Findings of the second round
 ==============================

@@ -74,6 +74,11 @@ protected:
 
   void read_good() { config.read_configuration(interp, case_path("good.tcl")); }
 
+  void expect_error(const std::function<void()>& read, const std::string& file, int line, const std::string& word) {
+    std::string message = error_at(read, file, line);
+    EXPECT_NE(message.find(word), std::string::npos) << message;
+  }
+
   std::string cell_error(const std::string& inst, const std::string& file, int line) {
     read_good();
     return error_at([&] { config.read_cell(interp, "inv_test", case_path(inst)); }, file, line);
@@ -272,6 +277,50 @@ TEST_F(ConfigTest, ReadsRepositoryConfigurationAndInverter) {
 
   KitHeader kit = read_kit_header(config.condition("tt").kit_liberty.at("sky130_fd_sc_hd"));
   EXPECT_NO_THROW(config.check_thresholds(cell, kit));
+}
+
+TEST_F(ConfigTest, ThreeStateBufferReads) {
+  read_good();
+  const Cell& cell = config.read_cell(interp, "tribuf", case_path("tribuf_good.inst"));
+  EXPECT_EQ(cell.port("PAD")->kind, PortClass::Inout);
+  EXPECT_EQ(cell.port("PAD")->pininfo, 'B');
+  EXPECT_EQ(cell.port("MODE")->pininfo, 'I');
+  EXPECT_DOUBLE_EQ(cell.port("MODE")->tie_resistance, 1e6);
+  EXPECT_EQ(cell.three_states.at("PAD"), "EN");
+  ASSERT_EQ(cell.arcs[0].ties.size(), 1u);
+  EXPECT_EQ(cell.arcs[0].ties[0].pin, "EN");
+  ASSERT_EQ(cell.capacitance_requests.size(), 1u);
+  EXPECT_EQ(cell.capacitance_requests[0].pin, "EN");
+}
+
+TEST_F(ConfigTest, ArcLeavingAnInputWithoutALevelFails) {
+  read_good();
+  expect_error([&] { config.read_cell(interp, "tribuf", case_path("tribuf_untied.inst")); },
+               case_path("tribuf_untied.inst"), 13, "EN");
+}
+
+TEST_F(ConfigTest, ArcHoldingItsOwnOutputFails) {
+  read_good();
+  expect_error([&] { config.read_cell(interp, "tribuf", case_path("tribuf_tie_output.inst")); },
+               case_path("tribuf_tie_output.inst"), 13, "PAD");
+}
+
+TEST_F(ConfigTest, DirectionAgainstPininfoFails) {
+  read_good();
+  expect_error([&] { config.read_cell(interp, "tribuf", case_path("tribuf_wrong_direction.inst")); },
+               case_path("tribuf_wrong_direction.inst"), 7, "PININFO");
+}
+
+TEST_F(ConfigTest, TieOfNoResistanceFails) {
+  read_good();
+  expect_error([&] { config.read_cell(interp, "tribuf", case_path("tribuf_zero_resistance.inst")); },
+               case_path("tribuf_zero_resistance.inst"), 8, "resistance");
+}
+
+TEST_F(ConfigTest, GarbledPininfoFails) {
+  read_good();
+  expect_error([&] { config.read_cell(interp, "tribuf", case_path("tribuf_bad_pininfo.inst")); },
+               case_path("tribuf_bad_pininfo.spice"), 3, "PININFO");
 }
 
 TEST_F(ConfigTest, UnclassifiedPadPortStopsTheRun) {

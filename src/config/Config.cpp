@@ -582,6 +582,12 @@ void Config::cell_command(const Where& at, const std::string& command,
       if (!(port.tie_resistance > 0)) throw InputError(at, "tie resistance must be positive");
     }
     check_rail(at, port.rail);
+
+    // A mode pin tied high is taken to belong to the domain of its rail.
+    if (port.kind == PortClass::Tie)
+      for (const auto& [name, condition] : conditions_)
+        for (const auto& rail : condition.supplies)
+          if (rail.name == port.rail) port.power_rail = port.rail;
     add_port(port);
   } else if (command == "add_open") {
     if (args.size() != 1 && !(args.size() == 3 && args[1] == "-rails"))
@@ -699,10 +705,11 @@ void Config::finish_cell(Cell& cell) const {
       throw InputError(port.where, "port " + port.name + " is " + std::string(1, port.pininfo) +
                                        " in *.PININFO of " + header.file);
   }
-  auto check_ties = [&](const std::vector<PinTie>& ties, const std::string& driven, const Where& at) {
+  auto check_ties = [&](const std::vector<PinTie>& ties, const std::string& driven, const std::string& output,
+                        const Where& at) {
     for (const auto& tie : ties) {
       const Port* port = cell.port(tie.pin);
-      if (!port || !port->is_signal() || port->kind == PortClass::Output || tie.pin == driven)
+      if (!port || !port->is_signal() || port->kind == PortClass::Output || tie.pin == driven || tie.pin == output)
         throw InputError(at, "-tie names " + tie.pin + ", which is not another input pin");
     }
     for (const auto& port : cell.ports) {
@@ -716,7 +723,7 @@ void Config::finish_cell(Cell& cell) const {
     const Port* port = cell.port(request.pin);
     if (!port || port->kind != PortClass::Input)
       throw InputError(request.where, request.pin + " is not an input pin");
-    check_ties(request.ties, request.pin, request.where);
+    check_ties(request.ties, request.pin, "", request.where);
   }
   for (const auto& arc : cell.arcs) {
     const Port* from = cell.port(arc.from);
@@ -726,7 +733,7 @@ void Config::finish_cell(Cell& cell) const {
     if (!to || (to->kind != PortClass::Output && to->kind != PortClass::Inout))
       throw InputError(arc.where, arc.to + " is not an output pin");
     if (!cell.functions.count(arc.to)) throw InputError(arc.where, arc.to + " has no add_function");
-    check_ties(arc.ties, arc.from, arc.where);
+    check_ties(arc.ties, arc.from, arc.to, arc.where);
   }
   for (auto& port : cell.ports) {
     if (!port.is_signal()) continue;

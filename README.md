@@ -2,7 +2,9 @@
 
 Cupring characterises the sky130 GPIO pad (sky130_fd_io__top_gpiov2) and the hd
 inverter sky130_fd_sc_hd__inv_2 with ngspice 45 and writes NLDM Liberty that
-OpenSTA and Yosys read. It is one C++17 program, `cupring`, with an embedded
+OpenSTA and Yosys read. The pad is simulated from a prepared copy of the kit
+netlist (doc/pad_netlist.rst), and its arcs are compared with the kit's own
+tables before they are written (doc/pad_at_tt.rst). It is one C++17 program, `cupring`, with an embedded
 Tcl 8.6 interpreter that runs flow scripts from flows/. The configuration
 (config/configure.tcl and one CELL.inst a cell) follows the scheme of
 "SiliconSmart Basics: Understanding the Basic Files and Commands (Part 1)",
@@ -19,7 +21,9 @@ packages of scripts/install-deps.sh, the CMake build) before they run.
 | `make test` | runs `make lib`, then every test under ctest (GoogleTest, and the written Liberty through OpenSTA and Yosys) |
 
 CI runs `bash .ci/run`, which calls `make test`, prints signoff/pending and runs
-`signoff run signoff/cupring.toml` whole.
+`signoff run signoff/cupring.toml` whole. signoff/cupring-trial.toml is not run
+in CI: it times signoff on build/trial/lib, which also holds the arcs that miss
+the kit bound.
 
 ## 2 Tools the project needs
 
