@@ -355,8 +355,10 @@ The status of each case and the part that will build its rule are listed below.
      - built by
    * - 1
      - PAD capacitance counted twice by OpenSTA
-     - not built yet
-     - pad issue, with the pin capacitance from the writer issue
+     - still open, listed
+     - the pad's tables are indexed by external load, as the pad issue asked, and
+       no arc driving PAD is written yet (OUT to PAD misses the kit bound); the
+       rule comes with the first written OUT to PAD arc
    * - 2
      - timed-path gate without pad arcs
      - not built yet
@@ -371,5 +373,7 @@ The status of each case and the part that will build its rule are listed below.
      - energy issue
    * - 5
      - signoff time with both pad arcs
-     - not built yet
-     - pad issue
+     - measured
+     - signoff/cupring-trial.toml on a library that also holds OUT to PAD took
+       6.2 min, 370 s of it in the logic check, and simulated no pad arc
+       (doc/budget.rst)

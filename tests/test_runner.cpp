@@ -137,6 +137,26 @@ TEST(Runner, KeyChangesWhenAnIncludedFileChangesByOneByte) {
   EXPECT_NE(runner.cache_key(request), after);
 }
 
+TEST(Runner, RelativeIncludesStartFromTheRequestFolder) {
+  std::string folder = scratch("relative");
+  write_file(folder + "/divider.spice", "r1 in out 1k\nr2 out 0 3k\n");
+  RunRequest request;
+  request.name = "relative";
+  request.folder = folder;
+  request.measures = {"ratio"};
+  request.deck = "* relative include\n.include 'divider.spice'\nvin in 0 1\n.control\nop\n"
+                 "let ratio = v(out)\nprint ratio\nquit\n.endc\n.end\n";
+  Runner runner(folder + "/runs");
+  EXPECT_NEAR(runner.run_all({request})[0].values.at("ratio"), 0.75, 1e-9);
+
+  // Moving the project keeps the key, because the deck names files relatively.
+  std::string moved = scratch("relative_moved");
+  write_file(moved + "/divider.spice", "r1 in out 1k\nr2 out 0 3k\n");
+  RunRequest copy = request;
+  copy.folder = moved;
+  EXPECT_EQ(runner.cache_key(copy), runner.cache_key(request));
+}
+
 TEST(Includes, FollowsLibAndRelativeNames) {
   std::string folder = scratch("includes");
   fs::create_directories(folder + "/models");

@@ -44,7 +44,7 @@ RunRequest capacitance_request(const CapacitanceSetup& setup) {
   fields["corner"] = setup.condition->name;
   fields["model_lib"] = setup.condition->lib_path;
   fields["model_section"] = setup.condition->lib_section;
-  fields["netlist"] = std::filesystem::absolute(cell.netlist_path).string();
+  fields["netlist"] = cell.netlist_path;
   fields["temperature"] = format_number(setup.condition->temperature);
   Fixture fixture = fixture_of(cell, *setup.condition, request.ties);
   data.lists["sources"] = fixture.sources;

@@ -74,7 +74,7 @@ RunRequest nldm_request(const NldmSetup& setup, const std::vector<NldmPoint>& po
   fields["label"] = label;
   fields["model_lib"] = condition.lib_path;
   fields["model_section"] = condition.lib_section;
-  fields["netlist"] = std::filesystem::absolute(cell.netlist_path).string();
+  fields["netlist"] = cell.netlist_path;
   fields["temperature"] = format_number(condition.temperature);
   fields["input_low"] = format_number(in.low);
   fields["input_high"] = format_number(in.high);

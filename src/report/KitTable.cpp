@@ -4,125 +4,18 @@
 #include "report/KitTable.h"
 
 #include <cctype>
-#include <cmath>
-#include <cstdlib>
 #include <fstream>
 #include <map>
 #include <sstream>
 #include <stdexcept>
 #include <vector>
 
+#include "util/Liberty.h"
 #include "util/Text.h"
 
 namespace cupring {
 
 namespace {
-
-struct Token {
-  enum Kind { Word, String, Punct, End } kind = End;
-  std::string text;
-  int line = 0;
-  bool new_line = false;  // a line break (not a continuation) precedes it
-};
-
-// Liberty tokens of a whole file held in memory: names, strings, ( ) { } : ; ,
-// with /* */ comments and backslash-newline continuations skipped.
-class Lexer {
-public:
-  Lexer(const std::string& path, const std::string& text) : path_(path), text_(text) {}
-
-  Token next() {
-    bool new_line = false;
-    for (;;) {
-      if (pos_ >= text_.size()) return Token{Token::End, "", line_, true};
-      char c = text_[pos_];
-      if (c == '\n') {
-        ++line_;
-        ++pos_;
-        new_line = true;
-      } else if (std::isspace(static_cast<unsigned char>(c))) {
-        ++pos_;
-      } else if (c == '\\' && continuation(pos_ + 1)) {
-        continue;  // continuation() moved past the line break
-      } else if (c == '/' && pos_ + 1 < text_.size() && text_[pos_ + 1] == '*') {
-        size_t end = text_.find("*/", pos_ + 2);
-        if (end == std::string::npos) throw InputError(path_, line_, "unterminated comment");
-        int breaks = count_breaks(pos_, end);
-        line_ += breaks;
-        if (breaks > 0) new_line = true;
-        pos_ = end + 2;
-      } else {
-        break;
-      }
-    }
-    Token tok;
-    tok.line = line_;
-    tok.new_line = new_line;
-    char c = text_[pos_];
-    if (c == '"') {
-      tok.kind = Token::String;
-      tok.text = read_string();
-    } else if (is_punct(c)) {
-      tok.kind = Token::Punct;
-      tok.text = std::string(1, c);
-      ++pos_;
-    } else {
-      tok.kind = Token::Word;
-      size_t start = pos_;
-      while (pos_ < text_.size() && !std::isspace(static_cast<unsigned char>(text_[pos_])) &&
-             !is_punct(text_[pos_]) && text_[pos_] != '"' && text_[pos_] != '\\' &&
-             text_.compare(pos_, 2, "/*") != 0)
-        ++pos_;
-      if (pos_ == start) {  // a stray backslash
-        tok.kind = Token::Punct;
-        ++pos_;
-      }
-      tok.text = text_.substr(start, pos_ - start);
-    }
-    return tok;
-  }
-
-private:
-  static bool is_punct(char c) { return c == '(' || c == ')' || c == '{' || c == '}' || c == ':' || c == ';' || c == ','; }
-
-  int count_breaks(size_t from, size_t to) const {
-    int n = 0;
-    for (size_t i = from; i < to; ++i) n += text_[i] == '\n';
-    return n;
-  }
-
-  // After a backslash at from - 1: when only blanks follow up to the line
-  // break, moves past the break and returns true.
-  bool continuation(size_t from) {
-    size_t i = from;
-    while (i < text_.size() && (text_[i] == ' ' || text_[i] == '\t' || text_[i] == '\r')) ++i;
-    if (i < text_.size() && text_[i] != '\n') return false;
-    pos_ = i < text_.size() ? i + 1 : i;
-    if (i < text_.size()) ++line_;
-    return true;
-  }
-
-  std::string read_string() {
-    int start = line_;
-    std::string text;
-    ++pos_;
-    for (;;) {
-      if (pos_ >= text_.size() || text_[pos_] == '\n') throw InputError(path_, start, "unterminated string");
-      char c = text_[pos_++];
-      if (c == '"') return text;
-      if (c == '\\') {
-        if (!continuation(pos_) && pos_ < text_.size()) text += text_[pos_++];
-        continue;
-      }
-      text += c;
-    }
-  }
-
-  std::string path_;
-  const std::string& text_;
-  size_t pos_ = 0;
-  int line_ = 1;
-};
 
 struct Attr {
   std::string name;
@@ -161,19 +54,19 @@ public:
   // Reads the library header and the wanted cell, stopping when it closes.
   Library read(const std::string& cell) {
     Library lib;
-    if (tok_.kind != Token::Word || tok_.text != "library")
-      fail(tok_.line, "expected library group, found " + describe(tok_));
+    if (tok_.kind != LibertyToken::Word || tok_.text != "library")
+      fail(tok_.line, "expected library group, found " + tok_.describe());
     lib.line = tok_.line;
     advance();
     arguments("library");
     expect("{");
     for (;;) {
-      if (is("}") || tok_.kind == Token::End) return lib;
+      if (is("}") || tok_.kind == LibertyToken::End) return lib;
       if (is(";")) {
         advance();
         continue;
       }
-      Token name = take_name();
+      LibertyToken name = take_name();
       if (is(":")) {
         Attr attr = simple(name);
         if (name.text == "time_unit") lib.time_unit = attr;
@@ -202,33 +95,27 @@ public:
 private:
   [[noreturn]] void fail(int line, const std::string& message) const { throw InputError(path_, line, message); }
 
-  static std::string describe(const Token& tok) {
-    if (tok.kind == Token::End) return "end of file";
-    if (tok.kind == Token::String) return "string \"" + tok.text + "\"";
-    return "'" + tok.text + "'";
-  }
-
-  bool is(const char* punct) const { return tok_.kind == Token::Punct && tok_.text == punct; }
+  bool is(const char* punct) const { return tok_.kind == LibertyToken::Punct && tok_.text == punct; }
   void advance() { tok_ = lex_.next(); }
 
   void expect(const char* punct) {
-    if (!is(punct)) fail(tok_.line, std::string("expected '") + punct + "', found " + describe(tok_));
+    if (!is(punct)) fail(tok_.line, std::string("expected '") + punct + "', found " + tok_.describe());
     advance();
   }
 
-  Token take_name() {
-    if (tok_.kind != Token::Word) fail(tok_.line, "expected a name, found " + describe(tok_));
-    Token name = tok_;
+  LibertyToken take_name() {
+    if (tok_.kind != LibertyToken::Word) fail(tok_.line, "expected a name, found " + tok_.describe());
+    LibertyToken name = tok_;
     advance();
-    if (!is(":") && !is("(")) fail(tok_.line, "expected ':' or '(' after " + name.text + ", found " + describe(tok_));
+    if (!is(":") && !is("(")) fail(tok_.line, "expected ':' or '(' after " + name.text + ", found " + tok_.describe());
     return name;
   }
 
   // name : value ;  (the semicolon may be left out at the end of a line)
-  Attr simple(const Token& name) {
+  Attr simple(const LibertyToken& name) {
     advance();
     Attr attr{name.text, {}, {}, name.line};
-    while ((tok_.kind == Token::Word || tok_.kind == Token::String) && (attr.values.empty() || !tok_.new_line)) {
+    while ((tok_.kind == LibertyToken::Word || tok_.kind == LibertyToken::String) && (attr.values.empty() || !tok_.new_line)) {
       attr.values.push_back(tok_.text);
       attr.lines.push_back(tok_.line);
       advance();
@@ -251,19 +138,19 @@ private:
         advance();
         continue;
       }
-      if (tok_.kind != Token::Word && tok_.kind != Token::String)
-        fail(tok_.line, "unterminated argument list of " + name + ", found " + describe(tok_));
+      if (tok_.kind != LibertyToken::Word && tok_.kind != LibertyToken::String)
+        fail(tok_.line, "unterminated argument list of " + name + ", found " + tok_.describe());
       attr.values.push_back(tok_.text);
       attr.lines.push_back(tok_.line);
       advance();
     }
   }
 
-  void end_statement(const Token& name) {
+  void end_statement(const LibertyToken& name) {
     if (is(";"))
       advance();
     else if (!(tok_.new_line || is("}")))
-      fail(tok_.line, "expected ';' after " + name.text + ", found " + describe(tok_));
+      fail(tok_.line, "expected ';' after " + name.text + ", found " + tok_.describe());
   }
 
   // Statements up to the closing brace; kept in `group` unless it is null.
@@ -277,8 +164,8 @@ private:
         advance();
         continue;
       }
-      if (tok_.kind == Token::End) fail(open_line, "group is not closed before end of file");
-      Token name = take_name();
+      if (tok_.kind == LibertyToken::End) fail(open_line, "group is not closed before end of file");
+      LibertyToken name = take_name();
       if (is(":")) {
         Attr attr = simple(name);
         if (group) group->attrs.push_back(std::move(attr));
@@ -299,33 +186,9 @@ private:
   }
 
   std::string path_;
-  Lexer lex_;
-  Token tok_;
+  LibertyLexer lex_;
+  LibertyToken tok_;
 };
-
-bool parse_number(const std::string& text, double& value) {
-  if (text.empty()) return false;
-  char* end = nullptr;
-  value = std::strtod(text.c_str(), &end);
-  return end == text.c_str() + text.size() && std::isfinite(value);
-}
-
-// "1ns" -> 1e-9 with base "s"; "pf" -> 1e-12 with base "f"
-bool unit_value(std::string text, const std::string& base, double& value) {
-  text = lower(trim(text));
-  size_t split = 0;
-  while (split < text.size() && (std::isdigit(static_cast<unsigned char>(text[split])) || text[split] == '.')) ++split;
-  double scale = 1.0;
-  if (split > 0 && !parse_number(text.substr(0, split), scale)) return false;
-  static const std::map<std::string, double> prefixes = {{"", 1.0},    {"m", 1e-3},  {"u", 1e-6},
-                                                         {"n", 1e-9},  {"p", 1e-12}, {"f", 1e-15}};
-  std::string unit = text.substr(split);
-  if (unit.size() < base.size() || unit.compare(unit.size() - base.size(), base.size(), base) != 0) return false;
-  auto it = prefixes.find(unit.substr(0, unit.size() - base.size()));
-  if (it == prefixes.end() || scale <= 0.0) return false;
-  value = scale * it->second;
-  return true;
-}
 
 // Blanks removed and one pair of enclosing parentheses dropped.
 std::string normal_when(const std::string& when) {
@@ -421,7 +284,7 @@ private:
     std::string item;
     while (std::getline(in, item, ',')) {
       double value = 0.0;
-      if (!parse_number(trim(item), value)) fail(line, what + " holds a non-number: '" + trim(item) + "'");
+      if (!liberty_number(trim(item), value)) fail(line, what + " holds a non-number: '" + trim(item) + "'");
       values.push_back(value * scale);
     }
     if (values.empty()) fail(line, what + " is empty");
@@ -458,12 +321,12 @@ KitCell load_kit_cell(const std::string& path, const std::string& cell) {
 
   double cap_unit = 0.0, cap_scale = 0.0;
   if (lib.time_unit.values.empty()) throw InputError(path, lib.line, "library has no time_unit before cell " + cell);
-  if (lib.time_unit.values.size() != 1 || !unit_value(lib.time_unit.values[0], "s", out.time))
+  if (lib.time_unit.values.size() != 1 || !liberty_unit(lib.time_unit.values[0], "s", out.time))
     throw InputError(path, lib.time_unit.line, "unknown time_unit " + joined(&lib.time_unit));
   const Attr& cu = lib.capacitive_load_unit;
   if (cu.values.empty()) throw InputError(path, lib.line, "library has no capacitive_load_unit before cell " + cell);
-  if (cu.values.size() != 2 || !parse_number(cu.values[0], cap_scale) || cap_scale <= 0.0 ||
-      !unit_value(cu.values[1], "f", cap_unit))
+  if (cu.values.size() != 2 || !liberty_number(cu.values[0], cap_scale) || cap_scale <= 0.0 ||
+      !liberty_unit(cu.values[1], "f", cap_unit))
     throw InputError(path, cu.line, "unknown capacitive_load_unit " + joined(&cu));
   out.cap = cap_scale * cap_unit;
   return out;
@@ -479,7 +342,7 @@ double read_kit_pin_capacitance(const std::string& path, const std::string& cell
   const Attr* attr = pins[0]->attr("capacitance");
   double value = 0.0;
   if (!attr) throw InputError(path, pins[0]->line, "pin " + pin + " has no capacitance");
-  if (attr->values.size() != 1 || !parse_number(attr->values[0], value) || !(value > 0.0))
+  if (attr->values.size() != 1 || !liberty_number(attr->values[0], value) || !(value > 0.0))
     throw InputError(path, attr->line, "garbled capacitance of pin " + pin);
   return value * kit.cap;
 }

@@ -35,18 +35,23 @@ std::string capture(const std::string& command) {
   return text;
 }
 
-pid_t launch(const std::string& ngspice, const std::string& folder) {
+// ngspice runs in the request's folder (the project's), so a deck names
+// project files by relative paths and its cache key does not depend on where
+// the project lies.
+pid_t launch(const std::string& ngspice, const std::string& folder, const std::string& working_folder) {
+  std::string deck = fs::absolute(folder + "/deck.sp").string();
+  std::string listing = fs::absolute(folder + "/out.txt").string();
   pid_t pid = fork();
   if (pid < 0) throw RunError("fork failed");
   if (pid == 0) {
-    if (chdir(folder.c_str()) != 0) _exit(126);
-    int out = open("out.txt", O_WRONLY | O_CREAT | O_TRUNC, 0644);
+    if (!working_folder.empty() && chdir(working_folder.c_str()) != 0) _exit(126);
+    int out = open(listing.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
     if (out < 0) _exit(126);
     int in = open("/dev/null", O_RDONLY);
     dup2(in, 0);
     dup2(out, 1);
     dup2(out, 2);
-    execlp(ngspice.c_str(), ngspice.c_str(), "-b", "deck.sp", static_cast<char*>(nullptr));
+    execlp(ngspice.c_str(), ngspice.c_str(), "-b", deck.c_str(), static_cast<char*>(nullptr));
     _exit(127);
   }
   return pid;
@@ -112,10 +117,10 @@ const std::string& Runner::version() {
 
 std::string Runner::cache_key(const RunRequest& request) {
   std::string material = "deck\n" + request.deck + "\nversion\n" + version() + "\n";
-  for (const auto& file : included_files(request.deck, request.folder, request.name)) {
-    // Hashed by content every time, so an edited model file is never mistaken for the old one.
-    material += "file " + file + " " + sha256_hex(read_file(file)) + "\n";
-  }
+  // Included files count by content, hashed every time, so an edited model
+  // file is never mistaken for the old one; the deck already holds their names.
+  for (const auto& file : included_files(request.deck, request.folder, request.name))
+    material += "file " + sha256_hex(read_file(file)) + "\n";
   return sha256_hex(material);
 }
 
@@ -184,7 +189,7 @@ std::vector<RunResult> Runner::run_all(const std::vector<RunRequest>& requests) 
       std::cout << "  deck " << next << " of " << queue.size() << ": " << requests[index].name
                 << " (" << results[index].key.substr(0, 12) << ")\n" << std::flush;
       started[index] = Clock::now();
-      running[launch(ngspice_, temporary)] = index;
+      running[launch(ngspice_, temporary, requests[index].folder)] = index;
     }
     int status = 0;
     pid_t pid = waitpid(-1, &status, 0);

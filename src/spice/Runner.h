@@ -14,7 +14,7 @@ namespace cupring {
 struct RunRequest {
   std::string name;                   // what the run is for, printed in errors
   std::string deck;                   // rendered deck text
-  std::string folder;                 // folder that relative includes start from
+  std::string folder;                 // folder that relative includes start from, where ngspice runs
   std::vector<std::string> measures;  // each must be printed as name = value
 };
 
