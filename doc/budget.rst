@@ -5,101 +5,160 @@ Cupring budget
 1 Method
 ========
 
-CI must end within 60 minutes on two cores with an empty run cache. Each step of
-the CI path is timed by ``scripts/budget.sh``, which starts from a clean build folder
-and prints the wall time of every step and of every ngspice deck. The figures below
-come from one run of that script in a fresh clone of commit 48bd005, pinned to two
-cores with ``taskset -c 0,1`` on the 8-core development machine, with ngspice 45.
-Speed is a figure of this benchmark and never a bound of a test.
+CI must end within 60 minutes on two cores with an empty run cache. The figures
+below are wall times on the 8-core development machine with every run pinned to
+two cores by ``taskset -c 0,1``, with ngspice 45. The CI steps come from one whole
+``bash .ci/run`` in a fresh clone with an empty HOME, and the decks from one run of
+``cupring flows/characterise.tcl`` with an empty cache. ``scripts/budget.sh`` prints
+the same step and deck figures for any later commit. Speed is a figure of this
+benchmark and never a bound of a test.
 
 2 CI steps
 ==========
 
-The steps of ``bash .ci/run`` took the wall times listed below. The build step
-includes the check of the Debian packages, which were already installed, so an
-``apt-get install`` on a new machine adds to it.
+The steps of ``bash .ci/run`` in a fresh clone of commit f95a508 took the wall
+times listed below. ``.ci/run`` stamps ``make test`` (1127 s) and signoff (86 s)
+and ctest reports its own total, so the build was timed by a separate
+``make build`` in another fresh clone and the NLDM sample is the remainder. The
+Debian packages were already installed, so an ``apt-get install`` on a new machine
+adds to the build.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 12 58
+   :widths: 36 14 50
 
    * - step
      - wall time
      - content
    * - build
-     - 37.3 s
-     - CMake configure and compile of ``cupring`` and nine test programs
-   * - NLDM sample at tt (inverter)
-     - 65.6 s
-     - ``cupring flows/characterise.tcl``: four refinement rounds, eight decks on two
-       jobs
+     - 54 s
+     - package check, CMake configure and compile of ``cupring`` and the test programs
+   * - NLDM sample at tt
+     - 17 min
+     - inverter and pad decks on two jobs (section 3)
    * - ctest
-     - 0.3 s
-     - unit tests, and the written Liberty through OpenSTA and Yosys
+     - 45 s
+     - unit tests, three pad decks of the tests, the written Liberty through OpenSTA
+       and Yosys
    * - signoff run (tt)
-     - 2.5 s
-     - ``signoff run signoff/cupring.toml``, every check, no planted fault
+     - 86 s
+     - every check and the planted fault ``kit_error_over_own``
    * - total
-     - 105.7 s
-     - a whole ``bash .ci/run`` in a fresh clone on two cores took 116 s
+     - 20 min 13 s
+     - whole ``bash .ci/run``
 
-3 Decks of the inverter
-=======================
+3 Decks
+=======
 
-Each round runs two decks at once: the grid and the points between grid points. A
-deck holds every point of its table in one ngspice process. The grid grows where a
-point between grid points misses the 5 % or 2 ps bound, so the last round holds
-the 10 x 13 table that is written.
+A deck holds every point of its table in one ngspice process. Each refinement
+round runs the grid and the points between grid points, and the grid grows where
+a point between grid points misses the 5 % or 2 ps bound. The deck times of the
+run at commit 60e2755 are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 30 14 14
+   :widths: 34 14 12 14
 
-   * - round
-     - deck
+   * - deck
      - points
+     - round
      - wall time
-   * - 1
-     - grid 3 x 3
+   * - inverter grid 3 x 3
      - 9
-     - 6.7 s
-   * - 1
-     - between 3 x 3
+     - 1
+     - 4.7 s
+   * - inverter between 3 x 3
      - 16
-     - 6.6 s
-   * - 2
-     - grid 5 x 5
+     - 1
+     - 4.3 s
+   * - inverter grid 5 x 5
      - 25
-     - 7.9 s
-   * - 2
-     - between 5 x 5
+     - 2
+     - 6.0 s
+   * - inverter between 5 x 5
      - 56
-     - 8.9 s
-   * - 3
-     - grid 8 x 9
-     - 72
-     - 11.5 s
-   * - 3
-     - between 8 x 9
-     - 183
-     - 19.8 s
-   * - 4
-     - grid 10 x 13
-     - 130
-     - 16.1 s
-   * - 4
-     - between 10 x 13
-     - 345
-     - 29.4 s
+     - 2
+     - 10.3 s
+   * - inverter grid 7 x 9
+     - 63
+     - 3
+     - 12.0 s
+   * - inverter between 7 x 9
+     - 158
+     - 3
+     - 15.2 s
+   * - inverter grid 9 x 12
+     - 108
+     - 4
+     - 13.4 s
+   * - inverter between 9 x 12
+     - 283
+     - 4
+     - 28.4 s
+   * - pad OUT to PAD grid 3 x 3
+     - 9
+     - 1
+     - 137.2 s
+   * - pad OE_N capacitance
+     - 1
+     - 1
+     - 27.4 s
+   * - pad PAD to IN grid 3 x 3
+     - 9
+     - 1
+     - 195.3 s
+   * - pad PAD to IN between 3 x 3
+     - 16
+     - 1
+     - 327.8 s
+   * - pad PAD to IN grid 4 x 4
+     - 16
+     - 2
+     - 263.0 s
+   * - pad PAD to IN between 4 x 4
+     - 33
+     - 2
+     - 513.1 s
 
-Every deck first parses the sky130 models, which the Cupring architecture (section 9)
-gives as 4.5 s on one core, so the small decks are mostly parse time.
+The whole flow took 18 min 21 s. OUT to PAD misses the kit bound after its grid, so
+it is not refined. The PAD to IN decks dominate, because their input ramps reach
+13.9 ns (slew 8.34 ns) on every edge of the whole pad.
 
-4 Against the plan
+4 signoff
+=========
+
+signoff's items of the pad are short, because it simulates only what it can drive
+(doc/pad_at_tt.rst). The runs below were made on all eight cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 46
+
+   * - run
+     - wall time
+     - content
+   * - signoff/cupring.toml, commit 79f950a
+     - 50 s
+     - arcs 37 s and logic 47 s for both cells; the fault entry failed to run
+       (its command needed its own build)
+   * - signoff/cupring.toml --only faults, commit f95a508
+     - 65 s
+     - ``kit_error_over_own`` rebuilt in a copy, its flow ran from the copied cache
+   * - signoff/cupring-trial.toml, commit ee9998e
+     - 6.2 min
+     - logic 370 s, whose pad deck ran a 3.84 us transient where the CI
+       library's logic check ran 47 s; no pad arc was simulated
+   * - logic only, step_ns 2000, working tree before ee9998e
+     - 4.6 min
+     - the high-impedance probe of doc/pad_at_tt.rst
+
+5 Against the plan
 ==================
 
-The plan gave 4 minutes to the build and unit tests and 5 minutes to the NLDM sample
-of the pad and the inverter together. The inverter alone uses about 1.1 minutes of
-the second. The pad's decks, the CSM sweeps, the unseen waveforms, the
-transistor-level ring and the planted faults are not built, so their lines of the
-plan are not measured yet.
+The plan gave 4 minutes to the build and unit tests, 5 minutes to the NLDM sample of
+the pad and the inverter, and 15 minutes to signoff with three faults. The NLDM
+sample takes about 18 minutes, because the between-point bound needs a 4 x 4 PAD to
+IN table and its decks carry long input ramps, while signoff takes about 2 minutes
+because it cannot simulate the pad's arcs. The CSM sweeps, the unseen waveforms, the
+transistor-level ring and two of the planted faults are not built, so their lines of
+the plan are not measured yet.

@@ -143,8 +143,8 @@ bin.
 ``tests/test_prepare.cpp`` runs ngspice 45 in batch mode on the real kit at tt. The
 deck ties every supply to its voltage, every control input to a source (strong
 output mode, ``OUT`` low) and every output or analog port through 1 Mohm to ground.
-Three runs of the test program on the 8-core development machine
-gave the results listed below; the wall time of each ngspice run is the range over
+Three runs of the test program on the 8-core development machine, made while
+the generator was written, gave the results listed below; the wall time of each ngspice run is the range over
 those three runs.
 
 .. list-table::
@@ -161,4 +161,5 @@ those three runs.
      - operating point reached, ``v(pad) = 2.804783e-09``, no error line
      - 15.9 s to 23.9 s
 
-The same deck with ``OUT`` at 1.8 V, run by hand, gave ``v(pad) = 3.299560e+00``.
+The driven high state is shown by ``tests/test_pad_states.cpp``, where ``OUT`` at
+1.8 V holds ``PAD`` at 3.29999 V against a 10 Mohm pull to ground.

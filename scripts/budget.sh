@@ -16,7 +16,8 @@ step() {
   local start=$(date +%s.%N)
   "$@" > "$out/$name.txt" 2>&1
   local end=$(date +%s.%N)
-  printf '%-28s %8.1f s\n' "$name" "$(echo "$end - $start" | bc)" | tee -a "$out/steps.txt"
+  awk -v name="$name" -v start="$start" -v end="$end" 'BEGIN { printf "%-28s %8.1f s\n", name, end - start }' |
+    tee -a "$out/steps.txt"
 }
 
 step build     make build

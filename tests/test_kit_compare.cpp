@@ -1,5 +1,5 @@
 // ============================================================
-// test_kit_compare.cpp  Own tables against the kit's, by hand
+// test_kit_compare.cpp  Kit comparison against a hand calculation
 // ============================================================
 #include <gtest/gtest.h>
 
