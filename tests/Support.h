@@ -32,4 +32,21 @@ inline KitHeader sky130_like_kit() {
   return kit;
 }
 
+// 3 x 3 table of 1 + 2 s + 3 l + 5 s l on unequal spacing: the nine values
+// (83, 163, 803, 135, 265, 1305, 343, 673, 3313) all differ, so a swapped axis
+// or a wrong interval shows. The function is bilinear, so a lookup is exact.
+inline double bilinear_exact(double s, double l) { return 1 + 2 * s + 3 * l + 5 * s * l; }
+
+inline NldmTable bilinear_table() {
+  NldmTable table;
+  table.index_1 = {1.0, 2.0, 6.0};
+  table.index_2 = {10.0, 20.0, 100.0};
+  for (double s : table.index_1) {
+    std::vector<double> row;
+    for (double l : table.index_2) row.push_back(bilinear_exact(s, l));
+    table.values.push_back(row);
+  }
+  return table;
+}
+
 }  // namespace cupring

@@ -6,7 +6,9 @@
 #include <cstdlib>
 #include <string>
 
+#include "Support.h"
 #include "report/KitTable.h"
+#include "spice/Table.h"
 
 using namespace cupring;
 
@@ -46,21 +48,7 @@ void expect_shape(const NldmTable& table, size_t rows, size_t columns) {
   for (const auto& row : table.values) EXPECT_EQ(row.size(), columns);
 }
 
-// 3 x 3 table of 1 + 2 s + 3 l + 5 s l on unequal spacing: the nine values
-// (83, 163, 803, 135, 265, 1305, 343, 673, 3313) all differ.
-NldmTable bilinear_table() {
-  NldmTable table;
-  table.index_1 = {1.0, 2.0, 6.0};
-  table.index_2 = {10.0, 20.0, 100.0};
-  for (double s : table.index_1) {
-    std::vector<double> row;
-    for (double l : table.index_2) row.push_back(1 + 2 * s + 3 * l + 5 * s * l);
-    table.values.push_back(row);
-  }
-  return table;
-}
-
-double exact(double s, double l) { return 1 + 2 * s + 3 * l + 5 * s * l; }
+double exact(double s, double l) { return bilinear_exact(s, l); }
 
 }  // namespace
 
@@ -173,33 +161,33 @@ TEST(KitTable, GarbledTablesFail) {
 TEST(KitLookup, GridPointsAreExact) {
   NldmTable table = bilinear_table();
   for (double s : table.index_1)
-    for (double l : table.index_2) EXPECT_DOUBLE_EQ(kit_lookup(table, s, l), exact(s, l));
+    for (double l : table.index_2) EXPECT_DOUBLE_EQ(table_lookup(table, s, l, TableEdge::Extend), exact(s, l));
 }
 
 TEST(KitLookup, OffGridInBothAxes) {
   NldmTable table = bilinear_table();
-  EXPECT_NEAR(kit_lookup(table, 1.25, 17.0), exact(1.25, 17.0), 1e-9);
-  EXPECT_NEAR(kit_lookup(table, 1.25, 10.0), exact(1.25, 10.0), 1e-9);
-  EXPECT_NEAR(kit_lookup(table, 1.0, 17.0), exact(1.0, 17.0), 1e-9);
+  EXPECT_NEAR(table_lookup(table, 1.25, 17.0, TableEdge::Extend), exact(1.25, 17.0), 1e-9);
+  EXPECT_NEAR(table_lookup(table, 1.25, 10.0, TableEdge::Extend), exact(1.25, 10.0), 1e-9);
+  EXPECT_NEAR(table_lookup(table, 1.0, 17.0, TableEdge::Extend), exact(1.0, 17.0), 1e-9);
 }
 
 TEST(KitLookup, LastIntervalOfBothAxes) {
   NldmTable table = bilinear_table();
-  EXPECT_NEAR(kit_lookup(table, 5.0, 90.0), exact(5.0, 90.0), 1e-9);
-  EXPECT_NEAR(kit_lookup(table, 3.0, 20.0), exact(3.0, 20.0), 1e-9);
+  EXPECT_NEAR(table_lookup(table, 5.0, 90.0, TableEdge::Extend), exact(5.0, 90.0), 1e-9);
+  EXPECT_NEAR(table_lookup(table, 3.0, 20.0, TableEdge::Extend), exact(3.0, 20.0), 1e-9);
 }
 
 // Beyond an edge the edge interval is extended; a bilinear function stays exact.
 TEST(KitLookup, BeyondEveryEdgeIsLinearExtension) {
   NldmTable table = bilinear_table();
-  EXPECT_NEAR(kit_lookup(table, 0.5, 15.0), exact(0.5, 15.0), 1e-9);    // below index_1
-  EXPECT_NEAR(kit_lookup(table, 8.0, 15.0), exact(8.0, 15.0), 1e-9);    // above index_1
-  EXPECT_NEAR(kit_lookup(table, 1.5, 4.0), exact(1.5, 4.0), 1e-9);      // below index_2
-  EXPECT_NEAR(kit_lookup(table, 1.5, 150.0), exact(1.5, 150.0), 1e-9);  // above index_2
-  EXPECT_NEAR(kit_lookup(table, 0.5, 4.0), exact(0.5, 4.0), 1e-9);      // below both
-  EXPECT_NEAR(kit_lookup(table, 8.0, 150.0), exact(8.0, 150.0), 1e-9);  // above both
-  EXPECT_NEAR(kit_lookup(table, 0.5, 150.0), exact(0.5, 150.0), 1e-9);
-  EXPECT_NEAR(kit_lookup(table, 8.0, 4.0), exact(8.0, 4.0), 1e-9);
+  EXPECT_NEAR(table_lookup(table, 0.5, 15.0, TableEdge::Extend), exact(0.5, 15.0), 1e-9);    // below index_1
+  EXPECT_NEAR(table_lookup(table, 8.0, 15.0, TableEdge::Extend), exact(8.0, 15.0), 1e-9);    // above index_1
+  EXPECT_NEAR(table_lookup(table, 1.5, 4.0, TableEdge::Extend), exact(1.5, 4.0), 1e-9);      // below index_2
+  EXPECT_NEAR(table_lookup(table, 1.5, 150.0, TableEdge::Extend), exact(1.5, 150.0), 1e-9);  // above index_2
+  EXPECT_NEAR(table_lookup(table, 0.5, 4.0, TableEdge::Extend), exact(0.5, 4.0), 1e-9);      // below both
+  EXPECT_NEAR(table_lookup(table, 8.0, 150.0, TableEdge::Extend), exact(8.0, 150.0), 1e-9);  // above both
+  EXPECT_NEAR(table_lookup(table, 0.5, 150.0, TableEdge::Extend), exact(0.5, 150.0), 1e-9);
+  EXPECT_NEAR(table_lookup(table, 8.0, 4.0, TableEdge::Extend), exact(8.0, 4.0), 1e-9);
 }
 
 TEST(KitLookup, NonBilinearMidpointIsTheCornerAverage) {
@@ -208,7 +196,7 @@ TEST(KitLookup, NonBilinearMidpointIsTheCornerAverage) {
   table.index_2 = {0.0, 1.0};
   table.values = {{0.0, 1.0}, {4.0, 9.0}};  // s^2 + l^2 style corners
   // (0 + 1 + 4 + 9) / 4 = 3.5
-  EXPECT_DOUBLE_EQ(kit_lookup(table, 0.5, 0.5), 3.5);
+  EXPECT_DOUBLE_EQ(table_lookup(table, 0.5, 0.5, TableEdge::Extend), 3.5);
   // Beyond index_1: edge interval 0 -> 4 at l = 0 extended to s = 2 gives 8.
-  EXPECT_DOUBLE_EQ(kit_lookup(table, 2.0, 0.0), 8.0);
+  EXPECT_DOUBLE_EQ(table_lookup(table, 2.0, 0.0, TableEdge::Extend), 8.0);
 }

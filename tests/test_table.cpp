@@ -3,6 +3,7 @@
 // ============================================================
 #include <gtest/gtest.h>
 
+#include "Support.h"
 #include "spice/Table.h"
 #include "waveform/Driver.h"
 
@@ -10,21 +11,7 @@ using namespace cupring;
 
 namespace {
 
-// 3 x 3 table whose value is 1 + 2 s + 3 l + 5 s l on unequal spacing, so
-// every corner differs and a swapped axis or wrong interval shows.
-NldmTable bilinear_table() {
-  NldmTable table;
-  table.index_1 = {1.0, 2.0, 6.0};
-  table.index_2 = {10.0, 20.0, 100.0};
-  for (double s : table.index_1) {
-    std::vector<double> row;
-    for (double l : table.index_2) row.push_back(1 + 2 * s + 3 * l + 5 * s * l);
-    table.values.push_back(row);
-  }
-  return table;
-}
-
-double exact(double s, double l) { return 1 + 2 * s + 3 * l + 5 * s * l; }
+double exact(double s, double l) { return bilinear_exact(s, l); }
 
 }  // namespace
 

@@ -180,9 +180,6 @@ ArcCharacterisation characterise_arc(const NldmSetup& setup, Runner& runner,
     out.arc = tables;
     out.rounds = round;
     out.worst = worst;
-    size_t centre = (slews.size() / 2) * loads.size() + loads.size() / 2;
-    out.capacitance_rise = grid_results[centre].capacitance_rise;
-    out.capacitance_fall = grid_results[centre].capacitance_fall;
     if (misses == 0) break;
     if (round >= options.max_rounds) {
       std::ostringstream message;

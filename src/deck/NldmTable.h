@@ -30,8 +30,6 @@ struct CheckFigure {
 
 struct ArcCharacterisation {
   NldmArc arc;
-  double capacitance_rise = 0.0;
-  double capacitance_fall = 0.0;
   int rounds = 0;
   CheckFigure worst;  // worst check point of the last round
 };

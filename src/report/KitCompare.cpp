@@ -7,7 +7,7 @@
 #include <cmath>
 #include <stdexcept>
 
-#include "report/KitTable.h"
+#include "spice/Table.h"
 
 namespace cupring {
 
@@ -45,7 +45,7 @@ KitComparison compare_with_kit(const NldmArc& own, const NldmArc& kit, const std
         e.load = t.own.index_2[j];
         e.kit_load = e.load + shift;
         e.own = t.own.values[i][j];
-        e.kit = kit_lookup(t.kit, e.slew, e.kit_load);
+        e.kit = table_lookup(t.kit, e.slew, e.kit_load, TableEdge::Extend);
         if (e.kit == 0.0)
           throw std::invalid_argument(std::string("kit ") + t.name + " is zero at a compared point");
         e.error_percent = 100.0 * (e.own - e.kit) / e.kit;

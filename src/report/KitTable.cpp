@@ -396,35 +396,4 @@ NldmArc read_kit_arc(const std::string& path, const std::string& cell, const std
   return out;
 }
 
-namespace {
-
-// Interval [i0, i1] of `index` for x and the fraction along it; beyond an
-// edge the fraction leaves [0, 1], which extends the edge interval.
-void locate(const std::vector<double>& index, double x, size_t& i0, size_t& i1, double& u) {
-  if (index.empty()) throw std::invalid_argument("kit table has an empty index");
-  i0 = 0;
-  if (index.size() == 1) {
-    i1 = 0;
-    u = 0.0;
-    return;
-  }
-  while (i0 + 2 < index.size() && x > index[i0 + 1]) ++i0;
-  i1 = i0 + 1;
-  u = (x - index[i0]) / (index[i1] - index[i0]);
-}
-
-}  // namespace
-
-double kit_lookup(const NldmTable& table, double slew, double load) {
-  size_t i0, i1, j0, j1;
-  double u, v;
-  locate(table.index_1, slew, i0, i1, u);
-  locate(table.index_2, load, j0, j1, v);
-  if (table.values.size() != table.index_1.size()) throw std::invalid_argument("kit table rows do not match index_1");
-  for (const auto& row : table.values)
-    if (row.size() != table.index_2.size()) throw std::invalid_argument("kit table row does not match index_2");
-  const auto& t = table.values;
-  return (1 - u) * (1 - v) * t[i0][j0] + u * (1 - v) * t[i1][j0] + (1 - u) * v * t[i0][j1] + u * v * t[i1][j1];
-}
-
 }  // namespace cupring

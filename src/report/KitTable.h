@@ -22,8 +22,4 @@ NldmArc read_kit_arc(const std::string& path, const std::string& cell, const std
 // The `capacitance` attribute of a pin of the kit's cell, in farads.
 double read_kit_pin_capacitance(const std::string& path, const std::string& cell, const std::string& pin);
 
-// Bilinear in the index values; beyond an edge the edge interval is extended
-// linearly, as OpenSTA extrapolates a table.
-double kit_lookup(const NldmTable& table, double slew, double load);
-
 }  // namespace cupring
