@@ -5,7 +5,7 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-log_dir=$root/build/sta
+log_dir=${CUPRING_STA_DIR:-$root/build/sta}
 log=$log_dir/read_liberty.log
 
 # Liberty files

@@ -5,7 +5,7 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=$root/build/sta
+work=${CUPRING_STA_DIR:-$root/build/sta}
 script=$work/map_design.ys
 log=$work/map_design.log
 netlist=$work/small_design.mapped.v

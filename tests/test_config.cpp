@@ -11,6 +11,7 @@
 
 #include "config/Config.h"
 #include "config/KitHeader.h"
+#include "deck/NldmTable.h"
 #include "Support.h"
 
 using namespace cupring;
@@ -42,7 +43,7 @@ Cell inverter_of(const std::string& pin_type) {
   output.kind = PortClass::Output;
   output.pin_type = pin_type;
   cell.ports = {input, output};
-  cell.arcs.push_back(Arc{"A", "Y", "negative_unate", {}, "", "", Where{}});
+  cell.arcs.push_back(Arc{"A", "Y", "negative_unate", {}, {}, "", Where{}});
   return cell;
 }
 
@@ -291,6 +292,44 @@ TEST_F(ConfigTest, ThreeStateBufferReads) {
   EXPECT_EQ(cell.arcs[0].ties[0].pin, "EN");
   ASSERT_EQ(cell.capacitance_requests.size(), 1u);
   EXPECT_EQ(cell.capacitance_requests[0].pin, "EN");
+}
+
+TEST_F(ConfigTest, WhenPinsMakeWhenAndSdfCondInTheirOrder) {
+  read_good();
+  const Cell& cell = config.read_cell(interp, "tribuf", case_path("tribuf_when_pins.inst"));
+  const Arc& arc = cell.arcs.at(0);
+  EXPECT_EQ(arc.when_pins, (std::vector<std::string>{"MODE", "EN"}));
+  const OperatingCondition& condition = config.condition(config.condition_names().at(0));
+  EXPECT_EQ(when_of(cell, arc, condition), "MODE & !EN");
+  EXPECT_EQ(sdf_cond_of(cell, arc, condition), "MODE==1'b1 & EN==1'b0");
+
+  // No when pins: the held inputs alone
+  Arc held = arc;
+  held.when_pins.clear();
+  EXPECT_EQ(when_of(cell, held, condition), "!EN");
+  EXPECT_EQ(sdf_cond_of(cell, held, condition), "EN==1'b0");
+}
+
+TEST_F(ConfigTest, WhenPinNeitherHeldNorTiedFails) {
+  read_good();
+  expect_error([&] { config.read_cell(interp, "tribuf", case_path("tribuf_when_driven.inst")); },
+               case_path("tribuf_when_driven.inst"), 13, "A");
+}
+
+TEST_F(ConfigTest, RelatedNamesADomain) {
+  read_good();
+  const Cell& cell = config.read_cell(interp, "tribuf", case_path("tribuf_related.inst"));
+  EXPECT_EQ(cell.port("PAD")->named_related.power, "VPWR");
+  EXPECT_EQ(cell.port("PAD")->named_related.ground, "VGND");
+  EXPECT_TRUE(cell.port("A")->named_related.power.empty());
+}
+
+TEST_F(ConfigTest, RelatedNamingNoRailOrHalfADomainFails) {
+  read_good();
+  expect_error([&] { config.read_cell(interp, "tribuf", case_path("tribuf_related_not_ground.inst")); },
+               case_path("tribuf_related_not_ground.inst"), 7, "MODE");
+  expect_error([&] { config.read_cell(interp, "tribuf", case_path("tribuf_related_half.inst")); },
+               case_path("tribuf_related_half.inst"), 7, "-related");
 }
 
 TEST_F(ConfigTest, ArcLeavingAnInputWithoutALevelFails) {

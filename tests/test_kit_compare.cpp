@@ -118,3 +118,41 @@ TEST(KitCompare, JustPastAndJustInsideTwentyFivePercent) {
   // and below the kit: 100 (2.9999 - 4) / 4 = -25.0025 %
   EXPECT_NEAR(one_point_error(2.9999e-9, 4e-9), -25.0025, 1e-9);
 }
+
+// ============================================================
+// Verdict under both conventions
+// ============================================================
+namespace {
+
+// One own entry at load 1 against a kit flat in slew, 12 at load 1 and 20 at
+// load 2, so a kit pin capacitance of 1 moves the physical reading to 20.
+// Own 15 is exactly +25 % under the index convention and -25 % under the
+// physical one; the values are exact in binary, so 25 % means 25.00 %.
+KitJudgement judged(double own) {
+  NldmArc kit = arc_of(table({1.0, 2.0}, {1.0, 2.0}, {{12.0, 20.0}, {12.0, 20.0}}));
+  return judge_with_kit(arc_of(table({1.0}, {1.0}, {{own}})), kit, 1.0, 25.0);
+}
+
+}  // namespace
+
+TEST(KitVerdict, BoundItselfIsMet) {
+  KitJudgement judgement = judged(15.0);
+  ASSERT_EQ(judgement.comparisons.size(), 2u);
+  EXPECT_EQ(judgement.comparisons[0].convention, "index");
+  EXPECT_DOUBLE_EQ(judgement.comparisons[0].median_abs_percent, 25.0);
+  EXPECT_EQ(judgement.comparisons[1].convention, "physical");
+  EXPECT_DOUBLE_EQ(judgement.comparisons[1].median_abs_percent, 25.0);
+  EXPECT_TRUE(judgement.met);
+}
+
+TEST(KitVerdict, JustPastUnderEitherConventionMisses) {
+  KitJudgement index = judged(15.003);  // index 25.025 %, physical 24.985 %
+  EXPECT_GT(index.comparisons[0].median_abs_percent, 25.0);
+  EXPECT_LT(index.comparisons[1].median_abs_percent, 25.0);
+  EXPECT_FALSE(index.met);
+
+  KitJudgement physical = judged(14.997);  // index 24.975 %, physical 25.015 %
+  EXPECT_LT(physical.comparisons[0].median_abs_percent, 25.0);
+  EXPECT_GT(physical.comparisons[1].median_abs_percent, 25.0);
+  EXPECT_FALSE(physical.met);
+}

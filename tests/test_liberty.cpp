@@ -278,3 +278,41 @@ TEST(Liberty, NonFiniteValueThrows) {
   result.arcs[0].fall_transition.values[1][0] = std::numeric_limits<double>::infinity();
   expect_input_error(result);
 }
+
+TEST(Liberty, DerivedDomainsAndSdfCondAreWritten) {
+  // A cell with a second supply pair, so a derived domain differs from the primary one
+  Cell cell = inverter();
+  cell.ports.push_back({"VDDIO", PortClass::Supply, "", "vdd", {}});
+  cell.ports.push_back({"VSSIO", PortClass::Ground, "", "vss", {}});
+  CellResult result = inverter_result();
+  result.related["A"] = {"VDDIO", "VGND"};
+  result.related["Y"] = {"VPWR", "VSSIO"};
+  result.arcs[0].when = "!TIE";
+  result.arcs[0].sdf_cond = "TIE==1'b0";
+  std::string text = write_liberty(ns_pf_kit(), tt_corner(), cell, result, "test");
+  std::string a = group(text, "pin (\"A\")");
+  std::string y = group(text, "pin (\"Y\")");
+  EXPECT_TRUE(has(a, "related_power_pin : \"VDDIO\";")) << a;
+  EXPECT_TRUE(has(a, "related_ground_pin : \"VGND\";")) << a;
+  EXPECT_TRUE(has(y, "related_power_pin : \"VPWR\";")) << y;
+  EXPECT_TRUE(has(y, "related_ground_pin : \"VSSIO\";")) << y;
+  EXPECT_TRUE(has(y, "when : \"!TIE\";")) << y;
+  EXPECT_TRUE(has(y, "sdf_cond : \"TIE==1'b0\";")) << y;
+
+  // Named related pins stand where nothing was derived
+  Cell named = cell;
+  for (Port& port : named.ports)
+    if (port.name == "TIE") port.named_related = {"VDDIO", "VSSIO"};
+  std::string tie = group(write_liberty(ns_pf_kit(), tt_corner(), named, inverter_result(), "test"), "pin (\"TIE\")");
+  EXPECT_TRUE(has(tie, "related_power_pin : \"VDDIO\";")) << tie;
+}
+
+TEST(Liberty, DerivedDomainOnNoRailThrows) {
+  Cell cell = inverter();
+  CellResult swapped = inverter_result();
+  swapped.related["A"] = {"VGND", "VPWR"};
+  EXPECT_THROW(write_liberty(ns_pf_kit(), tt_corner(), cell, swapped, "test"), InputError);
+  CellResult rail = inverter_result();
+  rail.related["VPWR"] = {"VPWR", "VGND"};
+  EXPECT_THROW(write_liberty(ns_pf_kit(), tt_corner(), cell, rail, "test"), InputError);
+}

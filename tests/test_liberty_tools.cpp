@@ -41,7 +41,7 @@ std::string inverter_liberty() {
   auto table = [](std::vector<std::vector<double>> values) {
     return NldmTable{{1e-11, 1e-9}, {1e-15, 1e-12}, std::move(values)};
   };
-  NldmArc arc{"A", "Y", "negative_unate", "", table({{1e-11, 2e-10}, {3e-10, 1e-9}}),
+  NldmArc arc{"A", "Y", "negative_unate", "", "", table({{1e-11, 2e-10}, {3e-10, 1e-9}}),
               table({{2e-11, 1.5e-10}, {2.5e-10, 8e-10}}), table({{3e-11, 1.2e-9}, {6e-10, 9e-10}}),
               table({{2e-11, 3e-10}, {7e-10, 5e-10}})};
   CellResult result{"inv_test", "tt", 3.75, {arc}, {{"A", 2e-15, 4e-15}}};

@@ -11,9 +11,12 @@
 
 #include "config/KitHeader.h"
 #include "deck/CapacitanceDeck.h"
+#include "deck/Fixture.h"
+#include "deck/TieCapacitanceDeck.h"
 #include "report/Histogram.h"
 #include "report/KitTable.h"
 #include "report/Pending.h"
+#include "netlist/Domains.h"
 #include "netlist/Lef.h"
 #include "util/Text.h"
 #include "writer/Liberty.h"
@@ -85,6 +88,13 @@ void characterise(Session& session, const std::string& corner, const std::string
   run.result.corner = corner;
   if (!cell.lef_path.empty()) run.result.area = lef_area(cell.lef_path, cell.name);
 
+  // Pin domains, beside the kit's
+  run.domains = cell_domains(cell);
+  for (const auto& [pin, domain] : run.domains) {
+    run.result.related[pin] = {domain.power, domain.ground};
+    run.kit_pins[pin] = read_kit_pin(kit->second, cell.name, pin);
+  }
+
   // Setups
   std::vector<NldmSetup> arcs(cell.arcs.size());
   for (size_t i = 0; i < cell.arcs.size(); ++i) {
@@ -105,6 +115,21 @@ void characterise(Session& session, const std::string& corner, const std::string
     capacitances[i].template_path = session.deck_folder + "/capacitance.sp";
   }
 
+  std::vector<TieCapacitanceSetup> tie_capacitances(cell.tie_capacitance_requests.size());
+  for (size_t i = 0; i < tie_capacitances.size(); ++i) {
+    TieCapacitanceSetup& setup = tie_capacitances[i];
+    setup.condition = &condition;
+    setup.cell = &cell;
+    setup.request = &cell.tie_capacitance_requests[i];
+    setup.header = &run.header;
+    setup.template_path = session.deck_folder + "/tie_capacitance.sp";
+    for (const auto& pin : setup.request->pins) {
+      const PinDomain& domain = run.domains.at(pin);
+      setup.swings[pin] = {rail_volts(condition, cell.port(domain.ground)->rail),
+                           rail_volts(condition, cell.port(domain.power)->rail)};
+    }
+  }
+
   // Grids and capacitance decks, all at once
   std::vector<RunRequest> first;
   std::vector<std::vector<double>> slews, loads;
@@ -114,13 +139,18 @@ void characterise(Session& session, const std::string& corner, const std::string
     first.push_back(grid_request(setup, slews.back(), loads.back()));
   }
   for (const auto& setup : capacitances) first.push_back(capacitance_request(setup));
+  for (const auto& setup : tie_capacitances) first.push_back(tie_capacitance_request(setup));
   std::cout << cell.name << " at " << corner << ": " << first.size() << " first decks\n" << std::flush;
   auto first_runs = runner.run_all(first);
 
   for (size_t i = 0; i < capacitances.size(); ++i)
     run.result.capacitances.push_back(capacitance_result(capacitances[i], first_runs[arcs.size() + i]));
+  for (size_t i = 0; i < tie_capacitances.size(); ++i)
+    for (const auto& c :
+         tie_capacitance_results(tie_capacitances[i], first_runs[arcs.size() + capacitances.size() + i]))
+      run.result.capacitances.push_back(c);
 
-  // Kit comparison, then refinement of the arcs that stay
+  // Refinement, with the kit's verdict on each round's grid for arcs the kit has
   std::vector<PartVerdict> verdicts;
   for (size_t i = 0; i < arcs.size(); ++i) {
     const Arc& arc = *arcs[i].arc;
@@ -129,40 +159,47 @@ void characterise(Session& session, const std::string& corner, const std::string
     size_t centre = (slews[i].size() / 2) * loads[i].size() + loads[i].size() / 2;
     run.result.capacitances.push_back({arc.from, results[centre].capacitance_rise, results[centre].capacitance_fall});
 
+    Judge judge;
+    KitVerdict verdict;
+    NldmArc kit_arc;
+    double pin_capacitance = 0.0;
     if (!arc.kit_when.empty()) {
-      NldmArc own = tables_from(slews[i], loads[i], results);
-      NldmArc kit_arc = read_kit_arc(kit->second, cell.name, arc.to, arc.from, arc.kit_when);
-      const Port* to = cell.port(arc.to);
-      double pin_capacitance =
-          to->kind == PortClass::Inout ? read_kit_pin_capacitance(kit->second, cell.name, arc.to) : 0.0;
-      KitVerdict verdict;
-      verdict.key = arc_key(cell, arc, corner);
-      verdict.met = true;
-      PartVerdict part{verdict.key, true, {}};
-      for (const char* convention : {"index", "physical"}) {
-        KitComparison comparison = compare_with_kit(own, kit_arc, convention, pin_capacitance);
-        bool met = comparison.median_abs_percent <= session.kit_bound_percent;
-        verdict.met = verdict.met && met;
-        part.figures.push_back(std::string(convention) + " median " + percent_text(comparison.median_abs_percent));
-        std::cout << "  " << arc.from << "->" << arc.to << " against the kit (" << convention << "): median "
-                  << percent_text(comparison.median_abs_percent) << (met ? "" : " misses") << "\n";
-        verdict.comparisons.push_back(comparison);
-      }
-      part.met = verdict.met;
+      kit_arc = read_kit_arc(kit->second, cell.name, arc.to, arc.from, arc.kit_when);
+      if (cell.port(arc.to)->kind == PortClass::Inout)
+        pin_capacitance = read_kit_pin_capacitance(kit->second, cell.name, arc.to);
+      // Every round's grid is judged, so the last verdict is the one on the
+      // table as written; a miss on any round stops the arc.
+      judge = [&](const NldmArc& own) {
+        verdict = KitVerdict();
+        verdict.key = arc_key(cell, arc, corner);
+        verdict.grid = std::to_string(own.cell_rise.index_1.size()) + " x " +
+                       std::to_string(own.cell_rise.index_2.size());
+        KitJudgement judgement = judge_with_kit(own, kit_arc, pin_capacitance, session.kit_bound_percent);
+        verdict.comparisons = judgement.comparisons;
+        verdict.met = judgement.met;
+        for (const auto& comparison : verdict.comparisons)
+          std::cout << "  " << arc.from << "->" << arc.to << " " << verdict.grid << " against the kit ("
+                    << comparison.convention << "): median " << percent_text(comparison.median_abs_percent)
+                    << (comparison.median_abs_percent <= session.kit_bound_percent ? "" : " misses") << "\n";
+        return verdict.met;
+      };
+    }
+
+    RefineResult done = characterise_arc(arcs[i], runner, session.refine, judge, std::cout);
+    if (judge) {
+      PartVerdict part{verdict.key, verdict.met, {}};
+      for (const auto& comparison : verdict.comparisons)
+        part.figures.push_back(comparison.convention + " median " + percent_text(comparison.median_abs_percent));
+      part.figures.push_back("its " + verdict.grid + " table");
       verdicts.push_back(part);
       run.kit.push_back(verdict);
-      if (!verdict.met) {
-        own.related_pin = arc.from;
-        own.pin = arc.to;
-        own.timing_sense = arc.sense;
-        own.when = when_of(arc, condition);
-        run.missed.push_back(own);
-        std::cout << "  " << arc.from << "->" << arc.to << " misses the kit bound of "
-                  << percent_text(session.kit_bound_percent) << " and is left out of the Liberty\n";
-        continue;
-      }
     }
-    ArcCharacterisation done = characterise_arc(arcs[i], runner, session.refine, std::cout);
+    if (done.stopped) {
+      run.missed.push_back(done.arc);
+      std::cout << "  " << arc.from << "->" << arc.to << " misses the kit bound of "
+                << percent_text(session.kit_bound_percent) << " and is left out of the Liberty\n";
+      continue;
+    }
     run.result.arcs.push_back(done.arc);
     run.arcs.push_back(done);
   }
@@ -185,14 +222,34 @@ std::string nldm_report(const CellRun& run, const RefineOptions& options) {
     for (double slew : arc.arc.cell_rise.index_1) text << " " << format_number(slew * 1e9);
     text << "\n  loads_pf";
     for (double load : arc.arc.cell_rise.index_2) text << " " << format_number(load * 1e12);
+    text << "\n  points_between " << arc.points_between;
     text << "\n  worst_between " << arc.worst.table << " " << std::setprecision(3) << arc.worst.error_percent
          << " % at slew " << arc.worst.slew * 1e9 << " ns load " << arc.worst.load * 1e12 << " pF\n";
   }
-  for (const auto& c : run.result.capacitances)
+  for (const auto& c : run.result.capacitances) {
+    auto kit = run.kit_pins.find(c.pin);
     text << "capacitance_pf " << c.pin << " rise " << format_number(c.rise * 1e12) << " fall "
-         << format_number(c.fall * 1e12) << "\n";
+         << format_number(c.fall * 1e12) << " kit "
+         << (kit == run.kit_pins.end() || kit->second.capacitance == 0.0 ? std::string("none")
+                                                                           : format_number(kit->second.capacitance * 1e12))
+         << "\n";
+  }
+  for (const auto& [pin, domain] : run.domains) {
+    const KitPin& kit = run.kit_pins.at(pin);
+    bool same = kit.related_power_pin == domain.power && kit.related_ground_pin == domain.ground;
+    text << "domain " << pin << " power " << domain.power << " ground " << domain.ground << " kit "
+         << (kit.related_power_pin.empty() ? "none" : kit.related_power_pin) << " "
+         << (kit.related_ground_pin.empty() ? "none" : kit.related_ground_pin) << (same ? "" : " differs");
+    if (!domain.unchecked.empty()) text << " named, not derived: " << domain.unchecked;
+    if (!domain.other_powers.empty() || !domain.other_grounds.empty()) {
+      text << " named; also reaches";
+      for (const auto& name : domain.other_powers) text << " " << name;
+      for (const auto& name : domain.other_grounds) text << " " << name;
+    }
+    text << "\n";
+  }
   for (const auto& verdict : run.kit) {
-    text << "kit " << verdict.key << (verdict.met ? " met" : " missed") << "\n";
+    text << "kit " << verdict.key << (verdict.met ? " met" : " missed") << " on its " << verdict.grid << " table\n";
     for (const auto& comparison : verdict.comparisons) {
       text << "  " << comparison.convention << " median " << percent_text(comparison.median_abs_percent) << "\n";
       for (const auto& entry : comparison.entries)

@@ -11,7 +11,9 @@
 
 #include "config/Config.h"
 #include "deck/NldmTable.h"
+#include "netlist/Domains.h"
 #include "report/KitCompare.h"
+#include "report/KitTable.h"
 #include "spice/Runner.h"
 
 namespace cupring {
@@ -21,14 +23,17 @@ struct KitVerdict {
   std::string key;  // plan:arc:CELL/FROM-TO/CORNER
   std::vector<KitComparison> comparisons;
   bool met = false;
+  std::string grid;  // the table judged, e.g. "4 x 4"
 };
 
 struct CellRun {
   CellResult result;
   KitHeader header;
-  std::vector<ArcCharacterisation> arcs;  // arcs in the written Liberty
+  std::vector<RefineResult> arcs;  // arcs in the written Liberty
   std::vector<KitVerdict> kit;
-  std::vector<NldmArc> missed;  // grid tables of arcs left out, for trial libraries only
+  std::vector<NldmArc> missed;     // judged tables of arcs left out, for trial libraries only
+  std::map<std::string, PinDomain> domains;  // every port that is no rail
+  std::map<std::string, KitPin> kit_pins;     // the kit's view of the same ports
 };
 
 class Session {

@@ -243,7 +243,7 @@ void Config::register_commands(Tcl_Interp* interp) {
   for (const char* name : {"set_netlist", "set_kit_library", "set_lef", "set_drive_resistance", "set_timing_window",
                            "add_pin", "add_supply", "add_ground", "add_tie", "add_open",
                            "add_function", "add_three_state", "add_arc", "add_capacitance",
-                           "prepare_netlist"})
+                           "add_tie_capacitances", "prepare_netlist"})
     Tcl_CreateObjCommand(interp, name, cell_tcl_command, glue, nullptr);
 }
 
@@ -523,14 +523,24 @@ const Cell& Config::cell(const std::string& name) const {
   return found->second;
 }
 
-void Config::cell_command(const Where& at, const std::string& command,
-                          const std::vector<std::string>& args) {
+void Config::cell_command(const Where& at, const std::string& command, std::vector<std::string> args) {
   if (!open_cell_) throw InputError(at, command + " belongs in a CELL.inst file");
   Cell& cell = *open_cell_;
   auto need = [&](size_t count, const char* usage) {
     if (args.size() != count) throw InputError(at, std::string("usage: ") + usage);
   };
+  // A trailing -related {POWER GROUND} names a port's domain
+  RelatedPins named;
+  if (command == "add_pin" || command == "add_tie" || command == "add_open") {
+    if (args.size() >= 2 && args[args.size() - 2] == "-related") {
+      auto names = split_words(args.back());
+      if (names.size() != 2) throw InputError(at, "-related takes a power and a ground pin");
+      named = {names[0], names[1]};
+      args.resize(args.size() - 2);
+    }
+  }
   auto add_port = [&](Port port) {
+    port.named_related = named;
     if (cell.port(port.name)) throw InputError(at, "port " + port.name + " classified twice");
     port.where = at;
     cell.ports.push_back(port);
@@ -559,7 +569,7 @@ void Config::cell_command(const Where& at, const std::string& command,
       else throw InputError(at, "set_timing_window has no option " + args[i]);
     }
   } else if (command == "add_pin") {
-    need(3, "add_pin PORT PINTYPE -input|-output|-inout");
+    need(3, "add_pin PORT PINTYPE -input|-output|-inout ?-related {POWER GROUND}?");
     if (!pin_types_.count(args[1])) throw InputError(at, "unknown pin type " + args[1]);
     Port port;
     port.name = args[0];
@@ -571,7 +581,10 @@ void Config::cell_command(const Where& at, const std::string& command,
     add_port(port);
   } else if (command == "add_supply" || command == "add_ground" || command == "add_tie") {
     bool resistor = command == "add_tie" && args.size() == 4 && args[2] == "-resistance";
-    if (!resistor) need(2, (command + " PORT RAIL" + (command == "add_tie" ? " ?-resistance OHMS?" : "")).c_str());
+    if (!resistor)
+      need(2, (command + " PORT RAIL" + (command == "add_tie" ? " ?-resistance OHMS? ?-related {POWER GROUND}?" : ""))
+                  .c_str());
+    if (command != "add_tie" && !named.power.empty()) throw InputError(at, command + " takes no -related");
     Port port;
     port.name = args[0];
     port.rail = args[1];
@@ -590,19 +603,10 @@ void Config::cell_command(const Where& at, const std::string& command,
           if (rail.name == port.rail) port.power_rail = port.rail;
     add_port(port);
   } else if (command == "add_open") {
-    if (args.size() != 1 && !(args.size() == 3 && args[1] == "-rails"))
-      throw InputError(at, "usage: add_open PORT ?-rails {POWER GROUND}?");
+    need(1, "add_open PORT ?-related {POWER GROUND}?");
     Port port;
     port.name = args[0];
     port.kind = PortClass::Open;
-    if (args.size() == 3) {
-      auto rails = split_words(args[2]);
-      if (rails.size() != 2) throw InputError(at, "-rails takes a power and a ground rail");
-      check_rail(at, rails[0]);
-      check_rail(at, rails[1]);
-      port.power_rail = rails[0];
-      port.ground_rail = rails[1];
-    }
     add_port(port);
   } else if (command == "add_three_state") {
     need(2, "add_three_state PIN ENABLE");
@@ -618,13 +622,35 @@ void Config::cell_command(const Where& at, const std::string& command,
     }
     if (request.pin.empty()) throw InputError(at, "add_capacitance needs -pin");
     cell.capacitance_requests.push_back(request);
+  } else if (command == "add_tie_capacitances") {
+    TieCapacitanceRequest request;
+    request.where = at;
+    bool has_slew = false;
+    if (args.size() % 2)
+      throw InputError(at, "usage: add_tie_capacitances -slew SECONDS ?-pins {PIN ...}? ?-tie {PIN RAIL ...}?");
+    for (size_t i = 0; i < args.size(); i += 2) {
+      if (args[i] == "-slew") {
+        request.slew = parse_number(at, args[i + 1], "slew");
+        if (!(request.slew > 0)) throw InputError(at, "slew must be positive");
+        has_slew = true;
+      } else if (args[i] == "-pins") {
+        request.pins = split_words(args[i + 1]);
+        if (request.pins.empty()) throw InputError(at, "-pins is empty");
+      } else if (args[i] == "-tie") {
+        request.ties = parse_ties(at, args[i + 1]);
+      } else {
+        throw InputError(at, "add_tie_capacitances has no option " + args[i]);
+      }
+    }
+    if (!has_slew) throw InputError(at, "add_tie_capacitances needs -slew");
+    cell.tie_capacitance_requests.push_back(request);
   } else if (command == "prepare_netlist") {
     prepare_cell_netlist(at, cell, args);
   } else if (command == "add_function") {
     need(2, "add_function PORT EXPRESSION");
     cell.functions[args[0]] = args[1];
   } else if (command == "add_arc") {
-    if (args.size() < 6 || args.size() % 2) throw InputError(at, "usage: add_arc -from PIN -to PIN -sense SENSE ?-tie {PIN RAIL ...}? ?-when WHEN? ?-kit_when WHEN?");
+    if (args.size() < 6 || args.size() % 2) throw InputError(at, "usage: add_arc -from PIN -to PIN -sense SENSE ?-tie {PIN RAIL ...}? ?-when_pins {PIN ...}? ?-kit_when WHEN?");
     Arc arc;
     arc.where = at;
     for (size_t i = 0; i < args.size(); i += 2) {
@@ -633,7 +659,7 @@ void Config::cell_command(const Where& at, const std::string& command,
       else if (args[i] == "-sense") arc.sense = args[i + 1];
       else if (args[i] == "-tie") arc.ties = parse_ties(at, args[i + 1]);
       else if (args[i] == "-kit_when") arc.kit_when = args[i + 1];
-      else if (args[i] == "-when") arc.when = args[i + 1];
+      else if (args[i] == "-when_pins") arc.when_pins = split_words(args[i + 1]);
       else throw InputError(at, "add_arc has no option " + args[i]);
     }
     if (arc.sense != "negative_unate" && arc.sense != "positive_unate")
@@ -705,6 +731,15 @@ void Config::finish_cell(Cell& cell) const {
       throw InputError(port.where, "port " + port.name + " is " + std::string(1, port.pininfo) +
                                        " in *.PININFO of " + header.file);
   }
+  for (const auto& port : cell.ports) {
+    if (port.named_related.power.empty()) continue;
+    const Port* power = cell.port(port.named_related.power);
+    const Port* ground = cell.port(port.named_related.ground);
+    if (!power || power->kind != PortClass::Supply)
+      throw InputError(port.where, "-related names " + port.named_related.power + ", which is no supply of " + cell.name);
+    if (!ground || ground->kind != PortClass::Ground)
+      throw InputError(port.where, "-related names " + port.named_related.ground + ", which is no ground of " + cell.name);
+  }
   auto check_ties = [&](const std::vector<PinTie>& ties, const std::string& driven, const std::string& output,
                         const Where& at) {
     for (const auto& tie : ties) {
@@ -725,6 +760,27 @@ void Config::finish_cell(Cell& cell) const {
       throw InputError(request.where, request.pin + " is not an input pin");
     check_ties(request.ties, request.pin, "", request.where);
   }
+
+  // Measured tie pins get a source of their own, so resistor ties stay out.
+  for (auto& request : cell.tie_capacitance_requests) {
+    if (request.pins.empty()) {
+      for (const auto& port : cell.ports)
+        if (port.kind == PortClass::Tie && port.tie_resistance == 0.0 && port.pininfo == 'I')
+          request.pins.push_back(port.name);
+      if (request.pins.empty()) throw InputError(request.where, "no source tie with *.PININFO I to measure");
+    }
+    for (size_t i = 0; i < request.pins.size(); ++i) {
+      const std::string& name = request.pins[i];
+      const Port* port = cell.port(name);
+      if (!port) throw InputError(request.where, name + " is not a port of " + cell.name);
+      if (port->kind != PortClass::Tie) throw InputError(request.where, name + " is not a tied pin");
+      if (port->tie_resistance > 0)
+        throw InputError(request.where, name + " is tied through a resistor, not a source");
+      for (size_t j = 0; j < i; ++j)
+        if (request.pins[j] == name) throw InputError(request.where, name + " is named twice");
+    }
+    check_ties(request.ties, "", "", request.where);
+  }
   for (const auto& arc : cell.arcs) {
     const Port* from = cell.port(arc.from);
     const Port* to = cell.port(arc.to);
@@ -734,6 +790,13 @@ void Config::finish_cell(Cell& cell) const {
       throw InputError(arc.where, arc.to + " is not an output pin");
     if (!cell.functions.count(arc.to)) throw InputError(arc.where, arc.to + " has no add_function");
     check_ties(arc.ties, arc.from, arc.to, arc.where);
+    for (const auto& pin : arc.when_pins) {
+      bool held = false;
+      for (const auto& tie : arc.ties) held = held || tie.pin == pin;
+      const Port* port = cell.port(pin);
+      if (!held && !(port && port->kind == PortClass::Tie))
+        throw InputError(arc.where, "-when_pins names " + pin + ", which the arc neither holds nor the cell ties");
+    }
   }
   for (auto& port : cell.ports) {
     if (!port.is_signal()) continue;

@@ -54,8 +54,7 @@ public:
   void begin_pin_type(const Where& at, const std::string& name, const std::string& parent);
   void set_pin_type_value(const Where& at, const std::string& key, const std::string& value);
   void end_pin_type();
-  void cell_command(const Where& at, const std::string& command,
-                    const std::vector<std::string>& args);
+  void cell_command(const Where& at, const std::string& command, std::vector<std::string> args);
 
 private:
   OperatingCondition& condition_at(const Where& at, const std::string& name);

@@ -90,6 +90,12 @@ struct KitHeader {
   double nom_voltage = 0.0;
 };
 
+// Supply and ground ports a pin belongs to
+struct RelatedPins {
+  std::string power;
+  std::string ground;
+};
+
 // Port classes of CELL.inst
 enum class PortClass { Input, Output, Inout, Supply, Ground, Tie, Open };
 
@@ -102,6 +108,7 @@ struct Port {
   char pininfo = 0;             // I, O or B from *.PININFO, 0 when the netlist has none
   std::string power_rail;       // signal pins: rails of their pin type
   std::string ground_rail;
+  RelatedPins named_related;    // signal pins: the domain chosen where the netlist reaches several
   Where where;
 
   bool is_signal() const {
@@ -120,7 +127,7 @@ struct Arc {
   std::string to;
   std::string sense;     // negative_unate, positive_unate
   std::vector<PinTie> ties;  // other signal inputs, held for this arc
-  std::string when;      // `when` written in Liberty; empty: from the ties
+  std::vector<std::string> when_pins;  // held or tied pins whose levels make the `when`; empty: the held ones
   std::string kit_when;  // `when` of the kit's group to compare with, empty for none
   Where where;
 };
@@ -129,6 +136,14 @@ struct Arc {
 struct CapacitanceRequest {
   std::string pin;
   std::vector<PinTie> ties;
+  Where where;
+};
+
+// Capacitance of tied mode pins, all in one deck
+struct TieCapacitanceRequest {
+  std::vector<std::string> pins;  // empty in CELL.inst: every source tie with *.PININFO I
+  double slew = 0.0;              // seconds, 20 % to 80 %
+  std::vector<PinTie> ties;       // signal inputs, held
   Where where;
 };
 
@@ -149,6 +164,7 @@ struct Cell {
   std::map<std::string, std::string> three_states; // output -> enable expression
   std::vector<Arc> arcs;
   std::vector<CapacitanceRequest> capacitance_requests;
+  std::vector<TieCapacitanceRequest> tie_capacitance_requests;
 
   const Port* port(const std::string& port_name) const;
 };
@@ -165,6 +181,7 @@ struct NldmArc {
   std::string pin;
   std::string timing_sense;
   std::string when;
+  std::string sdf_cond;
   NldmTable cell_rise;
   NldmTable cell_fall;
   NldmTable rise_transition;
@@ -183,6 +200,7 @@ struct CellResult {
   double area = 0.0;  // um^2
   std::vector<NldmArc> arcs;
   std::vector<PinCapacitance> capacitances;
+  std::map<std::string, RelatedPins> related;  // pin -> domain from the netlist
 };
 
 }  // namespace cupring

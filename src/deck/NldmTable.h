@@ -3,6 +3,7 @@
 // ============================================================
 #pragma once
 
+#include <functional>
 #include <ostream>
 #include <string>
 #include <vector>
@@ -28,24 +29,63 @@ struct CheckFigure {
   bool met = true;
 };
 
-struct ArcCharacterisation {
-  NldmArc arc;
-  int rounds = 0;
-  CheckFigure worst;  // worst check point of the last round
-};
-
 // Grid deck of an arc; characterise_arc renders the same deck for its first
 // round, so running this one first leaves that round in the cache.
 RunRequest grid_request(const NldmSetup& setup, const std::vector<double>& slews, const std::vector<double>& loads);
 std::vector<NldmPoint> grid_points(const std::vector<double>& slews, const std::vector<double>& loads);
 
-// `when` of the arc's timing group, from the levels its other inputs are held at.
-std::string when_of(const Arc& arc, const OperatingCondition& condition);
+// Levels of the arc's when pins (or of its held inputs when it names none),
+// and the `when` and `sdf_cond` they make. A when pin that the arc does not
+// hold and the cell does not tie throws InputError.
+std::vector<std::pair<std::string, bool>> when_levels(const Cell& cell, const Arc& arc,
+                                                      const OperatingCondition& condition);
+std::string when_of(const Cell& cell, const Arc& arc, const OperatingCondition& condition);
+std::string sdf_cond_of(const Cell& cell, const Arc& arc, const OperatingCondition& condition);
 
-// Grids from the pin types, refined where a point between grid points misses
-// the bound. Splits the interval of each missed check at its geometric mean.
-ArcCharacterisation characterise_arc(const NldmSetup& setup, Runner& runner,
-                                     const RefineOptions& options, std::ostream& log);
+// Point lists run side by side, one deck each, and their results in order
+struct PointSet {
+  std::string label;
+  std::vector<NldmPoint> points;
+};
+using Simulate = std::function<std::vector<std::vector<NldmPointResult>>(const std::vector<PointSet>&)>;
+
+// Verdict on a round's grid table before its points between are run; false
+// stops the arc there, and the table it judged is the one returned.
+using Judge = std::function<bool(const NldmArc&)>;
+
+struct RefineResult {
+  NldmArc arc;           // grid table of the last round
+  int rounds = 0;
+  bool stopped = false;  // the judge stopped the arc
+  CheckFigure worst;     // worst between-point value of the last round
+  size_t points_between = 0;
+};
+
+// Decks of one round: a lone set is dealt point by point into one deck a
+// job (at most one a pair of points), so no job idles while it runs, and
+// the results are gathered back into the order of each set.
+struct Dealt {
+  std::vector<PointSet> decks;
+  std::vector<size_t> owner;  // set of each deck
+  std::vector<size_t> parts;  // decks of that set
+};
+Dealt deal_sets(const std::vector<PointSet>& sets, size_t jobs);
+std::vector<std::vector<NldmPointResult>> gather_sets(const std::vector<PointSet>& sets, const Dealt& dealt,
+                                                      const std::vector<std::vector<NldmPointResult>>& decks);
+
+// Refines the grid until every point between grid points is within the
+// bound. Each round runs the grid, asks the judge, runs the middles of every
+// interval and cell, and then the points where the chord of an interval is
+// estimated to stray furthest (chord_estimate), wherever they lie apart from
+// the middle. A miss splits its intervals at their geometric means. Throws
+// RunError when the bound still fails after max_rounds.
+RefineResult refine_tables(std::vector<double> slews, std::vector<double> loads, const Simulate& simulate,
+                           const Judge& judge, const RefineOptions& options, const std::string& name,
+                           std::ostream& log);
+
+// The same on ngspice decks of an arc, from its pin types' grids.
+RefineResult characterise_arc(const NldmSetup& setup, Runner& runner, const RefineOptions& options,
+                              const Judge& judge, std::ostream& log);
 
 // Check points of a grid: the middle of each interval along each grid line,
 // and the centre of each cell.
@@ -62,6 +102,13 @@ std::vector<double> split_intervals(const std::vector<double>& grid, const std::
 // Tables from grid results, rows in slew order.
 NldmArc tables_from(const std::vector<double>& slews, const std::vector<double>& loads,
                     const std::vector<NldmPointResult>& results);
+
+// Points where the chord of an interval is estimated to stray furthest, for
+// the intervals along every grid line and for every cell, from the grid and
+// the simulated middles of check_points. A location within a sixteenth of
+// its interval from the middle is left out, because that middle has run.
+std::vector<CheckPoint> chord_points(const NldmArc& tables, const std::vector<CheckPoint>& middles,
+                                     const std::vector<NldmPointResult>& simulated, const RefineOptions& options);
 
 // Compares the tables with simulated check points and marks the intervals of each miss.
 std::vector<CheckFigure> compare_checks(const NldmArc& tables, const std::vector<CheckPoint>& checks,

@@ -58,6 +58,17 @@ KitComparison compare_with_kit(const NldmArc& own, const NldmArc& kit, const std
   return out;
 }
 
+KitJudgement judge_with_kit(const NldmArc& own, const NldmArc& kit, double kit_pin_capacitance,
+                            double bound_percent) {
+  KitJudgement out;
+  out.met = true;
+  for (const char* convention : {"index", "physical"}) {
+    out.comparisons.push_back(compare_with_kit(own, kit, convention, kit_pin_capacitance));
+    out.met = out.met && out.comparisons.back().median_abs_percent <= bound_percent;
+  }
+  return out;
+}
+
 double median_abs(std::vector<double> values) {
   if (values.empty()) throw std::invalid_argument("median of no values");
   for (double& v : values) v = std::fabs(v);

@@ -35,6 +35,14 @@ struct KitComparison {
 KitComparison compare_with_kit(const NldmArc& own, const NldmArc& kit, const std::string& convention,
                                double kit_pin_capacitance);
 
+// Both conventions of one table, met when each median is within the bound
+struct KitJudgement {
+  std::vector<KitComparison> comparisons;  // index, then physical
+  bool met = false;
+};
+KitJudgement judge_with_kit(const NldmArc& own, const NldmArc& kit, double kit_pin_capacitance,
+                            double bound_percent);
+
 // Median of |values|; throws std::invalid_argument when empty.
 double median_abs(std::vector<double> values);
 

@@ -347,6 +347,24 @@ double read_kit_pin_capacitance(const std::string& path, const std::string& cell
   return value * kit.cap;
 }
 
+KitPin read_kit_pin(const std::string& path, const std::string& cell, const std::string& pin) {
+  KitCell kit = load_kit_cell(path, cell);
+  std::vector<const Group*> pins;
+  find_pins(kit.lib.cell, pin, pins);
+  if (pins.empty()) throw InputError(path, kit.lib.cell.line, "cell " + cell + " has no pin " + pin);
+  KitPin out;
+  out.related_power_pin = joined(pins[0]->attr("related_power_pin"));
+  out.related_ground_pin = joined(pins[0]->attr("related_ground_pin"));
+  const Attr* attr = pins[0]->attr("capacitance");
+  if (attr) {
+    double value = 0.0;
+    if (attr->values.size() != 1 || !liberty_number(attr->values[0], value) || !(value > 0.0))
+      throw InputError(path, attr->line, "garbled capacitance of pin " + pin);
+    out.capacitance = value * kit.cap;
+  }
+  return out;
+}
+
 NldmArc read_kit_arc(const std::string& path, const std::string& cell, const std::string& pin,
                      const std::string& related_pin, const std::string& when) {
   KitCell kit = load_kit_cell(path, cell);

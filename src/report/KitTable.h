@@ -22,4 +22,13 @@ NldmArc read_kit_arc(const std::string& path, const std::string& cell, const std
 // The `capacitance` attribute of a pin of the kit's cell, in farads.
 double read_kit_pin_capacitance(const std::string& path, const std::string& cell, const std::string& pin);
 
+// Domain and capacitance of a pin of the kit's cell, for the reports; an
+// attribute the pin lacks is left empty or zero.
+struct KitPin {
+  std::string related_power_pin;
+  std::string related_ground_pin;
+  double capacitance = 0.0;  // farads
+};
+KitPin read_kit_pin(const std::string& path, const std::string& cell, const std::string& pin);
+
 }  // namespace cupring

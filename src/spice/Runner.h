@@ -42,6 +42,7 @@ public:
   std::vector<RunResult> run_all(const std::vector<RunRequest>& requests);
 
   const std::string& version();
+  int jobs() const { return jobs_; }
   int cache_hits() const { return cache_hits_; }
   int runs_done() const { return runs_done_; }
 

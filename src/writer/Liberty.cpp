@@ -100,6 +100,15 @@ private:
       check_table(arc.rise_transition, name + " rise_transition");
       check_table(arc.fall_transition, name + " fall_transition");
     }
+    for (const auto& [pin, rails] : result_.related) {
+      const Port* port = cell_.port(pin);
+      const Port* power = cell_.port(rails.power);
+      const Port* ground = cell_.port(rails.ground);
+      if (!port || is_rail(*port)) fail("related pins given for " + pin + ", which is no signal pin");
+      if (!power || power->kind != PortClass::Supply) fail("related power pin " + rails.power + " of " + pin + " is no supply");
+      if (!ground || ground->kind != PortClass::Ground)
+        fail("related ground pin " + rails.ground + " of " + pin + " is no ground");
+    }
     for (const Port& port : cell_.ports) {
       if (is_rail(port) && !corner_.rail(port.rail))
         throw InputError(port.where.file.empty() ? where_ : port.where,
@@ -218,8 +227,19 @@ private:
       auto enable = cell_.three_states.find(port.name);
       if (enable != cell_.three_states.end()) out_ << "      three_state : \"" << enable->second << "\";\n";
       output_limits(port.name);
-      const Port* pin_power = related(PortClass::Supply, port.power_rail, power);
-      const Port* pin_ground = related(PortClass::Ground, port.ground_rail, ground);
+      const Port* pin_power = nullptr;
+      const Port* pin_ground = nullptr;
+      auto derived = result_.related.find(port.name);
+      if (derived != result_.related.end()) {
+        pin_power = cell_.port(derived->second.power);
+        pin_ground = cell_.port(derived->second.ground);
+      } else if (!port.named_related.power.empty()) {
+        pin_power = cell_.port(port.named_related.power);
+        pin_ground = cell_.port(port.named_related.ground);
+      } else {
+        pin_power = related(PortClass::Supply, port.power_rail, power);
+        pin_ground = related(PortClass::Ground, port.ground_rail, ground);
+      }
       if (pin_power) out_ << "      related_power_pin : \"" << pin_power->name << "\";\n";
       if (pin_ground) out_ << "      related_ground_pin : \"" << pin_ground->name << "\";\n";
       for (const NldmArc& arc : result_.arcs)
@@ -273,6 +293,7 @@ private:
          << "        timing_sense : " << arc.timing_sense << ";\n"
          << "        timing_type : combinational;\n";
     if (!arc.when.empty()) out_ << "        when : \"" << arc.when << "\";\n";
+    if (!arc.sdf_cond.empty()) out_ << "        sdf_cond : \"" << arc.sdf_cond << "\";\n";
     table("cell_rise", arc.cell_rise);
     table("cell_fall", arc.cell_fall);
     table("rise_transition", arc.rise_transition);

@@ -1,0 +1,3 @@
+* Empty model library section for made-up cells
+.lib tt
+.endl tt
