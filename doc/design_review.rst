@@ -16,7 +16,8 @@ together with its fix and the test or run that covers it. Severities are those g
 by the review. Section numbers in parentheses refer to the Cupring architecture.
 A finding whose covering part is not built yet stands on signoff/pending until that
 part lands. Section 4 holds the five cases of issue 9, which came from a second
-review of the plan made by reading alone, with nothing simulated.
+review of the plan made by reading alone, with nothing simulated. Sections 5 and 6
+hold the third round (the pad at tt as built) and the fourth (the netlist route).
 
 2 Findings of the first round
 =============================
@@ -83,10 +84,10 @@ architecture" are listed below.
        (3.4, 8.2). Probes of the 3 x 3 sample gave medians of
        25.7 % (OUT to PAD) and 29 % (PAD to IN), so a study of the kit's C-extracted
        layout comes before any change of netlist.
-     - The pad's own kit comparison at tt under both conventions
-       (doc/pad_at_tt.rst): OUT to PAD misses (25.6 % and 28.2 %) and stands on
-       signoff/pending, PAD to IN is written (20.5 %). The extracted-pad study
-       stands on signoff/pending.
+     - The pad's own kit comparison at tt under both conventions, taken on every
+       round's table (doc/pad_at_tt.rst). Both arcs miss and stand on
+       signoff/pending with their figures (section 5, DR-18). The extracted-pad
+       study stands on signoff/pending.
    * - DR-5
      - high
      - One latency per edge cannot follow the kit's slew dependence (about 7 % worst
@@ -374,6 +375,125 @@ The status of each case and the part that will build its rule are listed below.
    * - 5
      - signoff time with both pad arcs
      - measured
-     - signoff/cupring-trial.toml on a library that also holds OUT to PAD took
-       6.2 min, 370 s of it in the logic check, and simulated no pad arc
-       (doc/budget.rst)
+     - signoff/cupring-trial.toml on the trial library, which holds both pad arcs,
+       took @TRIAL_TIME@ (doc/budget.rst). The 6.2 min and 370 s of logic measured
+       before were a random walk that signoff fell back to because the trial
+       configuration lacked the ``TIE_HI_ESD`` and ``TIE_LO_ESD = "open"`` entries.
+       Both configurations now include one cell description, signoff/cells.toml
+
+5 Findings of the third round
+=============================
+
+The pad at tt as first landed was run against transistor-level decks written apart
+from the project, its kit median was recomputed with separate code, and its tests
+were tried with mutants of the code they guard. The findings of the section "Third
+round: review of the pad at tt as built" of the "Design review of the Cupring
+architecture" are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 30 24
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR-18
+     - high
+     - The kit gate judged the 3 x 3 grid of PAD to IN (20.5 %), and refinement then
+       wrote a 4 x 4 table that is 29.8 % off the kit.
+     - Every round's grid is judged before its points between are run, so the
+       verdict that admits an arc is the one on its final table, and a miss on any
+       round leaves the arc out with the figures of the table it missed on (3.4).
+     - tests/test_refine.cpp, ``VerdictOnTheWrittenTableStopsAnArcThatPassedOnItsFirstGrid``
+       (a table at 24 % on its first grid and 27 % after refinement) and
+       ``AdmittedArcWasJudgedOnItsFinalTable``; tests/test_kit_compare.cpp tests
+       the verdict at 25.00 % and just past it under each convention. The flow
+       run of doc/pad_at_tt.rst left PAD to IN out at @PADIN_INDEX@ on its
+       @PADIN_GRID@ table.
+   * - DR-19
+     - high
+     - The between-point check tried interval middles only, and off-middle runs in
+       the widest slew interval of PAD to IN missed by -5.0 to -5.65 % where the
+       middle passed at -4.73 %.
+     - Where every middle of a round passes, a cubic through each interval's three
+       samples and a neighbour estimates where its chord strays furthest, and that
+       point is simulated too, on every grid line and in every cell (3.4).
+     - tests/test_refine.cpp, ``MiddlesPassButTheChordPointJustPastTheBoundSplits``
+       and ``ChordPointJustInsideTheBoundPassesAndIsTheWorst`` on an analytic table
+       whose worst error lies a third of the way from the far end of an interval,
+       and the ``Chord`` tests of the estimate itself.
+   * - DR-20
+     - medium
+     - The written pad put PAD on VSSD, where the kit puts PAD on VDDIO and VSSIO
+       and OUT and IN on VCCHIB.
+     - Each pin's related power and ground pins are derived from the prepared
+       netlist, and a pin whose devices reach several domains names one in
+       CELL.inst, which must be among those reached (6).
+     - tests/test_domains.cpp on a two-domain netlist, and the domain table of
+       doc/pad_at_tt.rst beside the kit's.
+   * - DR-21
+     - medium
+     - Nine tests pass with the code they guard broken, among them every
+       interpolation test and the kit comparison.
+     - Each test gets a case that its mutant fails.
+     - Tests repair issue. The kit verdict and the round limit of the refinement
+       are tested already (DR-18 row and tests/test_refine.cpp,
+       ``RoundLimitEndsInANamedError``).
+
+6 Findings of the fourth round
+==============================
+
+The findings of the section "Fourth round: the netlist route" of the "Design review
+of the Cupring architecture" are listed below. The study issues build them, and each
+stands on signoff/pending under ``plan:study:extracted_pad`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 30 24
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR-22
+     - high
+     - The flat extraction runs about 4 times the plain netlist per point and has no
+       output path to sweep alone, so the pad's CI lines would grow from about 34 to
+       about 136 min, and the ring's period by about 1.7 times.
+     - The study's verdict includes the measured CI cost, and the flat extraction is
+       the reference, never the CI netlist (3.4, 9).
+     - Extracted-pad study, first and second halves.
+   * - DR-23
+     - high
+     - Under the back-annotated netlist a segment gate's lumped capacitance lies in
+       the output path, outside the final driver on which its ramps ran.
+     - A node's charge is ramped on the smallest sub-netlist that holds every device
+       and annotated capacitance of its net, and one whole-output-path ramp must
+       match Q_n within 2 % (3.3).
+     - CSM issue and the study's second half.
+   * - DR-24
+     - medium
+     - OpenSTA adds the inout PAD's own capacitance to the load, so a table indexed
+       by external load alone reads about 4 % slow per pad at 2 pF.
+     - Tables that drive PAD are indexed by external load plus the written PAD
+       capacitance, and signoff's placement of the index as load stands as a
+       'tool:' row with an own check (3.4).
+     - The first written OUT to PAD arc (``plan:review2:pad_capacitance_index``).
+   * - DR-25
+     - medium
+     - The kit verdict flips with the load convention, and the CI loads map to kit
+       indexes that are no kit point.
+     - Both conventions are defined exactly with each corner's kit PAD capacitance,
+       points outside the kit's range are listed, and both medians must meet the
+       bound (3.4).
+     - Both medians gate every round (DR-18). The listing of points outside the
+       kit's range comes with the study's first half.
+   * - DR-26
+     - medium
+     - The back-annotation has no rule for capacitor-only metal, stubs behind extra
+       resistors, merged parallel devices or interchangeable source and drain.
+     - Folding, stopping, grouping and conservation rules (3.4).
+     - Study, second half.

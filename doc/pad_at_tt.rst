@@ -32,6 +32,10 @@ The sample grids are 3 x 3 subsets of the kit's own tt index points, listed belo
      - 0.01, 0.118509, 1.40443
      - OE_N = 1, OUT = 0
 
+Every figure of this document comes from one run of ``cupring
+flows/characterise.tcl tt config/cells.ci`` on the working tree of commit
+@RUN_COMMIT@, written to build/reports/tt/sky130_fd_io__top_gpiov2.nldm.txt.
+
 2 Comparison with the kit
 =========================
 
@@ -40,76 +44,434 @@ compared, for want of a shipped table of the same arc and range". The flow's own
 comparison stands in as the gate. It reads the kit's shipped tt table of the same
 arc at run time (OUT to PAD when ``!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW``, PAD to
 IN when ``!IB_MODE_SEL & !VTRIP_SEL``) and takes the median of the absolute
-relative errors of all delays and slews of the 3 x 3 grid (36 entries). Under the
-index convention the kit is read at the own index value. Under the physical
-convention it is read at the own index plus the kit's PAD capacitance
-(1.117215 pF), because the kit's PAD index holds the pin's own capacitance. An
-arc is written only when both medians are within the 25 % bound for a plain
-netlist.
+relative errors of all delays and slews of the table. Under the index convention
+the kit is read at the own index value. Under the physical convention it is read at
+the own index plus the kit's PAD capacitance (1.117215 pF), because the kit's PAD
+index holds the pin's own capacitance. Both medians must be within the 25 % bound
+for a plain netlist.
 
-The medians of the run of ``cupring flows/characterise.tcl`` at commit ee9998e are
-listed below. The flow writes every entry to
-build/reports/tt/sky130_fd_io__top_gpiov2.nldm.txt and the histogram to
-build/reports/tt/sky130_fd_io__top_gpiov2.kit.csv and .png.
+The verdict is taken on the grid of every refinement round, before the points
+between grid points of that round are run. An arc that misses on any round is left
+out of the Liberty with the figures of the table it missed on, and an arc that is
+written was judged last on its final table. The verdicts of the run are listed
+below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 40
+   :widths: 16 12 16 16 40
 
    * - arc
+     - table
      - index median
      - physical median
      - result
    * - OUT to PAD
+     - 3 x 3
      - 25.6 %
      - 28.2 %
-     - misses; left out of the Liberty and listed on signoff/pending
+     - misses on its first grid; left out and listed on signoff/pending
    * - PAD to IN
+     - 3 x 3
      - 20.5 %
      - 20.5 %
-     - written
+     - met on its first grid, whose middles then missed the between-point bound
+   * - PAD to IN
+     - 4 x 4
+     - 29.8 %
+     - 29.8 %
+     - misses on the refined grid; left out and listed on signoff/pending
 
 Every OUT to PAD entry is faster than the kit: under the index convention the
-delays by 22.5 % to 30 % and the transitions by 8.4 % to 34.3 %. This fits the
-kit's tables having been taken from a netlist with layout parasitics.
-The extracted-pad study is to settle which netlist the pad's Liberty stands on.
+delays by 22.5 % to 30 % and the transitions by 8.4 % to 34.3 %. On PAD to IN the 4 x 4 table adds a load column at 0.0344 pF and a slew row at 0.204 ns, and it is the new small-load column, whose IN transitions of 46 to 58 ps stand against the kit's 99 to 109 ps, that carries the median past the bound.
+This fits the kit's tables having been taken from a netlist with layout
+parasitics, and the extracted-pad study is to settle which netlist the pad's
+Liberty stands on. With both arcs left out, the written pad holds pins,
+capacitances and functions but no timing arc.
 
-3 Pin capacitances
-==================
+3 Points between grid points
+============================
 
-Pin capacitance is the charge the driving source delivers over a whole edge
-divided by the swing. OUT comes from the OUT to PAD grid and PAD from the PAD to
-IN grid (OE_N = 1), each at the grid's centre point, and OE_N from a deck of its
-own with OUT = 0. The values of the same run are listed below beside the kit's.
+Each refinement round runs the grid and the middle of every interval along every
+grid line and of every cell. Where all middles pass, the flow estimates for each
+interval where the table's straight line strays furthest from the arc: a cubic is
+laid through the interval's two ends, its middle and the nearest sample beyond it
+on either side, and the side that strays further is kept. The point of largest
+estimated error on each grid line, and the combination of the two axes' worst
+points in each cell, is simulated whenever it lies more than a sixteenth of the
+interval from the middle. The bound of 5 % or 2 ps must hold at every middle and
+every such point, and a miss splits its intervals at their geometric means. A
+round whose middles miss is split at once, and its chords are judged in the next
+round. No point is simulated twice.
+
+The rounds of the run are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 40
+   :widths: 22 12 14 14 38
+
+   * - arc
+     - grid
+     - middles
+     - chord points
+     - worst between grid points
+   * - sky130_fd_sc_hd__inv_2 A to Y
+     - 3 x 3
+     - 16
+     - not run, middles missed
+     - cell_fall -55.8 % at 1.5 ns, 0.00669 pF (a middle)
+   * - 
+     - 5 x 5
+     - 56
+     - not run, middles missed
+     - cell_fall -23.8 % at 0.964 ns, 0.00771 pF (a middle)
+   * - 
+     - 7 x 9
+     - 158
+     - not run, middles missed
+     - cell_fall -16.9 % at 1.15 ns, 0.00413 pF (a middle)
+   * - 
+     - 9 x 12
+     - 283
+     - 95
+     - cell_fall -4.5 % at 0.615 ns, 0.0199 pF (a chord point in a cell); all 1512 values met
+   * - OUT to PAD
+     - 3 x 3
+     - not run
+     - not run
+     - stopped by the kit verdict on its grid
+   * - PAD to IN
+     - 3 x 3
+     - 16
+     - not run, middles missed
+     - fall_transition -7.78 % at 8.34 ns, 0.0643 pF (a middle)
+   * - 
+     - 4 x 4
+     - not run
+     - not run
+     - stopped by the kit verdict on its grid
+
+The inverter ends on a 9 x 12 grid as it did with middles alone, and its worst
+point between grid points lies off a middle. The pad's tables are never refined
+to the end because both arcs miss the kit, so no pad table is written with a
+between-point figure.
+
+4 Pin domains
+=============
+
+Each pin's related power and ground pins are derived from the prepared netlist.
+For an input, the transistors whose gates are on the pin are found through the
+hierarchy; for an output or inout, those whose drain or source is on the pin net,
+reached through resistors. From each, the channel is followed through devices of
+the same type to a supply port (pfets) or a ground port (nfets). Off clamps are
+skipped (an nfet whose gate is on a ground, a pfet whose gate is on the supply of
+its own source). A pin that reaches exactly one supply and one ground takes them.
+A pin that reaches more must have one named in CELL.inst with ``-related``, and the
+name must be among those reached, else the run stops and names the pin and every
+domain. An open pin or a pin tied through a resistor carries no arc, so where the
+netlist cannot settle its domain the named one is written and the report says why.
+
+The domains of the run are listed below beside the kit's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 22 30
 
    * - pin
-     - own (fF)
+     - derived
+     - kit
+     - note
+   * - AMUXBUS_A
+     - VDDA, VSSA
+     - VDDA, VSSA
+     - named in CELL.inst; not derived (names VDDA as its supply, but its devices reach VDDIO, VDDIO_Q)
+   * - AMUXBUS_B
+     - VDDA, VSSA
+     - VDDA, VSSA
+     - named in CELL.inst; not derived (names VDDA as its supply, but its devices reach VDDIO, VDDIO_Q)
+   * - ANALOG_EN
+     - VCCD, VSSD
+     - VCCD, VSSD
+     - same as the kit
+   * - ANALOG_POL
+     - VCCD, VSSD
+     - VCCD, VSSD
+     - same as the kit
+   * - ANALOG_SEL
+     - VCCD, VSSD
+     - VCCD, VSSD
+     - same as the kit
+   * - DM[0]
+     - VCCD, VSSD
+     - VCCD, VSSD
+     - same as the kit
+   * - DM[1]
+     - VCCD, VSSD
+     - VCCD, VSSD
+     - same as the kit
+   * - DM[2]
+     - VCCD, VSSD
+     - VCCD, VSSD
+     - same as the kit
+   * - ENABLE_H
+     - VDDIO_Q, VSSD
+     - VDDIO, VSSIO
+     - differs from the kit
+   * - ENABLE_INP_H
+     - VDDIO_Q, VSSD
+     - VDDIO, VSSIO
+     - differs from the kit
+   * - ENABLE_VDDA_H
+     - VDDA, VSSA
+     - VDDA, VSSA
+     - same as the kit
+   * - ENABLE_VDDIO
+     - VCCHIB, VSSD
+     - VCCHIB, VSSD
+     - same as the kit
+   * - ENABLE_VSWITCH_H
+     - VSWITCH, VSSA
+     - VSWITCH, VSSA
+     - same as the kit
+   * - HLD_H_N
+     - VDDIO_Q, VSSD
+     - VDDIO, VSSIO
+     - differs from the kit
+   * - HLD_OVR
+     - VCCD, VSSD
+     - VCCD, VSSD
+     - same as the kit
+   * - IB_MODE_SEL
+     - VCCD, VSSD
+     - VCCD, VSSD
+     - same as the kit
+   * - IN
+     - VCCHIB, VSSD
+     - VCCHIB, VSSD
+     - same as the kit
+   * - INP_DIS
+     - VCCD, VSSD
+     - VCCD, VSSD
+     - same as the kit
+   * - IN_H
+     - VDDIO_Q, VSSD
+     - VDDIO_Q, VSSD
+     - same as the kit
+   * - OE_N
+     - VCCHIB, VSSD
+     - VCCHIB, VSSD
+     - same as the kit
+   * - OUT
+     - VCCHIB, VSSD
+     - VCCHIB, VSSD
+     - named in CELL.inst; also reaches VCCD
+   * - PAD
+     - VDDIO, VSSIO
+     - VDDIO, VSSIO
+     - named in CELL.inst; also reaches VDDIO_Q, VSSA, VSSD, VSSIO_Q
+   * - PAD_A_ESD_0_H
+     - VDDIO, VSSIO
+     - VDDIO, VSSIO
+     - named in CELL.inst; also reaches VDDIO_Q, VSSA, VSSD, VSSIO_Q
+   * - PAD_A_ESD_1_H
+     - VDDIO, VSSIO
+     - VDDIO, VSSIO
+     - named in CELL.inst; also reaches VDDIO_Q, VSSA, VSSD, VSSIO_Q
+   * - PAD_A_NOESD_H
+     - VDDIO, VSSIO
+     - VDDIO, VSSIO
+     - named in CELL.inst; also reaches VDDIO_Q, VSSA, VSSD, VSSIO_Q
+   * - SLOW
+     - VCCD, VSSD
+     - VCCD, VSSD
+     - same as the kit
+   * - TIE_HI_ESD
+     - VDDIO, VSSIO
+     - VDDIO, VSSIO
+     - named in CELL.inst; not derived (is driven by no transistor)
+   * - TIE_LO_ESD
+     - VDDIO, VSSIO
+     - VDDIO, VSSIO
+     - named in CELL.inst; not derived (is driven by no transistor)
+   * - VTRIP_SEL
+     - VCCD, VSSD
+     - VCCD, VSSD
+     - same as the kit
+
+The differences from the kit have these causes:
+
+- OUT drives the data level shifter's input inverter on VCCHIB and VSSD and also an
+  inverter of the analog-mux decoder on VCCD. The kit names the output path, and
+  so does CELL.inst.
+- PAD is driven by the 52 final-driver transistors on VDDIO and VSSIO, and also
+  reaches the analog-mux pull devices on VDDIO_Q and VSSIO_Q, the analog-mux pass
+  switches whose middle node is shunted to VSSA, and the input pass gate whose far
+  side reaches VSSD. CELL.inst names VDDIO and VSSIO, as the kit does.
+- ENABLE_H, ENABLE_INP_H and HLD_H_N drive only devices of the control block
+  (``Xctrl_q0``), which is connected to VDDIO_Q, VSSD and VCCD alone, so they are
+  derived on VDDIO_Q and VSSD where the kit states VDDIO and VSSIO.
+- TIE_HI_ESD and TIE_LO_ESD are each a resistor to VDDIO or VSSIO with no
+  transistor, and the AMUXBUS pins reach only the analog-mux pass switches, whose
+  gate drivers on VDDA and VSSA a walk along channels never sees. Their domains are
+  named in CELL.inst as the kit's and are not derived.
+
+5 Pin capacitances
+==================
+
+Pin capacitance is the charge the driving source delivers over a whole edge
+divided by the swing. OUT comes from the OUT to PAD grid and PAD from the PAD to IN
+grid (OE_N = 1), each at the grid's centre point, and OE_N from a deck of its own
+with OUT = 0. Every mode pin is measured in one more deck, one ngspice process with
+one transient per pin switched by ``alter``, with OUT = 0 and OE_N = 0 and every
+other tie unchanged. Each mode pin leaves its tie level for the other end of its
+derived domain's swing and returns, with a 0.01 ns edge and 5 ns to settle, and its
+charge is read from a trapezoidal running integral of the source current. The
+values of the run are listed below beside the kit's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 14 36
+
+   * - pin
+     - own rise (fF)
+     - own fall (fF)
      - kit (fF)
      - note
-   * - OUT
-     - 11.2
-     - 36.8
-     - signoff's own run gave 11.22 to 11.23 fF
    * - OE_N
-     - 8.6
-     - 24.9
-     - not simulated by signoff
+     - 8.81
+     - 8.43
+     - 24.90
+     - own deck, OUT = 0
+   * - DM[2]
+     - 3.62
+     - 3.62
+     - 6.44
+     - tied-pin deck
+   * - DM[1]
+     - 3.62
+     - 3.62
+     - 4.67
+     - tied-pin deck
+   * - DM[0]
+     - 3.62
+     - 3.62
+     - 6.33
+     - tied-pin deck
+   * - SLOW
+     - 3.62
+     - 3.62
+     - 14.12
+     - tied-pin deck
+   * - INP_DIS
+     - 3.62
+     - 3.62
+     - 6.64
+     - tied-pin deck
+   * - HLD_H_N
+     - 5.12
+     - 5.14
+     - 5.35
+     - tied-pin deck
+   * - ENABLE_H
+     - 15.30
+     - 15.32
+     - 18.19
+     - tied-pin deck
+   * - ENABLE_INP_H
+     - 8.21
+     - 8.24
+     - 12.30
+     - tied-pin deck
+   * - ENABLE_VDDA_H
+     - 11.38
+     - 11.24
+     - 33.01
+     - tied-pin deck
+   * - ENABLE_VSWITCH_H
+     - 9.92
+     - 9.78
+     - 28.24
+     - tied-pin deck
+   * - ENABLE_VDDIO
+     - 8.47
+     - 8.56
+     - 51.97
+     - tied-pin deck
+   * - HLD_OVR
+     - 3.62
+     - 3.62
+     - 6.88
+     - tied-pin deck
+   * - IB_MODE_SEL
+     - 3.62
+     - 3.62
+     - 5.34
+     - tied-pin deck
+   * - VTRIP_SEL
+     - 3.62
+     - 3.62
+     - 6.72
+     - tied-pin deck
+   * - ANALOG_EN
+     - 4.95
+     - 4.98
+     - 32.78
+     - tied-pin deck
+   * - ANALOG_POL
+     - 2.33
+     - 2.35
+     - 17.68
+     - tied-pin deck
+   * - ANALOG_SEL
+     - 2.33
+     - 2.35
+     - 16.76
+     - tied-pin deck
+   * - OUT
+     - 11.21
+     - 11.20
+     - 36.79
+     - OUT to PAD grid centre
    * - PAD
-     - 611
+     - 616
+     - 607
      - 1117
-     - OE_N = 1
+     - PAD to IN grid centre, OE_N = 1
 
-4 Sign-off
+The own figures of the mode pins lie well below the kit's for the same reason as
+OUT's and OE_N's: the prepared netlist holds no junction or wiring capacitance. PAD
+with OE_N = 1 is 611 fF against the kit's 1117 fF.
+
+6 Conditions and constant pins
+==============================
+
+Each arc's ``when`` and ``sdf_cond`` are written from the levels of the pins that
+its ``add_arc -when_pins`` names, each held by the arc or tied by the cell. OUT to
+PAD is written with ``!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW`` and
+``OE_N==1'b0 & DM[2]==1'b1 & DM[1]==1'b1 & DM[0]==1'b0 & SLOW==1'b0``, the same
+condition as the kit's group, and PAD to IN with ``OE_N & !IB_MODE_SEL &
+!VTRIP_SEL``. TIE_HI_ESD and TIE_LO_ESD carry the functions "1" and "0".
+
+Both arcs are left out of the released Liberty, so these conditions appear only
+in the trial library, build/trial/lib/tt. The readers were run on both libraries
+with the results below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 46
+
+   * - reader
+     - library
+     - result
+@READER_TABLE@
+
+7 Sign-off
 ==========
 
 The pad is signed off from the same prepared netlist (``netlist`` key), with its
-mode pins and supplies in ``bias`` and the AMUXBUS pulls in ``fixture``. Two items
-cannot be served by signoff and stand on signoff/pending as 'tool:' rows, listed
-below with the check that stands in.
+mode pins and supplies in ``bias`` and the AMUXBUS pulls in ``fixture``, all in
+signoff/cells.toml, which signoff/cupring.toml and signoff/cupring-trial.toml both
+include. Two items cannot be served by signoff and stand on signoff/pending as
+'tool:' rows, listed below with the check that stands in.
 
 .. list-table::
    :header-rows: 1

@@ -40,6 +40,7 @@ rm -f "$netlist"
 template=$(<"$root/sta/map_design.ys")
 template=${template//@LIBERTY_FILES@/"$liberty_files"}
 template=${template//@LIBERTY_ARGS@/"$liberty_args"}
+template=${template//@NETLIST@/"$netlist"}
 printf '%s\n' "$template" >"$script"
 
 # Mapping run

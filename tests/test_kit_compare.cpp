@@ -156,3 +156,17 @@ TEST(KitVerdict, JustPastUnderEitherConventionMisses) {
   EXPECT_GT(physical.comparisons[1].median_abs_percent, 25.0);
   EXPECT_FALSE(physical.met);
 }
+
+TEST(KitCompare, EntriesBeyondTheKitIndexAreMarked) {
+  // Kit index slews 1 to 2 and loads 1 to 2; own entries at slew 0.5 and 1.5,
+  // load 1.5. The physical shift of 1 puts every load at 2.5, beyond the kit.
+  NldmArc kit = arc_of(table({1.0, 2.0}, {1.0, 2.0}, {{12.0, 20.0}, {13.0, 21.0}}));
+  NldmArc own = arc_of(table({0.5, 1.5}, {1.5}, {{15.0}, {16.0}}));
+  KitComparison index = compare_with_kit(own, kit, "index", 1.0);
+  ASSERT_EQ(index.entries.size(), 8u);
+  EXPECT_TRUE(index.entries[0].outside);   // slew 0.5 below the kit's first
+  EXPECT_FALSE(index.entries[1].outside);  // slew 1.5, load 1.5 inside
+  KitComparison physical = compare_with_kit(own, kit, "physical", 1.0);
+  EXPECT_TRUE(physical.entries[1].outside);  // load 2.5 past the kit's last
+  EXPECT_DOUBLE_EQ(physical.entries[1].kit_load, 2.5);
+}

@@ -457,3 +457,17 @@ TEST(Refine, LoneSetIsDealtIntoOneDeckAJobAndGatheredBack) {
   EXPECT_EQ(deal_sets({set, set}, 2).decks.size(), 2u);
   EXPECT_EQ(deal_sets({{"one", {{1e-9, 1e-12}}}}, 2).decks.size(), 1u);
 }
+
+TEST(Refine, PointsRunBeforeAreNotRunAgain) {
+  Recorder first;
+  KnownPoints known;
+  for (double s : kSlews)
+    for (double l : kLoads) known.push_back({{s, l}, first.model.result({s, l})});
+  Recorder recorder;
+  std::ostringstream log;
+  Judge judge = [](const NldmArc&) { return false; };
+  RefineResult result =
+      refine_tables(kSlews, kLoads, recorder.simulate(), judge, RefineOptions(), "analytic", log, known);
+  EXPECT_TRUE(recorder.labels.empty());
+  EXPECT_DOUBLE_EQ(result.arc.cell_rise.values[1][1], first.model.value(kSlews[1], kLoads[1]));
+}

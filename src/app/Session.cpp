@@ -185,7 +185,9 @@ void characterise(Session& session, const std::string& corner, const std::string
       };
     }
 
-    RefineResult done = characterise_arc(arcs[i], runner, session.refine, judge, std::cout);
+    KnownPoints known;
+    for (size_t k = 0; k < points.size(); ++k) known.push_back({points[k], results[k]});
+    RefineResult done = characterise_arc(arcs[i], runner, session.refine, judge, std::cout, known);
     if (judge) {
       PartVerdict part{verdict.key, verdict.met, {}};
       for (const auto& comparison : verdict.comparisons)
@@ -194,6 +196,7 @@ void characterise(Session& session, const std::string& corner, const std::string
       verdicts.push_back(part);
       run.kit.push_back(verdict);
     }
+    run.arcs.push_back(done);
     if (done.stopped) {
       run.missed.push_back(done.arc);
       std::cout << "  " << arc.from << "->" << arc.to << " misses the kit bound of "
@@ -201,7 +204,6 @@ void characterise(Session& session, const std::string& corner, const std::string
       continue;
     }
     run.result.arcs.push_back(done.arc);
-    run.arcs.push_back(done);
   }
   if (!verdicts.empty()) check_pending(read_pending(pending_path), pending_path, verdicts);
 
@@ -210,19 +212,84 @@ void characterise(Session& session, const std::string& corner, const std::string
   session.runs[corner + "/" + cell_name] = run;
 }
 
+// Grids of the arcs the kit has, against the kit, with no refinement, no
+// Liberty and no pending rows: the measure of a candidate netlist.
+void compare_grids(Session& session, const std::string& corner, const std::string& cell_name, double bound) {
+  const Config& config = session.config;
+  const OperatingCondition& condition = config.condition(corner);
+  const Cell& cell = config.cell(cell_name);
+  auto kit = condition.kit_liberty.find(cell.kit_library);
+  if (kit == condition.kit_liberty.end())
+    throw InputError(condition.where, "no kit Liberty of " + cell.kit_library + " at " + corner);
+
+  CellRun run;
+  run.header = read_kit_header(kit->second);
+  config.check_thresholds(cell, run.header);
+  run.result.cell = cell.name;
+  run.result.corner = corner;
+  std::vector<NldmSetup> setups;
+  std::vector<RunRequest> requests;
+  for (const Arc& arc : cell.arcs) {
+    if (arc.kit_when.empty()) continue;
+    NldmSetup setup;
+    setup.config = &config;
+    setup.condition = &condition;
+    setup.cell = &cell;
+    setup.arc = &arc;
+    setup.header = &run.header;
+    setup.template_path = session.deck_folder + "/nldm.sp";
+    setups.push_back(setup);
+  }
+  if (setups.empty()) throw std::runtime_error(cell.name + " has no arc with a kit table");
+  std::vector<std::vector<double>> slews, loads;
+  for (const auto& setup : setups) {
+    slews.push_back(config.pin_type(cell.port(setup.arc->from)->pin_type).slews);
+    loads.push_back(config.pin_type(cell.port(setup.arc->to)->pin_type).loads);
+    requests.push_back(grid_request(setup, slews.back(), loads.back()));
+  }
+  auto runs = runner_of(session).run_all(requests);
+
+  for (size_t i = 0; i < setups.size(); ++i) {
+    const Arc& arc = *setups[i].arc;
+    NldmArc own = tables_from(slews[i], loads[i], nldm_results(setups[i], grid_points(slews[i], loads[i]), runs[i]));
+    double pin_capacitance = cell.port(arc.to)->kind == PortClass::Inout
+                                 ? read_kit_pin_capacitance(kit->second, cell.name, arc.to)
+                                 : 0.0;
+    KitJudgement judgement =
+        judge_with_kit(own, read_kit_arc(kit->second, cell.name, arc.to, arc.from, arc.kit_when), pin_capacitance, bound);
+    KitVerdict verdict;
+    verdict.key = arc_key(cell, arc, corner);
+    verdict.grid = std::to_string(slews[i].size()) + " x " + std::to_string(loads[i].size());
+    verdict.comparisons = judgement.comparisons;
+    verdict.met = judgement.met;
+    for (const auto& comparison : verdict.comparisons)
+      std::cout << "  " << arc.from << "->" << arc.to << " " << verdict.grid << " against the kit ("
+                << comparison.convention << "): median " << percent_text(comparison.median_abs_percent)
+                << (comparison.median_abs_percent <= bound ? " meets" : " misses") << " the bound of " << percent_text(bound)
+                << "\n";
+    run.kit.push_back(verdict);
+  }
+  session.runs[corner + "/" + cell_name] = run;
+}
+
 std::string nldm_report(const CellRun& run, const RefineOptions& options) {
   std::ostringstream text;
   text << "# NLDM report of " << run.result.cell << " at " << run.result.corner << "\n";
   text << "# between-point bound " << options.percent << " % or " << options.absolute * 1e12 << " ps\n";
   for (const auto& arc : run.arcs) {
-    text << "arc " << arc.arc.related_pin << " " << arc.arc.pin << " " << arc.arc.timing_sense << "\n";
+    text << "arc " << arc.arc.related_pin << " " << arc.arc.pin << " " << arc.arc.timing_sense
+         << (arc.stopped ? " left out by its kit verdict" : " written") << "\n";
     text << "  grid " << arc.arc.cell_rise.index_1.size() << " x " << arc.arc.cell_rise.index_2.size()
          << " after " << arc.rounds << " rounds\n";
     text << "  slews_ns";
     for (double slew : arc.arc.cell_rise.index_1) text << " " << format_number(slew * 1e9);
     text << "\n  loads_pf";
     for (double load : arc.arc.cell_rise.index_2) text << " " << format_number(load * 1e12);
-    text << "\n  points_between " << arc.points_between;
+    if (arc.checked_round == 0) {
+      text << "\n  worst_between none, no round was checked between grid points\n";
+      continue;
+    }
+    text << "\n  points_between " << arc.points_between << " in round " << arc.checked_round;
     text << "\n  worst_between " << arc.worst.table << " " << std::setprecision(3) << arc.worst.error_percent
          << " % at slew " << arc.worst.slew * 1e9 << " ns load " << arc.worst.load * 1e12 << " pF\n";
   }
@@ -256,7 +323,8 @@ std::string nldm_report(const CellRun& run, const RefineOptions& options) {
         text << "    " << entry.table << " slew_ns " << format_number(entry.slew * 1e9) << " load_pf "
              << format_number(entry.load * 1e12) << " kit_load_pf " << format_number(entry.kit_load * 1e12)
              << " own_ns " << format_number(entry.own * 1e9) << " kit_ns " << format_number(entry.kit * 1e9)
-             << " error " << percent_text(entry.error_percent) << "\n";
+             << " error " << percent_text(entry.error_percent) << (entry.outside ? " outside_kit_index" : "")
+             << "\n";
     }
   }
   return text.str();
@@ -286,6 +354,9 @@ int flow_command(ClientData data, Tcl_Interp* interp, int objc, Tcl_Obj* const o
       auto pending = options.find("pending");
       characterise(session, need(options, "corner"), need(options, "cell"),
                    pending == options.end() ? "signoff/pending" : pending->second);
+    } else if (name == "compare_grids") {
+      compare_grids(session, need(options, "corner"), need(options, "cell"),
+                    parse_number(Where{}, need(options, "bound"), "-bound"));
     } else if (name == "kit_compared") {
       CellRun& run = run_of(session, need(options, "corner"), need(options, "cell"));
       Tcl_SetObjResult(interp, Tcl_NewBooleanObj(!run.kit.empty()));
@@ -334,7 +405,7 @@ int flow_command(ClientData data, Tcl_Interp* interp, int objc, Tcl_Obj* const o
 Session::Session(Tcl_Interp* interp) { config.register_commands(interp); }
 
 void register_flow_commands(Tcl_Interp* interp, Session& session) {
-  for (const char* name : {"read_configuration", "read_cell", "read_cell_list", "characterise_nldm",
+  for (const char* name : {"read_configuration", "read_cell", "read_cell_list", "characterise_nldm", "compare_grids",
                            "write_liberty", "write_nldm_report", "write_kit_histogram", "kit_compared"})
     Tcl_CreateObjCommand(interp, name, flow_command, &session, nullptr);
 }

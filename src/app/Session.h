@@ -29,7 +29,7 @@ struct KitVerdict {
 struct CellRun {
   CellResult result;
   KitHeader header;
-  std::vector<RefineResult> arcs;  // arcs in the written Liberty
+  std::vector<RefineResult> arcs;  // every arc, written or left out
   std::vector<KitVerdict> kit;
   std::vector<NldmArc> missed;     // judged tables of arcs left out, for trial libraries only
   std::map<std::string, PinDomain> domains;  // every port that is no rail

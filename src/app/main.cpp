@@ -6,6 +6,7 @@
 #include <iostream>
 #include <string>
 
+#include "app/NetlistCommands.h"
 #include "app/Session.h"
 
 int main(int argc, char** argv) {
@@ -31,6 +32,7 @@ int main(int argc, char** argv) {
   {
     cupring::Session session(interp);
     cupring::register_flow_commands(interp, session);
+    cupring::register_netlist_commands(interp);
     code = Tcl_EvalFile(interp, argv[1]);
     if (code != TCL_OK) {
       std::cerr << "cupring: " << Tcl_GetStringResult(interp) << "\n";

@@ -350,12 +350,13 @@ std::vector<std::vector<NldmPointResult>> gather_sets(const std::vector<PointSet
 // ------------------------------------------------------------
 RefineResult refine_tables(std::vector<double> slews, std::vector<double> loads, const Simulate& simulate,
                            const Judge& judge, const RefineOptions& options, const std::string& name,
-                           std::ostream& log) {
+                           std::ostream& log, const KnownPoints& given) {
   if (slews.size() < 2) throw std::invalid_argument(name + ": needs at least two slews");
   if (loads.size() < 2) throw std::invalid_argument(name + ": needs at least two loads");
 
   // Every point runs once; a later round takes what an earlier one ran.
   std::map<std::pair<double, double>, NldmPointResult> known;
+  for (const auto& [point, result] : given) known[{point.slew, point.load}] = result;
   auto resolve = [&](const std::vector<PointSet>& sets) {
     std::vector<PointSet> fresh;
     std::set<std::pair<double, double>> asked;
@@ -440,6 +441,7 @@ RefineResult refine_tables(std::vector<double> slews, std::vector<double> loads,
     int misses = misses_of(figures);
     out.worst = worst_figure(figures, options);
     out.points_between = checks.size();
+    out.checked_round = round;
     log << "  " << misses << " of " << figures.size() << " between-point values miss; worst " << out.worst.table
         << " " << std::setprecision(3) << out.worst.error_percent << " % at slew " << out.worst.slew * 1e9
         << " ns, load " << out.worst.load * 1e12 << " pF\n" << std::flush;
@@ -456,7 +458,7 @@ RefineResult refine_tables(std::vector<double> slews, std::vector<double> loads,
 }
 
 RefineResult characterise_arc(const NldmSetup& setup, Runner& runner, const RefineOptions& options,
-                              const Judge& judge, std::ostream& log) {
+                              const Judge& judge, std::ostream& log, const KnownPoints& known) {
   const Cell& cell = *setup.cell;
   const Arc& arc = *setup.arc;
   std::vector<double> slews = setup.config->pin_type(cell.port(arc.from)->pin_type).slews;
@@ -474,7 +476,7 @@ RefineResult characterise_arc(const NldmSetup& setup, Runner& runner, const Refi
     return gather_sets(sets, dealt, values);
   };
   RefineResult out = refine_tables(slews, loads, simulate, judge, options,
-                                   cell.name + " " + arc.from + "->" + arc.to, log);
+                                   cell.name + " " + arc.from + "->" + arc.to, log, known);
   out.arc.related_pin = arc.from;
   out.arc.pin = arc.to;
   out.arc.timing_sense = arc.sense;

@@ -29,8 +29,8 @@ struct CheckFigure {
   bool met = true;
 };
 
-// Grid deck of an arc; characterise_arc renders the same deck for its first
-// round, so running this one first leaves that round in the cache.
+// Grid deck of an arc, run beside the other first decks of a cell; its
+// results are handed to characterise_arc as points already run.
 RunRequest grid_request(const NldmSetup& setup, const std::vector<double>& slews, const std::vector<double>& loads);
 std::vector<NldmPoint> grid_points(const std::vector<double>& slews, const std::vector<double>& loads);
 
@@ -53,12 +53,16 @@ using Simulate = std::function<std::vector<std::vector<NldmPointResult>>(const s
 // stops the arc there, and the table it judged is the one returned.
 using Judge = std::function<bool(const NldmArc&)>;
 
+// Points run before the refinement starts, with their results
+using KnownPoints = std::vector<std::pair<NldmPoint, NldmPointResult>>;
+
 struct RefineResult {
   NldmArc arc;           // grid table of the last round
   int rounds = 0;
   bool stopped = false;  // the judge stopped the arc
-  CheckFigure worst;     // worst between-point value of the last round
+  CheckFigure worst;     // worst between-point value of the last round checked
   size_t points_between = 0;
+  int checked_round = 0;  // round of `worst`, 0 when no round got that far
 };
 
 // Decks of one round: a lone set is dealt point by point into one deck a
@@ -81,11 +85,11 @@ std::vector<std::vector<NldmPointResult>> gather_sets(const std::vector<PointSet
 // RunError when the bound still fails after max_rounds.
 RefineResult refine_tables(std::vector<double> slews, std::vector<double> loads, const Simulate& simulate,
                            const Judge& judge, const RefineOptions& options, const std::string& name,
-                           std::ostream& log);
+                           std::ostream& log, const KnownPoints& known = {});
 
 // The same on ngspice decks of an arc, from its pin types' grids.
 RefineResult characterise_arc(const NldmSetup& setup, Runner& runner, const RefineOptions& options,
-                              const Judge& judge, std::ostream& log);
+                              const Judge& judge, std::ostream& log, const KnownPoints& known = {});
 
 // Check points of a grid: the middle of each interval along each grid line,
 // and the centre of each cell.

@@ -12,6 +12,7 @@
 #include <tuple>
 
 #include "config/Model.h"
+#include "netlist/SpiceReader.h"
 #include "util/Text.h"
 
 namespace cupring {
@@ -23,48 +24,6 @@ namespace {
 // ------------------------------------------------------------
 bool starts_with(const std::string& text, const std::string& prefix) { return text.rfind(prefix, 0) == 0; }
 
-bool starts_with_word(const std::string& trimmed, const std::string& keyword) {
-  if (trimmed.size() < keyword.size() || lower(trimmed.substr(0, keyword.size())) != keyword) return false;
-  return trimmed.size() == keyword.size() || std::isspace(static_cast<unsigned char>(trimmed[keyword.size()]));
-}
-
-// Words of a card with `key = value` joined; `{...}` and `'...'` stay whole.
-std::vector<std::string> card_words(const std::string& text) {
-  std::vector<std::string> raw;
-  std::string word;
-  int depth = 0;
-  bool quoted = false;
-  auto flush = [&] {
-    if (!word.empty()) raw.push_back(word);
-    word.clear();
-  };
-  for (char c : text) {
-    if (c == '\'' && depth == 0) quoted = !quoted;
-    if (!quoted && c == '{') ++depth;
-    if (!quoted && c == '}' && depth > 0) --depth;
-    bool grouped = quoted || depth > 0;
-    if (!grouped && std::isspace(static_cast<unsigned char>(c))) {
-      flush();
-    } else if (!grouped && c == '=') {
-      flush();
-      raw.push_back("=");
-    } else {
-      word += c;
-    }
-  }
-  flush();
-
-  std::vector<std::string> words;
-  for (size_t i = 0; i < raw.size(); ++i) {
-    if (raw[i] == "=" && !words.empty() && i + 1 < raw.size())
-      words.back() += "=" + raw[++i];
-    else
-      words.push_back(raw[i]);
-  }
-  return words;
-}
-
-bool is_assignment(const std::string& word) { return word.find('=') != std::string::npos; }
 
 // ------------------------------------------------------------
 // Device models

@@ -46,6 +46,8 @@ KitComparison compare_with_kit(const NldmArc& own, const NldmArc& kit, const std
         e.kit_load = e.load + shift;
         e.own = t.own.values[i][j];
         e.kit = table_lookup(t.kit, e.slew, e.kit_load, TableEdge::Extend);
+        e.outside = e.slew < t.kit.index_1.front() || e.slew > t.kit.index_1.back() ||
+                    e.kit_load < t.kit.index_2.front() || e.kit_load > t.kit.index_2.back();
         if (e.kit == 0.0)
           throw std::invalid_argument(std::string("kit ") + t.name + " is zero at a compared point");
         e.error_percent = 100.0 * (e.own - e.kit) / e.kit;

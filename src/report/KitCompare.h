@@ -19,6 +19,7 @@ struct KitEntry {
   double own = 0.0;
   double kit = 0.0;
   double error_percent = 0.0;  // 100 (own - kit) / kit
+  bool outside = false;        // read beyond the kit's index, so extended
 };
 
 struct KitComparison {

@@ -1,0 +1,13 @@
+// ============================================================
+// NetlistCommands.h  Tcl commands of the extracted-pad flow
+// ============================================================
+#pragma once
+
+#include <tcl.h>
+
+namespace cupring {
+
+// Registers write_schematic, reduce_capacitors and prepare_extracted.
+void register_netlist_commands(Tcl_Interp* interp);
+
+}  // namespace cupring
