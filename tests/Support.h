@@ -3,9 +3,15 @@
 // ============================================================
 #pragma once
 
+#include <vector>
+
 #include "config/Model.h"
 
 namespace cupring {
+
+// ============================================================
+// Kit header
+// ============================================================
 
 // Kit header with the sky130 thresholds and units (1ns, 1pf).
 inline KitHeader sky130_like_kit() {
@@ -32,21 +38,51 @@ inline KitHeader sky130_like_kit() {
   return kit;
 }
 
-// 3 x 3 table of 1 + 2 s + 3 l + 5 s l on unequal spacing: the nine values
-// (83, 163, 803, 135, 265, 1305, 343, 673, 3313) all differ, so a swapped axis
-// or a wrong interval shows. The function is bilinear, so a lookup is exact.
-inline double bilinear_exact(double s, double l) { return 1 + 2 * s + 3 * l + 5 * s * l; }
+// ============================================================
+// Lookup table
+// ============================================================
 
-inline NldmTable bilinear_table() {
+// 3 x 3 table of nine unrelated values on unequal spacing (slew 1, 2, 6 by
+// load 10, 20, 100). The four corners of every cell differ, so a lookup in
+// the wrong interval, on swapped axes or clamped at an edge gives another
+// value at the points below.
+//
+//            l = 10   l = 20   l = 100
+//   s = 1       7       19        4
+//   s = 2      13        2       31
+//   s = 6       5       23       11
+inline NldmTable uneven_table() {
   NldmTable table;
   table.index_1 = {1.0, 2.0, 6.0};
   table.index_2 = {10.0, 20.0, 100.0};
-  for (double s : table.index_1) {
-    std::vector<double> row;
-    for (double l : table.index_2) row.push_back(bilinear_exact(s, l));
-    table.values.push_back(row);
-  }
+  table.values  = {{7.0, 19.0, 4.0}, {13.0, 2.0, 31.0}, {5.0, 23.0, 11.0}};
   return table;
+}
+
+struct TablePoint {
+  double slew;
+  double load;
+  double value;
+};
+
+// Off-grid points inside the index, worked out from the corners of their cell:
+// u = (s - s0) / (s1 - s0), v = (l - l0) / (l1 - l0), and
+// value = (1-u)(1-v) t(s0,l0) + u(1-v) t(s1,l0) + (1-u)v t(s0,l1) + uv t(s1,l1).
+inline std::vector<TablePoint> inside_points() {
+  return {
+      // first interval of both: u = 0.25, v = 0.2
+      // 0.75*0.8*7 + 0.25*0.8*13 + 0.75*0.2*19 + 0.25*0.2*2 = 4.2 + 2.6 + 2.85 + 0.1
+      {1.25, 12.0, 9.75},
+      // last interval of both: u = 3/4 = 0.75, v = 40/80 = 0.5
+      // 0.25*0.5*2 + 0.75*0.5*23 + 0.25*0.5*31 + 0.75*0.5*11 = 0.25 + 8.625 + 3.875 + 4.125
+      {5.0, 60.0, 16.875},
+      // first slew interval, last load interval: u = 0.5, v = 60/80 = 0.75
+      // 0.5*0.25*19 + 0.5*0.25*2 + 0.5*0.75*4 + 0.5*0.75*31 = 2.375 + 0.25 + 1.5 + 11.625
+      {1.5, 80.0, 15.75},
+      // last slew interval, first load interval: u = 1/4 = 0.25, v = 0.5
+      // 0.75*0.5*13 + 0.25*0.5*5 + 0.75*0.5*2 + 0.25*0.5*23 = 4.875 + 0.625 + 0.75 + 2.875
+      {3.0, 15.0, 9.125},
+  };
 }
 
 }  // namespace cupring

@@ -34,15 +34,42 @@ double one_point_error(double own, double kit) {
   return c.entries.front().error_percent;
 }
 
-// Kit: (2 + l / 1 pF) ns whatever the slew, on loads 1 and 5 pF, so the kit
-// reads 3 ns at 1 pF, 4 ns at 2 pF, 4.117 ns at 2.117 pF, 5.117 ns at 3.117 pF.
+// Four kit tables, each a plane in slew s (ns) and load l (pF) so that the
+// bilinear lookup is exact, on slews 1 and 3 ns and loads 1 and 5 pF:
+//   cell_rise        2 + l
+//   cell_fall        1 + s/2 + 2 l
+//   rise_transition  0.5 + s + l/4
+//   fall_transition  1 + 3 l
 NldmArc kit_arc() {
-  return arc_of(table({1e-9, 3e-9}, {1e-12, 5e-12}, {{3e-9, 7e-9}, {3e-9, 7e-9}}));
+  NldmArc arc;
+  arc.cell_rise       = table({1e-9, 3e-9}, {1e-12, 5e-12}, {{3.0e-9, 7.0e-9}, {3.0e-9, 7.0e-9}});
+  arc.cell_fall       = table({1e-9, 3e-9}, {1e-12, 5e-12}, {{3.5e-9, 11.5e-9}, {4.5e-9, 12.5e-9}});
+  arc.rise_transition = table({1e-9, 3e-9}, {1e-12, 5e-12}, {{1.75e-9, 2.75e-9}, {3.75e-9, 4.75e-9}});
+  arc.fall_transition = table({1e-9, 3e-9}, {1e-12, 5e-12}, {{4.0e-9, 16.0e-9}, {4.0e-9, 16.0e-9}});
+  return arc;
 }
 
-// Own: slews 1 and 3 ns, loads 1 and 2 pF.
+// Own: slews 1 and 3 ns, loads 1 and 2 pF, a different table each.
 NldmArc own_arc() {
-  return arc_of(table({1e-9, 3e-9}, {1e-12, 2e-12}, {{3.3e-9, 3.4e-9}, {2.4e-9, 5.0e-9}}));
+  NldmArc arc;
+  arc.cell_rise       = table({1e-9, 3e-9}, {1e-12, 2e-12}, {{3.3e-9, 3.4e-9}, {2.4e-9, 5.0e-9}});
+  arc.cell_fall       = table({1e-9, 3e-9}, {1e-12, 2e-12}, {{3.57e-9, 5.28e-9}, {5.85e-9, 3.9e-9}});
+  arc.rise_transition = table({1e-9, 3e-9}, {1e-12, 2e-12}, {{1.89e-9, 1.9e-9}, {4.2e-9, 2.0e-9}});
+  arc.fall_transition = table({1e-9, 3e-9}, {1e-12, 2e-12}, {{4.04e-9, 6.51e-9}, {5.4e-9, 11.2e-9}});
+  return arc;
+}
+
+// Entries run table by table (cell_rise, cell_fall, rise_transition,
+// fall_transition), then slew, then load: entry 4 t + 2 i + j.
+void expect_entry(const KitComparison& c, size_t at, const char* name, double slew, double load, double kit,
+                  double error_percent, double tolerance) {
+  ASSERT_LT(at, c.entries.size());
+  const KitEntry& e = c.entries[at];
+  EXPECT_EQ(e.table, name) << "entry " << at;
+  EXPECT_DOUBLE_EQ(e.slew, slew) << "entry " << at;
+  EXPECT_DOUBLE_EQ(e.load, load) << "entry " << at;
+  EXPECT_NEAR(e.kit, kit, 1e-18) << "entry " << at;
+  EXPECT_NEAR(e.error_percent, error_percent, tolerance) << "entry " << at;
 }
 
 }  // namespace
@@ -52,43 +79,44 @@ TEST(KitCompare, OnePointByHand) {
   EXPECT_NEAR(one_point_error(3e-9, 4e-9), -25.0, 1e-9);
 }
 
-TEST(KitCompare, IndexConventionMedianByHand) {
-  // Kit at the own loads: 3 ns at 1 pF, 4 ns at 2 pF.
-  //   3.3 vs 3: +10 %   3.4 vs 4: -15 %   2.4 vs 3: -20 %   5.0 vs 4: +25 %
-  // The four tables are the same, so 16 entries: |e| = 10, 15, 20, 25 four
-  // times each; the middle two (8th and 9th) are 15 and 20: median 17.5 %.
-  KitComparison c = compare_with_kit(own_arc(), kit_arc(), "index", 1.117e-12);
+TEST(KitCompare, IndexConventionByHand) {
+  // Kit at the own loads 1 and 2 pF, slews 1 and 3 ns, and the own values:
+  //   cell_rise        3, 4, 3, 4           3.3, 3.4, 2.4, 5.0     +10, -15, -20, +25 %
+  //   cell_fall        3.5, 5.5, 4.5, 6.5   3.57, 5.28, 5.85, 3.9   +2,  -4, +30, -40 %
+  //   rise_transition  1.75, 2, 3.75, 4     1.89, 1.9, 4.2, 2.0     +8,  -5, +12, -50 %
+  //   fall_transition  4, 7, 4, 7           4.04, 6.51, 5.4, 11.2   +1,  -7, +35, +60 %
+  // Sorted |e|: 1 2 4 5 7 8 10 12 15 20 25 30 35 40 50 60; the 8th and 9th
+  // are 12 and 15: median 13.5 %.
+  KitComparison c = compare_with_kit(own_arc(), kit_arc(), "index", 0.5e-12);
   EXPECT_EQ(c.convention, "index");
   ASSERT_EQ(c.entries.size(), 16u);
-  const KitEntry& e = c.entries[1];  // cell_rise, slew 1 ns, load 2 pF
-  EXPECT_EQ(e.table, "cell_rise");
-  EXPECT_DOUBLE_EQ(e.slew, 1e-9);
-  EXPECT_DOUBLE_EQ(e.load, 2e-12);
-  EXPECT_DOUBLE_EQ(e.kit_load, 2e-12);
-  EXPECT_NEAR(e.kit, 4e-9, 1e-18);
-  EXPECT_NEAR(e.error_percent, -15.0, 1e-9);
-  EXPECT_NEAR(c.entries[3].error_percent, 25.0, 1e-9);
-  EXPECT_EQ(c.entries[15].table, "fall_transition");
-  EXPECT_NEAR(c.median_abs_percent, 17.5, 1e-9);
+  EXPECT_DOUBLE_EQ(c.entries[1].kit_load, 2e-12);
+  expect_entry(c, 1, "cell_rise", 1e-9, 2e-12, 4.0e-9, -15.0, 1e-9);
+  expect_entry(c, 6, "cell_fall", 3e-9, 1e-12, 4.5e-9, 30.0, 1e-9);
+  expect_entry(c, 9, "rise_transition", 1e-9, 2e-12, 2.0e-9, -5.0, 1e-9);
+  expect_entry(c, 15, "fall_transition", 3e-9, 2e-12, 7.0e-9, 60.0, 1e-9);
+  EXPECT_NEAR(c.median_abs_percent, 13.5, 1e-9);
 }
 
-TEST(KitCompare, PhysicalConventionMedianByHand) {
-  // Kit at the own load + 1.117 pF: 4.117 ns at 2.117 pF, 5.117 ns at 3.117 pF.
-  //   3.3 vs 4.117: -19.8445 %   3.4 vs 5.117: -33.5548 %
-  //   2.4 vs 4.117: -41.7051 %   5.0 vs 5.117:  -2.2865 %
-  // Sorted |e|: 2.2865, 19.8445, 33.5548, 41.7051 (four times each); the
-  // middle two are 19.8445 and 33.5548: median
-  // (100 (1 - 3.3 / 4.117) + 100 (1 - 3.4 / 5.117)) / 2 = 26.6997 %.
-  KitComparison c = compare_with_kit(own_arc(), kit_arc(), "physical", 1.117e-12);
+TEST(KitCompare, PhysicalConventionByHand) {
+  // Kit at the own load + 0.5 pF (1.5 and 2.5 pF), and the error:
+  //   cell_rise        3.5, 4.5, 3.5, 4.5          -5.7143, -24.4444, -31.4286, +11.1111 %
+  //   cell_fall        4.5, 6.5, 5.5, 7.5         -20.6667, -18.7692,  +6.3636, -48 %
+  //   rise_transition  1.875, 2.125, 3.875, 4.125  +0.8,    -10.5882,  +8.3871, -51.5152 %
+  //   fall_transition  5.5, 8.5, 5.5, 8.5         -26.5455, -23.4118,  -1.8182, +31.7647 %
+  // Sorted |e|: 0.8 1.8182 5.7143 6.3636 8.3871 10.5882 11.1111 18.7692
+  // 20.6667 23.4118 ...; the 8th and 9th are both of cell_fall at 1 ns:
+  // median (100 (1 - 5.28 / 6.5) + 100 (1 - 3.57 / 4.5)) / 2 = 19.7179 %.
+  KitComparison c = compare_with_kit(own_arc(), kit_arc(), "physical", 0.5e-12);
   EXPECT_EQ(c.convention, "physical");
   ASSERT_EQ(c.entries.size(), 16u);
-  EXPECT_DOUBLE_EQ(c.entries[0].load, 1e-12);
-  EXPECT_NEAR(c.entries[0].kit_load, 2.117e-12, 1e-24);
-  EXPECT_NEAR(c.entries[0].kit, 4.117e-9, 1e-18);
-  EXPECT_NEAR(c.entries[0].error_percent, -19.8445470, 1e-6);
-  EXPECT_NEAR(c.entries[2].error_percent, -41.7051251, 1e-6);
-  EXPECT_NEAR(c.median_abs_percent, (100 * (1 - 3.3 / 4.117) + 100 * (1 - 3.4 / 5.117)) / 2, 1e-9);
-  EXPECT_NEAR(c.median_abs_percent, 26.6996821, 1e-6);
+  EXPECT_NEAR(c.entries[0].kit_load, 1.5e-12, 1e-24);
+  expect_entry(c, 0, "cell_rise", 1e-9, 1e-12, 3.5e-9, -5.7142857, 1e-6);          // 100 (3.3 / 3.5 - 1)
+  expect_entry(c, 7, "cell_fall", 3e-9, 2e-12, 7.5e-9, -48.0, 1e-9);               // 100 (3.9 / 7.5 - 1)
+  expect_entry(c, 10, "rise_transition", 3e-9, 1e-12, 3.875e-9, 8.3870968, 1e-6);  // 100 (4.2 / 3.875 - 1)
+  expect_entry(c, 13, "fall_transition", 1e-9, 2e-12, 8.5e-9, -23.4117647, 1e-6);  // 100 (6.51 / 8.5 - 1)
+  EXPECT_NEAR(c.median_abs_percent, (100 * (1 - 5.28 / 6.5) + 100 * (1 - 3.57 / 4.5)) / 2, 1e-9);
+  EXPECT_NEAR(c.median_abs_percent, 19.7179487, 1e-6);
 }
 
 TEST(KitCompare, MedianAbs) {
@@ -169,4 +197,11 @@ TEST(KitCompare, EntriesBeyondTheKitIndexAreMarked) {
   KitComparison physical = compare_with_kit(own, kit, "physical", 1.0);
   EXPECT_TRUE(physical.entries[1].outside);  // load 2.5 past the kit's last
   EXPECT_DOUBLE_EQ(physical.entries[1].kit_load, 2.5);
+
+  // An own index a rounding step off the kit's end is inside
+  NldmArc edge = arc_of(table({0.01e-9 * (1 - 1e-15), 2e-9}, {1e-12}, {{15.0}, {16.0}}));
+  NldmArc ns_kit = arc_of(table({0.0100000 * 1e-9, 2e-9}, {1e-12, 2e-12}, {{12.0, 20.0}, {13.0, 21.0}}));
+  EXPECT_FALSE(compare_with_kit(edge, ns_kit, "index", 0.0).entries[0].outside);
+  NldmArc short_of = arc_of(table({0.0099e-9, 2e-9}, {1e-12}, {{15.0}, {16.0}}));
+  EXPECT_TRUE(compare_with_kit(short_of, ns_kit, "index", 0.0).entries[0].outside);
 }

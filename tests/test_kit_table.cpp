@@ -27,18 +27,24 @@ const std::string kHdLib = pdk_root() + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/s
 const std::string kGpio = "sky130_fd_io__top_gpiov2";
 const std::string kPadWhen = "!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW";
 
-// Reads an arc expecting an InputError at `line` of `path`; returns its message.
-std::string error_of(const std::string& path, const std::string& cell, const std::string& pin,
-                     const std::string& related, const std::string& when, int line) {
+// Runs `call` expecting an InputError at `line` of `path`; returns its message.
+template <typename Call>
+std::string error_at(Call call, const std::string& path, int line) {
   try {
-    read_kit_arc(path, cell, pin, related, when);
+    call();
   } catch (const InputError& error) {
     EXPECT_EQ(error.where().file, path);
     EXPECT_EQ(error.where().line, line) << error.what();
     return error.what();
   }
-  ADD_FAILURE() << "no InputError for " << path;
+  ADD_FAILURE() << "no InputError for " << path << " line " << line;
   return "";
+}
+
+// Reads an arc expecting an InputError at `line` of `path`; returns its message.
+std::string error_of(const std::string& path, const std::string& cell, const std::string& pin,
+                     const std::string& related, const std::string& when, int line) {
+  return error_at([&] { read_kit_arc(path, cell, pin, related, when); }, path, line);
 }
 
 void expect_shape(const NldmTable& table, size_t rows, size_t columns) {
@@ -47,8 +53,6 @@ void expect_shape(const NldmTable& table, size_t rows, size_t columns) {
   ASSERT_EQ(table.values.size(), rows);
   for (const auto& row : table.values) EXPECT_EQ(row.size(), columns);
 }
-
-double exact(double s, double l) { return bilinear_exact(s, l); }
 
 }  // namespace
 
@@ -148,46 +152,168 @@ TEST(KitTable, MissingInputsFail) {
 }
 
 TEST(KitTable, GarbledTablesFail) {
-  EXPECT_NE(error_of(case_path("kit_twice.lib"), "c", "Y", "A", "", 14).find("twice"), std::string::npos);
-  EXPECT_NE(error_of(case_path("kit_ragged.lib"), "c", "Y", "A", "", 14).find("row 2"), std::string::npos);
-  EXPECT_NE(error_of(case_path("kit_not_a_number.lib"), "c", "Y", "A", "", 14).find("4x"), std::string::npos);
-  EXPECT_NE(error_of(case_path("kit_not_increasing.lib"), "c", "Y", "A", "", 12).find("not increasing"),
+  EXPECT_NE(error_of(case_path("kit_twice.lib"), "c", "Y", "A", "", 15).find("twice"), std::string::npos);
+  EXPECT_NE(error_of(case_path("kit_ragged.lib"), "c", "Y", "A", "", 15).find("row 2"), std::string::npos);
+  EXPECT_NE(error_of(case_path("kit_not_a_number.lib"), "c", "Y", "A", "", 15).find("4x"), std::string::npos);
+  EXPECT_NE(error_of(case_path("kit_not_increasing.lib"), "c", "Y", "A", "", 13).find("not increasing"),
             std::string::npos);
-  EXPECT_NE(error_of(case_path("kit_no_fall_transition.lib"), "c", "Y", "A", "", 7).find("fall_transition"),
+  EXPECT_NE(error_of(case_path("kit_no_fall_transition.lib"), "c", "Y", "A", "", 8).find("fall_transition"),
             std::string::npos);
-  EXPECT_NE(error_of(case_path("kit_scalar.lib"), "c", "Y", "A", "", 12).find("scalar"), std::string::npos);
+  EXPECT_NE(error_of(case_path("kit_scalar.lib"), "c", "Y", "A", "", 13).find("scalar"), std::string::npos);
 }
 
+// ============================================================
+// Table templates
+// ============================================================
+
+// Templates are kept only up to the cell, so one defined after it is unknown
+// to its tables as much as one defined nowhere.
+TEST(KitTemplate, TemplateDefinedAfterTheCellFails) {
+  std::string message = error_of(case_path("kit_template_late.lib"), "c", "Y", "A", "", 12);
+  EXPECT_NE(message.find("cell_fall"), std::string::npos) << message;
+  EXPECT_NE(message.find("late"), std::string::npos) << message;
+}
+
+TEST(KitTemplate, TemplateDefinedNowhereFails) {
+  std::string message = error_of(case_path("kit_template_unknown.lib"), "c", "Y", "A", "", 13);
+  EXPECT_NE(message.find("rise_transition"), std::string::npos) << message;
+  EXPECT_NE(message.find("nowhere"), std::string::npos) << message;
+}
+
+// A load by slew template is refused rather than transposed.
+TEST(KitTemplate, LoadBySlewTemplateIsRefused) {
+  std::string message = error_of(case_path("kit_swapped_axes.lib"), "c", "Y", "A", "", 16);
+  EXPECT_NE(message.find("cell_fall"), std::string::npos) << message;
+  EXPECT_NE(message.find("load_by_slew"), std::string::npos) << message;
+  EXPECT_NE(message.find("total_output_net_capacitance, input_net_transition"), std::string::npos) << message;
+}
+
+// ============================================================
+// Pin capacitance and domain
+// ============================================================
+
+// kit_pins.lib counts capacitance in units of 10 fF.
+TEST(KitPin, CapacitanceIsScaledByTheLoadUnit) {
+  std::string pins = case_path("kit_pins.lib");
+  EXPECT_DOUBLE_EQ(read_kit_pin_capacitance(pins, "pins", "A"), 2.5e-15);     // 0.25 x 10 fF
+  EXPECT_DOUBLE_EQ(read_kit_pin_capacitance(pins, "pins", "D[0]"), 5e-15);    // 0.5 x 10 fF, in a bus
+  EXPECT_DOUBLE_EQ(read_kit_pin_capacitance(case_path("kit_small.lib"), "toy", "A"), 2.5e-15);  // 2.5 x 1 fF
+}
+
+TEST(KitPin, DomainAndCapacitanceOfAPin) {
+  std::string pins = case_path("kit_pins.lib");
+  KitPin a = read_kit_pin(pins, "pins", "A");
+  EXPECT_EQ(a.related_power_pin, "VPWR");
+  EXPECT_EQ(a.related_ground_pin, "VGND");
+  EXPECT_DOUBLE_EQ(a.capacitance, 2.5e-15);
+
+  // No capacitance: zero; a quoted and a bare name read alike.
+  KitPin b = read_kit_pin(pins, "pins", "B");
+  EXPECT_EQ(b.related_power_pin, "VCCD");
+  EXPECT_EQ(b.related_ground_pin, "VSSD");
+  EXPECT_EQ(b.capacitance, 0.0);
+}
+
+TEST(KitPin, MissingCapacitanceFailsOnThePin) {
+  std::string pins = case_path("kit_pins.lib");
+  std::string message = error_at([&] { read_kit_pin_capacitance(pins, "pins", "B"); }, pins, 13);
+  EXPECT_NE(message.find("pin B"), std::string::npos) << message;
+}
+
+TEST(KitPin, GarbledCapacitanceFailsOnItsLine) {
+  std::string pins = case_path("kit_pins.lib");
+  const struct {
+    const char* pin;
+    int line;
+  } cases[] = {{"TWO", 20}, {"WORD", 24}, {"ZERO", 28}};
+  for (const auto& c : cases) {
+    std::string message = error_at([&] { read_kit_pin_capacitance(pins, "pins", c.pin); }, pins, c.line);
+    EXPECT_NE(message.find(std::string("pin ") + c.pin), std::string::npos) << message;
+    message = error_at([&] { read_kit_pin(pins, "pins", c.pin); }, pins, c.line);
+    EXPECT_NE(message.find(std::string("pin ") + c.pin), std::string::npos) << message;
+  }
+}
+
+TEST(KitPin, MissingPinOrCellFails) {
+  std::string pins = case_path("kit_pins.lib");
+  error_at([&] { read_kit_pin_capacitance(pins, "pins", "Q"); }, pins, 6);
+  error_at([&] { read_kit_pin(pins, "pins", "Q"); }, pins, 6);
+  error_at([&] { read_kit_pin_capacitance(pins, "other", "A"); }, pins, 3);
+  error_at([&] { read_kit_pin(pins, "other", "A"); }, pins, 3);
+}
+
+// ============================================================
+// Lookup with the edge extended
+// ============================================================
 TEST(KitLookup, GridPointsAreExact) {
-  NldmTable table = bilinear_table();
-  for (double s : table.index_1)
-    for (double l : table.index_2) EXPECT_DOUBLE_EQ(table_lookup(table, s, l, TableEdge::Extend), exact(s, l));
+  NldmTable table = uneven_table();
+  for (size_t i = 0; i < table.index_1.size(); ++i)
+    for (size_t j = 0; j < table.index_2.size(); ++j)
+      EXPECT_DOUBLE_EQ(table_lookup(table, table.index_1[i], table.index_2[j], TableEdge::Extend), table.values[i][j])
+          << i << ", " << j;
 }
 
-TEST(KitLookup, OffGridInBothAxes) {
-  NldmTable table = bilinear_table();
-  EXPECT_NEAR(table_lookup(table, 1.25, 17.0, TableEdge::Extend), exact(1.25, 17.0), 1e-9);
-  EXPECT_NEAR(table_lookup(table, 1.25, 10.0, TableEdge::Extend), exact(1.25, 10.0), 1e-9);
-  EXPECT_NEAR(table_lookup(table, 1.0, 17.0, TableEdge::Extend), exact(1.0, 17.0), 1e-9);
+TEST(KitLookup, OffGridInEveryIntervalOfBothAxes) {
+  NldmTable table = uneven_table();
+  for (const TablePoint& p : inside_points())
+    EXPECT_NEAR(table_lookup(table, p.slew, p.load, TableEdge::Extend), p.value, 1e-12) << p.slew << ", " << p.load;
 }
 
-TEST(KitLookup, LastIntervalOfBothAxes) {
-  NldmTable table = bilinear_table();
-  EXPECT_NEAR(table_lookup(table, 5.0, 90.0, TableEdge::Extend), exact(5.0, 90.0), 1e-9);
-  EXPECT_NEAR(table_lookup(table, 3.0, 20.0, TableEdge::Extend), exact(3.0, 20.0), 1e-9);
-}
-
-// Beyond an edge the edge interval is extended; a bilinear function stays exact.
+// Beyond an edge the edge cell is extended linearly, so u or v falls outside
+// 0 to 1 and the same corner formula holds. A clamped lookup would give the
+// edge value, shown after each.
 TEST(KitLookup, BeyondEveryEdgeIsLinearExtension) {
-  NldmTable table = bilinear_table();
-  EXPECT_NEAR(table_lookup(table, 0.5, 15.0, TableEdge::Extend), exact(0.5, 15.0), 1e-9);    // below index_1
-  EXPECT_NEAR(table_lookup(table, 8.0, 15.0, TableEdge::Extend), exact(8.0, 15.0), 1e-9);    // above index_1
-  EXPECT_NEAR(table_lookup(table, 1.5, 4.0, TableEdge::Extend), exact(1.5, 4.0), 1e-9);      // below index_2
-  EXPECT_NEAR(table_lookup(table, 1.5, 150.0, TableEdge::Extend), exact(1.5, 150.0), 1e-9);  // above index_2
-  EXPECT_NEAR(table_lookup(table, 0.5, 4.0, TableEdge::Extend), exact(0.5, 4.0), 1e-9);      // below both
-  EXPECT_NEAR(table_lookup(table, 8.0, 150.0, TableEdge::Extend), exact(8.0, 150.0), 1e-9);  // above both
-  EXPECT_NEAR(table_lookup(table, 0.5, 150.0, TableEdge::Extend), exact(0.5, 150.0), 1e-9);
-  EXPECT_NEAR(table_lookup(table, 8.0, 4.0, TableEdge::Extend), exact(8.0, 4.0), 1e-9);
+  NldmTable table = uneven_table();
+  auto extended = [&](double s, double l) { return table_lookup(table, s, l, TableEdge::Extend); };
+
+  // below index_1: u = -0.5, v = 0.5 (clamped 13)
+  // 1.5*0.5*7 - 0.5*0.5*13 + 1.5*0.5*19 - 0.5*0.5*2 = 5.25 - 3.25 + 14.25 - 0.5
+  EXPECT_NEAR(extended(0.5, 15.0), 15.75, 1e-12);
+  // above index_1, cell s 2 to 6: u = 6/4 = 1.5, v = 0.5 (clamped 14)
+  // -0.5*0.5*13 + 1.5*0.5*5 - 0.5*0.5*2 + 1.5*0.5*23 = -3.25 + 3.75 - 0.5 + 17.25
+  EXPECT_NEAR(extended(8.0, 15.0), 17.25, 1e-12);
+  // below index_2: u = 0.5, v = -0.5 (clamped 10)
+  // 0.5*1.5*7 + 0.5*1.5*13 - 0.5*0.5*19 - 0.5*0.5*2 = 5.25 + 9.75 - 4.75 - 0.5
+  EXPECT_NEAR(extended(1.5, 5.0), 9.75, 1e-12);
+  // above index_2, cell l 20 to 100: u = 0.5, v = 120/80 = 1.5 (clamped 17.5)
+  // -0.5*0.5*19 - 0.5*0.5*2 + 0.5*1.5*4 + 0.5*1.5*31 = -4.75 - 0.5 + 3 + 23.25
+  EXPECT_NEAR(extended(1.5, 140.0), 21.0, 1e-12);
+
+  // below both: u = v = -0.5 (clamped 7)
+  // 1.5*1.5*7 - 0.5*1.5*13 - 1.5*0.5*19 + 0.25*2 = 15.75 - 9.75 - 14.25 + 0.5
+  EXPECT_NEAR(extended(0.5, 5.0), -7.75, 1e-12);
+  // above both: u = v = 1.5 (clamped 11)
+  // 0.25*2 - 1.5*0.5*23 - 0.5*1.5*31 + 1.5*1.5*11 = 0.5 - 17.25 - 23.25 + 24.75
+  EXPECT_NEAR(extended(8.0, 140.0), -15.25, 1e-12);
+  // below index_1, above index_2: u = -0.5, v = 1.5 (clamped 4)
+  // -1.5*0.5*19 + 0.25*2 + 1.5*1.5*4 - 0.5*1.5*31 = -14.25 + 0.5 + 9 - 23.25
+  EXPECT_NEAR(extended(0.5, 140.0), -28.0, 1e-12);
+  // above index_1, below index_2: u = 1.5, v = -0.5 (clamped 5)
+  // -0.5*1.5*13 + 1.5*1.5*5 + 0.25*2 - 1.5*0.5*23 = -9.75 + 11.25 + 0.5 - 17.25
+  EXPECT_NEAR(extended(8.0, 5.0), -15.25, 1e-12);
+}
+
+TEST(KitLookup, OnePointIndexIsConstantAlongIt) {
+  NldmTable table;
+  table.index_1 = {2.0};
+  table.index_2 = {10.0, 20.0};
+  table.values  = {{3.0, 8.0}};
+  // Any slew reads the one row; the load axis is still interpolated and
+  // extended: 3 + 5 (l - 10) / 10.
+  for (double s : {0.5, 2.0, 9.0}) {
+    EXPECT_NEAR(table_lookup(table, s, 15.0, TableEdge::Extend), 5.5, 1e-12) << s;
+    EXPECT_NEAR(table_lookup(table, s, 30.0, TableEdge::Extend), 13.0, 1e-12) << s;
+    EXPECT_NEAR(table_lookup(table, s, 4.0, TableEdge::Extend), 0.0, 1e-12) << s;
+  }
+
+  table.index_1 = {1.0, 3.0};
+  table.index_2 = {10.0};
+  table.values  = {{4.0}, {10.0}};
+  // 4 + 6 (s - 1) / 2 at any load
+  for (double l : {1.0, 10.0, 50.0}) {
+    EXPECT_NEAR(table_lookup(table, 2.0, l, TableEdge::Extend), 7.0, 1e-12) << l;
+    EXPECT_NEAR(table_lookup(table, 5.0, l, TableEdge::Extend), 16.0, 1e-12) << l;
+  }
 }
 
 TEST(KitLookup, NonBilinearMidpointIsTheCornerAverage) {

@@ -86,6 +86,22 @@ std::map<std::string, double> bin_bounds(const std::string& block, const std::st
   return bounds;
 }
 
+// Bounds of the widened first bin written for `cell` of made_up_bounds.spice
+std::map<std::string, double> widened_bounds(const std::string& cell, PreparedNetlist& prepared) {
+  std::string output = scratch(cell) + "/" + cell + ".spice";
+  prepared = prepare_case("made_up_bounds.spice", cell, "made_up_nfet", output);
+  if (prepared.edits.empty()) return {};
+  return bin_bounds(subckt_text(read_file(output), prepared.edits[0].new_model),
+                    prepared.edits[0].new_model + "_model.0");
+}
+
+std::vector<std::string> edited(const PreparedNetlist& prepared) {
+  std::vector<std::string> names;
+  for (const auto& edit : prepared.edits) names.push_back(edit.instance);
+  std::sort(names.begin(), names.end());
+  return names;
+}
+
 // Expects `call` to throw InputError whose file is `file`, named in its message.
 template <typename Call>
 void expect_input_error(Call call, const std::string& file) {
@@ -307,6 +323,36 @@ TEST(Prepare, UndefinedSubcircuitNamesItsInstance) {
   } catch (const InputError& error) {
     EXPECT_EQ(error.where().line, 5);
     EXPECT_NE(std::string(error.what()).find("made_up_missing"), std::string::npos) << error.what();
+  }
+}
+
+TEST(Prepare, OnAMinBoundIsInsideAndJustBelowIsNot) {
+  // XE1 has W on wmin and XE3 has L on lmin of bin .0; XE4 has L on lmax of
+  // bin .0, which is lmin of bin .1. Only XE2, W 1 nm below wmin, is edited.
+  PreparedNetlist prepared;
+  auto bounds = widened_bounds("made_up_edges", prepared);
+  EXPECT_EQ(edited(prepared), (std::vector<std::string>{"XE2"}));
+  ASSERT_EQ(bounds.size(), 4u);
+  // wmin to 0.999 um less the 1 nm margin; the others as in the kit.
+  EXPECT_NEAR(bounds["wmin"], 0.998e-6, 1e-15);
+  EXPECT_NEAR(bounds["wmax"], 10e-6, 1e-15);
+  EXPECT_NEAR(bounds["lmin"], 1e-6, 1e-15);
+  EXPECT_NEAR(bounds["lmax"], 2e-6, 1e-15);
+}
+
+TEST(Prepare, WidenedBoundIsTheFarthestInEitherOrder) {
+  // Per bound of bin .0 a near and a far instance: W 20 and 30, W 0.8 and 0.5,
+  // L 0.8 and 0.5, L 5 and 6 (um). Each bound goes 1 nm past the far one.
+  for (const std::string cell : {"made_up_near_first", "made_up_far_first"}) {
+    PreparedNetlist prepared;
+    auto bounds = widened_bounds(cell, prepared);
+    EXPECT_EQ(edited(prepared), (std::vector<std::string>{"XL1", "XL2", "XL3", "XL4", "XW1", "XW2", "XW3", "XW4"}))
+        << cell;
+    ASSERT_EQ(bounds.size(), 4u) << cell;
+    EXPECT_NEAR(bounds["wmax"], 30.001e-6, 1e-15) << cell;
+    EXPECT_NEAR(bounds["wmin"], 0.499e-6, 1e-15) << cell;
+    EXPECT_NEAR(bounds["lmin"], 0.499e-6, 1e-15) << cell;
+    EXPECT_NEAR(bounds["lmax"], 6.001e-6, 1e-15) << cell;
   }
 }
 

@@ -9,29 +9,25 @@
 
 using namespace cupring;
 
-namespace {
-
-double exact(double s, double l) { return bilinear_exact(s, l); }
-
-}  // namespace
-
 TEST(Table, GridPointsAreExact) {
-  NldmTable table = bilinear_table();
-  for (double s : table.index_1)
-    for (double l : table.index_2) EXPECT_DOUBLE_EQ(table_lookup(table, s, l), exact(s, l));
+  NldmTable table = uneven_table();
+  for (size_t i = 0; i < table.index_1.size(); ++i)
+    for (size_t j = 0; j < table.index_2.size(); ++j)
+      EXPECT_DOUBLE_EQ(table_lookup(table, table.index_1[i], table.index_2[j]), table.values[i][j]) << i << ", " << j;
 }
 
-TEST(Table, OffGridInBothAxes) {
-  NldmTable table = bilinear_table();
-  EXPECT_NEAR(table_lookup(table, 1.25, 17.0), exact(1.25, 17.0), 1e-9);
-  EXPECT_NEAR(table_lookup(table, 1.25, 10.0), exact(1.25, 10.0), 1e-9);
-  EXPECT_NEAR(table_lookup(table, 1.0, 17.0), exact(1.0, 17.0), 1e-9);
+TEST(Table, OffGridInEveryIntervalOfBothAxes) {
+  NldmTable table = uneven_table();
+  for (const TablePoint& p : inside_points())
+    EXPECT_NEAR(table_lookup(table, p.slew, p.load), p.value, 1e-12) << p.slew << ", " << p.load;
 }
 
-TEST(Table, LastIntervalInBothAxes) {
-  NldmTable table = bilinear_table();
-  EXPECT_NEAR(table_lookup(table, 5.0, 90.0), exact(5.0, 90.0), 1e-9);
-  EXPECT_NEAR(table_lookup(table, 6.0, 100.0), exact(6.0, 100.0), 1e-9);
+TEST(Table, OnAGridLineBetweenPoints) {
+  NldmTable table = uneven_table();
+  // s = 4 on l = 100: u = 0.5, 0.5*31 + 0.5*11 = 21
+  EXPECT_NEAR(table_lookup(table, 4.0, 100.0), 21.0, 1e-12);
+  // l = 60 on s = 6: v = 0.5, 0.5*23 + 0.5*11 = 17
+  EXPECT_NEAR(table_lookup(table, 6.0, 60.0), 17.0, 1e-12);
 }
 
 TEST(Table, NonBilinearValueIsInterpolatedNotExact) {
@@ -45,9 +41,20 @@ TEST(Table, NonBilinearValueIsInterpolatedNotExact) {
 }
 
 TEST(Table, OutsideTheIndexFails) {
-  NldmTable table = bilinear_table();
-  EXPECT_THROW(table_lookup(table, 0.999, 20.0), std::out_of_range);
-  EXPECT_THROW(table_lookup(table, 2.0, 100.001), std::out_of_range);
+  NldmTable table = uneven_table();
+  EXPECT_THROW(table_lookup(table, 0.999, 15.0), std::out_of_range);
+  EXPECT_THROW(table_lookup(table, 6.001, 15.0), std::out_of_range);
+  EXPECT_THROW(table_lookup(table, 1.5, 9.999), std::out_of_range);
+  EXPECT_THROW(table_lookup(table, 1.5, 100.001), std::out_of_range);
+  EXPECT_THROW(table_lookup(table, 0.5, 140.0), std::out_of_range);
+}
+
+TEST(Table, OnePointIndexFailsInside) {
+  NldmTable table;
+  table.index_1 = {2.0};
+  table.index_2 = {10.0, 20.0};
+  table.values  = {{3.0, 8.0}};
+  EXPECT_THROW(table_lookup(table, 2.0, 15.0), std::invalid_argument);
 }
 
 TEST(Table, BoundJustInsideAndJustPast) {

@@ -66,7 +66,7 @@ void reduce_capacitors_command(Tcl_Interp* interp, int objc, Tcl_Obj* const objv
   Options options = parse_options(objc, objv, usage);
   ReducedNetlist reduced = reduce_capacitors(need(options, "input", usage), need(options, "output", usage));
   std::cout << "wrote " << reduced.path << ": capacitors " << reduced.before << " -> " << reduced.after << " ("
-            << reduced.zero << " of 0 F dropped, " << reduced.merged << " merged), total "
+            << reduced.zero << " zero capacitors dropped, " << reduced.merged << " merged), total "
             << capacitance_text(reduced.total_before) << " before and " << capacitance_text(reduced.total_after)
             << " after\n";
   set_result(interp, {{"before", std::to_string(reduced.before)},

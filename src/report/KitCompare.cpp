@@ -11,6 +11,17 @@
 
 namespace cupring {
 
+namespace {
+
+// Past either end of an index by more than rounding: the kit's 0.0100000 ns
+// read as seconds differs from the own 0.01e-9 in the last bit.
+bool beyond(double x, const std::vector<double>& index) {
+  double slack = 1e-9 * std::max(std::fabs(index.front()), std::fabs(index.back()));
+  return x < index.front() - slack || x > index.back() + slack;
+}
+
+}  // namespace
+
 KitComparison compare_with_kit(const NldmArc& own, const NldmArc& kit, const std::string& convention,
                                double kit_pin_capacitance) {
   if (convention != "index" && convention != "physical")
@@ -46,8 +57,7 @@ KitComparison compare_with_kit(const NldmArc& own, const NldmArc& kit, const std
         e.kit_load = e.load + shift;
         e.own = t.own.values[i][j];
         e.kit = table_lookup(t.kit, e.slew, e.kit_load, TableEdge::Extend);
-        e.outside = e.slew < t.kit.index_1.front() || e.slew > t.kit.index_1.back() ||
-                    e.kit_load < t.kit.index_2.front() || e.kit_load > t.kit.index_2.back();
+        e.outside = beyond(e.slew, t.kit.index_1) || beyond(e.kit_load, t.kit.index_2);
         if (e.kit == 0.0)
           throw std::invalid_argument(std::string("kit ") + t.name + " is zero at a compared point");
         e.error_percent = 100.0 * (e.own - e.kit) / e.kit;

@@ -237,15 +237,14 @@ public:
     if (!table) fail(timing.line, "timing group lacks " + name);
     std::string template_name = table->args.empty() ? "" : table->args[0];
     if (template_name == "scalar") fail(table->line, name + " is a scalar table, not a two-axis table");
-    const Group* tmpl = nullptr;
     auto it = lib_.templates.find(template_name);
-    if (it != lib_.templates.end()) {
-      tmpl = &it->second;
-      std::string v1 = joined(tmpl->attr("variable_1")), v2 = joined(tmpl->attr("variable_2"));
-      if (v1 != "input_net_transition" || v2 != "total_output_net_capacitance")
-        fail(table->line, name + " uses template " + template_name + " with variables " + v1 + ", " + v2 +
-                              "; only input_net_transition by total_output_net_capacitance is read");
-    }
+    if (it == lib_.templates.end())
+      fail(table->line, name + " uses template " + template_name + ", which is not defined before the cell");
+    const Group* tmpl = &it->second;
+    std::string v1 = joined(tmpl->attr("variable_1")), v2 = joined(tmpl->attr("variable_2"));
+    if (v1 != "input_net_transition" || v2 != "total_output_net_capacitance")
+      fail(table->line, name + " uses template " + template_name + " with variables " + v1 + ", " + v2 +
+                            "; only input_net_transition by total_output_net_capacitance is read");
     NldmTable out;
     out.index_1 = index(*table, tmpl, "index_1", time_);
     out.index_2 = index(*table, tmpl, "index_2", cap_);

@@ -14,7 +14,8 @@ namespace cupring {
 // compared with all blanks removed; an empty `when` matches a group without
 // one). Values and indexes are converted to seconds and farads by the file's
 // own time_unit and capacitive_load_unit. A missing file, cell, pin or group,
-// a group found twice, or a table that is garbled, ragged or not increasing
+// a group found twice, a table whose template is not defined before the cell
+// or is not slew by load, or a table that is garbled, ragged or not increasing
 // throws InputError naming the file and line.
 NldmArc read_kit_arc(const std::string& path, const std::string& cell, const std::string& pin,
                      const std::string& related_pin, const std::string& when);

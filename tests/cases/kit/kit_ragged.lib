@@ -2,6 +2,7 @@
 library ("bad") {
   time_unit : "1ns";
   capacitive_load_unit(1, "pf");
+  lu_table_template ("t") { variable_1 : input_net_transition; variable_2 : total_output_net_capacitance; }
   cell ("c") {
     pin (Y) {
       timing () {

@@ -1,0 +1,19 @@
+/* Made-up kit Liberty for test_kit_table: cell_fall names a template that is
+   defined only after the cell. */
+library ("bad") {
+  time_unit : "1ns";
+  capacitive_load_unit(1, "pf");
+  lu_table_template ("t") { variable_1 : input_net_transition; variable_2 : total_output_net_capacitance; }
+  cell ("c") {
+    pin (Y) {
+      timing () {
+        related_pin : "A";
+        cell_rise ("t") { index_1("1, 2"); index_2("1, 2"); values("1, 2", "3, 4"); }
+        cell_fall ("late") { index_1("1, 2"); index_2("1, 2"); values("1, 2", "3, 4"); }
+        rise_transition ("t") { index_1("1, 2"); index_2("1, 2"); values("1, 2", "3, 4"); }
+        fall_transition ("t") { index_1("1, 2"); index_2("1, 2"); values("1, 2", "3, 4"); }
+      }
+    }
+  }
+  lu_table_template ("late") { variable_1 : input_net_transition; variable_2 : total_output_net_capacitance; }
+}

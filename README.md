@@ -23,7 +23,14 @@ packages of scripts/install-deps.sh, the CMake build) before they run.
 CI runs `bash .ci/run`, which calls `make test`, prints signoff/pending and runs
 `signoff run signoff/cupring.toml` whole. signoff/cupring-trial.toml is not run
 in CI: it times signoff on build/trial/lib, which also holds the arcs that miss
-the kit bound.
+the kit bound. Both include the cell description signoff/cells.toml.
+
+The extracted-pad study runs outside CI (doc/pad_netlist_study.rst):
+`cupring flows/extract.tcl` matches the kit layout of the pad against a
+schematic made from the kit netlist and config/sky130_fd_io__top_gpiov2.differences,
+and writes the C-only extraction prepared and reduced;
+`cupring flows/study.tcl plain|extracted` compares the sample grids of either
+netlist with the kit.
 
 ## 2 Tools the project needs
 
