@@ -376,7 +376,7 @@ The status of each case and the part that will build its rule are listed below.
      - signoff time with both pad arcs
      - measured
      - signoff/cupring-trial.toml on the trial library, which holds both pad arcs,
-       took @TRIAL_TIME@ (doc/budget.rst). The 6.2 min and 370 s of logic measured
+       took 6 min 36 s at commit 8077d58, 135 s of it in the logic check and 394 s in the arcs check, which passed all 24 OUT to PAD items (doc/budget.rst). The 6.2 min and 370 s of logic measured
        before were a random walk that signoff fell back to because the trial
        configuration lacked the ``TIE_HI_ESD`` and ``TIE_LO_ESD = "open"`` entries.
        Both configurations now include one cell description, signoff/cells.toml
@@ -410,8 +410,8 @@ architecture" are listed below.
        (a table at 24 % on its first grid and 27 % after refinement) and
        ``AdmittedArcWasJudgedOnItsFinalTable``; tests/test_kit_compare.cpp tests
        the verdict at 25.00 % and just past it under each convention. The flow
-       run of doc/pad_at_tt.rst left PAD to IN out at @PADIN_INDEX@ on its
-       @PADIN_GRID@ table.
+       run of doc/pad_at_tt.rst left PAD to IN out at 29.8 % on its
+       4 x 4 table.
    * - DR-19
      - high
      - The between-point check tried interval middles only, and off-middle runs in
@@ -446,8 +446,8 @@ architecture" are listed below.
 ==============================
 
 The findings of the section "Fourth round: the netlist route" of the "Design review
-of the Cupring architecture" are listed below. The study issues build them, and each
-stands on signoff/pending under ``plan:study:extracted_pad`` until then.
+of the Cupring architecture" are listed below. The study issues build them, and what
+is not built yet stands on signoff/pending under ``plan:study:extracted_pad``.
 
 .. list-table::
    :header-rows: 1
@@ -465,7 +465,9 @@ stands on signoff/pending under ``plan:study:extracted_pad`` until then.
        about 136 min, and the ring's period by about 1.7 times.
      - The study's verdict includes the measured CI cost, and the flat extraction is
        the reference, never the CI netlist (3.4, 9).
-     - Extracted-pad study, first and second halves.
+     - Extracted-pad study. The first half measured the flat extraction at 4.2
+       and 4.3 times the plain netlist per grid deck (doc/pad_netlist_study.rst);
+       the second half builds the back-annotated netlist.
    * - DR-23
      - high
      - Under the back-annotated netlist a segment gate's lumped capacitance lies in
@@ -489,11 +491,15 @@ stands on signoff/pending under ``plan:study:extracted_pad`` until then.
      - Both conventions are defined exactly with each corner's kit PAD capacitance,
        points outside the kit's range are listed, and both medians must meet the
        bound (3.4).
-     - Both medians gate every round (DR-18). The listing of points outside the
-       kit's range comes with the study's first half.
+     - Both medians gate every round (DR-18), and every compared entry read
+       beyond the kit's index is marked in the reports (tests/test_kit_compare.cpp,
+       ``EntriesBeyondTheKitIndexAreMarked``). The sample grids of both netlists
+       have none (doc/pad_netlist_study.rst).
    * - DR-26
      - medium
      - The back-annotation has no rule for capacitor-only metal, stubs behind extra
        resistors, merged parallel devices or interchangeable source and drain.
      - Folding, stopping, grouping and conservation rules (3.4).
-     - Study, second half.
+     - Study, second half. The first half explained the two extra resistors
+       (section 2 of doc/pad_netlist_study.rst) and tests the lossless capacitor
+       reduction in tests/test_reduce.cpp.

@@ -34,7 +34,7 @@ The sample grids are 3 x 3 subsets of the kit's own tt index points, listed belo
 
 Every figure of this document comes from one run of ``cupring
 flows/characterise.tcl tt config/cells.ci`` on the working tree of commit
-@RUN_COMMIT@, written to build/reports/tt/sky130_fd_io__top_gpiov2.nldm.txt.
+003a6e0, written to build/reports/tt/sky130_fd_io__top_gpiov2.nldm.txt.
 
 2 Comparison with the kit
 =========================
@@ -462,7 +462,28 @@ with the results below.
    * - reader
      - library
      - result
-@READER_TABLE@
+   * - OpenSTA
+     - build/lib/tt
+     - reads both cells with no warning (ctest ``sta_reads_liberty``)
+   * - OpenSTA
+     - build/trial/lib/tt
+     - reads both pad arcs with their ``when`` and ``sdf_cond`` and the
+       constant functions with no warning (ctest ``sta_reads_trial_liberty``)
+   * - Yosys
+     - both
+     - maps the small design onto the inverter and the pad (ctest
+       ``yosys_maps_design`` and ``yosys_maps_trial_design``)
+   * - signoff
+     - build/lib/tt
+     - liberty check passes; TIE_HI_ESD and TIE_LO_ESD are read and, being
+       ``open`` in ``bias``, not compared by the logic check
+   * - signoff
+     - build/trial/lib/tt
+     - liberty check passes; the arcs check judged all 24 OUT to PAD items
+       under their ``when`` against its own ngspice runs and passed them; the PAD
+       to IN items are not simulated, because signoff cannot drive PAD; the logic
+       check fails only on PAD's high-impedance step, the item of the 'tool:' row,
+       which names the CI configuration and so does not cover the trial run
 
 7 Sign-off
 ==========
