@@ -6,22 +6,20 @@ Cupring budget
 ========
 
 CI must end within 60 minutes on two cores with an empty run cache. The figures
-below are wall times on the 8-core development machine with every run pinned to
-two cores by ``taskset -c 0,1``, with ngspice 45. The CI steps come from one whole
-``bash .ci/run`` in a fresh clone with an empty HOME, and the decks from one run of
-``cupring flows/characterise.tcl`` with an empty cache. ``scripts/budget.sh`` prints
-the same step and deck figures for any later commit. Speed is a figure of this
-benchmark and never a bound of a test.
+below are wall times of one whole ``bash .ci/run`` in a fresh clone of commit 82b19ee
+with an empty HOME, pinned to two cores by ``taskset -c 0,1``, with ngspice 45, on
+the development machine of that commit. That machine is slower than the one of the
+earlier figures of this document: the model library alone parses in 10.3 s there,
+against 4.5 s in the plan. ``.ci/run`` stamps ``make test`` and signoff, and ctest
+reports its own total, so the build was timed by a separate ``make build`` in
+another fresh clone pinned to two other cores, and the NLDM sample is the
+remainder. ``scripts/budget.sh`` prints the same step and deck figures for any
+later commit. Speed is a figure of this benchmark and never a bound of a test.
 
 2 CI steps
 ==========
 
-The steps of ``bash .ci/run`` in a fresh clone of commit f95a508 took the wall
-times listed below. ``.ci/run`` stamps ``make test`` (1127 s) and signoff (86 s)
-and ctest reports its own total, so the build was timed by a separate
-``make build`` in another fresh clone and the NLDM sample is the remainder. The
-Debian packages were already installed, so an ``apt-get install`` on a new machine
-adds to the build.
+The steps of that run took the wall times listed below.
 
 .. list-table::
    :header-rows: 1
@@ -31,33 +29,35 @@ adds to the build.
      - wall time
      - content
    * - build
-     - 54 s
+     - 3 min 35 s
      - package check, CMake configure and compile of ``cupring`` and the test programs
    * - NLDM sample at tt
-     - 17 min
+     - 33 min
      - inverter and pad decks on two jobs (section 3)
    * - ctest
-     - 45 s
-     - unit tests, three pad decks of the tests, the written Liberty through OpenSTA
-       and Yosys
+     - 2 min 29 s
+     - unit tests, the pad decks of the tests, both written libraries through
+       OpenSTA and Yosys
    * - signoff run (tt)
-     - 86 s
+     - 5 min 41 s
      - every check and the planted fault ``kit_error_over_own``
    * - total
-     - 20 min 13 s
+     - 44 min 39 s
      - whole ``bash .ci/run``
 
 3 Decks
 =======
 
-A deck holds every point of its table in one ngspice process. Each refinement
-round runs the grid and the points between grid points, and the grid grows where
-a point between grid points misses the 5 % or 2 ps bound. The deck times of the
-run at commit 60e2755 are listed below.
+A deck holds every point of its table in one ngspice process. A refinement round
+runs the grid and the middles of its intervals, and, where every middle passes, the
+points where each interval's chord is estimated to stray furthest. No point runs
+twice: a later round takes the points an earlier one ran, and the first grid is
+handed over from the first decks of the cell. A round whose points form one set is
+dealt into one deck a job. The deck times of the run are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 12 14
+   :widths: 44 12 10 14
 
    * - deck
      - points
@@ -66,69 +66,85 @@ run at commit 60e2755 are listed below.
    * - inverter grid 3 x 3
      - 9
      - 1
-     - 4.7 s
-   * - inverter between 3 x 3
+     - 17.3 s
+   * - inverter between 3 x 3, two parts
      - 16
      - 1
-     - 4.3 s
-   * - inverter grid 5 x 5
-     - 25
+     - 12.2 s and 13.1 s
+   * - inverter grid 5 x 5, new points
+     - 16
      - 2
-     - 6.0 s
+     - 15.3 s
    * - inverter between 5 x 5
      - 56
      - 2
-     - 10.3 s
-   * - inverter grid 7 x 9
-     - 63
+     - 26.6 s
+   * - inverter grid 7 x 9, new points
+     - 38
      - 3
-     - 12.0 s
-   * - inverter between 7 x 9
-     - 158
+     - 18.9 s
+   * - inverter between 7 x 9, new points
+     - 148
      - 3
-     - 15.2 s
-   * - inverter grid 9 x 12
-     - 108
+     - 45.8 s
+   * - inverter grid 9 x 12, new points
+     - 45
      - 4
-     - 13.4 s
-   * - inverter between 9 x 12
-     - 283
+     - 24.0 s
+   * - inverter between 9 x 12, new points
+     - 192
      - 4
-     - 28.4 s
+     - 53.9 s
+   * - inverter chord points 9 x 12, two parts
+     - 95
+     - 4
+     - 18.8 s and 20.5 s
    * - pad OUT to PAD grid 3 x 3
      - 9
      - 1
-     - 137.2 s
+     - 429.1 s
    * - pad OE_N capacitance
      - 1
-     - 1
-     - 27.4 s
+     - 
+     - 79.9 s
+   * - pad tied-pin capacitances
+     - 17 pins
+     - 
+     - 524.8 s
    * - pad PAD to IN grid 3 x 3
      - 9
      - 1
-     - 195.3 s
-   * - pad PAD to IN between 3 x 3
+     - 598.4 s
+   * - pad PAD to IN between 3 x 3, two parts
      - 16
      - 1
-     - 327.8 s
-   * - pad PAD to IN grid 4 x 4
-     - 16
+     - 504.1 s and 523.0 s
+   * - pad PAD to IN grid 4 x 4, new points, two parts
+     - 7
      - 2
-     - 263.0 s
-   * - pad PAD to IN between 4 x 4
-     - 33
-     - 2
-     - 513.1 s
+     - 229.9 s and 166.8 s
 
-The whole flow took 18 min 21 s. OUT to PAD misses the kit bound after its grid, so
-it is not refined. The PAD to IN decks dominate, because their input ramps reach
-13.9 ns (slew 8.34 ns) on every edge of the whole pad.
+The pad's first decks take about 17 min of wall time, because the OUT to PAD grid,
+the OE_N deck and the tied-pin deck follow one another on one job while PAD to IN
+runs on the other. OUT to PAD is stopped by its kit verdict on its first grid, and
+PAD to IN by its verdict on the 4 x 4 grid, so neither runs chord points.
 
-4 signoff
+4 Cost of the stronger between-point check
+==========================================
+
+Chord points run only in a round whose middles all pass, which is the last round of
+a written table. On the inverter that round added 95 points in two decks of about
+20 s. The pad's arcs stop at their kit verdicts before any such round. The verdict
+on each round's grid comes before that round's middles, so PAD to IN no longer runs
+the 33 middles of its 4 x 4 grid (513 s at commit 60e2755), and the reuse of points
+cuts its 4 x 4 grid from 16 points to 7. Against the flow of commit 60e2755 the PAD to
+IN decks after the first grid went from 16 + 16 + 33 points to 16 + 7 points.
+
+5 signoff
 =========
 
-signoff's items of the pad are short, because it simulates only what it can drive
-(doc/pad_at_tt.rst). The runs below were made on all eight cores.
+The signoff runs of the pad are listed below. Those outside CI were made on all
+eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -137,28 +153,30 @@ signoff's items of the pad are short, because it simulates only what it can driv
    * - run
      - wall time
      - content
-   * - signoff/cupring.toml, commit 79f950a
-     - 50 s
-     - arcs 37 s and logic 47 s for both cells; the fault entry failed to run
-       (its command needed its own build)
-   * - signoff/cupring.toml --only faults, commit f95a508
-     - 65 s
-     - ``kit_error_over_own`` rebuilt in a copy, its flow ran from the copied cache
-   * - signoff/cupring-trial.toml, commit ee9998e
-     - 6.2 min
-     - logic 370 s, whose pad deck ran a 3.84 us transient where the CI
-       library's logic check ran 47 s; no pad arc was simulated
-   * - logic only, step_ns 2000, working tree before ee9998e
-     - 4.6 min
-     - the high-impedance probe of doc/pad_at_tt.rst
+   * - signoff/cupring.toml in CI, commit 82b19ee, two cores
+     - 5 min 41 s
+     - every check, with the fault ``kit_error_over_own`` rebuilt in a copy
+   * - signoff/cupring.toml, working tree of commit 003a6e0
+     - 5 min 22 s
+     - arcs 95 s, logic 125 s, fault 195 s
+   * - signoff/cupring-trial.toml, commit 8077d58
+     - 6 min 36 s
+     - logic 135 s; arcs 394 s, which judged all 24 OUT to PAD items of the
+       trial library against signoff's own ngspice runs and passed them
 
-5 Against the plan
+The 370 s of logic measured earlier on the trial library came from signoff's
+fallback to an unjudged random walk, because the trial configuration then lacked
+the ``open`` entries of TIE_HI_ESD and TIE_LO_ESD. Both configurations now include
+signoff/cells.toml.
+
+6 Against the plan
 ==================
 
 The plan gave 4 minutes to the build and unit tests, 5 minutes to the NLDM sample of
-the pad and the inverter, and 15 minutes to signoff with three faults. The NLDM
-sample takes about 18 minutes, because the between-point bound needs a 4 x 4 PAD to
-IN table and its decks carry long input ramps, while signoff takes about 2 minutes
-because it cannot simulate the pad's arcs. The CSM sweeps, the unseen waveforms, the
-transistor-level ring and two of the planted faults are not built, so their lines of
-the plan are not measured yet.
+the pad and the inverter, and 15 minutes to signoff with three faults. On this
+machine the NLDM sample takes about 33 minutes and the whole CI run 44 min 39 s, which
+leaves about 15 minutes of the 60 for the CSM sweeps, the unseen waveforms, the
+transistor-level ring and two of the planted faults. Those parts are not built, so
+their lines are not measured, and they cannot fit beside the sample as it runs now.
+The pad's tied-pin deck and its first grids could share the two jobs better, and
+the pad's sample grids could move to ``make full`` once its arcs are written.

@@ -438,9 +438,13 @@ architecture" are listed below.
      - Nine tests pass with the code they guard broken, among them every
        interpolation test and the kit comparison.
      - Each test gets a case that its mutant fails.
-     - Tests repair issue. The kit verdict and the round limit of the refinement
-       are tested already (DR-18 row and tests/test_refine.cpp,
-       ``RoundLimitEndsInANamedError``).
+     - Tests repair issue. Landed: interpolation on a table of nine unrelated
+       values (tests/test_table.cpp, tests/test_kit_table.cpp), four different own
+       and kit tables in tests/test_kit_compare.cpp, the kit verdict at 25.00 %,
+       the kit pin reader, unknown kit templates refused, bin bounds in
+       tests/test_prepare.cpp, and the round limit of the refinement
+       (tests/test_refine.cpp, ``RoundLimitEndsInANamedError``). The two-rail
+       buffer deck, the charge window and the OE_N deck test are not on main yet.
 
 6 Findings of the fourth round
 ==============================

@@ -244,9 +244,63 @@ running compiles, are listed below.
      - 2084.7 s
      - 4.3
 
-@PARSE_TABLE@
+The parse, set-up and operating point of each netlist were timed once, both at
+the same time, from the PAD to IN grid deck with its control block cut to ``op``.
+The transient time per point is the grid deck's time less that figure, over its
+nine points.
 
-@CI_TABLE@
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - plain
+     - extracted
+     - ratio
+   * - parse, set-up and operating point
+     - 50.6 s
+     - 108.8 s
+     - 2.2
+   * - peak memory of that run
+     - 0.76 GB
+     - 1.28 GB
+     - 1.7
+   * - transient per point, OUT to PAD
+     - 28.2 s
+     - 131.4 s
+     - 4.7
+   * - transient per point, PAD to IN
+     - 48.1 s
+     - 219.5 s
+     - 4.6
+
+Each CI line of doc/budget.rst is restated below for the flat extraction in place
+of the plain netlist, scaling the pad's runs by the ratios above (about 4.5 for a
+transient-bound deck). These are estimates from the measured ratios, not runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - CI step
+     - plain, measured
+     - extracted, estimated
+   * - build
+     - 3 min 35 s
+     - the same
+   * - NLDM sample at tt
+     - 33 min (pad decks about 29 min)
+     - about 135 min, before any refinement round that a passing verdict would start
+   * - ctest
+     - 2 min 29 s (pad decks of the tests 2 min 27 s)
+     - about 8 min, if the pad's tests move to the extraction
+   * - signoff run (tt)
+     - see doc/budget.rst
+     - its pad items (logic 125 s, arcs 95 s at commit 003a6e0) about 4.5 times longer
+
+The flat extraction therefore cannot be the CI netlist. It serves as the reference
+that the back-annotated hierarchical netlist of the second half is measured
+against.
 
 6 What was not run
 ==================
