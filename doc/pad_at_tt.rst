@@ -82,10 +82,13 @@ below.
      - misses on the refined grid; left out and listed on signoff/pending
 
 Every OUT to PAD entry is faster than the kit: under the index convention the
-delays by 22.5 % to 30 % and the transitions by 8.4 % to 34.3 %. On PAD to IN the 4 x 4 table adds a load column at 0.0344 pF and a slew row at 0.204 ns, and it is the new small-load column, whose IN transitions of 46 to 58 ps stand against the kit's 99 to 109 ps, that carries the median past the bound.
-This fits the kit's tables having been taken from a netlist with layout
-parasitics, and the extracted-pad study is to settle which netlist the pad's
-Liberty stands on. With both arcs left out, the written pad holds pins,
+delays by 22.5 % to 30 % and the transitions by 8.4 % to 34.3 %. On PAD to IN the
+4 x 4 table adds a load column at 0.0344 pF and a slew row at 0.204 ns. Of the 28
+entries that refinement adds, 16 lie in the new small-load column, whose IN
+transitions of 46 to 58 ps stand against the kit's 99 to 109 ps. This fits the
+kit's tables having been taken from a netlist with layout parasitics, and the
+extracted-pad study is to settle which netlist the pad's Liberty stands on
+(doc/pad_netlist_study.rst). With both arcs left out, the written pad holds pins,
 capacitances and functions but no timing arc.
 
 3 Points between grid points
