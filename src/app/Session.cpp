@@ -71,14 +71,20 @@ std::string percent_text(double value) {
   return text;
 }
 
+// Shipped Liberty of the cell's kit library at a corner
+std::map<std::string, std::string>::const_iterator kit_of(const OperatingCondition& condition, const Cell& cell) {
+  auto kit = condition.kit_liberty.find(cell.kit_library);
+  if (kit == condition.kit_liberty.end())
+    throw InputError(condition.where, "no kit Liberty of " + cell.kit_library + " at " + condition.name);
+  return kit;
+}
+
 void characterise(Session& session, const std::string& corner, const std::string& cell_name,
                   const std::string& pending_path) {
   const Config& config = session.config;
   const OperatingCondition& condition = config.condition(corner);
   const Cell& cell = config.cell(cell_name);
-  auto kit = condition.kit_liberty.find(cell.kit_library);
-  if (kit == condition.kit_liberty.end())
-    throw InputError(condition.where, "no kit Liberty of " + cell.kit_library + " at " + corner);
+  auto kit = kit_of(condition, cell);
   Runner& runner = runner_of(session);
 
   CellRun run;
@@ -218,9 +224,7 @@ void compare_grids(Session& session, const std::string& corner, const std::strin
   const Config& config = session.config;
   const OperatingCondition& condition = config.condition(corner);
   const Cell& cell = config.cell(cell_name);
-  auto kit = condition.kit_liberty.find(cell.kit_library);
-  if (kit == condition.kit_liberty.end())
-    throw InputError(condition.where, "no kit Liberty of " + cell.kit_library + " at " + corner);
+  auto kit = kit_of(condition, cell);
 
   CellRun run;
   run.header = read_kit_header(kit->second);

@@ -42,10 +42,7 @@ RunRequest capacitance_request(const CapacitanceSetup& setup) {
   fields["cell"] = cell.name;
   fields["pin"] = request.pin;
   fields["corner"] = setup.condition->name;
-  fields["model_lib"] = setup.condition->lib_path;
-  fields["model_section"] = setup.condition->lib_section;
-  fields["netlist"] = cell.netlist_path;
-  fields["temperature"] = format_number(setup.condition->temperature);
+  circuit_fields(fields, cell, *setup.condition);
   Fixture fixture = fixture_of(cell, *setup.condition, request.ties);
   data.lists["sources"] = fixture.sources;
   fields["nodes"] = fixture.nodes;

@@ -52,4 +52,11 @@ Fixture fixture_of(const Cell& cell, const OperatingCondition& condition, const 
   return fixture;
 }
 
+void circuit_fields(Fields& fields, const Cell& cell, const OperatingCondition& condition) {
+  fields["model_lib"] = condition.lib_path;
+  fields["model_section"] = condition.lib_section;
+  fields["netlist"] = cell.netlist_path;
+  fields["temperature"] = format_number(condition.temperature);
+}
+
 }  // namespace cupring

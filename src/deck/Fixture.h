@@ -27,4 +27,7 @@ struct Fixture {
 
 Fixture fixture_of(const Cell& cell, const OperatingCondition& condition, const std::vector<PinTie>& held);
 
+// Model library, netlist and temperature fields that every deck opens with.
+void circuit_fields(Fields& fields, const Cell& cell, const OperatingCondition& condition);
+
 }  // namespace cupring

@@ -72,10 +72,7 @@ RunRequest nldm_request(const NldmSetup& setup, const std::vector<NldmPoint>& po
   fields["to"] = arc.to;
   fields["corner"] = condition.name;
   fields["label"] = label;
-  fields["model_lib"] = condition.lib_path;
-  fields["model_section"] = condition.lib_section;
-  fields["netlist"] = cell.netlist_path;
-  fields["temperature"] = format_number(condition.temperature);
+  circuit_fields(fields, cell, condition);
   fields["input_low"] = format_number(in.low);
   fields["input_high"] = format_number(in.high);
   fields["input_mid"] = format_number(in.at(input.prop_delay_level));

@@ -110,10 +110,7 @@ RunRequest tie_capacitance_request(const TieCapacitanceSetup& setup) {
   auto& fields = data.fields;
   fields["cell"] = cell.name;
   fields["corner"] = setup.condition->name;
-  fields["model_lib"] = setup.condition->lib_path;
-  fields["model_section"] = setup.condition->lib_section;
-  fields["netlist"] = cell.netlist_path;
-  fields["temperature"] = format_number(setup.condition->temperature);
+  circuit_fields(fields, cell, *setup.condition);
   data.lists["sources"] = fixture.sources;
   fields["nodes"] = fixture.nodes;
 
