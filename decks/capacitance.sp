@@ -3,7 +3,8 @@
 * capacitance.sp  Charge over swing of one input pin
 * ============================================================
 * The pin rises and falls once; the charge the source delivers over each
-* whole edge, divided by the swing, is the pin's capacitance.
+* whole edge, less its steady current, divided by the swing, is the pin's
+* capacitance. Readings as in nldm.sp.
 .lib '{{model_lib}}' {{model_section}}
 .include '{{netlist}}'
 .temp {{temperature}}
@@ -20,9 +21,19 @@ xdut {{nodes}} {{cell}}
 .control
 set num_threads=1
 save {{pin_node}} vin#branch
-tran {{step}} {{stop}} 0 {{step}}
-meas tran charge_in_rise integ vin#branch from=0 to={{middle}}
-meas tran charge_in_fall integ vin#branch from={{middle}} to={{stop}}
+
+* Steady source current at each level
+dc vin {{v0}} {{v1}} {{swing}}
+meas dc steady_low find vin#branch at={{v0}}
+meas dc steady_high find vin#branch at={{v1}}
+
+* Both edges
+tran {{step}} {{end}} 0 {{step}}
+let q = integ(vin#branch)
+meas tran charge_middle find q at={{middle}}
+meas tran charge_stop find q at={{stop}}
+meas tran charge_late_middle find q at={{late_middle}}
+meas tran charge_late_stop find q at={{late_stop}}
 quit
 .endc
 .end

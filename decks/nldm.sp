@@ -3,7 +3,11 @@
 * nldm.sp  NLDM transient template, one table per deck
 * ============================================================
 * Every point is one transient; alter changes the input source and load,
-* so the netlist is parsed once.
+* so the netlist is parsed once. Each input charge is read off the
+* trapezoidal running integral of the source current, less the steady
+* current of the DC sweep, and each transient runs a little past its
+* window so the last reading lies inside it. The integral is also read
+* where the last quarter of the span after each edge starts.
 .lib '{{model_lib}}' {{model_section}}
 .include '{{netlist}}'
 .temp {{temperature}}
@@ -21,17 +25,26 @@ cload {{to_node}} 0 1f
 .control
 set num_threads=1
 save {{from_node}} {{to_node}} vin#branch
+
+* Steady source current at each input level
+dc vin {{input_low}} {{input_high}} {{input_swing}}
+meas dc steady_low find vin#branch at={{input_low}}
+meas dc steady_high find vin#branch at={{input_high}}
+
 {{#points}}
 * point {{index}}: slew {{slew}} s, load {{load}} F
 alter @vin[pulse] = [ {{v0}} {{v1}} {{start}} {{ramp}} {{ramp}} {{width}} {{period}} ]
 alter cload = {{load}}
-tran {{step}} {{stop}} 0 {{step}}
+tran {{step}} {{end}} 0 {{step}}
 meas tran {{delay_in_rise}}_{{index}} trig v({{from_node}}) val={{input_mid}} rise=1 targ v({{to_node}}) val={{output_mid}} {{edge_in_rise}}=1
 meas tran {{delay_in_fall}}_{{index}} trig v({{from_node}}) val={{input_mid}} fall=1 targ v({{to_node}}) val={{output_mid}} {{edge_in_fall}}=1
 meas tran rise_transition_{{index}} trig v({{to_node}}) val={{output_low}} rise=1 targ v({{to_node}}) val={{output_high}} rise=1
 meas tran fall_transition_{{index}} trig v({{to_node}}) val={{output_high}} fall=1 targ v({{to_node}}) val={{output_low}} fall=1
-meas tran charge_in_rise_{{index}} integ vin#branch from=0 to={{middle}}
-meas tran charge_in_fall_{{index}} integ vin#branch from={{middle}} to={{stop}}
+let q_{{index}} = integ(vin#branch)
+meas tran charge_middle_{{index}} find q_{{index}} at={{middle}}
+meas tran charge_stop_{{index}} find q_{{index}} at={{stop}}
+meas tran charge_late_middle_{{index}} find q_{{index}} at={{late_middle}}
+meas tran charge_late_stop_{{index}} find q_{{index}} at={{late_stop}}
 {{/points}}
 quit
 .endc

@@ -28,20 +28,24 @@ save {{source}}#branch
 
 * meas integ applies Simpson's rule across the corners of the ramp, which
 * costs a quarter percent at 40 steps a ramp, so each charge is read off a
-* trapezoidal running integral instead. Element 5 of a pwl vector is the
-* level at the end of the first edge, which must be back at the tie.
+* trapezoidal running integral instead, and the transient runs a little
+* past the window so the last reading lies inside it. A DC sweep of the
+* source gives the steady current at each level, and the integral is also
+* read where the last quarter of the span after each edge starts. Element
+* 5 of a pwl vector is the level at the end of the first edge, which must
+* be back at the tie.
 {{#pins}}
 * {{pin}}: {{first}} and back
+dc {{source}} {{tie}} {{other}} {{excursion}}
+meas dc steady_tie_{{node}} find {{source}}#branch at={{tie}}
+meas dc steady_other_{{node}} find {{source}}#branch at={{other}}
 alter @{{source}}[pwl] = [ {{switched}} ]
-tran {{step}} {{stop}} 0 {{step}}
+tran {{step}} {{end}} 0 {{step}}
 let q_{{node}} = integ({{source}}#branch)
-meas tran q_{{node}}_start find q_{{node}} at={{start}}
-meas tran q_{{node}}_middle find q_{{node}} at={{middle}}
-meas tran q_{{node}}_stop find q_{{node}} at={{stop}}
-let charge_{{first}}_{{node}} = q_{{node}}_middle - q_{{node}}_start
-let charge_{{second}}_{{node}} = q_{{node}}_stop - q_{{node}}_middle
-print charge_{{first}}_{{node}}
-print charge_{{second}}_{{node}}
+meas tran charge_middle_{{node}} find q_{{node}} at={{middle}}
+meas tran charge_stop_{{node}} find q_{{node}} at={{stop}}
+meas tran charge_late_middle_{{node}} find q_{{node}} at={{late_middle}}
+meas tran charge_late_stop_{{node}} find q_{{node}} at={{late_stop}}
 alter @{{source}}[pwl] = [ {{resting}} ]
 let rest_{{node}} = @{{source}}[pwl][5]
 print rest_{{node}}

@@ -5,6 +5,7 @@
 
 #include <stdexcept>
 
+#include "app/Session.h"
 #include "report/KitCompare.h"
 
 using namespace cupring;
@@ -155,10 +156,14 @@ namespace {
 // One own entry at load 1 against a kit flat in slew, 12 at load 1 and 20 at
 // load 2, so a kit pin capacitance of 1 moves the physical reading to 20.
 // Own 15 is exactly +25 % under the index convention and -25 % under the
-// physical one; the values are exact in binary, so 25 % means 25.00 %.
+// physical one; the values are exact in binary, so 25 % means 25.00 %. The
+// bound is the one the flow judges the pad by.
 KitJudgement judged(double own) {
+  Tcl_Interp* interp = Tcl_CreateInterp();
+  double bound = Session(interp).kit_bound_percent;
+  Tcl_DeleteInterp(interp);
   NldmArc kit = arc_of(table({1.0, 2.0}, {1.0, 2.0}, {{12.0, 20.0}, {12.0, 20.0}}));
-  return judge_with_kit(arc_of(table({1.0}, {1.0}, {{own}})), kit, 1.0, 25.0);
+  return judge_with_kit(arc_of(table({1.0}, {1.0}, {{own}})), kit, 1.0, bound);
 }
 
 }  // namespace

@@ -3,12 +3,16 @@
 // ============================================================
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <filesystem>
+#include <sstream>
 
 #include "config/Config.h"
 #include "config/KitHeader.h"
 #include "deck/NldmDeck.h"
+#include "deck/NldmTable.h"
 
 namespace fs = std::filesystem;
 using namespace cupring;
@@ -44,36 +48,52 @@ Expected hand(double slew, double resistance, double load) {
   return {crossing(0.5, ramp, tau) - ramp / 2.0, crossing(0.8, ramp, tau) - crossing(0.2, ramp, tau)};
 }
 
+// Configuration of the case folder and one of its cells
+struct Case {
+  Tcl_Interp* interp = Tcl_CreateInterp();
+  Config config;
+  KitHeader header;
+  const Cell* cell = nullptr;
+  NldmSetup setup;
+
+  explicit Case(const std::string& name) {
+    Tcl_SetVar(interp, "case_folder", kCases.c_str(), TCL_GLOBAL_ONLY);
+    config.register_commands(interp);
+    config.read_configuration(interp, kCases + "/configure.tcl");
+    cell = &config.read_cell(interp, name, kCases + "/" + name + ".inst");
+    header = read_kit_header(kCases + "/kit_header.lib");
+    config.check_thresholds(*cell, header);
+    setup.config = &config;
+    setup.condition = &config.condition("tt");
+    setup.cell = cell;
+    setup.arc = &cell->arcs[0];
+    setup.header = &header;
+    setup.template_path = std::string(CUPRING_ROOT) + "/decks/nldm.sp";
+  }
+  ~Case() { Tcl_DeleteInterp(interp); }
+  Case(const Case&) = delete;
+  Case& operator=(const Case&) = delete;
+
+  std::vector<NldmPointResult> run(const std::vector<NldmPoint>& points, const std::string& folder) {
+    fs::path runs = fs::path(CUPRING_ROOT) / "build" / "test-runs" / folder;
+    fs::remove_all(runs);
+    Runner runner(runs.string());
+    return nldm_results(setup, points, runner.run_all({nldm_request(setup, points, "hand")})[0]);
+  }
+};
+
+const std::vector<NldmPoint> kPoints = {{20e-12, 10e-15}, {20e-12, 100e-15}, {200e-12, 10e-15}, {200e-12, 100e-15}};
+
 }  // namespace
 
 TEST(NldmDeck, RcInverterMatchesHandCalculation) {
-  Tcl_Interp* interp = Tcl_CreateInterp();
-  Tcl_SetVar(interp, "case_folder", kCases.c_str(), TCL_GLOBAL_ONLY);
-  Config config;
-  config.register_commands(interp);
-  config.read_configuration(interp, kCases + "/configure.tcl");
-  const Cell& cell = config.read_cell(interp, "rc_inverter", kCases + "/rc_inverter.inst");
-  KitHeader header = read_kit_header(kCases + "/kit_header.lib");
-  config.check_thresholds(cell, header);
+  Case inverter("rc_inverter");
+  auto results = inverter.run(kPoints, "nldm_deck");
 
-  NldmSetup setup;
-  setup.config = &config;
-  setup.condition = &config.condition("tt");
-  setup.cell = &cell;
-  setup.arc = &cell.arcs[0];
-  setup.header = &header;
-  setup.template_path = std::string(CUPRING_ROOT) + "/decks/nldm.sp";
-
-  std::vector<NldmPoint> points = {{20e-12, 10e-15}, {20e-12, 100e-15}, {200e-12, 10e-15}, {200e-12, 100e-15}};
-  fs::path runs = fs::path(CUPRING_ROOT) / "build" / "test-runs" / "nldm_deck";
-  fs::remove_all(runs);
-  Runner runner(runs.string());
-  auto results = nldm_results(setup, points, runner.run_all({nldm_request(setup, points, "hand")})[0]);
-
-  for (size_t i = 0; i < points.size(); ++i) {
+  for (size_t i = 0; i < kPoints.size(); ++i) {
     // Input rise gives the output fall through 2 kohm, input fall the rise through 1 kohm.
-    Expected fall = hand(points[i].slew, 2e3, points[i].load);
-    Expected rise = hand(points[i].slew, 1e3, points[i].load);
+    Expected fall = hand(kPoints[i].slew, 2e3, kPoints[i].load);
+    Expected rise = hand(kPoints[i].slew, 1e3, kPoints[i].load);
     SCOPED_TRACE("point " + std::to_string(i));
     EXPECT_NEAR(results[i].cell_fall, fall.delay, 0.01 * fall.delay);
     EXPECT_NEAR(results[i].cell_rise, rise.delay, 0.01 * rise.delay);
@@ -82,5 +102,77 @@ TEST(NldmDeck, RcInverterMatchesHandCalculation) {
     EXPECT_NEAR(results[i].capacitance_rise, 10e-15, 0.01e-15);
     EXPECT_NEAR(results[i].capacitance_fall, 10e-15, 0.01e-15);
   }
-  Tcl_DeleteInterp(interp);
+}
+
+// The buffer's input swings 3.3 V and its output 1.8 V, so a swing taken
+// from the output reads A at 36.7 fF, and its 1 Mohm leak adds about
+// 3.3 uA times the window when the steady current is kept in.
+TEST(NldmDeck, RcBufferBetweenRailsMatchesHandCalculation) {
+  Case buffer("rc_buffer");
+  auto results = buffer.run(kPoints, "nldm_deck_buffer");
+
+  for (size_t i = 0; i < kPoints.size(); ++i) {
+    // Input rise gives the output rise through 1 kohm, input fall the fall through 3 kohm.
+    Expected rise = hand(kPoints[i].slew, 1e3, kPoints[i].load);
+    Expected fall = hand(kPoints[i].slew, 3e3, kPoints[i].load);
+    SCOPED_TRACE("point " + std::to_string(i));
+    EXPECT_NEAR(results[i].cell_rise, rise.delay, 0.01 * rise.delay);
+    EXPECT_NEAR(results[i].cell_fall, fall.delay, 0.01 * fall.delay);
+    EXPECT_NEAR(results[i].rise_transition, rise.transition, 0.01 * rise.transition);
+    EXPECT_NEAR(results[i].fall_transition, fall.transition, 0.01 * fall.transition);
+    EXPECT_NEAR(results[i].capacitance_rise, 20e-15, 0.2e-15);
+    EXPECT_NEAR(results[i].capacitance_fall, 20e-15, 0.2e-15);
+  }
+}
+
+// Every charge reading is named in the request, so a deck that drops one
+// fails its run.
+TEST(NldmDeck, RequestNamesEveryChargeReading) {
+  Case buffer("rc_buffer");
+  RunRequest request = nldm_request(buffer.setup, kPoints, "hand");
+  for (const char* name : {"steady_low", "steady_high", "charge_middle_3", "charge_stop_0", "charge_late_middle_1",
+                           "charge_late_stop_2"})
+    EXPECT_NE(std::find(request.measures.begin(), request.measures.end(), name), request.measures.end()) << name;
+  EXPECT_NE(request.deck.find("dc vin 0 3.3 3.3"), std::string::npos) << request.deck;
+
+  RunResult run;
+  run.folder = "made_up";
+  try {
+    nldm_results(buffer.setup, kPoints, run);
+    ADD_FAILURE() << "a run with no measures passed";
+  } catch (const RunError& error) {
+    EXPECT_NE(std::string(error.what()).find("made_up lacks measure steady_low"), std::string::npos) << error.what();
+  }
+}
+
+// The inverter's 2 x 2 grid misses the flow's 5 % or 2 ps between its
+// points, so refinement needs more than one round: one round fewer than it
+// takes ends in the named error, and exactly as many pass.
+TEST(NldmDeck, RefinementRoundLimitOnTheRcInverter) {
+  Case inverter("rc_inverter");
+  fs::path runs = fs::path(CUPRING_ROOT) / "build" / "test-runs" / "nldm_refine";
+  fs::remove_all(runs);
+  Runner runner(runs.string());
+  std::ostringstream log;
+
+  RefineOptions flow;
+  int rounds = characterise_arc(inverter.setup, runner, flow, nullptr, log).rounds;
+  ASSERT_GT(rounds, 1);
+  std::printf("rounds %d\n", rounds);
+
+  RefineOptions short_of;
+  short_of.max_rounds = rounds - 1;
+  try {
+    characterise_arc(inverter.setup, runner, short_of, nullptr, log);
+    ADD_FAILURE() << "refinement met its bound in " << rounds - 1 << " rounds";
+  } catch (const RunError& error) {
+    std::string limit = "after " + std::to_string(rounds - 1) + " rounds";
+    EXPECT_NE(std::string(error.what()).find("rc_inverter A->Y: between-point error"), std::string::npos)
+        << error.what();
+    EXPECT_NE(std::string(error.what()).find(limit), std::string::npos) << error.what();
+  }
+
+  RefineOptions enough;
+  enough.max_rounds = rounds;
+  EXPECT_EQ(characterise_arc(inverter.setup, runner, enough, nullptr, log).rounds, rounds);
 }

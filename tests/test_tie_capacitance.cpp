@@ -79,20 +79,16 @@ TieCapacitanceSetup setup_of(const Reader& reader, const Cell& cell, const TieCa
 // ------------------------------------------------------------
 // Hand calculation
 // ------------------------------------------------------------
-// Ramp of 20-80 % time kSlew, so 0-100 % in kSlew / 0.6. MODE_A sees ca and
-// cab with MODE_B held, and its 1 Mohm to VSS adds V/R over each window: on
-// the rise half the ramp plus the settle at 3.3 V, on the fall half the ramp.
-// MODE_B sees cb and cab with MODE_A held, MODE_C sees cc alone.
+// MODE_A sees ca and cab with MODE_B held, and its 1 Mohm to VSS draws a
+// steady current that the charge leaves out. MODE_B sees cb and cab with
+// MODE_A held, MODE_C sees cc alone.
 struct Hand {
   double rise;
   double fall;
 };
 
 Hand hand(const std::string& pin) {
-  double ramp = kSlew / 0.6;
-  double resistance = 1e6;
-  if (pin == "MODE_A")
-    return {120e-15 + (ramp / 2.0 + kSettle) / resistance, 120e-15 - ramp / 2.0 / resistance};
+  if (pin == "MODE_A") return {120e-15, 120e-15};
   if (pin == "MODE_B") return {60e-15, 60e-15};
   return {250e-15, 250e-15};
 }
@@ -121,14 +117,18 @@ std::string template_without(const std::string& name, const std::string& text) {
   return path;
 }
 
-// Measures as a good run of MODE_A and MODE_B would print them
+// Measures as a good run of MODE_A and MODE_B with no steady current would
+// print them. MODE_A is tied high, so it falls first.
 RunResult made_up_run() {
   RunResult run;
   run.folder = "made_up";
-  run.values = {{"charge_rise_mode_a", -120e-15 * kVio}, {"charge_fall_mode_a", 120e-15 * kVio},
-                {"rest_mode_a", kVio},
-                {"charge_rise_mode_b", -60e-15 * kVdd},  {"charge_fall_mode_b", 60e-15 * kVdd},
-                {"rest_mode_b", 0.0}};
+  for (const char* node : {"mode_a", "mode_b"})
+    for (const char* name : {"steady_tie_", "steady_other_", "charge_stop_", "charge_late_stop_"})
+      run.values[name + std::string(node)] = 0.0;
+  run.values["charge_middle_mode_a"] = run.values["charge_late_middle_mode_a"] = 120e-15 * kVio;
+  run.values["charge_middle_mode_b"] = run.values["charge_late_middle_mode_b"] = -60e-15 * kVdd;
+  run.values["rest_mode_a"] = kVio;
+  run.values["rest_mode_b"] = 0.0;
   return run;
 }
 
@@ -203,7 +203,7 @@ TEST(TieCapacitance, SourceLeftSwitchedShows) {
   EXPECT_TRUE(mentions(message, "MODE_A")) << message;
   EXPECT_TRUE(mentions(message, "tie level")) << message;
   double coupled = (40e-15 * kVdd + 20e-15 * (kVdd + kVio)) / kVdd;
-  EXPECT_NEAR(-run.values.at("charge_rise_mode_b") / kVdd, coupled, 0.01 * coupled);
+  EXPECT_NEAR(-run.values.at("charge_middle_mode_b") / kVdd, coupled, 0.01 * coupled);
 }
 
 TEST(TieCapacitance, MissingMeasureFailsTheRun) {
@@ -211,13 +211,13 @@ TEST(TieCapacitance, MissingMeasureFailsTheRun) {
   const Cell& cell = reader.read("missing", {"add_tie_capacitances -slew 0.1e-9 -pins {MODE_A MODE_B} -tie {IN vss}"});
   KitHeader header = sky130_like_kit();
   TieCapacitanceSetup setup = setup_of(reader, cell, cell.tie_capacitance_requests[0], header);
-  setup.template_path = template_without("no_second.sp", "charge_{{second}}");
+  setup.template_path = template_without("no_stop.sp", "charge_stop_{{node}}");
 
   fs::remove_all(kRuns / "missing");
   Runner runner((kRuns / "missing").string(), "ngspice", 1);
   std::string message = run_error([&] { runner.run_all({tie_capacitance_request(setup)}); });
-  EXPECT_TRUE(mentions(message, "charge_rise_MODE_A")) << message;
-  EXPECT_TRUE(mentions(message, "charge_fall_MODE_B")) << message;
+  EXPECT_TRUE(mentions(message, "charge_stop_MODE_A")) << message;
+  EXPECT_TRUE(mentions(message, "charge_stop_MODE_B")) << message;
 }
 
 // ============================================================
@@ -251,18 +251,23 @@ TEST(TieCapacitance, BadMeasuresNameThePin) {
   const double nan = std::numeric_limits<double>::quiet_NaN();
   const double inf = std::numeric_limits<double>::infinity();
   std::vector<Case> cases = {
-      {"charge_fall_mode_b", nan,             "MODE_B", "no charge_fall"},
-      {"rest_mode_a",        nan,             "MODE_A", "no rest"},
-      {"charge_rise_mode_a", inf,             "MODE_A", "not a number"},
-      {"charge_rise_mode_b", 60e-15 * kVdd,   "MODE_B", "wrong sign"},
-      {"charge_fall_mode_a", -120e-15 * kVio, "MODE_A", "wrong sign"},
-      {"rest_mode_b",        kVdd,            "MODE_B", "tie level"},
+      {"charge_late_stop_mode_b", nan,          "MODE_B", "no charge_late_stop"},
+      {"steady_other_mode_a",  nan,             "MODE_A", "no steady_other"},
+      {"rest_mode_a",          nan,             "MODE_A", "no rest"},
+      {"charge_middle_mode_a", inf,             "MODE_A", "not a number"},
+      {"charge_middle_mode_b", 60e-15 * kVdd,   "MODE_B", "wrong sign"},
+      {"charge_middle_mode_a", -120e-15 * kVio, "MODE_A", "wrong sign"},
+      {"charge_late_stop_mode_a", 1e-15,        "MODE_A", "too short"},
+      {"rest_mode_b",          kVdd,            "MODE_B", "tie level"},
   };
   for (const auto& c : cases) {
     SCOPED_TRACE(c.measure);
     RunResult run = made_up_run();
     if (std::isnan(c.value)) run.values.erase(c.measure);
     else run.values[c.measure] = c.value;
+
+    // A wrong charge of the first edge moves its late reading too.
+    if (c.measure.rfind("charge_middle_", 0) == 0) run.values["charge_late_" + c.measure.substr(7)] = c.value;
     std::string message = run_error([&] { tie_capacitance_results(setup, run); });
     EXPECT_TRUE(mentions(message, c.pin)) << message;
     EXPECT_TRUE(mentions(message, c.word)) << message;
@@ -289,10 +294,12 @@ TEST(TieCapacitance, DeckRestsEveryPinAndHoldsTheOthers) {
   EXPECT_TRUE(mentions(run.deck, "set num_threads=1"));
 
   // MODE_A tied high falls first, MODE_B tied low rises first
-  EXPECT_TRUE(mentions(run.deck, "meas tran q_MODE_A_start find q_MODE_A at=5e-11"));
-  EXPECT_TRUE(mentions(run.deck, "let charge_fall_MODE_A = q_MODE_A_middle - q_MODE_A_start"));
-  EXPECT_TRUE(mentions(run.deck, "let charge_rise_MODE_B = q_MODE_B_middle - q_MODE_B_start"));
-  EXPECT_EQ(run.measures.size(), 6u);
+  EXPECT_TRUE(mentions(run.deck, "* MODE_A: fall and back"));
+  EXPECT_TRUE(mentions(run.deck, "* MODE_B: rise and back"));
+  EXPECT_TRUE(mentions(run.deck, "dc vMODE_A 3.3 0 -3.3"));
+  EXPECT_TRUE(mentions(run.deck, "dc vMODE_B 0 1.8 1.8"));
+  EXPECT_TRUE(mentions(run.deck, "meas tran charge_stop_MODE_A find q_MODE_A at="));
+  EXPECT_EQ(run.measures.size(), 14u);
 }
 
 TEST(TieCapacitance, SwingMustStartAtTheTie) {

@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <filesystem>
 
+#include "deck/EdgeCharge.h"
 #include "deck/Fixture.h"
 #include "util/Text.h"
 #include "waveform/Driver.h"
@@ -23,19 +24,45 @@ Swing swing_of(const CapacitanceSetup& setup, const PinType& type) {
   return {rail_volts(*setup.condition, type.logic_low_name), rail_volts(*setup.condition, type.logic_high_name)};
 }
 
+// Times of the pin's two edges
+struct Edges {
+  double start;
+  double ramp;
+  double half;
+  double step;
+};
+
+struct ChargeWindows {
+  EdgeWindow rise;
+  EdgeWindow fall;
+};
+
+ChargeWindows charge_windows(const Edges& edges) {
+  double middle = edges.start + edges.half;
+  return {{0.0, edges.start, edges.ramp, middle}, {middle, middle, edges.ramp, middle + edges.half}};
+}
+
+Edges edges_of(const CapacitanceSetup& setup, const PinType& type) {
+  if (type.slews.empty()) throw InputError(type.where, "pin type " + type.name + " has no slew");
+  Edges edges;
+  edges.start = 50e-12;
+  edges.ramp = pwl_ramp_time(type.slews.front(), setup.header->slew_derate_from_library, type.logic_low_threshold,
+                             type.logic_high_threshold);
+  edges.half = edges.ramp + setup.settle;
+  edges.step = std::clamp(std::max(edges.ramp, setup.cell->fastest_edge) / 40.0, 0.05e-12, 20e-12);
+  return edges;
+}
+
 }  // namespace
 
 RunRequest capacitance_request(const CapacitanceSetup& setup) {
   const Cell& cell = *setup.cell;
   const CapacitanceRequest& request = *setup.request;
   PinType type = setup.config->pin_type(cell.port(request.pin)->pin_type);
-  if (type.slews.empty()) throw InputError(type.where, "pin type " + type.name + " has no slew");
   Swing swing = swing_of(setup, type);
-  double ramp = pwl_ramp_time(type.slews.front(), setup.header->slew_derate_from_library,
-                              type.logic_low_threshold, type.logic_high_threshold);
-  double start = 50e-12;
-  double half = ramp + setup.settle;
-  double stop = start + 2.0 * half;
+  Edges edges = edges_of(setup, type);
+  double middle = edges.start + edges.half;
+  double stop = middle + edges.half;
 
   TemplateData data;
   auto& fields = data.fields;
@@ -49,28 +76,53 @@ RunRequest capacitance_request(const CapacitanceSetup& setup) {
   fields["pin_node"] = node_of(request.pin);
   fields["v0"] = format_number(swing.low);
   fields["v1"] = format_number(swing.high);
-  fields["start"] = format_number(start);
-  fields["top"] = format_number(start + ramp);
-  fields["middle"] = format_number(start + half);
-  fields["bottom"] = format_number(start + half + ramp);
+  fields["swing"] = format_number(swing.high - swing.low);
+  fields["start"] = format_number(edges.start);
+  fields["top"] = format_number(edges.start + edges.ramp);
+  fields["middle"] = format_number(middle);
+  ChargeWindows windows = charge_windows(edges);
+  fields["late_middle"] = format_number(late_reading(windows.rise));
+  fields["late_stop"] = format_number(late_reading(windows.fall));
+  fields["bottom"] = format_number(middle + edges.ramp);
   fields["stop"] = format_number(stop);
-  fields["step"] = format_number(std::clamp(std::max(ramp, cell.fastest_edge) / 40.0, 0.05e-12, 20e-12));
+  fields["end"] = format_number(stop + 2.0 * edges.step);
+  fields["step"] = format_number(edges.step);
 
   RunRequest run;
   run.name = cell.name + " " + request.pin + " capacitance " + setup.condition->name;
   run.deck = render_template(read_file(setup.template_path), data, setup.template_path);
   run.folder = std::filesystem::current_path().string();
-  run.measures = {"charge_in_rise", "charge_in_fall"};
+  run.measures = {"steady_low", "steady_high", "charge_middle", "charge_stop", "charge_late_middle",
+                  "charge_late_stop"};
   return run;
 }
 
 PinCapacitance capacitance_result(const CapacitanceSetup& setup, const RunResult& run) {
   PinType type = setup.config->pin_type(setup.cell->port(setup.request->pin)->pin_type);
   Swing swing = swing_of(setup, type);
+  Edges edges = edges_of(setup, type);
+  ChargeWindows windows = charge_windows(edges);
+  auto value = [&](const std::string& name) {
+    auto found = run.values.find(name);
+    if (found == run.values.end())
+      throw RunError("run " + run.folder + " lacks measure " + name + " of " + setup.request->pin);
+    return found->second;
+  };
+
+  // Branch charge of each edge
+  std::string where = "run " + run.folder + " pin " + setup.request->pin;
+  double charge_rise = edge_charge(
+      windows.rise, {0.0, value("charge_late_middle"), value("charge_middle"), value("steady_low"), value("steady_high")},
+      where + " rise");
+  double charge_fall = edge_charge(
+      windows.fall, {value("charge_middle"), value("charge_late_stop"), value("charge_stop"), value("steady_high"),
+             value("steady_low")},
+      where + " fall");
+
   PinCapacitance result;
   result.pin = setup.request->pin;
-  result.rise = -run.values.at("charge_in_rise") / (swing.high - swing.low);
-  result.fall = run.values.at("charge_in_fall") / (swing.high - swing.low);
+  result.rise = -charge_rise / (swing.high - swing.low);
+  result.fall = charge_fall / (swing.high - swing.low);
   if (!(result.rise > 0) || !(result.fall > 0))
     throw RunError("run " + run.folder + ": input charge of " + result.pin + " has the wrong sign");
   return result;

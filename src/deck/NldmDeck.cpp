@@ -7,6 +7,7 @@
 #include <cmath>
 #include <filesystem>
 
+#include "deck/EdgeCharge.h"
 #include "deck/Fixture.h"
 #include "deck/Template.h"
 #include "util/Text.h"
@@ -24,11 +25,11 @@ struct Window {
   double step;
 };
 
-// Settling time after an edge, from the cell's window settings. The margin is
-// wide on purpose: a window that is too short fails its measure, never
-// returns a wrong value. The input ramp's corners are breakpoints, so the
-// step follows the output edge, at most the ramp, never below the cell's
-// fastest edge.
+// Settling time after an edge, from the cell's window settings. A window
+// too short for the output fails its delay or slew measure, and one too
+// short for the input current fails the settled check of its charge. The
+// input ramp's corners are breakpoints, so the step follows the output
+// edge, at most the ramp, never below the cell's fastest edge.
 Window window_of(const NldmSetup& setup, const PinType& input, const NldmPoint& point) {
   const Cell& cell = *setup.cell;
   Window window;
@@ -47,6 +48,17 @@ struct Levels {
   double high;
   double at(double fraction) const { return low + fraction * (high - low); }
 };
+
+// Charge windows of the input's rise and fall
+struct ChargeWindows {
+  EdgeWindow rise;
+  EdgeWindow fall;
+};
+
+ChargeWindows charge_windows(const Window& window) {
+  double middle = window.start + window.half;
+  return {{0.0, window.start, window.ramp, middle}, {middle, middle, window.ramp, middle + window.half}};
+}
 
 Levels levels_of(const OperatingCondition& condition, const PinType& type) {
   return {rail_volts(condition, type.logic_low_name), rail_volts(condition, type.logic_high_name)};
@@ -75,6 +87,7 @@ RunRequest nldm_request(const NldmSetup& setup, const std::vector<NldmPoint>& po
   circuit_fields(fields, cell, condition);
   fields["input_low"] = format_number(in.low);
   fields["input_high"] = format_number(in.high);
+  fields["input_swing"] = format_number(in.high - in.low);
   fields["input_mid"] = format_number(in.at(input.prop_delay_level));
   fields["output_mid"] = format_number(out.at(output.prop_delay_level));
   fields["output_low"] = format_number(out.at(output.logic_low_threshold));
@@ -93,6 +106,7 @@ RunRequest nldm_request(const NldmSetup& setup, const std::vector<NldmPoint>& po
   // Points
   RunRequest request;
   request.name = cell.name + " " + arc.from + "->" + arc.to + " " + condition.name + " " + label;
+  request.measures = {"steady_low", "steady_high"};
   auto& list = data.lists["points"];
   for (size_t i = 0; i < points.size(); ++i) {
     Window window = window_of(setup, input, points[i]);
@@ -109,10 +123,14 @@ RunRequest nldm_request(const NldmSetup& setup, const std::vector<NldmPoint>& po
     entry["period"] = format_number(4.0 * window.half);
     entry["step"] = format_number(window.step);
     entry["stop"] = format_number(stop);
+    entry["end"] = format_number(stop + 2.0 * window.step);
     entry["middle"] = format_number(window.start + window.half);
+    ChargeWindows windows = charge_windows(window);
+    entry["late_middle"] = format_number(late_reading(windows.rise));
+    entry["late_stop"] = format_number(late_reading(windows.fall));
     list.push_back(entry);
-    for (const char* name : {"cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                             "charge_in_rise", "charge_in_fall"})
+    for (const char* name : {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "charge_middle",
+                             "charge_stop", "charge_late_middle", "charge_late_stop"})
       request.measures.push_back(std::string(name) + "_" + std::to_string(i));
   }
 
@@ -131,28 +149,40 @@ std::vector<NldmPointResult> nldm_results(const NldmSetup& setup,
   double swing = in.high - in.low;
   double derate = setup.header->slew_derate_from_library;
 
+  auto measure = [&](const std::string& name) {
+    auto found = run.values.find(name);
+    if (found == run.values.end()) throw RunError("run " + run.folder + " lacks measure " + name);
+    return found->second;
+  };
+  double steady_low = measure("steady_low");
+  double steady_high = measure("steady_high");
+
   std::vector<NldmPointResult> results;
   for (size_t i = 0; i < points.size(); ++i) {
     std::string suffix = "_" + std::to_string(i);
-    auto value = [&](const std::string& name) {
-      auto found = run.values.find(name + suffix);
-      if (found == run.values.end())
-        throw RunError("run " + run.folder + " lacks measure " + name + suffix);
-      return found->second;
-    };
+    auto value = [&](const std::string& name) { return measure(name + suffix); };
+    std::string where = "run " + run.folder + " point " + std::to_string(i);
     NldmPointResult result;
     result.cell_rise = value("cell_rise");
     result.cell_fall = value("cell_fall");
     result.rise_transition = value("rise_transition") / derate;
     result.fall_transition = value("fall_transition") / derate;
 
-    // Charge delivered by the source is minus its branch current, integrated.
-    result.capacitance_rise = -value("charge_in_rise") / swing;
-    result.capacitance_fall = value("charge_in_fall") / swing;
+    // Input charge of each edge
+    ChargeWindows windows = charge_windows(window_of(setup, input, points[i]));
+    double charge_rise = edge_charge(
+        windows.rise, {0.0, value("charge_late_middle"), value("charge_middle"), steady_low, steady_high}, where + " rise");
+    double charge_fall = edge_charge(
+        windows.fall, {value("charge_middle"), value("charge_late_stop"), value("charge_stop"), steady_high, steady_low},
+        where + " fall");
+
+    // Charge delivered by the source is minus its branch charge.
+    result.capacitance_rise = -charge_rise / swing;
+    result.capacitance_fall = charge_fall / swing;
     if (!(result.rise_transition > 0) || !(result.fall_transition > 0))
-      throw RunError("run " + run.folder + " point " + std::to_string(i) + ": transition not positive");
+      throw RunError(where + ": transition not positive");
     if (!(result.capacitance_rise > 0) || !(result.capacitance_fall > 0))
-      throw RunError("run " + run.folder + " point " + std::to_string(i) + ": input charge has the wrong sign");
+      throw RunError(where + ": input charge has the wrong sign");
     results.push_back(result);
   }
   return results;

@@ -7,6 +7,7 @@
 #include <cmath>
 #include <filesystem>
 
+#include "deck/EdgeCharge.h"
 #include "deck/Fixture.h"
 #include "deck/Template.h"
 #include "util/Text.h"
@@ -79,11 +80,28 @@ double stop_of(const TieCapacitanceSetup& setup, const Excursion& excursion) {
   return middle_of(setup, excursion) + excursion.second_ramp + setup.settle;
 }
 
+double step_of(const TieCapacitanceSetup& setup) {
+  double fastest = std::max(std::min(ramp_of(setup, true), ramp_of(setup, false)), setup.cell->fastest_edge);
+  return std::clamp(fastest / 40.0, 0.05e-12, 20e-12);
+}
+
 std::string points(const std::vector<double>& times, const std::vector<double>& volts) {
   std::string text;
   for (size_t i = 0; i < times.size(); ++i)
     text += (i ? " " : "") + format_number(times[i]) + " " + format_number(volts[i]);
   return text;
+}
+
+// Charge windows of the edge away from the tie and of the one back
+struct ChargeWindows {
+  EdgeWindow away;
+  EdgeWindow back;
+};
+
+ChargeWindows charge_windows(const TieCapacitanceSetup& setup, const Excursion& excursion) {
+  double middle = middle_of(setup, excursion);
+  return {{0.0, kStart, excursion.first_ramp, middle},
+          {middle, middle, excursion.second_ramp, stop_of(setup, excursion)}};
 }
 
 std::string first_edge(const Excursion& excursion) { return excursion.tied_high ? "fall" : "rise"; }
@@ -115,8 +133,8 @@ RunRequest tie_capacitance_request(const TieCapacitanceSetup& setup) {
   fields["nodes"] = fixture.nodes;
 
   RunRequest run;
-  double fastest = std::max(std::min(ramp_of(setup, true), ramp_of(setup, false)), cell.fastest_edge);
-  fields["step"] = format_number(std::clamp(fastest / 40.0, 0.05e-12, 20e-12));
+  double step = step_of(setup);
+  fields["step"] = format_number(step);
   for (const auto& excursion : excursions) {
     double middle = middle_of(setup, excursion);
     double stop = stop_of(setup, excursion);
@@ -131,16 +149,21 @@ RunRequest tie_capacitance_request(const TieCapacitanceSetup& setup) {
     entry["source"]   = excursion.source;
     entry["resting"]  = points(times, {t, t, t, t, t, t});
     entry["switched"] = points(times, {t, t, o, o, t, t});
-    entry["first"]    = first_edge(excursion);
-    entry["second"]   = second_edge(excursion);
-    entry["start"]    = format_number(kStart);
-    entry["middle"]   = format_number(middle);
-    entry["stop"]     = format_number(stop);
+    entry["first"]     = first_edge(excursion);
+    entry["tie"]       = format_number(t);
+    entry["other"]     = format_number(o);
+    entry["excursion"] = format_number(o - t);
+    entry["middle"]    = format_number(middle);
+    ChargeWindows windows = charge_windows(setup, excursion);
+    entry["late_middle"] = format_number(late_reading(windows.away));
+    entry["late_stop"]   = format_number(late_reading(windows.back));
+    entry["stop"]      = format_number(stop);
+    entry["end"]       = format_number(stop + 2.0 * step);
     data.lists["pins"].push_back(entry);
 
-    run.measures.push_back("charge_rise_" + excursion.node);
-    run.measures.push_back("charge_fall_" + excursion.node);
-    run.measures.push_back("rest_" + excursion.node);
+    for (const char* name : {"steady_tie_", "steady_other_", "charge_middle_", "charge_stop_", "charge_late_middle_",
+                             "charge_late_stop_", "rest_"})
+      run.measures.push_back(name + excursion.node);
   }
 
   run.name = cell.name + " tie capacitances " + setup.condition->name;
@@ -167,10 +190,21 @@ std::vector<PinCapacitance> tie_capacitance_results(const TieCapacitanceSetup& s
     if (std::fabs(value("rest") - excursion.tie) > 1e-6 * swing)
       throw RunError("run " + run.folder + ": source of " + pin + " was not put back at its tie level");
 
+    // Branch charge of the edge away from the tie and of the one back
+    ChargeWindows windows = charge_windows(setup, excursion);
+    std::string where = "run " + run.folder + " pin " + pin;
+    double charge_away = edge_charge(windows.away, {0.0, value("charge_late_middle"), value("charge_middle"),
+                                            value("steady_tie"), value("steady_other")},
+                                     where + " " + first_edge(excursion));
+    double charge_back = edge_charge(windows.back, {value("charge_middle"), value("charge_late_stop"), value("charge_stop"),
+                                            value("steady_other"), value("steady_tie")},
+                                     where + " " + second_edge(excursion));
+
+    // Charge delivered by the source is minus its branch charge.
     PinCapacitance result;
     result.pin = pin;
-    result.rise = -value("charge_rise") / swing;
-    result.fall = value("charge_fall") / swing;
+    result.rise = -(excursion.tied_high ? charge_back : charge_away) / swing;
+    result.fall = (excursion.tied_high ? charge_away : charge_back) / swing;
     if (!(result.rise > 0) || !(result.fall > 0))
       throw RunError("run " + run.folder + ": input charge of " + pin + " has the wrong sign");
     results.push_back(result);

@@ -1,7 +1,7 @@
-# Configuration of the made-up RC inverter
+# Configuration of the made-up RC inverter and RC buffer
 create_operating_condition tt
 set_opc_process     tt [subst {{.lib '$::case_folder/models.lib' tt}}]
-add_opc_supplies    tt vdd 1.8
+add_opc_supplies    tt vdd 1.8 vio 3.3
 add_opc_grounds     tt vss 0.0
 set_opc_temperature tt 25
 set_opc_kit_liberty tt made_up $::case_folder/kit_header.lib
@@ -14,4 +14,8 @@ pintype default {
   set prop_delay_level     0.5
   set explicit_points_slew {20e-12 200e-12}
   set explicit_points_load {10e-15 100e-15}
+}
+
+pintype io -parent default {
+  set logic_high_name vio
 }
