@@ -438,13 +438,16 @@ architecture" are listed below.
      - Nine tests pass with the code they guard broken, among them every
        interpolation test and the kit comparison.
      - Each test gets a case that its mutant fails.
-     - Tests repair issue. Landed: interpolation on a table of nine unrelated
-       values (tests/test_table.cpp, tests/test_kit_table.cpp), four different own
-       and kit tables in tests/test_kit_compare.cpp, the kit verdict at 25.00 %,
-       the kit pin reader, unknown kit templates refused, bin bounds in
-       tests/test_prepare.cpp, and the round limit of the refinement
-       (tests/test_refine.cpp, ``RoundLimitEndsInANamedError``). The two-rail
-       buffer deck, the charge window and the OE_N deck test are not on main yet.
+     - Tests repair issue: interpolation on a table of nine unrelated values
+       (tests/test_table.cpp, tests/test_kit_table.cpp), four different own and
+       kit tables and the kit verdict at 25.00 % with the bound the flow uses
+       (tests/test_kit_compare.cpp), the kit pin reader, unknown kit templates
+       refused, bin bounds (tests/test_prepare.cpp), the round limit on an
+       analytic table (tests/test_refine.cpp) and on the RC inverter, the
+       two-rail RC buffer (tests/test_nldm_deck.cpp), the settled check of the
+       charge window (tests/test_edge_charge.cpp, and a window just too short in
+       tests/test_capacitance_deck.cpp), and the capacitance deck on both RC
+       cases.
 
 6 Findings of the fourth round
 ==============================

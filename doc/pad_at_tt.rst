@@ -32,9 +32,13 @@ The sample grids are 3 x 3 subsets of the kit's own tt index points, listed belo
      - 0.01, 0.118509, 1.40443
      - OE_N = 1, OUT = 0
 
-Every figure of this document comes from one run of ``cupring
-flows/characterise.tcl tt config/cells.ci`` on the working tree of commit
-003a6e0, written to build/reports/tt/sky130_fd_io__top_gpiov2.nldm.txt.
+Every figure of this document comes from runs of ``cupring
+flows/characterise.tcl tt config/cells.ci``, written to
+build/reports/tt/sky130_fd_io__top_gpiov2.nldm.txt. The pin capacitances of
+section 5 come from the run at commit a22e885, whose charges leave out the steady
+current; the other figures come from the run on the working tree of commit 003a6e0,
+and the run at a22e885 gave the same medians and the same worst figures between
+grid points.
 
 2 Comparison with the kit
 =========================
@@ -326,9 +330,16 @@ grid (OE_N = 1), each at the grid's centre point, and OE_N from a deck of its ow
 with OUT = 0. Every mode pin is measured in one more deck, one ngspice process with
 one transient per pin switched by ``alter``, with OUT = 0 and OE_N = 0 and every
 other tie unchanged. Each mode pin leaves its tie level for the other end of its
-derived domain's swing and returns, with a 0.01 ns edge and 5 ns to settle, and its
-charge is read from a trapezoidal running integral of the source current. The
-values of the run are listed below beside the kit's.
+derived domain's swing and returns, with a 0.01 ns edge and 5 ns to settle.
+
+Every charge is read from a trapezoidal running integral of the source current,
+less the steady current that a DC sweep of the same source gives at each level
+(the leaving level's up to the middle of the ramp, the reached level's after it).
+OUT carries such a current at its high level, so without it the charge would
+grow with the window. A charge counts only when the last quarter of its window,
+less the steady current, holds at most 0.1 % of the edge charge, and a run that
+misses this fails and names its point. The values of the run are listed below
+beside the kit's.
 
 .. list-table::
    :header-rows: 1
@@ -341,7 +352,7 @@ values of the run are listed below beside the kit's.
      - note
    * - OE_N
      - 8.81
-     - 8.43
+     - 8.79
      - 24.90
      - own deck, OUT = 0
    * - DM[2]
@@ -431,7 +442,7 @@ values of the run are listed below beside the kit's.
      - tied-pin deck
    * - OUT
      - 11.21
-     - 11.20
+     - 11.22
      - 36.79
      - OUT to PAD grid centre
    * - PAD
@@ -494,8 +505,8 @@ with the results below.
 The pad is signed off from the same prepared netlist (``netlist`` key), with its
 mode pins and supplies in ``bias`` and the AMUXBUS pulls in ``fixture``, all in
 signoff/cells.toml, which signoff/cupring.toml and signoff/cupring-trial.toml both
-include. Two items cannot be served by signoff and stand on signoff/pending as
-'tool:' rows, listed below with the check that stands in.
+include. One item cannot be served by signoff and stands on signoff/pending as a
+'tool:' row, listed below with the check that stands in.
 
 .. list-table::
    :header-rows: 1
@@ -509,7 +520,9 @@ include. Two items cannot be served by signoff and stand on signoff/pending as
        rail, and at 1.025 V and 0.709 V after 1.8 us (step_ns 2000)
      - tests/test_pad_states.cpp: PAD follows a 10 Mohm pull to each rail with
        OE_N = 1, and follows OUT against it with OE_N = 0
-   * - arcs of PAD to IN, OE_N capacitance
-     - signoff drives only OUT and OE_N, and refuses PAD in ``vectors``
-     - the flow's between-point check against ngspice, and
-       tests/test_nldm_deck.cpp
+
+signoff drives only OUT and OE_N and refuses PAD in ``vectors``, so the arcs of PAD
+to IN have no signoff item. PAD to IN is left out of the written Liberty, and its
+'tool:' row returns with its first written table. The capacitance decks are
+checked on RC cases of known capacitance on each edge
+(tests/test_capacitance_deck.cpp, tests/test_tie_capacitance.cpp).
