@@ -1,8 +1,9 @@
 # ============================================================
 # study.tcl  Pad sample grids of one netlist against the kit
 # ============================================================
-# usage: cupring flows/study.tcl plain|extracted ?CORNER?
-# The extracted netlist comes from flows/extract.tcl. Not run in CI.
+# usage: cupring flows/study.tcl plain|extracted|annotated ?CORNER?
+# The extracted netlist comes from flows/extract.tcl, the annotated one
+# from flows/annotate.tcl. Not run in CI.
 
 set netlist [lindex $argv 0]
 set corner  [expr {$argc > 1 ? [lindex $argv 1] : "tt"}]
@@ -12,7 +13,8 @@ set cell    sky130_fd_io__top_gpiov2
 switch -- $netlist {
   plain     { set inst config/$cell.inst;                 set bound 25 }
   extracted { set inst config/study/$cell.extracted.inst; set bound 10 }
-  default   { error "usage: cupring flows/study.tcl plain|extracted ?CORNER?" }
+  annotated { set inst config/study/$cell.annotated.inst; set bound 10 }
+  default   { error "usage: cupring flows/study.tcl plain|extracted|annotated ?CORNER?" }
 }
 
 read_configuration config/configure.tcl

@@ -6,6 +6,8 @@
 #include <vector>
 
 #include "config/Model.h"
+#include "netlist/SpiceReader.h"
+#include "util/Text.h"
 
 namespace cupring {
 
@@ -83,6 +85,16 @@ inline std::vector<TablePoint> inside_points() {
       // 0.75*0.5*13 + 0.25*0.5*5 + 0.75*0.5*2 + 0.25*0.5*23 = 4.875 + 0.625 + 0.75 + 2.875
       {3.0, 15.0, 9.125},
   };
+}
+
+// Text of one card, by subcircuit and card name, in a written netlist
+inline std::string card_text(const std::string& path, const std::string& subckt, const std::string& card) {
+  auto blocks = cupring::read_blocks(path, "written netlist");
+  auto found = blocks.find(cupring::lower(subckt));
+  if (found == blocks.end()) return "";
+  for (const cupring::Card& one : found->second.cards)
+    if (cupring::lower(cupring::split_words(one.text)[0]) == cupring::lower(card)) return one.text;
+  return "";
 }
 
 }  // namespace cupring

@@ -84,45 +84,40 @@ struct Case {
 
 const std::vector<NldmPoint> kPoints = {{20e-12, 10e-15}, {20e-12, 100e-15}, {200e-12, 10e-15}, {200e-12, 100e-15}};
 
+// Output rise through `rise_resistance`, fall through `fall_resistance`, and
+// `capacitance` on the input within `tolerance`, at every point
+void expect_rc(const std::vector<NldmPointResult>& results, double rise_resistance, double fall_resistance,
+               double capacitance, double tolerance) {
+  ASSERT_EQ(results.size(), kPoints.size());
+  for (size_t i = 0; i < kPoints.size(); ++i) {
+    Expected rise = hand(kPoints[i].slew, rise_resistance, kPoints[i].load);
+    Expected fall = hand(kPoints[i].slew, fall_resistance, kPoints[i].load);
+    SCOPED_TRACE("point " + std::to_string(i));
+    EXPECT_NEAR(results[i].cell_rise, rise.delay, 0.01 * rise.delay);
+    EXPECT_NEAR(results[i].cell_fall, fall.delay, 0.01 * fall.delay);
+    EXPECT_NEAR(results[i].rise_transition, rise.transition, 0.01 * rise.transition);
+    EXPECT_NEAR(results[i].fall_transition, fall.transition, 0.01 * fall.transition);
+    EXPECT_NEAR(results[i].capacitance_rise, capacitance, tolerance);
+    EXPECT_NEAR(results[i].capacitance_fall, capacitance, tolerance);
+  }
+}
+
 }  // namespace
 
+// Input rise gives the output fall through 2 kohm, input fall the rise
+// through 1 kohm.
 TEST(NldmDeck, RcInverterMatchesHandCalculation) {
   Case inverter("rc_inverter");
-  auto results = inverter.run(kPoints, "nldm_deck");
-
-  for (size_t i = 0; i < kPoints.size(); ++i) {
-    // Input rise gives the output fall through 2 kohm, input fall the rise through 1 kohm.
-    Expected fall = hand(kPoints[i].slew, 2e3, kPoints[i].load);
-    Expected rise = hand(kPoints[i].slew, 1e3, kPoints[i].load);
-    SCOPED_TRACE("point " + std::to_string(i));
-    EXPECT_NEAR(results[i].cell_fall, fall.delay, 0.01 * fall.delay);
-    EXPECT_NEAR(results[i].cell_rise, rise.delay, 0.01 * rise.delay);
-    EXPECT_NEAR(results[i].fall_transition, fall.transition, 0.01 * fall.transition);
-    EXPECT_NEAR(results[i].rise_transition, rise.transition, 0.01 * rise.transition);
-    EXPECT_NEAR(results[i].capacitance_rise, 10e-15, 0.01e-15);
-    EXPECT_NEAR(results[i].capacitance_fall, 10e-15, 0.01e-15);
-  }
+  expect_rc(inverter.run(kPoints, "nldm_deck"), 1e3, 2e3, 10e-15, 0.01e-15);
 }
 
 // The buffer's input swings 3.3 V and its output 1.8 V, so a swing taken
 // from the output reads A at 36.7 fF, and its 1 Mohm leak adds about
-// 3.3 uA times the window when the steady current is kept in.
+// 3.3 uA times the window when the steady current is kept in. Input rise
+// gives the output rise through 1 kohm, input fall the fall through 3 kohm.
 TEST(NldmDeck, RcBufferBetweenRailsMatchesHandCalculation) {
   Case buffer("rc_buffer");
-  auto results = buffer.run(kPoints, "nldm_deck_buffer");
-
-  for (size_t i = 0; i < kPoints.size(); ++i) {
-    // Input rise gives the output rise through 1 kohm, input fall the fall through 3 kohm.
-    Expected rise = hand(kPoints[i].slew, 1e3, kPoints[i].load);
-    Expected fall = hand(kPoints[i].slew, 3e3, kPoints[i].load);
-    SCOPED_TRACE("point " + std::to_string(i));
-    EXPECT_NEAR(results[i].cell_rise, rise.delay, 0.01 * rise.delay);
-    EXPECT_NEAR(results[i].cell_fall, fall.delay, 0.01 * fall.delay);
-    EXPECT_NEAR(results[i].rise_transition, rise.transition, 0.01 * rise.transition);
-    EXPECT_NEAR(results[i].fall_transition, fall.transition, 0.01 * fall.transition);
-    EXPECT_NEAR(results[i].capacitance_rise, 20e-15, 0.2e-15);
-    EXPECT_NEAR(results[i].capacitance_fall, 20e-15, 0.2e-15);
-  }
+  expect_rc(buffer.run(kPoints, "nldm_deck_buffer"), 1e3, 3e3, 20e-15, 0.2e-15);
 }
 
 // Every charge reading is named in the request, so a deck that drops one

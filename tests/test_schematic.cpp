@@ -6,6 +6,7 @@
 #include <filesystem>
 #include <string>
 
+#include "Support.h"
 #include "config/Model.h"
 #include "netlist/Schematic.h"
 #include "netlist/SpiceReader.h"
@@ -30,16 +31,6 @@ std::string error_of(const std::string& kit, const std::string& list) {
   } catch (const InputError& error) {
     return error.what();
   }
-  return "";
-}
-
-// Text of one card, by subcircuit and card name, in a written schematic
-std::string card_text(const std::string& path, const std::string& subckt, const std::string& card) {
-  auto blocks = read_blocks(path, "schematic");
-  auto found = blocks.find(lower(subckt));
-  if (found == blocks.end()) return "";
-  for (const Card& one : found->second.cards)
-    if (lower(split_words(one.text)[0]) == lower(card)) return one.text;
   return "";
 }
 

@@ -8,6 +8,7 @@
 #include <stdexcept>
 #include <string>
 
+#include "netlist/Annotate.h"
 #include "netlist/Prepare.h"
 #include "netlist/Reduce.h"
 #include "netlist/Schematic.h"
@@ -90,6 +91,39 @@ void prepare_extracted_command(Tcl_Interp* interp, int objc, Tcl_Obj* const objv
   set_result(interp, {{"repointed", std::to_string(prepared.edits.size())}});
 }
 
+void annotate_netlist_command(Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
+  const std::string usage =
+      "annotate_netlist -extracted PATH -schematic PATH -prepared PATH -cell NAME -output PATH";
+  Options options = parse_options(objc, objv, usage);
+  AnnotatedNetlist annotated =
+      annotate_netlist(need(options, "extracted", usage), need(options, "schematic", usage),
+                       need(options, "prepared", usage), need(options, "cell", usage), need(options, "output", usage));
+  std::cout << "wrote " << annotated.path << ": " << annotated.capacitors << " capacitors, "
+            << capacitance_text(annotated.annotated_total) << " of " << capacitance_text(annotated.extracted_total)
+            << " extracted (" << capacitance_text(annotated.folded_total) << " folded, "
+            << capacitance_text(annotated.not_placed_total) << " not placed), " << annotated.copies.size()
+            << " copies, " << annotated.mos_devices << " MOS devices in " << annotated.mos_groups << " groups\n"
+            << "wrote " << annotated.report << "\n";
+  std::string top_nets;
+  for (const auto& [net, value] : annotated.top_nets)
+    top_nets += (top_nets.empty() ? "" : " ") + net + " " + capacitance_text(value);
+  set_result(interp, {{"by_name", std::to_string(annotated.by_name)},
+                      {"by_case", std::to_string(annotated.by_case)},
+                      {"by_propagation", std::to_string(annotated.by_propagation)},
+                      {"by_elimination", std::to_string(annotated.by_elimination)},
+                      {"chosen", std::to_string(annotated.chosen)},
+                      {"folded", std::to_string(annotated.folded)},
+                      {"folded_total", capacitance_text(annotated.folded_total)},
+                      {"not_placed", std::to_string(annotated.not_placed)},
+                      {"not_placed_total", capacitance_text(annotated.not_placed_total)},
+                      {"extracted_total", capacitance_text(annotated.extracted_total)},
+                      {"annotated_total", capacitance_text(annotated.annotated_total)},
+                      {"copies", std::to_string(annotated.copies.size())},
+                      {"mos_groups", std::to_string(annotated.mos_groups)},
+                      {"mos_devices", std::to_string(annotated.mos_devices)},
+                      {"top_nets", top_nets}});
+}
+
 int netlist_command(ClientData data, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
   using Command = void (*)(Tcl_Interp*, int, Tcl_Obj* const[]);
   try {
@@ -107,7 +141,8 @@ void register_netlist_commands(Tcl_Interp* interp) {
   using Command = void (*)(Tcl_Interp*, int, Tcl_Obj* const[]);
   for (auto [name, command] : {std::pair<const char*, Command>{"write_schematic", write_schematic_command},
                                {"reduce_capacitors", reduce_capacitors_command},
-                               {"prepare_extracted", prepare_extracted_command}})
+                               {"prepare_extracted", prepare_extracted_command},
+                               {"annotate_netlist", annotate_netlist_command}})
     Tcl_CreateObjCommand(interp, name, netlist_command, reinterpret_cast<ClientData>(command), nullptr);
 }
 

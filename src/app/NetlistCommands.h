@@ -7,7 +7,8 @@
 
 namespace cupring {
 
-// Registers write_schematic, reduce_capacitors and prepare_extracted.
+// Registers write_schematic, reduce_capacitors, prepare_extracted and
+// annotate_netlist.
 void register_netlist_commands(Tcl_Interp* interp);
 
 }  // namespace cupring

@@ -356,11 +356,74 @@ int flow_command(ClientData data, Tcl_Interp* interp, int objc, Tcl_Obj* const o
       return TCL_OK;
     } else if (name == "characterise_nldm") {
       auto pending = options.find("pending");
+      if (options.count("bound"))
+        session.kit_bound_percent = parse_number(Where{}, options.at("bound"), "-bound");
       characterise(session, need(options, "corner"), need(options, "cell"),
                    pending == options.end() ? "signoff/pending" : pending->second);
     } else if (name == "compare_grids") {
       compare_grids(session, need(options, "corner"), need(options, "cell"),
                     parse_number(Where{}, need(options, "bound"), "-bound"));
+    } else if (name == "cell_fixture") {
+      // Deck fields of a cell for study decks written in Tcl
+      const OperatingCondition& condition = session.config.condition(need(options, "corner"));
+      const Cell& cell = session.config.cell(need(options, "cell"));
+      std::vector<PinTie> held;
+      auto ties = options.find("tie");
+      if (ties != options.end()) {
+        std::istringstream words(ties->second);
+        PinTie tie;
+        while (words >> tie.pin) {
+          if (!(words >> tie.rail)) throw std::runtime_error("cell_fixture: -tie takes PIN RAIL pairs");
+          if (!cell.port(tie.pin)) throw std::runtime_error("cell_fixture: " + tie.pin + " is no port of " + cell.name);
+          held.push_back(tie);
+        }
+      }
+      Fixture fixture = fixture_of(cell, condition, held);
+      Fields fields;
+      circuit_fields(fields, cell, condition);
+      std::string sources;
+      for (const auto& source : fixture.sources) sources += source.at("line") + "\n";
+      fields["sources"] = sources;
+      fields["nodes"] = fixture.nodes;
+      Tcl_Obj* dict = Tcl_NewDictObj();
+      for (const auto& [key, value] : fields)
+        Tcl_DictObjPut(interp, dict, Tcl_NewStringObj(key.c_str(), -1), Tcl_NewStringObj(value.c_str(), -1));
+      Tcl_SetObjResult(interp, dict);
+      return TCL_OK;
+    } else if (name == "run_decks") {
+      // Study decks through the run cache: {NAME DECK {MEASURE ...}} each
+      if (rest.size() != 1) throw std::runtime_error("usage: run_decks {{NAME DECK {MEASURE ...}} ...}");
+      int count = 0;
+      Tcl_Obj** items = nullptr;
+      if (Tcl_ListObjGetElements(interp, objv[objc - 1], &count, &items) != TCL_OK)
+        throw std::runtime_error("run_decks: the deck list is no Tcl list");
+      std::vector<RunRequest> requests;
+      for (int i = 0; i < count; ++i) {
+        int words = 0;
+        Tcl_Obj** parts = nullptr;
+        if (Tcl_ListObjGetElements(interp, items[i], &words, &parts) != TCL_OK || words != 3)
+          throw std::runtime_error("run_decks: entry " + std::to_string(i + 1) + " is not {NAME DECK {MEASURE ...}}");
+        RunRequest request;
+        request.name = Tcl_GetString(parts[0]);
+        request.deck = Tcl_GetString(parts[1]);
+        request.folder = std::filesystem::current_path().string();
+        int measures = 0;
+        Tcl_Obj** names = nullptr;
+        if (Tcl_ListObjGetElements(interp, parts[2], &measures, &names) != TCL_OK)
+          throw std::runtime_error("run_decks: measures of " + request.name + " are no Tcl list");
+        for (int k = 0; k < measures; ++k) request.measures.push_back(Tcl_GetString(names[k]));
+        requests.push_back(request);
+      }
+      auto runs = runner_of(session).run_all(requests);
+      Tcl_Obj* list = Tcl_NewListObj(0, nullptr);
+      for (const auto& run : runs) {
+        Tcl_Obj* dict = Tcl_NewDictObj();
+        for (const auto& [key, value] : run.values)
+          Tcl_DictObjPut(interp, dict, Tcl_NewStringObj(key.c_str(), -1), Tcl_NewDoubleObj(value));
+        Tcl_ListObjAppendElement(interp, list, dict);
+      }
+      Tcl_SetObjResult(interp, list);
+      return TCL_OK;
     } else if (name == "kit_compared") {
       CellRun& run = run_of(session, need(options, "corner"), need(options, "cell"));
       Tcl_SetObjResult(interp, Tcl_NewBooleanObj(!run.kit.empty()));
@@ -410,7 +473,8 @@ Session::Session(Tcl_Interp* interp) { config.register_commands(interp); }
 
 void register_flow_commands(Tcl_Interp* interp, Session& session) {
   for (const char* name : {"read_configuration", "read_cell", "read_cell_list", "characterise_nldm", "compare_grids",
-                           "write_liberty", "write_nldm_report", "write_kit_histogram", "kit_compared"})
+                           "write_liberty", "write_nldm_report", "write_kit_histogram", "kit_compared",
+                           "cell_fixture", "run_decks"})
     Tcl_CreateObjCommand(interp, name, flow_command, &session, nullptr);
 }
 

@@ -49,7 +49,8 @@ public:
 };
 
 // Registers read_configuration, read_cell, read_cell_list, characterise_nldm,
-// write_liberty and write_nldm_report.
+// compare_grids, write_liberty, write_nldm_report, write_kit_histogram,
+// kit_compared, and cell_fixture and run_decks for study decks.
 void register_flow_commands(Tcl_Interp* interp, Session& session);
 
 }  // namespace cupring

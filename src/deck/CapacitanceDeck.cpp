@@ -32,16 +32,6 @@ struct Edges {
   double step;
 };
 
-struct ChargeWindows {
-  EdgeWindow rise;
-  EdgeWindow fall;
-};
-
-ChargeWindows charge_windows(const Edges& edges) {
-  double middle = edges.start + edges.half;
-  return {{0.0, edges.start, edges.ramp, middle}, {middle, middle, edges.ramp, middle + edges.half}};
-}
-
 Edges edges_of(const CapacitanceSetup& setup, const PinType& type) {
   if (type.slews.empty()) throw InputError(type.where, "pin type " + type.name + " has no slew");
   Edges edges;
@@ -80,7 +70,7 @@ RunRequest capacitance_request(const CapacitanceSetup& setup) {
   fields["start"] = format_number(edges.start);
   fields["top"] = format_number(edges.start + edges.ramp);
   fields["middle"] = format_number(middle);
-  ChargeWindows windows = charge_windows(edges);
+  PulseWindows windows = pulse_windows(edges.start, edges.ramp, edges.half);
   fields["late_middle"] = format_number(late_reading(windows.rise));
   fields["late_stop"] = format_number(late_reading(windows.fall));
   fields["bottom"] = format_number(middle + edges.ramp);
@@ -101,7 +91,7 @@ PinCapacitance capacitance_result(const CapacitanceSetup& setup, const RunResult
   PinType type = setup.config->pin_type(setup.cell->port(setup.request->pin)->pin_type);
   Swing swing = swing_of(setup, type);
   Edges edges = edges_of(setup, type);
-  ChargeWindows windows = charge_windows(edges);
+  PulseWindows windows = pulse_windows(edges.start, edges.ramp, edges.half);
   auto value = [&](const std::string& name) {
     auto found = run.values.find(name);
     if (found == run.values.end())

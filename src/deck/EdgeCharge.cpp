@@ -14,6 +14,11 @@ double late_reading(const EdgeWindow& window) {
   return window.end - 0.25 * (window.end - window.ramp_start - window.ramp);
 }
 
+PulseWindows pulse_windows(double start, double ramp, double half) {
+  double middle = start + half;
+  return {{0.0, start, ramp, middle}, {middle, middle, ramp, middle + half}};
+}
+
 // A pin with a DC path (a pull resistor, a leaking level shifter) draws its
 // steady current through the whole window, which is not charge of the edge.
 // The steady current is taken as the leaving level's up to the ramp's

@@ -36,6 +36,15 @@ constexpr double kSettledShare = 1e-3;
 // Time of the late reading that starts the last quarter
 double late_reading(const EdgeWindow& window);
 
+// Windows of a pin that rises at `start` over `ramp` and falls `half` later:
+// the rise from 0 to the fall's start, the fall from there for `half`.
+struct PulseWindows {
+  EdgeWindow rise;
+  EdgeWindow fall;
+};
+
+PulseWindows pulse_windows(double start, double ramp, double half);
+
 // Branch charge of the edge less the steady current, in coulombs. Throws
 // RunError naming `what` when the current has not settled at the end.
 double edge_charge(const EdgeWindow& window, const EdgeReadings& readings, const std::string& what);

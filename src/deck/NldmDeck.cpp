@@ -49,17 +49,6 @@ struct Levels {
   double at(double fraction) const { return low + fraction * (high - low); }
 };
 
-// Charge windows of the input's rise and fall
-struct ChargeWindows {
-  EdgeWindow rise;
-  EdgeWindow fall;
-};
-
-ChargeWindows charge_windows(const Window& window) {
-  double middle = window.start + window.half;
-  return {{0.0, window.start, window.ramp, middle}, {middle, middle, window.ramp, middle + window.half}};
-}
-
 Levels levels_of(const OperatingCondition& condition, const PinType& type) {
   return {rail_volts(condition, type.logic_low_name), rail_volts(condition, type.logic_high_name)};
 }
@@ -125,7 +114,7 @@ RunRequest nldm_request(const NldmSetup& setup, const std::vector<NldmPoint>& po
     entry["stop"] = format_number(stop);
     entry["end"] = format_number(stop + 2.0 * window.step);
     entry["middle"] = format_number(window.start + window.half);
-    ChargeWindows windows = charge_windows(window);
+    PulseWindows windows = pulse_windows(window.start, window.ramp, window.half);
     entry["late_middle"] = format_number(late_reading(windows.rise));
     entry["late_stop"] = format_number(late_reading(windows.fall));
     list.push_back(entry);
@@ -169,7 +158,8 @@ std::vector<NldmPointResult> nldm_results(const NldmSetup& setup,
     result.fall_transition = value("fall_transition") / derate;
 
     // Input charge of each edge
-    ChargeWindows windows = charge_windows(window_of(setup, input, points[i]));
+    Window window = window_of(setup, input, points[i]);
+    PulseWindows windows = pulse_windows(window.start, window.ramp, window.half);
     double charge_rise = edge_charge(
         windows.rise, {0.0, value("charge_late_middle"), value("charge_middle"), steady_low, steady_high}, where + " rise");
     double charge_fall = edge_charge(

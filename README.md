@@ -29,8 +29,12 @@ The extracted-pad study runs outside CI (doc/pad_netlist_study.rst):
 `cupring flows/extract.tcl` matches the kit layout of the pad against a
 schematic made from the kit netlist and config/sky130_fd_io__top_gpiov2.differences,
 and writes the C-only extraction prepared and reduced;
-`cupring flows/study.tcl plain|extracted` compares the sample grids of either
-netlist with the kit.
+`cupring flows/annotate.tcl` writes the prepared netlist back-annotated from that
+extraction; `cupring flows/study.tcl plain|extracted|annotated` compares the
+sample grids of a netlist with the kit, `cupring flows/study_compare.tcl
+NETLIST REFERENCE` gives the worst difference of two such runs, and
+`cupring flows/study_subnet.tcl plain|annotated|extracted` runs the output path
+alone, a segment-gate ramp and one pad's loop edges.
 
 ## 2 Tools the project needs
 
