@@ -453,8 +453,9 @@ architecture" are listed below.
 ==============================
 
 The findings of the section "Fourth round: the netlist route" of the "Design review
-of the Cupring architecture" are listed below. The study issues build them, and what
-is not built yet stands on signoff/pending under ``plan:study:extracted_pad``.
+of the Cupring architecture" are listed below. The study issues built them, and the
+switch of netlist that the study recommends stands on signoff/pending under
+``plan:netlist:annotated_pad_switch`` until its review.
 
 .. list-table::
    :header-rows: 1
@@ -472,9 +473,10 @@ is not built yet stands on signoff/pending under ``plan:study:extracted_pad``.
        about 136 min, and the ring's period by about 1.7 times.
      - The study's verdict includes the measured CI cost, and the flat extraction is
        the reference, never the CI netlist (3.4, 9).
-     - Extracted-pad study. The first half measured the flat extraction at 4.2
-       and 4.3 times the plain netlist per grid deck (doc/pad_netlist_study.rst);
-       the second half builds the back-annotated netlist.
+     - Extracted-pad study (doc/pad_netlist_study.rst). The flat extraction runs
+       4.5 to 4.8 times the back-annotated netlist per grid deck, and serves as the
+       reference only; the CI cost of the back-annotated netlist is measured in
+       its section 9.
    * - DR-23
      - high
      - Under the back-annotated netlist a segment gate's lumped capacitance lies in
@@ -482,7 +484,10 @@ is not built yet stands on signoff/pending under ``plan:study:extracted_pad``.
      - A node's charge is ramped on the smallest sub-netlist that holds every device
        and annotated capacitance of its net, and one whole-output-path ramp must
        match Q_n within 2 % (3.3).
-     - CSM issue and the study's second half.
+     - The study's second half: the output path of the back-annotated netlist runs
+       alone, and a ramp of PU_H_N[3] on it gives the whole pad's charge within
+       0.001 % (doc/pad_netlist_study.rst, section 8). The CSM issue applies the
+       rule to every node.
    * - DR-24
      - medium
      - OpenSTA adds the inout PAD's own capacitance to the load, so a table indexed
@@ -507,6 +512,7 @@ is not built yet stands on signoff/pending under ``plan:study:extracted_pad``.
      - The back-annotation has no rule for capacitor-only metal, stubs behind extra
        resistors, merged parallel devices or interchangeable source and drain.
      - Folding, stopping, grouping and conservation rules (3.4).
-     - Study, second half. The first half explained the two extra resistors
-       (section 2 of doc/pad_netlist_study.rst) and tests the lossless capacitor
-       reduction in tests/test_reduce.cpp.
+     - Study, second half: ``annotate_netlist`` folds capacitor-only pieces, stops
+       on an unmapped net at a device, groups junction geometry by model and nets
+       and assigns it by net, and checks conservation exactly
+       (tests/test_annotate.cpp, doc/pad_netlist_study.rst section 6).

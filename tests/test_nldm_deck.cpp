@@ -171,3 +171,25 @@ TEST(NldmDeck, RefinementRoundLimitOnTheRcInverter) {
   enough.max_rounds = rounds;
   EXPECT_EQ(characterise_arc(inverter.setup, runner, enough, nullptr, log).rounds, rounds);
 }
+
+// Timing only reads no charge, so a run whose charges were not settled
+// still gives its delays and slews, with no capacitance.
+TEST(NldmDeck, TimingOnlyReadsNoCharge) {
+  Case buffer("rc_buffer");
+  RunResult run;
+  run.folder = "made_up";
+  run.values = {{"steady_low", 0.0}, {"steady_high", -3.3e-6}};
+  for (size_t i = 0; i < kPoints.size(); ++i)
+    for (const char* name : {"cell_rise_", "cell_fall_", "rise_transition_", "fall_transition_"})
+      run.values[name + std::to_string(i)] = 1e-10 * (i + 1);
+  auto results = nldm_results(buffer.setup, kPoints, run, false);
+  ASSERT_EQ(results.size(), kPoints.size());
+  EXPECT_DOUBLE_EQ(results[3].cell_rise, 4e-10);
+  EXPECT_DOUBLE_EQ(results[3].capacitance_rise, 0.0);
+  try {
+    nldm_results(buffer.setup, kPoints, run);
+    ADD_FAILURE() << "a run with no charge readings gave capacitances";
+  } catch (const RunError& error) {
+    EXPECT_NE(std::string(error.what()).find("lacks measure charge_late_middle_0"), std::string::npos) << error.what();
+  }
+}

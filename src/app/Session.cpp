@@ -255,7 +255,10 @@ void compare_grids(Session& session, const std::string& corner, const std::strin
 
   for (size_t i = 0; i < setups.size(); ++i) {
     const Arc& arc = *setups[i].arc;
-    NldmArc own = tables_from(slews[i], loads[i], nldm_results(setups[i], grid_points(slews[i], loads[i]), runs[i]));
+    // Timing only: a candidate netlist is judged by its tables, and the flat
+    // extraction's OUT charge does not settle within the window.
+    NldmArc own =
+        tables_from(slews[i], loads[i], nldm_results(setups[i], grid_points(slews[i], loads[i]), runs[i], false));
     double pin_capacitance = cell.port(arc.to)->kind == PortClass::Inout
                                  ? read_kit_pin_capacitance(kit->second, cell.name, arc.to)
                                  : 0.0;

@@ -131,7 +131,7 @@ RunRequest nldm_request(const NldmSetup& setup, const std::vector<NldmPoint>& po
 
 std::vector<NldmPointResult> nldm_results(const NldmSetup& setup,
                                           const std::vector<NldmPoint>& points,
-                                          const RunResult& run) {
+                                          const RunResult& run, bool with_charge) {
   const Cell& cell = *setup.cell;
   PinType input = setup.config->pin_type(cell.port(setup.arc->from)->pin_type);
   Levels in = levels_of(*setup.condition, input);
@@ -157,6 +157,13 @@ std::vector<NldmPointResult> nldm_results(const NldmSetup& setup,
     result.rise_transition = value("rise_transition") / derate;
     result.fall_transition = value("fall_transition") / derate;
 
+    if (!(result.rise_transition > 0) || !(result.fall_transition > 0))
+      throw RunError(where + ": transition not positive");
+    if (!with_charge) {
+      results.push_back(result);
+      continue;
+    }
+
     // Input charge of each edge
     Window window = window_of(setup, input, points[i]);
     PulseWindows windows = pulse_windows(window.start, window.ramp, window.half);
@@ -169,8 +176,6 @@ std::vector<NldmPointResult> nldm_results(const NldmSetup& setup,
     // Charge delivered by the source is minus its branch charge.
     result.capacitance_rise = -charge_rise / swing;
     result.capacitance_fall = charge_fall / swing;
-    if (!(result.rise_transition > 0) || !(result.fall_transition > 0))
-      throw RunError(where + ": transition not positive");
     if (!(result.capacitance_rise > 0) || !(result.capacitance_fall > 0))
       throw RunError(where + ": input charge has the wrong sign");
     results.push_back(result);

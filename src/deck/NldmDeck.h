@@ -38,9 +38,11 @@ struct NldmPointResult {
 RunRequest nldm_request(const NldmSetup& setup, const std::vector<NldmPoint>& points,
                         const std::string& label);
 
-// Delays, slews and input capacitances of each point, from the run's measures.
+// Delays, slews and input capacitances of each point, from the run's
+// measures. Without `with_charge` the capacitances are not taken and stay 0,
+// for a caller that reads timing only.
 std::vector<NldmPointResult> nldm_results(const NldmSetup& setup,
                                           const std::vector<NldmPoint>& points,
-                                          const RunResult& run);
+                                          const RunResult& run, bool with_charge = true);
 
 }  // namespace cupring
