@@ -394,8 +394,9 @@ of section 3.
 ===================================
 
 The annotated netlist (b) was run on the sample grid of section 4 by ``cupring
-flows/study.tcl annotated`` at commit 005f5ae, and the flat extraction (a) was run
-again beside it by ``cupring flows/study.tcl extracted``. Both take their timing
+flows/study.tcl annotated`` on the tree of commit 005f5ae, and the flat extraction
+(a) was run again beside it by ``cupring flows/study.tcl extracted`` at commit
+8ec9d04, whose study grids read delays and slews only. Both take their timing
 windows with 8 ns (b) and 12 ns (a) of settling after each edge where the plain
 netlist takes 4 ns, because the OUT input charge of the extracted pad still moves
 after 4 ns (on (a) it moves after 12 ns too, see below). The medians against the
