@@ -18,6 +18,13 @@ set_opc_kit_liberty tt sky130_fd_sc_hd $kit_lib/sky130_fd_sc_hd/lib/sky130_fd_sc
 set_opc_kit_liberty tt sky130_fd_io    $kit_lib/sky130_fd_io/lib/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib
 
 # ------------------------------------------------------------
+# Global options
+# ------------------------------------------------------------
+set_config_opt active_pvts      {tt}
+set_config_opt run_list_maxsize 16
+set_config_opt simulator_cmd    ngspice
+
+# ------------------------------------------------------------
 # Pin types
 # ------------------------------------------------------------
 pintype default {

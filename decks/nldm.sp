@@ -18,7 +18,7 @@
 {{/sources}}
 
 * Input, cell and load
-vin {{from_node}} 0 pulse({{input_low}} {{input_high}} 0 1p 1p 1n 4n)
+vin {{from_node}} 0 {{source}}
 xdut {{nodes}} {{cell}}
 cload {{to_node}} 0 1f
 
@@ -33,7 +33,7 @@ meas dc steady_high find vin#branch at={{input_high}}
 
 {{#points}}
 * point {{index}}: slew {{slew}} s, load {{load}} F
-alter @vin[pulse] = [ {{v0}} {{v1}} {{start}} {{ramp}} {{ramp}} {{width}} {{period}} ]
+alter @vin[{{source_kind}}] = [ {{source_values}} ]
 alter cload = {{load}}
 tran {{step}} {{end}} 0 {{step}}
 meas tran {{delay_in_rise}}_{{index}} trig v({{from_node}}) val={{input_mid}} rise=1 targ v({{to_node}}) val={{output_mid}} {{edge_in_rise}}=1

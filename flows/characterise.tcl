@@ -3,10 +3,12 @@
 # ============================================================
 # usage: cupring flows/characterise.tcl ?CORNER? ?CELL_LIST?
 
-set corner    [expr {$argc > 0 ? [lindex $argv 0] : "tt"}]
-set cell_list [expr {$argc > 1 ? [lindex $argv 1] : "config/cells.ci"}]
-
 read_configuration config/configure.tcl
+
+# The first active operating condition unless one is named
+set corner    [expr {$argc > 0 ? [lindex $argv 0] : [lindex [active_pvts] 0]}]
+set cell_list [expr {$argc > 1 ? [lindex $argv 1] : "config/cells.ci"}]
+if {$corner ni [active_pvts]} { error "operating condition $corner is not in active_pvts {[active_pvts]}" }
 
 foreach cell [read_cell_list $cell_list] {
   read_cell $cell config/$cell.inst

@@ -1,9 +1,10 @@
 # ============================================================
 # study.tcl  Pad sample grids of one netlist against the kit
 # ============================================================
-# usage: cupring flows/study.tcl plain|extracted|annotated ?CORNER?
+# usage: cupring flows/study.tcl plain|extracted|annotated|custom ?CORNER?
 # The extracted netlist comes from flows/extract.tcl, the annotated one
-# from flows/annotate.tcl. Not run in CI.
+# from flows/annotate.tcl; custom is the plain netlist with OUT driven by
+# the custom driver mode. Not run in CI.
 
 set netlist [lindex $argv 0]
 set corner  [expr {$argc > 1 ? [lindex $argv 1] : "tt"}]
@@ -14,7 +15,8 @@ switch -- $netlist {
   plain     { set inst config/$cell.inst;                 set bound 25 }
   extracted { set inst config/study/$cell.extracted.inst; set bound 10 }
   annotated { set inst config/study/$cell.annotated.inst; set bound 10 }
-  default   { error "usage: cupring flows/study.tcl plain|extracted|annotated ?CORNER?" }
+  custom    { set inst config/study/$cell.custom.inst;    set bound 25 }
+  default   { error "usage: cupring flows/study.tcl plain|extracted|annotated|custom ?CORNER?" }
 }
 
 read_configuration config/configure.tcl

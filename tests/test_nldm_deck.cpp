@@ -13,6 +13,8 @@
 #include "config/KitHeader.h"
 #include "deck/NldmDeck.h"
 #include "deck/NldmTable.h"
+#include "waveform/Crossing.h"
+#include "waveform/Driver.h"
 
 namespace fs = std::filesystem;
 using namespace cupring;
@@ -56,11 +58,11 @@ struct Case {
   const Cell* cell = nullptr;
   NldmSetup setup;
 
-  explicit Case(const std::string& name) {
+  explicit Case(const std::string& name, const std::string& inst = "") {
     Tcl_SetVar(interp, "case_folder", kCases.c_str(), TCL_GLOBAL_ONLY);
     config.register_commands(interp);
     config.read_configuration(interp, kCases + "/configure.tcl");
-    cell = &config.read_cell(interp, name, kCases + "/" + name + ".inst");
+    cell = &config.read_cell(interp, name, kCases + "/" + (inst.empty() ? name : inst) + ".inst");
     header = read_kit_header(kCases + "/kit_header.lib");
     config.check_thresholds(*cell, header);
     setup.config = &config;
@@ -129,6 +131,9 @@ TEST(NldmDeck, RequestNamesEveryChargeReading) {
                            "charge_late_stop_2"})
     EXPECT_NE(std::find(request.measures.begin(), request.measures.end(), name), request.measures.end()) << name;
   EXPECT_NE(request.deck.find("dc vin 0 3.3 3.3"), std::string::npos) << request.deck;
+  EXPECT_NE(request.deck.find("vin A 0 pulse(0 3.3 0 1p 1p 1n 4n)"), std::string::npos) << request.deck;
+  EXPECT_NE(request.deck.find("alter @vin[pulse] = [ 0 3.3 5e-11 3.33333333e-11 3.33333333e-11 "), std::string::npos)
+      << request.deck;
 
   RunResult run;
   run.folder = "made_up";
@@ -191,5 +196,64 @@ TEST(NldmDeck, TimingOnlyReadsNoCharge) {
     ADD_FAILURE() << "a run with no charge readings gave capacitances";
   } catch (const RunError& error) {
     EXPECT_NE(std::string(error.what()).find("lacks measure charge_late_middle_0"), std::string::npos) << error.what();
+  }
+}
+
+// ============================================================
+// Custom driver
+// ============================================================
+namespace {
+
+// Output of the RC inverter for one input edge, by fine steps of its own:
+// y follows 1 - x through the resistance of its direction.
+Expected stepped(const EdgeShape& input, bool input_rises, double resistance, double load) {
+  double tau = resistance * load;
+  double step = tau / 4000.0;
+  double end = input.times.back() + 20.0 * tau;
+  auto level = [&](double t) {
+    if (t >= input.times.back()) return input.levels.back();
+    size_t k = 1;
+    while (input.times[k] < t) ++k;
+    double u = (t - input.times[k - 1]) / (input.times[k] - input.times[k - 1]);
+    return input.levels[k - 1] + u * (input.levels[k] - input.levels[k - 1]);
+  };
+  std::vector<double> times, ins, outs;
+  double y = input_rises ? 1.0 : 0.0;
+  for (double t = 0.0; t <= end; t += step) {
+    double x = level(t);
+    times.push_back(t);
+    ins.push_back(x);
+    outs.push_back(y);
+    double target = 1.0 - level(t + 0.5 * step);
+    y += (target - y) * (1.0 - std::exp(-step / tau));
+  }
+  double in_half = 0.0, out_half = 0.0, first = 0.0, second = 0.0;
+  crossing_time(times, ins, 0.5, input_rises, 1, in_half);
+  crossing_time(times, outs, 0.5, !input_rises, 1, out_half);
+  crossing_time(times, outs, input_rises ? 0.8 : 0.2, !input_rises, 1, first);
+  crossing_time(times, outs, input_rises ? 0.2 : 0.8, !input_rises, 1, second);
+  return {out_half - in_half, second - first};
+}
+
+}  // namespace
+
+// The reference document's custom edges scaled to each slew, against the
+// same edges stepped through the inverter's RC by the test itself.
+TEST(NldmDeck, CustomDriverMatchesASteppedRc) {
+  Case inverter("rc_inverter", "rc_inverter_custom");
+  auto results = inverter.run(kPoints, "nldm_deck_custom");
+  PinType type = inverter.config.pin_type("custom");
+  for (size_t i = 0; i < kPoints.size(); ++i) {
+    SCOPED_TRACE("point " + std::to_string(i));
+    EdgeShape rise = scaled_edge(edge_shape(type.driver_pwl_rise, true, "rise"), true, kPoints[i].slew, 1.0, 0.2, 0.8);
+    EdgeShape fall = scaled_edge(edge_shape(type.driver_pwl_fall, false, "fall"), false, kPoints[i].slew, 1.0, 0.2,
+                                 0.8);
+    Expected output_fall = stepped(rise, true, 2e3, kPoints[i].load);
+    Expected output_rise = stepped(fall, false, 1e3, kPoints[i].load);
+    EXPECT_NEAR(results[i].cell_fall, output_fall.delay, 0.01 * output_fall.delay);
+    EXPECT_NEAR(results[i].cell_rise, output_rise.delay, 0.01 * output_rise.delay);
+    EXPECT_NEAR(results[i].fall_transition, output_fall.transition, 0.01 * output_fall.transition);
+    EXPECT_NEAR(results[i].rise_transition, output_rise.transition, 0.01 * output_rise.transition);
+    EXPECT_NEAR(results[i].capacitance_rise, 10e-15, 0.01e-15);
   }
 }

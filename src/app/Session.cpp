@@ -7,6 +7,7 @@
 #include <filesystem>
 #include <iomanip>
 #include <iostream>
+#include <set>
 #include <sstream>
 
 #include "config/KitHeader.h"
@@ -51,7 +52,10 @@ std::string need(const Options& options, const std::string& name) {
 }
 
 Runner& runner_of(Session& session) {
-  if (!session.runner) session.runner = std::make_unique<Runner>("build/runs", "ngspice", 2);
+  if (!session.runner) {
+    session.runner = std::make_unique<Runner>("build/runs", session.config.simulator_cmd(), 2);
+    session.runner->set_list_limit(session.config.run_list_maxsize());
+  }
   return *session.runner;
 }
 
@@ -86,6 +90,15 @@ void characterise(Session& session, const std::string& corner, const std::string
   const Cell& cell = config.cell(cell_name);
   auto kit = kit_of(condition, cell);
   Runner& runner = runner_of(session);
+
+  // Choices of the pin types the cell uses
+  std::set<std::string> seen;
+  for (const auto& port : cell.ports) {
+    if (port.pin_type.empty() || !seen.insert(port.pin_type).second) continue;
+    PinType type = config.pin_type(port.pin_type);
+    for (const auto& note : type.notes) std::cout << "pin type " << type.name << ": " << note << "\n";
+    if (type.driver_mode != "pwl") std::cout << "pin type " << type.name << ": driver_mode " << type.driver_mode << "\n";
+  }
 
   CellRun run;
   run.header = read_kit_header(kit->second);
@@ -427,6 +440,12 @@ int flow_command(ClientData data, Tcl_Interp* interp, int objc, Tcl_Obj* const o
       }
       Tcl_SetObjResult(interp, list);
       return TCL_OK;
+    } else if (name == "active_pvts") {
+      Tcl_Obj* list = Tcl_NewListObj(0, nullptr);
+      for (const auto& corner : session.config.active_pvts())
+        Tcl_ListObjAppendElement(interp, list, Tcl_NewStringObj(corner.c_str(), -1));
+      Tcl_SetObjResult(interp, list);
+      return TCL_OK;
     } else if (name == "kit_compared") {
       CellRun& run = run_of(session, need(options, "corner"), need(options, "cell"));
       Tcl_SetObjResult(interp, Tcl_NewBooleanObj(!run.kit.empty()));
@@ -477,7 +496,7 @@ Session::Session(Tcl_Interp* interp) { config.register_commands(interp); }
 void register_flow_commands(Tcl_Interp* interp, Session& session) {
   for (const char* name : {"read_configuration", "read_cell", "read_cell_list", "characterise_nldm", "compare_grids",
                            "write_liberty", "write_nldm_report", "write_kit_histogram", "kit_compared",
-                           "cell_fixture", "run_decks"})
+                           "cell_fixture", "run_decks", "active_pvts"})
     Tcl_CreateObjCommand(interp, name, flow_command, &session, nullptr);
 }
 

@@ -3,6 +3,9 @@
 // ============================================================
 #include "config/Config.h"
 
+#include <tcl.h>
+
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
@@ -14,6 +17,7 @@
 #include "netlist/Prepare.h"
 #include "netlist/Subckt.h"
 #include "util/Text.h"
+#include "waveform/Driver.h"
 
 namespace cupring {
 
@@ -93,6 +97,7 @@ int opc_command(ClientData data, Tcl_Interp* interp, int objc, Tcl_Obj* const ob
     else if (name == "add_opc_grounds") glue.config->add_opc_rails(at, args, false);
     else if (name == "set_opc_temperature") glue.config->set_opc_temperature(at, args);
     else if (name == "set_opc_kit_liberty") glue.config->set_opc_kit_liberty(at, args);
+    else if (name == "set_config_opt") glue.config->set_config_opt(at, args);
   } catch (const InputError& error) {
     return fail(interp, glue, error);
   }
@@ -128,7 +133,8 @@ int pintype_command(ClientData data, Tcl_Interp* interp, int objc, Tcl_Obj* cons
   std::string parent;
   if (args.size() == 4 && args[1] == "-parent") parent = args[2];
   else if (args.size() != 2)
-    return fail(interp, glue, InputError(at, "usage: pintype NAME ?-parent PARENT? BODY"));
+    return fail(interp, glue,
+                InputError(at, std::string("usage: ") + Tcl_GetString(objv[0]) + " NAME ?-parent PARENT? BODY"));
   const std::string& body = args.back();
   try {
     glue.config->begin_pin_type(at, args[0], parent);
@@ -237,9 +243,12 @@ void Config::register_commands(Tcl_Interp* interp) {
   glue->config = this;
   Tcl_SetAssocData(interp, "cupring_config", free_glue, glue);
   for (const char* name : {"create_operating_condition", "set_opc_process", "add_opc_supplies",
-                           "add_opc_grounds", "set_opc_temperature", "set_opc_kit_liberty"})
+                           "add_opc_grounds", "set_opc_temperature", "set_opc_kit_liberty", "set_config_opt"})
     Tcl_CreateObjCommand(interp, name, opc_command, glue, nullptr);
-  Tcl_CreateObjCommand(interp, "pintype", pintype_command, glue, nullptr);
+
+  // define_parameters is the reference document's name for a pin type
+  for (const char* name : {"pintype", "define_parameters"})
+    Tcl_CreateObjCommand(interp, name, pintype_command, glue, nullptr);
   for (const char* name : {"set_netlist", "set_kit_library", "set_lef", "set_drive_resistance", "set_timing_window",
                            "add_pin", "add_supply", "add_ground", "add_tie", "add_open",
                            "add_function", "add_three_state", "add_arc", "add_capacitance",
@@ -257,6 +266,30 @@ void Config::read_configuration(Tcl_Interp* interp, const std::string& path) {
       throw InputError(condition.where, "operating condition " + name + " has no temperature");
   }
   for (const auto& entry : pin_types_) pin_type(entry.first);
+  for (const auto& name : active_pvts_)
+    if (!conditions_.count(name)) throw InputError(active_pvts_at_, "active_pvts names no operating condition " + name);
+  if (active_pvts_.empty()) active_pvts_ = condition_order_;
+}
+
+void Config::set_config_opt(const Where& at, const std::vector<std::string>& args) {
+  if (args.size() != 2) throw InputError(at, "usage: set_config_opt NAME VALUE");
+  const std::string& name = args[0];
+  const std::string& value = args[1];
+  if (name == "active_pvts") {
+    active_pvts_ = split_words(value);
+    active_pvts_at_ = at;
+    if (active_pvts_.empty()) throw InputError(at, "active_pvts is empty");
+  } else if (name == "run_list_maxsize") {
+    double count = parse_number(at, value, name);
+    if (!(count >= 1) || count != std::floor(count) || count > 1e6)
+      throw InputError(at, "run_list_maxsize must be a whole number of decks from 1");
+    run_list_maxsize_ = static_cast<size_t>(count);
+  } else if (name == "simulator_cmd") {
+    if (split_words(value).empty()) throw InputError(at, "simulator_cmd is empty");
+    simulator_cmd_ = trim(value);
+  } else {
+    throw InputError(at, "unknown config option " + name + "; known are active_pvts, run_list_maxsize, simulator_cmd");
+  }
 }
 
 std::vector<std::string> Config::read_cell_list(const std::string& path) {
@@ -461,12 +494,67 @@ PinType Config::pin_type(const std::string& name) const {
   };
   type.slews = grid("slew");
   type.loads = grid("load");
+  for (const char* axis : {"slew", "load"}) {
+    std::string both = std::string("explicit_points_") + axis;
+    if (text(both) && text(std::string("numsteps_") + axis))
+      type.notes.push_back(both + " wins over numsteps_" + axis + ", as the reference document's rule gives");
+  }
 
+  // Driver mode, hyphenated names as synonyms
   type.driver_mode = "pwl";
+  Where mode_at = home;
   if (auto mode = text("driver_mode")) {
     type.driver_mode = trim(mode->first);
-    if (type.driver_mode != "pwl")
-      throw InputError(mode->second, "driver_mode " + type.driver_mode + " is not built yet; use pwl");
+    std::replace(type.driver_mode.begin(), type.driver_mode.end(), '-', '_');
+    mode_at = mode->second;
+  }
+  if (type.driver_mode == "emulated" || type.driver_mode == "active" || type.driver_mode == "active_waveform")
+    throw InputError(mode_at, "driver_mode " + type.driver_mode + " is not built yet; use pwl, custom or custom_perslew");
+  if (type.driver_mode != "pwl" && type.driver_mode != "custom" && type.driver_mode != "custom_perslew")
+    throw InputError(mode_at, "unknown driver_mode " + type.driver_mode);
+
+  // Custom edges
+  auto list = [&](const std::string& key) {
+    auto value = text(key);
+    if (!value) throw InputError(mode_at, "driver_mode " + type.driver_mode + " needs " + key);
+    return *value;
+  };
+  if (type.driver_mode == "custom") {
+    for (bool rising : {true, false}) {
+      std::string key = rising ? "driver_pwl_rise" : "driver_pwl_fall";
+      auto value = list(key);
+      auto pairs = parse_number_list(value.second, value.first, key);
+      try {
+        edge_shape(pairs, rising, key);
+      } catch (const std::runtime_error& error) {
+        throw InputError(value.second, error.what());
+      }
+      (rising ? type.driver_pwl_rise : type.driver_pwl_fall) = pairs;
+    }
+  } else if (type.driver_mode == "custom_perslew") {
+    for (bool rising : {true, false}) {
+      std::string key = rising ? "driver_pwl_rise" : "driver_pwl_fall";
+      auto value = list(key);
+      int count = 0;
+      const char** words = nullptr;
+      if (Tcl_SplitList(nullptr, value.first.c_str(), &count, &words) != TCL_OK)
+        throw InputError(value.second, key + " is no Tcl list");
+      std::vector<std::string> items(words, words + count);
+      Tcl_Free(reinterpret_cast<char*>(words));
+      std::map<double, std::vector<double>> lists;
+      try {
+        lists = perslew_lists(items, key);
+        for (const auto& [slew, pairs] : lists) edge_shape(pairs, rising, key + " of slew " + format_number(slew));
+      } catch (const std::runtime_error& error) {
+        throw InputError(value.second, error.what());
+      }
+      for (double slew : type.slews) {
+        bool found = false;
+        for (const auto& [listed, pairs] : lists) found = found || std::fabs(listed - slew) <= 1e-9 * slew;
+        if (!found) throw InputError(value.second, key + " has no list for slew " + format_number(slew));
+      }
+      (rising ? type.perslew_rise : type.perslew_fall) = lists;
+    }
   }
   return type;
 }

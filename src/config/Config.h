@@ -42,6 +42,11 @@ public:
   const Cell& cell(const std::string& name) const;
   const std::vector<std::string>& condition_names() const { return condition_order_; }
 
+  // Global options of set_config_opt, with their defaults
+  const std::vector<std::string>& active_pvts() const { return active_pvts_; }  // every condition if unset
+  size_t run_list_maxsize() const { return run_list_maxsize_; }                 // 0 leaves it open
+  const std::string& simulator_cmd() const { return simulator_cmd_; }
+
   // Pin types of a cell must use the kit header's thresholds exactly.
   void check_thresholds(const Cell& cell, const KitHeader& header) const;
 
@@ -51,6 +56,7 @@ public:
   void add_opc_rails(const Where& at, const std::vector<std::string>& args, bool supplies);
   void set_opc_temperature(const Where& at, const std::vector<std::string>& args);
   void set_opc_kit_liberty(const Where& at, const std::vector<std::string>& args);
+  void set_config_opt(const Where& at, const std::vector<std::string>& args);
   void begin_pin_type(const Where& at, const std::string& name, const std::string& parent);
   void set_pin_type_value(const Where& at, const std::string& key, const std::string& value);
   void end_pin_type();
@@ -71,6 +77,10 @@ private:
   std::string open_pin_type_;
   std::map<std::string, Cell> cells_;
   Cell* open_cell_ = nullptr;
+  std::vector<std::string> active_pvts_;
+  Where active_pvts_at_;
+  size_t run_list_maxsize_ = 0;
+  std::string simulator_cmd_ = "ngspice";
 };
 
 // Numbers of the configuration

@@ -59,7 +59,12 @@ struct PinType {
   double prop_delay_level = 0.0;
   std::vector<double> slews;  // seconds
   std::vector<double> loads;  // farads
-  std::string driver_mode;
+  std::string driver_mode;    // pwl, custom or custom_perslew
+  std::vector<double> driver_pwl_rise;  // custom: normalised time and level pairs
+  std::vector<double> driver_pwl_fall;
+  std::map<double, std::vector<double>> perslew_rise;  // custom_perslew: pairs by slew
+  std::map<double, std::vector<double>> perslew_fall;
+  std::vector<std::string> notes;  // choices the configuration made, for the log
   Where where;
 };
 

@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cmath>
 #include <filesystem>
+#include <map>
 
 #include "deck/EdgeCharge.h"
 #include "deck/Fixture.h"
@@ -25,6 +26,35 @@ struct Window {
   double step;
 };
 
+// Rise and fall of the input at one slew, in seconds and swing fractions
+struct InputEdges {
+  EdgeShape rise;
+  EdgeShape fall;
+};
+
+InputEdges input_edges(const NldmSetup& setup, const PinType& input, double slew) {
+  double derate = setup.header->slew_derate_from_library;
+  double low = input.logic_low_threshold;
+  double high = input.logic_high_threshold;
+  if (input.driver_mode == "pwl") {
+    double ramp = pwl_ramp_time(slew, derate, low, high);
+    return {{{0.0, ramp}, {0.0, 1.0}}, {{0.0, ramp}, {1.0, 0.0}}};
+  }
+  auto list = [&](const std::vector<double>& custom, const std::map<double, std::vector<double>>& perslew) {
+    if (input.driver_mode == "custom") return custom;
+    for (const auto& [listed, pairs] : perslew)
+      if (std::fabs(listed - slew) <= 1e-9 * slew) return pairs;
+    throw InputError(input.where, "pin type " + input.name + " has no custom_perslew list for slew " +
+                                      format_number(slew));
+  };
+  InputEdges edges;
+  edges.rise = scaled_edge(edge_shape(list(input.driver_pwl_rise, input.perslew_rise), true, "driver_pwl_rise"),
+                           true, slew, derate, low, high);
+  edges.fall = scaled_edge(edge_shape(list(input.driver_pwl_fall, input.perslew_fall), false, "driver_pwl_fall"),
+                           false, slew, derate, low, high);
+  return edges;
+}
+
 // Settling time after an edge, from the cell's window settings. A window
 // too short for the output fails its delay or slew measure, and one too
 // short for the input current fails the settled check of its charge. The
@@ -33,8 +63,8 @@ struct Window {
 Window window_of(const NldmSetup& setup, const PinType& input, const NldmPoint& point) {
   const Cell& cell = *setup.cell;
   Window window;
-  window.ramp = pwl_ramp_time(point.slew, setup.header->slew_derate_from_library,
-                              input.logic_low_threshold, input.logic_high_threshold);
+  InputEdges edges = input_edges(setup, input, point.slew);
+  window.ramp = std::max(edges.rise.times.back(), edges.fall.times.back());
   double tau = cell.drive_resistance * point.load;
   window.start = 50e-12;
   window.half = window.ramp + cell.intrinsic_delay + 12.0 * tau;
@@ -77,6 +107,8 @@ RunRequest nldm_request(const NldmSetup& setup, const std::vector<NldmPoint>& po
   fields["input_low"] = format_number(in.low);
   fields["input_high"] = format_number(in.high);
   fields["input_swing"] = format_number(in.high - in.low);
+  bool pulse = input.driver_mode == "pwl";
+  fields["source_kind"] = pulse ? "pulse" : "pwl";
   fields["input_mid"] = format_number(in.at(input.prop_delay_level));
   fields["output_mid"] = format_number(out.at(output.prop_delay_level));
   fields["output_low"] = format_number(out.at(output.logic_low_threshold));
@@ -97,6 +129,7 @@ RunRequest nldm_request(const NldmSetup& setup, const std::vector<NldmPoint>& po
   request.name = cell.name + " " + arc.from + "->" + arc.to + " " + condition.name + " " + label;
   request.measures = {"steady_low", "steady_high"};
   auto& list = data.lists["points"];
+  std::vector<std::vector<double>> sources;
   for (size_t i = 0; i < points.size(); ++i) {
     Window window = window_of(setup, input, points[i]);
     double stop = window.start + 2.0 * window.half;
@@ -104,12 +137,22 @@ RunRequest nldm_request(const NldmSetup& setup, const std::vector<NldmPoint>& po
     entry["index"] = std::to_string(i);
     entry["slew"] = format_number(points[i].slew);
     entry["load"] = format_number(points[i].load);
-    entry["v0"] = format_number(in.low);
-    entry["v1"] = format_number(in.high);
-    entry["start"] = format_number(window.start);
-    entry["ramp"] = format_number(window.ramp);
-    entry["width"] = format_number(window.half - window.ramp);
-    entry["period"] = format_number(4.0 * window.half);
+
+    // Input source: a pulse for the straight ramp, else the scaled edges
+    if (pulse) {
+      sources.push_back({in.low, in.high, window.start, window.ramp, window.ramp, window.half - window.ramp,
+                         4.0 * window.half});
+    } else {
+      InputEdges edges = input_edges(setup, input, points[i].slew);
+      std::vector<double> values = {0.0, in.low};
+      for (const auto* edge : {&edges.rise, &edges.fall}) {
+        double from = edge == &edges.rise ? window.start : window.start + window.half;
+        if (edge == &edges.fall) values.insert(values.end(), {from, in.high});
+        for (size_t k = edge == &edges.rise ? 0 : 1; k < edge->times.size(); ++k)
+          values.insert(values.end(), {from + edge->times[k], in.at(edge->levels[k])});
+      }
+      sources.push_back(values);
+    }
     entry["step"] = format_number(window.step);
     entry["stop"] = format_number(stop);
     entry["end"] = format_number(stop + 2.0 * window.step);
@@ -122,6 +165,25 @@ RunRequest nldm_request(const NldmSetup& setup, const std::vector<NldmPoint>& po
                              "charge_stop", "charge_late_middle", "charge_late_stop"})
       request.measures.push_back(std::string(name) + "_" + std::to_string(i));
   }
+
+  // A pwl source keeps one length through every alter, so shorter lists
+  // hold their last level at points after their last edge.
+  size_t longest = 0;
+  for (const auto& values : sources) longest = std::max(longest, values.size());
+  for (size_t i = 0; i < points.size(); ++i) {
+    std::vector<double>& values = sources[i];
+    double time = values[values.size() - 2];
+    double level = values.back();
+    while (values.size() < longest) {
+      time += 1e-9;
+      values.insert(values.end(), {time, level});
+    }
+    std::string text;
+    for (double value : values) text += (text.empty() ? "" : " ") + format_number(value);
+    list[i]["source_values"] = text;
+  }
+  fields["source"] = pulse ? "pulse(" + format_number(in.low) + " " + format_number(in.high) + " 0 1p 1p 1n 4n)"
+                           : "pwl(" + list[0]["source_values"] + ")";
 
   std::string text = read_file(setup.template_path);
   request.deck = render_template(text, data, setup.template_path);

@@ -125,6 +125,9 @@ std::string Runner::cache_key(const RunRequest& request) {
 }
 
 std::vector<RunResult> Runner::run_all(const std::vector<RunRequest>& requests) {
+  if (list_limit_ && requests.size() > list_limit_)
+    throw RunError("a step of " + std::to_string(requests.size()) + " decks exceeds run_list_maxsize " +
+                   std::to_string(list_limit_));
   fs::create_directories(runs_folder_);
   std::vector<RunResult> results(requests.size());
   std::vector<size_t> queue;

@@ -38,11 +38,15 @@ public:
   std::string cache_key(const RunRequest& request);
 
   // Runs every request not already cached, at most `jobs` at a time. The first
-  // failure stops the step: no new run starts, and RunError names the deck.
+  // failure stops the step: no new run starts, and RunError names the deck. A
+  // step of more decks than the list limit fails before any runs.
   std::vector<RunResult> run_all(const std::vector<RunRequest>& requests);
 
   const std::string& version();
   int jobs() const { return jobs_; }
+
+  // At most this many decks in one run_all; 0 leaves the count open.
+  void set_list_limit(size_t limit) { list_limit_ = limit; }
   int cache_hits() const { return cache_hits_; }
   int runs_done() const { return runs_done_; }
 
@@ -50,6 +54,7 @@ private:
   std::string runs_folder_;
   std::string ngspice_;
   int jobs_;
+  size_t list_limit_ = 0;
   std::string version_;
   int cache_hits_ = 0;
   int runs_done_ = 0;

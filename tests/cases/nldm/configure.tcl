@@ -19,3 +19,11 @@ pintype default {
 pintype io -parent default {
   set logic_high_name vio
 }
+
+# The reference document's custom edges
+source $::case_folder/../../fixtures/driver_pwl_reference.tcl
+pintype custom -parent default {
+  set driver_mode     custom
+  set driver_pwl_rise $::driver_pwl_rise
+  set driver_pwl_fall $::driver_pwl_fall
+}

@@ -8,7 +8,11 @@ tables before they are written (doc/pad_at_tt.rst). It is one C++17 program, `cu
 Tcl 8.6 interpreter that runs flow scripts from flows/. The configuration
 (config/configure.tcl and one CELL.inst a cell) follows the scheme of
 "SiliconSmart Basics: Understanding the Basic Files and Commands (Part 1)",
-sections "Global Settings" and "Pin type definitions".
+sections "Global Settings" and "Pin type definitions": `set_config_opt` sets
+active_pvts, run_list_maxsize and simulator_cmd, `define_parameters` is a
+synonym of `pintype`, and a pin type's driver_mode is pwl, custom or
+custom_perslew (hyphenated names are accepted; the active modes are not built
+yet and stand on signoff/pending).
 
 ## 1 Set-up and use
 
