@@ -81,8 +81,7 @@ OUT to PAD was run on the plain netlist's 3 x 3 sample grid with OUT driven by t
 reference document's custom edges (``cupring flows/study.tcl custom``, with
 config/study/sky130_fd_io__top_gpiov2.custom.inst) and compared with the pwl run of
 the same grid (``cupring flows/study.tcl plain``) by ``cupring
-flows/study_compare.tcl custom plain``, on the tree of the commit that adds this
-document. The differences of custom from pwl at the middle load of 3.46242 pF are
+flows/study_compare.tcl custom plain``, on the tree of commit ea95e22. The differences of custom from pwl at the middle load of 3.46242 pF are
 listed below.
 
 .. list-table::
