@@ -87,3 +87,38 @@ TEST(EdgeCharge, GarbledReadingsFail) {
     }
   }
 }
+
+// A pulse leaving at 1 ns over 2 ns, settling 5 ns, returning over 4 ns:
+// the first window ends at 8 ns, the second at 17 ns.
+TEST(EdgeCharge, PulseWindowsWithUnequalEdges) {
+  PulseWindows windows = pulse_windows(1e-9, 2e-9, 4e-9, 5e-9);
+  EXPECT_DOUBLE_EQ(windows.first.begin, 0.0);
+  EXPECT_DOUBLE_EQ(windows.first.ramp, 2e-9);
+  EXPECT_NEAR(windows.first.end, 8e-9, 1e-21);
+  EXPECT_NEAR(windows.second.begin, 8e-9, 1e-21);
+  EXPECT_NEAR(windows.second.ramp_start, 8e-9, 1e-21);
+  EXPECT_DOUBLE_EQ(windows.second.ramp, 4e-9);
+  EXPECT_NEAR(windows.second.end, 17e-9, 1e-21);
+  EXPECT_NEAR(late_reading(windows.second), 17e-9 - 1.25e-9, 1e-21);
+}
+
+// Steady 1 uA at rest and 3 uA at the visited level: the first edge
+// splits at 2 ns (1 uA before, 3 uA for 6 ns), the second at 10 ns (3 uA
+// for 2 ns, 1 uA for 7 ns), each with 20 fC of its own.
+TEST(EdgeCharge, PulseChargesTakeEachLevelsSteadyCurrent) {
+  PulseWindows windows = pulse_windows(1e-9, 2e-9, 4e-9, 5e-9);
+  double first = 20e-15 + 1e-6 * 2e-9 + 3e-6 * 6e-9;
+  double second = first - 20e-15 + 3e-6 * 2e-9 + 1e-6 * 7e-9;
+  PulseReadings readings{first - 3e-6 * 1.25e-9, first, second - 1e-6 * 1.25e-9, second, 1e-6, 3e-6};
+  PulseCharges charges = pulse_charges(windows, readings, "case", "rise", "fall");
+  EXPECT_NEAR(charges.first, 20e-15, 1e-21);
+  EXPECT_NEAR(charges.second, -20e-15, 1e-21);
+
+  readings.charge_late_second -= 1e-16;
+  try {
+    pulse_charges(windows, readings, "case", "rise", "fall");
+    ADD_FAILURE() << "an unsettled second edge passed";
+  } catch (const RunError& error) {
+    EXPECT_NE(std::string(error.what()).find("case fall"), std::string::npos) << error.what();
+  }
+}

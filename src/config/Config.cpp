@@ -548,11 +548,9 @@ PinType Config::pin_type(const std::string& name) const {
       } catch (const std::runtime_error& error) {
         throw InputError(value.second, error.what());
       }
-      for (double slew : type.slews) {
-        bool found = false;
-        for (const auto& [listed, pairs] : lists) found = found || std::fabs(listed - slew) <= 1e-9 * slew;
-        if (!found) throw InputError(value.second, key + " has no list for slew " + format_number(slew));
-      }
+      for (double slew : type.slews)
+        if (!perslew_list(lists, slew))
+          throw InputError(value.second, key + " has no list for slew " + format_number(slew));
       (rising ? type.perslew_rise : type.perslew_fall) = lists;
     }
   }

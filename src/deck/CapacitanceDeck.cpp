@@ -28,8 +28,8 @@ Swing swing_of(const CapacitanceSetup& setup, const PinType& type) {
 struct Edges {
   double start;
   double ramp;
-  double half;
   double step;
+  PulseWindows windows;
 };
 
 Edges edges_of(const CapacitanceSetup& setup, const PinType& type) {
@@ -38,8 +38,8 @@ Edges edges_of(const CapacitanceSetup& setup, const PinType& type) {
   edges.start = 50e-12;
   edges.ramp = pwl_ramp_time(type.slews.front(), setup.header->slew_derate_from_library, type.logic_low_threshold,
                              type.logic_high_threshold);
-  edges.half = edges.ramp + setup.settle;
   edges.step = std::clamp(std::max(edges.ramp, setup.cell->fastest_edge) / 40.0, 0.05e-12, 20e-12);
+  edges.windows = pulse_windows(edges.start, edges.ramp, edges.ramp, setup.settle);
   return edges;
 }
 
@@ -51,8 +51,8 @@ RunRequest capacitance_request(const CapacitanceSetup& setup) {
   PinType type = setup.config->pin_type(cell.port(request.pin)->pin_type);
   Swing swing = swing_of(setup, type);
   Edges edges = edges_of(setup, type);
-  double middle = edges.start + edges.half;
-  double stop = middle + edges.half;
+  double middle = edges.windows.first.end;
+  double stop = edges.windows.second.end;
 
   TemplateData data;
   auto& fields = data.fields;
@@ -70,9 +70,8 @@ RunRequest capacitance_request(const CapacitanceSetup& setup) {
   fields["start"] = format_number(edges.start);
   fields["top"] = format_number(edges.start + edges.ramp);
   fields["middle"] = format_number(middle);
-  PulseWindows windows = pulse_windows(edges.start, edges.ramp, edges.half);
-  fields["late_middle"] = format_number(late_reading(windows.rise));
-  fields["late_stop"] = format_number(late_reading(windows.fall));
+  fields["late_middle"] = format_number(late_reading(edges.windows.first));
+  fields["late_stop"] = format_number(late_reading(edges.windows.second));
   fields["bottom"] = format_number(middle + edges.ramp);
   fields["stop"] = format_number(stop);
   fields["end"] = format_number(stop + 2.0 * edges.step);
@@ -91,7 +90,6 @@ PinCapacitance capacitance_result(const CapacitanceSetup& setup, const RunResult
   PinType type = setup.config->pin_type(setup.cell->port(setup.request->pin)->pin_type);
   Swing swing = swing_of(setup, type);
   Edges edges = edges_of(setup, type);
-  PulseWindows windows = pulse_windows(edges.start, edges.ramp, edges.half);
   auto value = [&](const std::string& name) {
     auto found = run.values.find(name);
     if (found == run.values.end())
@@ -100,19 +98,16 @@ PinCapacitance capacitance_result(const CapacitanceSetup& setup, const RunResult
   };
 
   // Branch charge of each edge
-  std::string where = "run " + run.folder + " pin " + setup.request->pin;
-  double charge_rise = edge_charge(
-      windows.rise, {0.0, value("charge_late_middle"), value("charge_middle"), value("steady_low"), value("steady_high")},
-      where + " rise");
-  double charge_fall = edge_charge(
-      windows.fall, {value("charge_middle"), value("charge_late_stop"), value("charge_stop"), value("steady_high"),
-             value("steady_low")},
-      where + " fall");
+  PulseCharges charges = pulse_charges(
+      edges.windows,
+      {value("charge_late_middle"), value("charge_middle"), value("charge_late_stop"), value("charge_stop"),
+       value("steady_low"), value("steady_high")},
+      "run " + run.folder + " pin " + setup.request->pin, "rise", "fall");
 
   PinCapacitance result;
   result.pin = setup.request->pin;
-  result.rise = -charge_rise / (swing.high - swing.low);
-  result.fall = charge_fall / (swing.high - swing.low);
+  result.rise = -charges.first / (swing.high - swing.low);
+  result.fall = charges.second / (swing.high - swing.low);
   if (!(result.rise > 0) || !(result.fall > 0))
     throw RunError("run " + run.folder + ": input charge of " + result.pin + " has the wrong sign");
   return result;

@@ -14,9 +14,9 @@ double late_reading(const EdgeWindow& window) {
   return window.end - 0.25 * (window.end - window.ramp_start - window.ramp);
 }
 
-PulseWindows pulse_windows(double start, double ramp, double half) {
-  double middle = start + half;
-  return {{0.0, start, ramp, middle}, {middle, middle, ramp, middle + half}};
+PulseWindows pulse_windows(double start, double first_ramp, double second_ramp, double settle) {
+  double middle = start + first_ramp + settle;
+  return {{0.0, start, first_ramp, middle}, {middle, middle, second_ramp, middle + second_ramp + settle}};
 }
 
 // A pin with a DC path (a pull resistor, a leaking level shifter) draws its
@@ -49,6 +49,20 @@ double edge_charge(const EdgeWindow& window, const EdgeReadings& readings, const
     throw RunError(message.str());
   }
   return charge;
+}
+
+PulseCharges pulse_charges(const PulseWindows& windows, const PulseReadings& readings, const std::string& what,
+                           const std::string& first_edge, const std::string& second_edge) {
+  PulseCharges charges;
+  charges.first = edge_charge(windows.first,
+                              {0.0, readings.charge_late_first, readings.charge_first, readings.steady_rest,
+                               readings.steady_visit},
+                              what + " " + first_edge);
+  charges.second = edge_charge(windows.second,
+                               {readings.charge_first, readings.charge_late_second, readings.charge_second,
+                                readings.steady_visit, readings.steady_rest},
+                               what + " " + second_edge);
+  return charges;
 }
 
 }  // namespace cupring

@@ -36,14 +36,37 @@ constexpr double kSettledShare = 1e-3;
 // Time of the late reading that starts the last quarter
 double late_reading(const EdgeWindow& window);
 
-// Windows of a pin that rises at `start` over `ramp` and falls `half` later:
-// the rise from 0 to the fall's start, the fall from there for `half`.
+// Windows of a pin that leaves its level at `start` over `first_ramp`, then
+// after `settle` returns over `second_ramp` and settles again: the first from
+// 0 to the second edge's start, the second from there to its settled end.
 struct PulseWindows {
-  EdgeWindow rise;
-  EdgeWindow fall;
+  EdgeWindow first;
+  EdgeWindow second;
 };
 
-PulseWindows pulse_windows(double start, double ramp, double half);
+PulseWindows pulse_windows(double start, double first_ramp, double second_ramp, double settle);
+
+// Readings of both windows of a pulse: the running integral at each
+// window's late reading and end, and the steady current at the level the
+// pin rests at and at the one it visits.
+struct PulseReadings {
+  double charge_late_first = 0.0;
+  double charge_first = 0.0;
+  double charge_late_second = 0.0;
+  double charge_second = 0.0;
+  double steady_rest = 0.0;
+  double steady_visit = 0.0;
+};
+
+struct PulseCharges {
+  double first = 0.0;
+  double second = 0.0;
+};
+
+// Branch charges of both edges, each checked by edge_charge; `what` names
+// the run and pin, the edge names follow it in an error.
+PulseCharges pulse_charges(const PulseWindows& windows, const PulseReadings& readings, const std::string& what,
+                           const std::string& first_edge, const std::string& second_edge);
 
 // Branch charge of the edge less the steady current, in coulombs. Throws
 // RunError naming `what` when the current has not settled at the end.

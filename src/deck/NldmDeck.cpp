@@ -18,14 +18,6 @@ namespace cupring {
 
 namespace {
 
-// Timing of one point
-struct Window {
-  double ramp;
-  double start;
-  double half;
-  double step;
-};
-
 // Rise and fall of the input at one slew, in seconds and swing fractions
 struct InputEdges {
   EdgeShape rise;
@@ -42,8 +34,7 @@ InputEdges input_edges(const NldmSetup& setup, const PinType& input, double slew
   }
   auto list = [&](const std::vector<double>& custom, const std::map<double, std::vector<double>>& perslew) {
     if (input.driver_mode == "custom") return custom;
-    for (const auto& [listed, pairs] : perslew)
-      if (std::fabs(listed - slew) <= 1e-9 * slew) return pairs;
+    if (const auto* pairs = perslew_list(perslew, slew)) return *pairs;
     throw InputError(input.where, "pin type " + input.name + " has no custom_perslew list for slew " +
                                       format_number(slew));
   };
@@ -55,6 +46,16 @@ InputEdges input_edges(const NldmSetup& setup, const PinType& input, double slew
   return edges;
 }
 
+// Timing of one point
+struct Window {
+  InputEdges edges;
+  double ramp;  // the longer edge
+  double start;
+  double half;
+  double step;
+  PulseWindows windows;  // charge windows of the rise and the fall
+};
+
 // Settling time after an edge, from the cell's window settings. A window
 // too short for the output fails its delay or slew measure, and one too
 // short for the input current fails the settled check of its charge. The
@@ -63,13 +64,14 @@ InputEdges input_edges(const NldmSetup& setup, const PinType& input, double slew
 Window window_of(const NldmSetup& setup, const PinType& input, const NldmPoint& point) {
   const Cell& cell = *setup.cell;
   Window window;
-  InputEdges edges = input_edges(setup, input, point.slew);
-  window.ramp = std::max(edges.rise.times.back(), edges.fall.times.back());
+  window.edges = input_edges(setup, input, point.slew);
+  window.ramp = std::max(window.edges.rise.times.back(), window.edges.fall.times.back());
   double tau = cell.drive_resistance * point.load;
   window.start = 50e-12;
   window.half = window.ramp + cell.intrinsic_delay + 12.0 * tau;
   double edge = std::min(std::max(window.ramp, cell.fastest_edge), 1.4 * tau + cell.fastest_edge);
   window.step = std::clamp(edge / 40.0, 0.05e-12, 20e-12);
+  window.windows = pulse_windows(window.start, window.ramp, window.ramp, window.half - window.ramp);
   return window;
 }
 
@@ -143,7 +145,7 @@ RunRequest nldm_request(const NldmSetup& setup, const std::vector<NldmPoint>& po
       sources.push_back({in.low, in.high, window.start, window.ramp, window.ramp, window.half - window.ramp,
                          4.0 * window.half});
     } else {
-      InputEdges edges = input_edges(setup, input, points[i].slew);
+      const InputEdges& edges = window.edges;
       std::vector<double> values = {0.0, in.low};
       for (const auto* edge : {&edges.rise, &edges.fall}) {
         double from = edge == &edges.rise ? window.start : window.start + window.half;
@@ -157,9 +159,8 @@ RunRequest nldm_request(const NldmSetup& setup, const std::vector<NldmPoint>& po
     entry["stop"] = format_number(stop);
     entry["end"] = format_number(stop + 2.0 * window.step);
     entry["middle"] = format_number(window.start + window.half);
-    PulseWindows windows = pulse_windows(window.start, window.ramp, window.half);
-    entry["late_middle"] = format_number(late_reading(windows.rise));
-    entry["late_stop"] = format_number(late_reading(windows.fall));
+    entry["late_middle"] = format_number(late_reading(window.windows.first));
+    entry["late_stop"] = format_number(late_reading(window.windows.second));
     list.push_back(entry);
     for (const char* name : {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "charge_middle",
                              "charge_stop", "charge_late_middle", "charge_late_stop"})
@@ -228,16 +229,15 @@ std::vector<NldmPointResult> nldm_results(const NldmSetup& setup,
 
     // Input charge of each edge
     Window window = window_of(setup, input, points[i]);
-    PulseWindows windows = pulse_windows(window.start, window.ramp, window.half);
-    double charge_rise = edge_charge(
-        windows.rise, {0.0, value("charge_late_middle"), value("charge_middle"), steady_low, steady_high}, where + " rise");
-    double charge_fall = edge_charge(
-        windows.fall, {value("charge_middle"), value("charge_late_stop"), value("charge_stop"), steady_high, steady_low},
-        where + " fall");
+    PulseCharges charges =
+        pulse_charges(window.windows,
+                      {value("charge_late_middle"), value("charge_middle"), value("charge_late_stop"),
+                       value("charge_stop"), steady_low, steady_high},
+                      where, "rise", "fall");
 
     // Charge delivered by the source is minus its branch charge.
-    result.capacitance_rise = -charge_rise / swing;
-    result.capacitance_fall = charge_fall / swing;
+    result.capacitance_rise = -charges.first / swing;
+    result.capacitance_fall = charges.second / swing;
     if (!(result.capacitance_rise > 0) || !(result.capacitance_fall > 0))
       throw RunError(where + ": input charge has the wrong sign");
     results.push_back(result);

@@ -72,14 +72,6 @@ Excursion excursion_of(const TieCapacitanceSetup& setup, const std::string& pin)
   return excursion;
 }
 
-double middle_of(const TieCapacitanceSetup& setup, const Excursion& excursion) {
-  return kStart + excursion.first_ramp + setup.settle;
-}
-
-double stop_of(const TieCapacitanceSetup& setup, const Excursion& excursion) {
-  return middle_of(setup, excursion) + excursion.second_ramp + setup.settle;
-}
-
 double step_of(const TieCapacitanceSetup& setup) {
   double fastest = std::max(std::min(ramp_of(setup, true), ramp_of(setup, false)), setup.cell->fastest_edge);
   return std::clamp(fastest / 40.0, 0.05e-12, 20e-12);
@@ -92,16 +84,9 @@ std::string points(const std::vector<double>& times, const std::vector<double>& 
   return text;
 }
 
-// Charge windows of the edge away from the tie and of the one back
-struct ChargeWindows {
-  EdgeWindow away;
-  EdgeWindow back;
-};
-
-ChargeWindows charge_windows(const TieCapacitanceSetup& setup, const Excursion& excursion) {
-  double middle = middle_of(setup, excursion);
-  return {{0.0, kStart, excursion.first_ramp, middle},
-          {middle, middle, excursion.second_ramp, stop_of(setup, excursion)}};
+// Windows of the edge away from the tie and of the one back
+PulseWindows charge_windows(const TieCapacitanceSetup& setup, const Excursion& excursion) {
+  return pulse_windows(kStart, excursion.first_ramp, excursion.second_ramp, setup.settle);
 }
 
 std::string first_edge(const Excursion& excursion) { return excursion.tied_high ? "fall" : "rise"; }
@@ -136,8 +121,9 @@ RunRequest tie_capacitance_request(const TieCapacitanceSetup& setup) {
   double step = step_of(setup);
   fields["step"] = format_number(step);
   for (const auto& excursion : excursions) {
-    double middle = middle_of(setup, excursion);
-    double stop = stop_of(setup, excursion);
+    PulseWindows windows = charge_windows(setup, excursion);
+    double middle = windows.first.end;
+    double stop = windows.second.end;
     std::vector<double> times = {0.0, kStart, kStart + excursion.first_ramp, middle,
                                  middle + excursion.second_ramp, stop};
     double t = excursion.tie;
@@ -154,9 +140,8 @@ RunRequest tie_capacitance_request(const TieCapacitanceSetup& setup) {
     entry["other"]     = format_number(o);
     entry["excursion"] = format_number(o - t);
     entry["middle"]    = format_number(middle);
-    ChargeWindows windows = charge_windows(setup, excursion);
-    entry["late_middle"] = format_number(late_reading(windows.away));
-    entry["late_stop"]   = format_number(late_reading(windows.back));
+    entry["late_middle"] = format_number(late_reading(windows.first));
+    entry["late_stop"]   = format_number(late_reading(windows.second));
     entry["stop"]      = format_number(stop);
     entry["end"]       = format_number(stop + 2.0 * step);
     data.lists["pins"].push_back(entry);
@@ -191,20 +176,17 @@ std::vector<PinCapacitance> tie_capacitance_results(const TieCapacitanceSetup& s
       throw RunError("run " + run.folder + ": source of " + pin + " was not put back at its tie level");
 
     // Branch charge of the edge away from the tie and of the one back
-    ChargeWindows windows = charge_windows(setup, excursion);
-    std::string where = "run " + run.folder + " pin " + pin;
-    double charge_away = edge_charge(windows.away, {0.0, value("charge_late_middle"), value("charge_middle"),
-                                            value("steady_tie"), value("steady_other")},
-                                     where + " " + first_edge(excursion));
-    double charge_back = edge_charge(windows.back, {value("charge_middle"), value("charge_late_stop"), value("charge_stop"),
-                                            value("steady_other"), value("steady_tie")},
-                                     where + " " + second_edge(excursion));
+    PulseCharges charges = pulse_charges(
+        charge_windows(setup, excursion),
+        {value("charge_late_middle"), value("charge_middle"), value("charge_late_stop"), value("charge_stop"),
+         value("steady_tie"), value("steady_other")},
+        "run " + run.folder + " pin " + pin, first_edge(excursion), second_edge(excursion));
 
     // Charge delivered by the source is minus its branch charge.
     PinCapacitance result;
     result.pin = pin;
-    result.rise = -(excursion.tied_high ? charge_back : charge_away) / swing;
-    result.fall = (excursion.tied_high ? charge_away : charge_back) / swing;
+    result.rise = -(excursion.tied_high ? charges.second : charges.first) / swing;
+    result.fall = (excursion.tied_high ? charges.first : charges.second) / swing;
     if (!(result.rise > 0) || !(result.fall > 0))
       throw RunError("run " + run.folder + ": input charge of " + pin + " has the wrong sign");
     results.push_back(result);

@@ -50,28 +50,6 @@ std::string bracketed(std::string name) {
   return name;
 }
 
-// Number with a SPICE scale suffix, e.g. 10m
-bool spice_number(const std::string& text, double& value) {
-  if (text.empty()) return false;
-  char* end = nullptr;
-  value = std::strtod(text.c_str(), &end);
-  if (end == text.c_str() || !std::isfinite(value)) return false;
-  std::string suffix = lower(end);
-  if (suffix.empty()) return true;
-  static const std::vector<std::pair<std::string, double>> scales{
-      {"meg", 1e6}, {"t", 1e12}, {"g", 1e9}, {"k", 1e3}, {"m", 1e-3},
-      {"u", 1e-6},  {"n", 1e-9}, {"p", 1e-12}, {"f", 1e-15}, {"a", 1e-18}};
-  for (const auto& [name, scale] : scales) {
-    if (suffix.compare(0, name.size(), name) != 0) continue;
-    if (!std::all_of(suffix.begin() + static_cast<long>(name.size()), suffix.end(),
-                     [](char c) { return std::isalpha(static_cast<unsigned char>(c)); }))
-      return false;
-    value *= scale;
-    return true;
-  }
-  return false;
-}
-
 // Nodes, then model or subcircuit
 std::vector<std::string> plain_words(const std::vector<std::string>& words) {
   std::vector<std::string> plain;
@@ -83,7 +61,7 @@ std::vector<std::string> plain_words(const std::vector<std::string>& words) {
 double parameter(const std::map<std::string, std::string>& values, const std::string& key) {
   auto found = values.find(key);
   double value = 0.0;
-  if (found == values.end() || !spice_number(found->second, value)) return kNone;
+  if (found == values.end() || !parse_spice_number(found->second, value)) return kNone;
   return value;
 }
 
@@ -226,7 +204,7 @@ public:
       } else if (kind == 'r') {
         if (plain.size() < 3) throw InputError(flat_.file, card.line, words[0] + " needs two nodes and a value");
         double value = 0.0;
-        std::string model = spice_number(plain[2], value) ? "" : lower(plain[2]);
+        std::string model = parse_spice_number(plain[2], value) ? "" : lower(plain[2]);
         plain.resize(2);
         add_device(words, model, plain, placement, c, card.line, path, net_of);
       } else if (kind == 'c') {
@@ -361,7 +339,7 @@ Extraction read_extraction(const std::string& path, const std::string& cell) {
     } else if (kind == 'r') {
       if (plain.size() < 3) throw InputError(path, card.line, words[0] + " needs two nodes and a value");
       double value = 0.0;
-      bool by_value = spice_number(plain[2], value);
+      bool by_value = parse_spice_number(plain[2], value);
       element.model = by_value ? "" : lower(plain[2]);
       plain.resize(2);
       // Floating pieces are held to node 0 through a huge resistor, which the
@@ -645,7 +623,7 @@ double device_value(const Device& device, const std::string& key, const std::str
   auto found = device.values.find(key);
   if (found == device.values.end()) return 1.0;
   double value = 0.0;
-  if (!spice_number(found->second, value))
+  if (!parse_spice_number(found->second, value))
     throw InputError(file, device.line, device.name + " " + key + "=" + found->second + " is no number");
   return value;
 }

@@ -3,9 +3,13 @@
 // ============================================================
 #include "netlist/SpiceReader.h"
 
+#include <algorithm>
 #include <cctype>
+#include <cmath>
 #include <cstdlib>
 #include <fstream>
+#include <utility>
+#include <vector>
 
 #include "config/Model.h"
 #include "util/Text.h"
@@ -140,6 +144,27 @@ bool parse_double(const std::string& text, double& value) {
   char* end = nullptr;
   value = std::strtod(text.c_str(), &end);
   return end && *end == '\0';
+}
+
+bool parse_spice_number(const std::string& text, double& value) {
+  if (text.empty()) return false;
+  char* end = nullptr;
+  value = std::strtod(text.c_str(), &end);
+  if (end == text.c_str() || !std::isfinite(value)) return false;
+  std::string suffix = lower(end);
+  if (suffix.empty()) return true;
+  static const std::vector<std::pair<std::string, double>> scales{
+      {"meg", 1e6}, {"t", 1e12}, {"g", 1e9}, {"k", 1e3}, {"m", 1e-3},
+      {"u", 1e-6},  {"n", 1e-9}, {"p", 1e-12}, {"f", 1e-15}, {"a", 1e-18}};
+  for (const auto& [name, scale] : scales) {
+    if (suffix.compare(0, name.size(), name) != 0) continue;
+    if (!std::all_of(suffix.begin() + static_cast<long>(name.size()), suffix.end(),
+                     [](char c) { return std::isalpha(static_cast<unsigned char>(c)); }))
+      return false;
+    value *= scale;
+    return true;
+  }
+  return false;
 }
 
 bool is_identifier_char(char c) { return std::isalnum(static_cast<unsigned char>(c)) || c == '_'; }

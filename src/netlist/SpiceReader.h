@@ -52,6 +52,10 @@ std::map<std::string, std::string> assignments(const std::vector<std::string>& w
 // Whole text as one number, no SPICE scale suffix.
 bool parse_double(const std::string& text, double& value);
 
+// Whole text as one number with an optional SPICE scale suffix (10m, 3meg,
+// 2.5pF); false for anything else.
+bool parse_spice_number(const std::string& text, double& value);
+
 // Replaces every occurrence of `from` (case-insensitive) bounded by
 // characters that cannot be part of an identifier.
 std::string rename_identifier(const std::string& text, const std::string& from, const std::string& to);

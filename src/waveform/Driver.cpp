@@ -77,4 +77,10 @@ std::map<double, std::vector<double>> perslew_lists(const std::vector<std::strin
   return lists;
 }
 
+const std::vector<double>* perslew_list(const std::map<double, std::vector<double>>& lists, double slew) {
+  for (const auto& [listed, pairs] : lists)
+    if (std::fabs(listed - slew) <= 1e-9 * slew) return &pairs;
+  return nullptr;
+}
+
 }  // namespace cupring

@@ -35,4 +35,7 @@ EdgeShape scaled_edge(const EdgeShape& shape, bool rising, double slew, double s
 // in seconds.
 std::map<double, std::vector<double>> perslew_lists(const std::vector<std::string>& words, const std::string& what);
 
+// The list of `slew` within a part in 1e9, or nullptr
+const std::vector<double>* perslew_list(const std::map<double, std::vector<double>>& lists, double slew);
+
 }  // namespace cupring
