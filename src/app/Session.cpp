@@ -385,15 +385,9 @@ int flow_command(ClientData data, Tcl_Interp* interp, int objc, Tcl_Obj* const o
       const Cell& cell = session.config.cell(need(options, "cell"));
       std::vector<PinTie> held;
       auto ties = options.find("tie");
-      if (ties != options.end()) {
-        std::istringstream words(ties->second);
-        PinTie tie;
-        while (words >> tie.pin) {
-          if (!(words >> tie.rail)) throw std::runtime_error("cell_fixture: -tie takes PIN RAIL pairs");
-          if (!cell.port(tie.pin)) throw std::runtime_error("cell_fixture: " + tie.pin + " is no port of " + cell.name);
-          held.push_back(tie);
-        }
-      }
+      if (ties != options.end()) held = session.config.parse_ties(Where{}, ties->second);
+      for (const auto& tie : held)
+        if (!cell.port(tie.pin)) throw std::runtime_error("cell_fixture: " + tie.pin + " is no port of " + cell.name);
       Fixture fixture = fixture_of(cell, condition, held);
       Fields fields;
       circuit_fields(fields, cell, condition);

@@ -47,6 +47,9 @@ public:
   size_t run_list_maxsize() const { return run_list_maxsize_; }                 // 0 leaves it open
   const std::string& simulator_cmd() const { return simulator_cmd_; }
 
+  // PIN RAIL pairs of a -tie option, each rail in every operating condition.
+  std::vector<PinTie> parse_ties(const Where& at, const std::string& text) const;
+
   // Pin types of a cell must use the kit header's thresholds exactly.
   void check_thresholds(const Cell& cell, const KitHeader& header) const;
 
@@ -65,7 +68,6 @@ public:
 private:
   OperatingCondition& condition_at(const Where& at, const std::string& name);
   void finish_cell(Cell& cell) const;
-  std::vector<PinTie> parse_ties(const Where& at, const std::string& text) const;
   void check_rail(const Where& at, const std::string& rail) const;
   void prepare_cell_netlist(const Where& at, Cell& cell, const std::vector<std::string>& args);
   void resolve_into(const std::string& name, PinType& out,
