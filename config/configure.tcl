@@ -25,6 +25,14 @@ set_config_opt run_list_maxsize 16
 set_config_opt simulator_cmd    ngspice
 
 # ------------------------------------------------------------
+# Driver cell of the active driver modes
+# ------------------------------------------------------------
+import_driver sky130_fd_sc_hd__buf_4 \
+    -netlist     $kit_lib/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice \
+    -kit_library sky130_fd_sc_hd \
+    -input A -output X -supplies {VPWR VPB} -grounds {VGND VNB}
+
+# ------------------------------------------------------------
 # Pin types
 # ------------------------------------------------------------
 pintype default {

@@ -1,13 +1,15 @@
 # ============================================================
 # study.tcl  Pad sample grids of one netlist against the kit
 # ============================================================
-# usage: cupring flows/study.tcl plain|extracted|annotated|custom ?CORNER?
+# usage: cupring flows/study.tcl plain|extracted|annotated|custom|active|active_waveform ?CORNER? ?OUT_SLEWS?
 # The extracted netlist comes from flows/extract.tcl, the annotated one
-# from flows/annotate.tcl; custom is the plain netlist with OUT driven by
-# the custom driver mode. Not run in CI.
+# from flows/annotate.tcl; custom, active and active_waveform are the
+# plain netlist with OUT driven by that driver mode, the active ones at
+# OUT_SLEWS (seconds) when given. Not run in CI.
 
 set netlist [lindex $argv 0]
 set corner  [expr {$argc > 1 ? [lindex $argv 1] : "tt"}]
+if {$argc > 2} { set ::out_slews [lindex $argv 2] }
 set cell    sky130_fd_io__top_gpiov2
 
 # Each netlist is held to its own bound against the kit
@@ -16,7 +18,9 @@ switch -- $netlist {
   extracted { set inst config/study/$cell.extracted.inst; set bound 10 }
   annotated { set inst config/study/$cell.annotated.inst; set bound 10 }
   custom    { set inst config/study/$cell.custom.inst;    set bound 25 }
-  default   { error "usage: cupring flows/study.tcl plain|extracted|annotated|custom ?CORNER?" }
+  active    { set inst config/study/$cell.active.inst;    set bound 25 }
+  active_waveform { set inst config/study/$cell.active_waveform.inst; set bound 25 }
+  default   { error "usage: cupring flows/study.tcl plain|extracted|annotated|custom|active|active_waveform ?CORNER? ?OUT_SLEWS?" }
 }
 
 read_configuration config/configure.tcl

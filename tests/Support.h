@@ -3,6 +3,7 @@
 // ============================================================
 #pragma once
 
+#include <cmath>
 #include <vector>
 
 #include "config/Model.h"
@@ -38,6 +39,26 @@ inline KitHeader sky130_like_kit() {
   kit.nom_temperature = 25.0;
   kit.nom_voltage = 1.8;
   return kit;
+}
+
+// ============================================================
+// RC ramp response
+// ============================================================
+
+// Fraction of the swing reached by an RC node driven by a 0-to-1 ramp of length T.
+inline double ramp_response(double t, double ramp, double tau) {
+  if (t <= ramp) return (t - tau * (1.0 - std::exp(-t / tau))) / ramp;
+  return 1.0 - tau / ramp * (std::exp(ramp / tau) - 1.0) * std::exp(-t / tau);
+}
+
+// Time at which that node crosses `level`, by bisection
+inline double ramp_crossing(double level, double ramp, double tau) {
+  double low = 0.0, high = ramp + 50.0 * tau;
+  for (int i = 0; i < 200; ++i) {
+    double middle = 0.5 * (low + high);
+    (ramp_response(middle, ramp, tau) < level ? low : high) = middle;
+  }
+  return 0.5 * (low + high);
 }
 
 // ============================================================

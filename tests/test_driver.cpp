@@ -206,9 +206,19 @@ TEST(DriverModes, BadModesAndListsFail) {
       {"set driver_pwl_rise {1e-10 {0 0 0.6 0.5 0.4 0.7 1 1} 2e-10 {0 0 1 1}}", "does not move forward at pair 3"},
       {"set driver_mode custom; set driver_pwl_rise {0 0 1 1 0.5}", "odd count"},
       {"set driver_mode custom; set driver_pwl_rise {0 0 0.5 1.5 1 1}", "outside 0..1 at pair 2"},
-      {"set driver_mode active-waveform", "active_waveform is not built yet"},
-      {"set driver_mode active", "active is not built yet"},
       {"set driver_mode ramp", "unknown driver_mode ramp"},
+      {"set driver_mode emulated", "not a mode of Cupring"},
+      {"set driver_mode active", "active needs driver"},
+      {"set driver_mode active; set driver nobuf", "driver nobuf was not imported"},
+      {"set driver_mode active-waveform; set driver rc_driver", "needs driver_rise_time"},
+      {"set driver_mode active; set driver rc_driver; set driver_rise_time 1e-11", "needs driver_fall_time"},
+      {"set driver_mode active; set driver rc_driver; set driver_rise_time -1e-11; set driver_fall_time 1e-11",
+       "driver_rise_time must be positive"},
+      {"set driver_mode active; set driver rc_driver; set driver_rise_time 1e-11; set driver_fall_time x",
+       "driver_fall_time"},
+      {"set explicit_points_load(ff) {1e-15 2e-15}", "names no operating condition ff"},
+      {"set prop_delay_level(ss) 0.5", "only a grid parameter"},
+      {"set explicit_points_load() {1e-15 2e-15}", "only a grid parameter"},
   };
   for (const auto& c : cases) {
     SCOPED_TRACE(c.body);
@@ -226,4 +236,109 @@ TEST(DriverModes, ExplicitPointsWinOverNumstepsAndSaySo) {
   ASSERT_EQ(both.notes.size(), 1u);
   EXPECT_NE(both.notes[0].find("explicit_points_slew wins over numsteps_slew"), std::string::npos);
   EXPECT_TRUE(drivers.config.pin_type("base").notes.empty());
+}
+
+TEST(DriverModes, ActiveModesTakeTheImportedDriver) {
+  Drivers drivers;
+  PinType active = drivers.config.pin_type("active");
+  EXPECT_EQ(active.driver_mode, "active");
+  EXPECT_EQ(active.driver, "rc_driver");
+  EXPECT_DOUBLE_EQ(active.driver_rise_time, 10e-12);
+  EXPECT_DOUBLE_EQ(active.driver_fall_time, 20e-12);
+  const DriverCell& driver = drivers.config.driver("rc_driver");
+  EXPECT_EQ(driver.ports, (std::vector<std::string>{"A", "VGND", "VNB", "VPB", "VPWR", "X"}));
+  EXPECT_EQ(driver.supplies, (std::vector<std::string>{"VPWR", "VPB"}));
+  EXPECT_THROW(drivers.config.driver("nobuf"), InputError);
+}
+
+namespace {
+
+// Error of one import_driver command after drivers.tcl
+std::string import_error(const std::string& command) {
+  Drivers drivers;
+  Tcl_SetVar(drivers.interp, "here", (std::string(CUPRING_ROOT) + "/tests/cases/config").c_str(), TCL_GLOBAL_ONLY);
+  if (Tcl_Eval(drivers.interp, command.c_str()) == TCL_OK) return "";
+  return Tcl_GetStringResult(drivers.interp);
+}
+
+}  // namespace
+
+TEST(DriverModes, ImportDriverChecksEveryPort) {
+  const std::string head = "import_driver rc_driver2 -netlist $here/../driver/rc_driver.spice -kit_library test_lib ";
+  struct Case {
+    std::string command;
+    std::string word;
+  };
+  std::vector<Case> cases = {
+      {head + "-input B -output X -supplies {VPWR VPB} -grounds {VGND VNB}", "no .subckt rc_driver2"},
+      {"import_driver rc_driver -netlist $here/../driver/rc_driver.spice -kit_library test_lib "
+       "-input A -output X -supplies {VPWR VPB} -grounds {VGND VNB}", "imported twice"},
+      {"import_driver rc_driver -netlist $here/../driver/rc_driver.spice", "usage"},
+      {"import_driver rc_driver -netlist $here/../driver/rc_driver.spice -kit_library test_lib "
+       "-input A -output X -supplies {VPWR VPB} -ground {VGND VNB}", "usage"},
+  };
+  const std::string good = "import_driver rc_driver -netlist $here/../driver/rc_driver.spice -kit_library test_lib ";
+  for (const auto& c : cases) {
+    SCOPED_TRACE(c.command);
+    std::string message = import_error(c.command);
+    EXPECT_NE(message.find(c.word), std::string::npos) << message;
+  }
+
+  // Ports of the made-up driver under another name
+  auto fresh = [&](const std::string& pins) {
+    Tcl_Interp* interp = Tcl_CreateInterp();
+    Config config;
+    config.register_commands(interp);
+    std::string command = "import_driver rc_driver -netlist " + std::string(CUPRING_ROOT) +
+                          "/tests/cases/driver/rc_driver.spice -kit_library test_lib " + pins;
+    std::string message = Tcl_Eval(interp, command.c_str()) == TCL_OK ? "" : Tcl_GetStringResult(interp);
+    Tcl_DeleteInterp(interp);
+    return message;
+  };
+  EXPECT_EQ(fresh("-input A -output X -supplies {VPWR VPB} -grounds {VGND VNB}"), "");
+  EXPECT_NE(fresh("-input B -output X -supplies {VPWR VPB} -grounds {VGND VNB}").find("has no port B"),
+            std::string::npos);
+  EXPECT_NE(fresh("-input A -output X -supplies {VPWR} -grounds {VGND VNB}").find("leaves port VPB unnamed"),
+            std::string::npos);
+  EXPECT_NE(fresh("-input A -output X -supplies {VPWR VPB} -grounds {VGND VPB}").find("names port VPB twice"),
+            std::string::npos);
+  EXPECT_NE(fresh("-input A -output X -supplies {} -grounds {VGND VNB}").find("at least one supply"),
+            std::string::npos);
+}
+
+TEST(DriverModes, GridsPerOperatingCondition) {
+  Drivers drivers;
+  const Config& config = drivers.config;
+  EXPECT_EQ(config.pin_type("per_corner").loads, (std::vector<double>{1e-15, 2e-15}));
+  EXPECT_EQ(config.pin_type("per_corner", "tt").loads, (std::vector<double>{1e-15, 2e-15}));
+  EXPECT_EQ(config.pin_type("per_corner", "tt").slews, (std::vector<double>{1e-12, 10e-12, 100e-12}));
+  PinType ss = config.pin_type("per_corner", "ss");
+  EXPECT_EQ(ss.loads, (std::vector<double>{3e-15, 4e-15}));
+  ASSERT_EQ(ss.slews.size(), 2u);
+  EXPECT_NEAR(ss.slews[0], 2e-12, 1e-24);
+  EXPECT_NEAR(ss.slews[1], 8e-12, 1e-24);
+  EXPECT_EQ(ss.grid_condition, "ss");
+
+  // A child's plain grid wins over its parent's grid of the condition
+  PinType child = config.pin_type("per_corner_child", "ss");
+  EXPECT_EQ(child.loads, (std::vector<double>{5e-15, 6e-15}));
+  for (const auto& note : child.notes)
+    EXPECT_EQ(note.find("explicit_points_load of operating condition"), std::string::npos) << note;
+  bool slew_noted = false;
+  for (const auto& note : child.notes) slew_noted = slew_noted || note.find("numsteps_slew of operating condition ss") != std::string::npos;
+  EXPECT_TRUE(slew_noted);
+  EXPECT_NEAR(config.pin_type("per_corner_child", "ss").slews[1], 8e-12, 1e-24);
+
+  // Explicit points of a condition win over the inherited numsteps grid, and say so
+  PinType mixed = config.pin_type("mixed", "ss");
+  EXPECT_EQ(mixed.slews, (std::vector<double>{3e-12, 6e-12}));
+  bool wins = false, taken = false;
+  for (const auto& note : mixed.notes) {
+    wins = wins || note.find("explicit_points_slew wins over numsteps_slew") != std::string::npos;
+    taken = taken || note.find("explicit_points_slew of operating condition ss") != std::string::npos;
+  }
+  EXPECT_TRUE(wins && taken);
+  EXPECT_TRUE(config.pin_type("mixed", "tt").notes.empty());
+  EXPECT_EQ(config.pin_type("mixed", "tt").slews.size(), 3u);
+  EXPECT_THROW(config.pin_type("mixed", "nocorner"), InputError);
 }

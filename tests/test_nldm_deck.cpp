@@ -9,6 +9,7 @@
 #include <filesystem>
 #include <sstream>
 
+#include "Support.h"
 #include "config/Config.h"
 #include "config/KitHeader.h"
 #include "deck/NldmDeck.h"
@@ -23,21 +24,6 @@ namespace {
 
 const std::string kCases = std::string(CUPRING_ROOT) + "/tests/cases/nldm";
 
-// Fraction of the swing reached by an RC node driven by a 0-to-1 ramp of length T.
-double ramp_response(double t, double ramp, double tau) {
-  if (t <= ramp) return (t - tau * (1.0 - std::exp(-t / tau))) / ramp;
-  return 1.0 - tau / ramp * (std::exp(ramp / tau) - 1.0) * std::exp(-t / tau);
-}
-
-double crossing(double level, double ramp, double tau) {
-  double low = 0.0, high = ramp + 50.0 * tau;
-  for (int i = 0; i < 200; ++i) {
-    double middle = 0.5 * (low + high);
-    (ramp_response(middle, ramp, tau) < level ? low : high) = middle;
-  }
-  return 0.5 * (low + high);
-}
-
 struct Expected {
   double delay;
   double transition;
@@ -47,7 +33,7 @@ struct Expected {
 Expected hand(double slew, double resistance, double load) {
   double ramp = slew / 0.6;
   double tau = resistance * load;
-  return {crossing(0.5, ramp, tau) - ramp / 2.0, crossing(0.8, ramp, tau) - crossing(0.2, ramp, tau)};
+  return {ramp_crossing(0.5, ramp, tau) - ramp / 2.0, ramp_crossing(0.8, ramp, tau) - ramp_crossing(0.2, ramp, tau)};
 }
 
 // Configuration of the case folder and one of its cells
@@ -177,16 +163,29 @@ TEST(NldmDeck, RefinementRoundLimitOnTheRcInverter) {
   EXPECT_EQ(characterise_arc(inverter.setup, runner, enough, nullptr, log).rounds, rounds);
 }
 
+namespace {
+
+// Timing measures of every point with no charge readings: delays and
+// slews of 0.1 ns times the point's number, inputs at their slews
+RunResult timing_run() {
+  RunResult run;
+  run.folder = "made_up";
+  run.values = {{"steady_low", 0.0}, {"steady_high", -3.3e-6}};
+  for (size_t i = 0; i < kPoints.size(); ++i) {
+    for (const char* name : {"cell_rise_", "cell_fall_", "rise_transition_", "fall_transition_"})
+      run.values[name + std::to_string(i)] = 1e-10 * (i + 1);
+    run.values["input_rise_" + std::to_string(i)] = run.values["input_fall_" + std::to_string(i)] = kPoints[i].slew;
+  }
+  return run;
+}
+
+}  // namespace
+
 // Timing only reads no charge, so a run whose charges were not settled
 // still gives its delays and slews, with no capacitance.
 TEST(NldmDeck, TimingOnlyReadsNoCharge) {
   Case buffer("rc_buffer");
-  RunResult run;
-  run.folder = "made_up";
-  run.values = {{"steady_low", 0.0}, {"steady_high", -3.3e-6}};
-  for (size_t i = 0; i < kPoints.size(); ++i)
-    for (const char* name : {"cell_rise_", "cell_fall_", "rise_transition_", "fall_transition_"})
-      run.values[name + std::to_string(i)] = 1e-10 * (i + 1);
+  RunResult run = timing_run();
   auto results = nldm_results(buffer.setup, kPoints, run, false);
   ASSERT_EQ(results.size(), kPoints.size());
   EXPECT_DOUBLE_EQ(results[3].cell_rise, 4e-10);
@@ -196,6 +195,27 @@ TEST(NldmDeck, TimingOnlyReadsNoCharge) {
     ADD_FAILURE() << "a run with no charge readings gave capacitances";
   } catch (const RunError& error) {
     EXPECT_NE(std::string(error.what()).find("lacks measure charge_late_middle_0"), std::string::npos) << error.what();
+  }
+}
+
+// The straight ramp's measured slew must be the point's within 2 %: just
+// inside passes, just past fails on either edge.
+TEST(NldmDeck, InputSlewOfTheSourceIsChecked) {
+  Case buffer("rc_buffer");
+  RunResult run = timing_run();
+  run.values["input_rise_2"] = kPoints[2].slew * 1.0199;
+  EXPECT_NO_THROW(nldm_results(buffer.setup, kPoints, run, false));
+  for (const char* name : {"input_rise_2", "input_fall_3"}) {
+    SCOPED_TRACE(name);
+    RunResult off = run;
+    off.values[name] = kPoints[std::string(name).back() - '0'].slew * (name[6] == 'r' ? 1.0201 : 0.9799);
+    try {
+      nldm_results(buffer.setup, kPoints, off, false);
+      ADD_FAILURE() << "an input off its slew passed";
+    } catch (const RunError& error) {
+      EXPECT_NE(std::string(error.what()).find(name[6] == 'r' ? "input rise" : "input fall"), std::string::npos)
+          << error.what();
+    }
   }
 }
 

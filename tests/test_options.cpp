@@ -56,11 +56,20 @@ TEST(Options, DefaultsAndSetValues) {
   EXPECT_EQ(set.config.simulator_cmd(), "ngspice -n");
 }
 
-TEST(Options, DefineParametersIsAPinType) {
-  Options defined("define_parameters extra -parent base {\n  set prop_delay_level 0.4\n}");
+// define_parameters default holds the same global parameters as set_config_opt.
+TEST(Options, DefineParametersDefaultSetsGlobalParameters) {
+  Options defined("define_parameters default {\n  set run_list_maxsize 5\n  set simulator_cmd {ngspice -n}\n}");
   ASSERT_EQ(defined.error, "");
-  EXPECT_DOUBLE_EQ(defined.config.pin_type("extra").prop_delay_level, 0.4);
-  EXPECT_DOUBLE_EQ(defined.config.pin_type("extra").logic_high_threshold, 0.8);
+  EXPECT_EQ(defined.config.run_list_maxsize(), 5u);
+  EXPECT_EQ(defined.config.simulator_cmd(), "ngspice -n");
+
+  Options unknown("define_parameters default {\n  set run_list_maxsize 5\n  set prop_delay_level 0.4\n}");
+  EXPECT_NE(unknown.error.find("unknown config option prop_delay_level"), std::string::npos) << unknown.error;
+  EXPECT_NE(unknown.error.find("options.tcl:4"), std::string::npos) << unknown.error;
+  Options other("define_parameters extra {\n  set run_list_maxsize 5\n}");
+  EXPECT_NE(other.error.find("usage: define_parameters default BODY"), std::string::npos) << other.error;
+  Options bad("define_parameters default {\n  set run_list_maxsize 0\n}");
+  EXPECT_NE(bad.error.find("whole number of decks"), std::string::npos) << bad.error;
 }
 
 TEST(Options, GarbledOptionsFailWithTheirLine) {

@@ -44,6 +44,14 @@ lassign [dict get $swapped {plan:arc:made_up/A-Y/tt cell_rise}] percent slew
 expect "swapped cell_rise worst" [format %.3f $percent] -9.091
 expect "swapped cell_rise slew" $slew 0.1
 
+# Every entry of a smaller report against a larger one; not the other way
+set some [entry_differences $reference [read_own_entries $cases/missing.txt index]]
+expect "entries of the smaller report" [dict size $some] 3
+expect "cell_rise at 0.2" [format %.3f [dict get $some {plan:arc:made_up/A-Y/tt cell_rise 0.2 1}]] -5.000
+expect "cell_fall at 0.1" [format %.3f [dict get $some {plan:arc:made_up/A-Y/tt cell_fall 0.1 1}]] -10.000
+expect_error "entry with no reference" \
+    {entry_differences [read_own_entries $cases/missing.txt index] $reference} "*cell_fall 0.2 1 has no reference*"
+
 # Garbled, missing and absent inputs fail
 expect_error "garbled entry" {read_own_entries $cases/garbled.txt index} "*unparsed kit entry*3.8x*"
 expect_error "missing entry" {worst_differences $reference [read_own_entries $cases/missing.txt index]} \

@@ -37,6 +37,19 @@ proc read_own_entries {path convention} {
   return $entries
 }
 
+# Difference of every entry of `other` from `reference`, in percent of the
+# reference, keyed as the entries; each entry must be in the reference.
+proc entry_differences {reference other} {
+  set differences {}
+  dict for {key value} $other {
+    if {![dict exists $reference $key]} { error "entry $key has no reference" }
+    set base [dict get $reference $key]
+    if {$base == 0} { error "reference entry $key is zero" }
+    dict set differences $key [expr {100.0 * ($value - $base) / $base}]
+  }
+  return $differences
+}
+
 # Worst difference of `other` from `reference` per {ARC TABLE}, in percent
 # of the reference, with its slew and load. Both must hold the same keys.
 proc worst_differences {reference other} {
@@ -44,10 +57,8 @@ proc worst_differences {reference other} {
     error "the two reports hold different entries"
   }
   set worst {}
-  dict for {key value} $reference {
+  dict for {key percent} [entry_differences $reference $other] {
     lassign $key arc table slew load
-    if {$value == 0} { error "reference entry $key is zero" }
-    set percent [expr {100.0 * ([dict get $other $key] - $value) / $value}]
     set group [list $arc $table]
     if {![dict exists $worst $group] || abs($percent) > abs([lindex [dict get $worst $group] 0])} {
       dict set worst $group [list $percent $slew $load]

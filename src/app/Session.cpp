@@ -83,6 +83,66 @@ std::map<std::string, std::string>::const_iterator kit_of(const OperatingConditi
   return kit;
 }
 
+// Driver of an arc whose input pin type has an active mode, else nullptr
+std::shared_ptr<DriverPlan> driver_of(Session& session, const NldmSetup& setup) {
+  const Config& config = session.config;
+  const OperatingCondition& condition = *setup.condition;
+  PinType input = config.pin_type(setup.cell->port(setup.arc->from)->pin_type, condition.name);
+  if (input.driver_mode != "active" && input.driver_mode != "active_waveform") return nullptr;
+  const DriverCell& driver = config.driver(input.driver);
+  auto kit = condition.kit_liberty.find(driver.kit_library);
+  if (kit == condition.kit_liberty.end())
+    throw InputError(driver.where, "no kit Liberty of " + driver.kit_library + " at " + condition.name +
+                                       " for the supply of driver " + driver.name);
+  DriverSetup plan;
+  plan.config = &config;
+  plan.condition = &condition;
+  plan.cell = setup.cell;
+  plan.arc = setup.arc;
+  plan.header = setup.header;
+  plan.driver_volts = read_kit_header(kit->second).nom_voltage;
+  plan.template_path = session.deck_folder + "/driver.sp";
+  std::cout << setup.cell->name << " " << setup.arc->from << " at " << condition.name << ": driver "
+            << driver.name << " (" << input.driver_mode << ")\n" << std::flush;
+  return std::make_shared<DriverPlan>(plan);
+}
+
+// Sized drivers of the arcs with an active input, each covering the pin
+// type's slews at the corner
+void plan_drivers(Session& session, CellRun& run, std::vector<NldmSetup>& setups) {
+  for (auto& setup : setups) {
+    auto plan = driver_of(session, setup);
+    if (!plan) continue;
+    run.drivers.push_back(plan);
+    plan->cover(plan->pin_type().slews, runner_of(session), std::cout);
+    setup.driver = plan.get();
+  }
+}
+
+// Floors of the active drivers of a cell's arcs, {PIN {rise S fall S} ...}
+Tcl_Obj* driver_floors(Session& session, const std::string& corner, const std::string& cell_name) {
+  const OperatingCondition& condition = session.config.condition(corner);
+  const Cell& cell = session.config.cell(cell_name);
+  KitHeader header = read_kit_header(kit_of(condition, cell)->second);
+  Tcl_Obj* floors = Tcl_NewDictObj();
+  for (const Arc& arc : cell.arcs) {
+    NldmSetup setup;
+    setup.config = &session.config;
+    setup.condition = &condition;
+    setup.cell = &cell;
+    setup.arc = &arc;
+    setup.header = &header;
+    auto plan = driver_of(session, setup);
+    if (!plan) continue;
+    plan->measure_floor(runner_of(session), std::cout);
+    Tcl_Obj* edges = Tcl_NewDictObj();
+    Tcl_DictObjPut(nullptr, edges, Tcl_NewStringObj("rise", -1), Tcl_NewDoubleObj(plan->floor_rise()));
+    Tcl_DictObjPut(nullptr, edges, Tcl_NewStringObj("fall", -1), Tcl_NewDoubleObj(plan->floor_fall()));
+    Tcl_DictObjPut(nullptr, floors, Tcl_NewStringObj(arc.from.c_str(), -1), edges);
+  }
+  return floors;
+}
+
 void characterise(Session& session, const std::string& corner, const std::string& cell_name,
                   const std::string& pending_path) {
   const Config& config = session.config;
@@ -95,7 +155,7 @@ void characterise(Session& session, const std::string& corner, const std::string
   std::set<std::string> seen;
   for (const auto& port : cell.ports) {
     if (port.pin_type.empty() || !seen.insert(port.pin_type).second) continue;
-    PinType type = config.pin_type(port.pin_type);
+    PinType type = config.pin_type(port.pin_type, corner);
     for (const auto& note : type.notes) std::cout << "pin type " << type.name << ": " << note << "\n";
     if (type.driver_mode != "pwl") std::cout << "pin type " << type.name << ": driver_mode " << type.driver_mode << "\n";
   }
@@ -149,12 +209,13 @@ void characterise(Session& session, const std::string& corner, const std::string
     }
   }
 
-  // Grids and capacitance decks, all at once
+  // Drivers, then grids and capacitance decks, all at once
+  plan_drivers(session, run, arcs);
   std::vector<RunRequest> first;
   std::vector<std::vector<double>> slews, loads;
   for (const auto& setup : arcs) {
-    slews.push_back(config.pin_type(cell.port(setup.arc->from)->pin_type).slews);
-    loads.push_back(config.pin_type(cell.port(setup.arc->to)->pin_type).loads);
+    slews.push_back(config.pin_type(cell.port(setup.arc->from)->pin_type, corner).slews);
+    loads.push_back(config.pin_type(cell.port(setup.arc->to)->pin_type, corner).loads);
     first.push_back(grid_request(setup, slews.back(), loads.back()));
   }
   for (const auto& setup : capacitances) first.push_back(capacitance_request(setup));
@@ -258,10 +319,11 @@ void compare_grids(Session& session, const std::string& corner, const std::strin
     setups.push_back(setup);
   }
   if (setups.empty()) throw std::runtime_error(cell.name + " has no arc with a kit table");
+  plan_drivers(session, run, setups);
   std::vector<std::vector<double>> slews, loads;
   for (const auto& setup : setups) {
-    slews.push_back(config.pin_type(cell.port(setup.arc->from)->pin_type).slews);
-    loads.push_back(config.pin_type(cell.port(setup.arc->to)->pin_type).loads);
+    slews.push_back(config.pin_type(cell.port(setup.arc->from)->pin_type, corner).slews);
+    loads.push_back(config.pin_type(cell.port(setup.arc->to)->pin_type, corner).loads);
     requests.push_back(grid_request(setup, slews.back(), loads.back()));
   }
   auto runs = runner_of(session).run_all(requests);
@@ -312,6 +374,15 @@ std::string nldm_report(const CellRun& run, const RefineOptions& options) {
     text << "\n  points_between " << arc.points_between << " in round " << arc.checked_round;
     text << "\n  worst_between " << arc.worst.table << " " << std::setprecision(3) << arc.worst.error_percent
          << " % at slew " << arc.worst.slew * 1e9 << " ns load " << arc.worst.load * 1e12 << " pF\n";
+  }
+  for (const auto& plan : run.drivers) {
+    text << "driver " << plan->setup().arc->from << " " << plan->driver().name << " " << plan->pin_type().driver_mode
+         << " floor_ps rise " << std::setprecision(4) << plan->floor_rise() * 1e12 << " fall "
+         << plan->floor_fall() * 1e12 << "\n";
+    for (const auto& [slew, sized] : plan->slews())
+      text << "  slew_ns " << format_number(slew * 1e9) << " cap_ff rise " << std::setprecision(4)
+           << sized.rise.cap * 1e15 << " fall " << sized.fall.cap * 1e15 << " slew_ns rise "
+           << sized.rise.slew * 1e9 << " fall " << sized.fall.slew * 1e9 << "\n";
   }
   for (const auto& c : run.result.capacitances) {
     auto kit = run.kit_pins.find(c.pin);
@@ -376,6 +447,9 @@ int flow_command(ClientData data, Tcl_Interp* interp, int objc, Tcl_Obj* const o
         session.kit_bound_percent = parse_number(Where{}, options.at("bound"), "-bound");
       characterise(session, need(options, "corner"), need(options, "cell"),
                    pending == options.end() ? "signoff/pending" : pending->second);
+    } else if (name == "driver_floors") {
+      Tcl_SetObjResult(interp, driver_floors(session, need(options, "corner"), need(options, "cell")));
+      return TCL_OK;
     } else if (name == "compare_grids") {
       compare_grids(session, need(options, "corner"), need(options, "cell"),
                     parse_number(Where{}, need(options, "bound"), "-bound"));
@@ -490,7 +564,7 @@ Session::Session(Tcl_Interp* interp) { config.register_commands(interp); }
 void register_flow_commands(Tcl_Interp* interp, Session& session) {
   for (const char* name : {"read_configuration", "read_cell", "read_cell_list", "characterise_nldm", "compare_grids",
                            "write_liberty", "write_nldm_report", "write_kit_histogram", "kit_compared",
-                           "cell_fixture", "run_decks", "active_pvts"})
+                           "cell_fixture", "run_decks", "active_pvts", "driver_floors"})
     Tcl_CreateObjCommand(interp, name, flow_command, &session, nullptr);
 }
 

@@ -34,6 +34,7 @@ struct CellRun {
   std::vector<NldmArc> missed;     // judged tables of arcs left out, for trial libraries only
   std::map<std::string, PinDomain> domains;  // every port that is no rail
   std::map<std::string, KitPin> kit_pins;     // the kit's view of the same ports
+  std::vector<std::shared_ptr<DriverPlan>> drivers;  // sized active drivers of the arcs' inputs
 };
 
 class Session {
@@ -50,7 +51,7 @@ public:
 
 // Registers read_configuration, read_cell, read_cell_list, characterise_nldm,
 // compare_grids, write_liberty, write_nldm_report, write_kit_histogram,
-// kit_compared, and cell_fixture and run_decks for study decks.
+// kit_compared, driver_floors, and cell_fixture and run_decks for study decks.
 void register_flow_commands(Tcl_Interp* interp, Session& session);
 
 }  // namespace cupring

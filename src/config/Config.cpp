@@ -29,7 +29,20 @@ const std::set<std::string> kPinTypeKeys = {
     "smallest_slew",        "largest_slew",         "explicit_points_slew",
     "numsteps_load",        "smallest_load",        "largest_load",
     "explicit_points_load", "driver_mode",          "driver",
-    "driver_pwl_rise",      "driver_pwl_fall"};
+    "driver_pwl_rise",      "driver_pwl_fall",      "driver_rise_time",
+    "driver_fall_time"};
+
+// Grid parameters, which may name an operating condition
+const std::set<std::string> kGridKeys = {
+    "numsteps_slew", "smallest_slew", "largest_slew", "explicit_points_slew",
+    "numsteps_load", "smallest_load", "largest_load", "explicit_points_load"};
+
+// `key(condition)` splits into key and condition; a plain key has none.
+std::pair<std::string, std::string> split_qualified(const std::string& key) {
+  size_t open = key.find('(');
+  if (open == std::string::npos || key.back() != ')') return {key, ""};
+  return {key.substr(0, open), key.substr(open + 1, key.size() - open - 2)};
+}
 
 const char* kBodyNamespace = "::cupring::pintype_body";
 
@@ -98,6 +111,7 @@ int opc_command(ClientData data, Tcl_Interp* interp, int objc, Tcl_Obj* const ob
     else if (name == "set_opc_temperature") glue.config->set_opc_temperature(at, args);
     else if (name == "set_opc_kit_liberty") glue.config->set_opc_kit_liberty(at, args);
     else if (name == "set_config_opt") glue.config->set_config_opt(at, args);
+    else if (name == "import_driver") glue.config->import_driver(at, args);
   } catch (const InputError& error) {
     return fail(interp, glue, error);
   }
@@ -119,10 +133,55 @@ int body_set_command(ClientData data, Tcl_Interp* interp, int objc, Tcl_Obj* con
   } catch (const InputError& error) {
     return fail(interp, glue, error);
   }
+  // A grid of one condition is kept apart from the plain variable of its name
+  if (!split_qualified(Tcl_GetString(objv[1])).second.empty()) {
+    Tcl_SetObjResult(interp, objv[2]);
+    return TCL_OK;
+  }
   Tcl_Obj* value = Tcl_ObjSetVar2(interp, objv[1], nullptr, objv[2], TCL_LEAVE_ERR_MSG);
   if (!value) return TCL_ERROR;
   Tcl_SetObjResult(interp, value);
   return TCL_OK;
+}
+
+int option_set_command(ClientData data, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
+  Glue& glue = *static_cast<Glue*>(data);
+  Where at = caller_where(interp, glue);
+  if (objc != 3) return fail(interp, glue, InputError(at, "set takes a global parameter and a value"));
+  try {
+    glue.config->set_config_opt(at, string_args(objc, objv, 1));
+  } catch (const InputError& error) {
+    return fail(interp, glue, error);
+  }
+  Tcl_SetObjResult(interp, objv[2]);
+  return TCL_OK;
+}
+
+// Evaluates a command's last word as a body whose `set` is `setter`, with
+// the lines of its errors counted from the body's first line.
+int eval_body(Tcl_Interp* interp, Glue& glue, Tcl_Obj* body, Where start, const std::string& command_text,
+              Tcl_ObjCmdProc* setter) {
+  size_t offset = command_text.rfind(Tcl_GetString(body));
+  if (offset != std::string::npos) start.line += count_lines(command_text, offset);
+  glue.body_starts.push_back(start);
+
+  std::string reset = std::string("namespace delete ") + kBodyNamespace +
+                      "; namespace eval " + kBodyNamespace + " {}";
+  Tcl_Eval(interp, (std::string("catch {") + reset + "}").c_str());
+  Tcl_Eval(interp, (std::string("namespace eval ") + kBodyNamespace + " {}").c_str());
+  Tcl_CreateObjCommand(interp, (std::string(kBodyNamespace) + "::set").c_str(), setter, &glue, nullptr);
+  Tcl_Obj* words[4] = {Tcl_NewStringObj("namespace", -1), Tcl_NewStringObj("eval", -1),
+                       Tcl_NewStringObj(kBodyNamespace, -1), body};
+  for (auto* word : words) Tcl_IncrRefCount(word);
+  int code = Tcl_EvalObjv(interp, 4, words, TCL_EVAL_NOERR);
+  for (auto* word : words) Tcl_DecrRefCount(word);
+  glue.body_starts.pop_back();
+  if (code != TCL_OK && !glue.error) {
+    Where inner = start;
+    inner.line += Tcl_GetErrorLine(interp) - 1;
+    return fail(interp, glue, InputError(inner, Tcl_GetStringResult(interp)));
+  }
+  return code;
 }
 
 int pintype_command(ClientData data, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
@@ -132,40 +191,25 @@ int pintype_command(ClientData data, Tcl_Interp* interp, int objc, Tcl_Obj* cons
   auto args = string_args(objc, objv, 1);
   std::string parent;
   if (args.size() == 4 && args[1] == "-parent") parent = args[2];
-  else if (args.size() != 2)
-    return fail(interp, glue,
-                InputError(at, std::string("usage: ") + Tcl_GetString(objv[0]) + " NAME ?-parent PARENT? BODY"));
-  const std::string& body = args.back();
+  else if (args.size() != 2) return fail(interp, glue, InputError(at, "usage: pintype NAME ?-parent PARENT? BODY"));
   try {
     glue.config->begin_pin_type(at, args[0], parent);
   } catch (const InputError& error) {
     return fail(interp, glue, error);
   }
-
-  Where start = at;
-  size_t offset = command_text.rfind(body);
-  if (offset != std::string::npos) start.line += count_lines(command_text, offset);
-  glue.body_starts.push_back(start);
-
-  std::string reset = std::string("namespace delete ") + kBodyNamespace +
-                      "; namespace eval " + kBodyNamespace + " {}";
-  Tcl_Eval(interp, (std::string("catch {") + reset + "}").c_str());
-  Tcl_Eval(interp, (std::string("namespace eval ") + kBodyNamespace + " {}").c_str());
-  Tcl_CreateObjCommand(interp, (std::string(kBodyNamespace) + "::set").c_str(),
-                       body_set_command, &glue, nullptr);
-  Tcl_Obj* words[4] = {Tcl_NewStringObj("namespace", -1), Tcl_NewStringObj("eval", -1),
-                       Tcl_NewStringObj(kBodyNamespace, -1), objv[objc - 1]};
-  for (auto* word : words) Tcl_IncrRefCount(word);
-  int code = Tcl_EvalObjv(interp, 4, words, TCL_EVAL_NOERR);
-  for (auto* word : words) Tcl_DecrRefCount(word);
-  glue.body_starts.pop_back();
+  int code = eval_body(interp, glue, objv[objc - 1], at, command_text, body_set_command);
   glue.config->end_pin_type();
-  if (code != TCL_OK && !glue.error) {
-    Where inner = start;
-    inner.line += Tcl_GetErrorLine(interp) - 1;
-    return fail(interp, glue, InputError(inner, Tcl_GetStringResult(interp)));
-  }
   return code;
+}
+
+// define_parameters default BODY: the global parameters of set_config_opt
+int define_parameters_command(ClientData data, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
+  Glue& glue = *static_cast<Glue*>(data);
+  std::string command_text;
+  Where at = caller_where(interp, glue, &command_text);
+  if (objc != 3 || std::string(Tcl_GetString(objv[1])) != "default")
+    return fail(interp, glue, InputError(at, "usage: define_parameters default BODY"));
+  return eval_body(interp, glue, objv[2], at, command_text, option_set_command);
 }
 
 int cell_tcl_command(ClientData data, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
@@ -243,12 +287,12 @@ void Config::register_commands(Tcl_Interp* interp) {
   glue->config = this;
   Tcl_SetAssocData(interp, "cupring_config", free_glue, glue);
   for (const char* name : {"create_operating_condition", "set_opc_process", "add_opc_supplies",
-                           "add_opc_grounds", "set_opc_temperature", "set_opc_kit_liberty", "set_config_opt"})
+                           "add_opc_grounds", "set_opc_temperature", "set_opc_kit_liberty", "set_config_opt",
+                           "import_driver"})
     Tcl_CreateObjCommand(interp, name, opc_command, glue, nullptr);
 
-  // define_parameters is the reference document's name for a pin type
-  for (const char* name : {"pintype", "define_parameters"})
-    Tcl_CreateObjCommand(interp, name, pintype_command, glue, nullptr);
+  Tcl_CreateObjCommand(interp, "pintype", pintype_command, glue, nullptr);
+  Tcl_CreateObjCommand(interp, "define_parameters", define_parameters_command, glue, nullptr);
   for (const char* name : {"set_netlist", "set_kit_library", "set_lef", "set_drive_resistance", "set_timing_window",
                            "add_pin", "add_supply", "add_ground", "add_tie", "add_open",
                            "add_function", "add_three_state", "add_arc", "add_capacitance",
@@ -265,7 +309,10 @@ void Config::read_configuration(Tcl_Interp* interp, const std::string& path) {
     if (!condition.has_temperature)
       throw InputError(condition.where, "operating condition " + name + " has no temperature");
   }
-  for (const auto& entry : pin_types_) pin_type(entry.first);
+  for (const auto& entry : pin_types_) {
+    pin_type(entry.first);
+    for (const auto& condition : condition_order_) pin_type(entry.first, condition);
+  }
   for (const auto& name : active_pvts_)
     if (!conditions_.count(name)) throw InputError(active_pvts_at_, "active_pvts names no operating condition " + name);
   if (active_pvts_.empty()) active_pvts_ = condition_order_;
@@ -290,6 +337,62 @@ void Config::set_config_opt(const Where& at, const std::vector<std::string>& arg
   } else {
     throw InputError(at, "unknown config option " + name + "; known are active_pvts, run_list_maxsize, simulator_cmd");
   }
+}
+
+// Driver cells
+// ============================================================
+void Config::import_driver(const Where& at, const std::vector<std::string>& args) {
+  const std::string usage =
+      "usage: import_driver NAME -netlist PATH -kit_library LIBRARY -input PIN -output PIN -supplies {PINS} "
+      "-grounds {PINS}";
+  if (args.size() != 13) throw InputError(at, usage);
+  DriverCell driver;
+  driver.name = args[0];
+  driver.where = at;
+  std::map<std::string, std::string> options;
+  for (size_t i = 1; i + 1 < args.size(); i += 2) {
+    static const std::set<std::string> kOptions = {"-netlist", "-kit_library", "-input", "-output", "-supplies",
+                                                   "-grounds"};
+    if (!kOptions.count(args[i]) || options.count(args[i])) throw InputError(at, usage);
+    options[args[i]] = args[i + 1];
+  }
+  if (drivers_.count(driver.name))
+    throw InputError(at, "driver " + driver.name + " imported twice, first at " + drivers_.at(driver.name).where.str());
+  driver.netlist = options.at("-netlist");
+  driver.kit_library = options.at("-kit_library");
+  driver.input = options.at("-input");
+  driver.output = options.at("-output");
+  driver.supplies = split_words(options.at("-supplies"));
+  driver.grounds = split_words(options.at("-grounds"));
+  if (driver.supplies.empty() || driver.grounds.empty())
+    throw InputError(at, "driver " + driver.name + " needs at least one supply and one ground pin");
+
+  // Every port of the .subckt line named exactly once
+  SubcktHeader header;
+  try {
+    header = read_subckt_header(driver.netlist, driver.name);
+  } catch (const InputError& error) {
+    throw InputError(at, error.what());
+  }
+  driver.ports = header.ports;
+  std::map<std::string, int> named;
+  for (const auto* pin : {&driver.input, &driver.output}) ++named[*pin];
+  for (const auto* pins : {&driver.supplies, &driver.grounds})
+    for (const auto& pin : *pins) ++named[pin];
+  for (const auto& [pin, count] : named) {
+    if (std::find(driver.ports.begin(), driver.ports.end(), pin) == driver.ports.end())
+      throw InputError(at, "driver " + driver.name + " has no port " + pin + " in " + driver.netlist);
+    if (count > 1) throw InputError(at, "driver " + driver.name + " names port " + pin + " twice");
+  }
+  for (const auto& port : driver.ports)
+    if (!named.count(port)) throw InputError(at, "driver " + driver.name + " leaves port " + port + " unnamed");
+  drivers_[driver.name] = driver;
+}
+
+const DriverCell& Config::driver(const std::string& name) const {
+  auto found = drivers_.find(name);
+  if (found == drivers_.end()) throw InputError(Where{}, "driver " + name + " was not imported");
+  return found->second;
 }
 
 std::vector<std::string> Config::read_cell_list(const std::string& path) {
@@ -399,7 +502,10 @@ void Config::begin_pin_type(const Where& at, const std::string& name, const std:
 
 void Config::set_pin_type_value(const Where& at, const std::string& key, const std::string& value) {
   if (open_pin_type_.empty()) throw InputError(at, "set outside a pin type");
-  if (!kPinTypeKeys.count(key)) throw InputError(at, "unknown parameter " + key);
+  auto [base, condition] = split_qualified(key);
+  if (!kPinTypeKeys.count(base)) throw InputError(at, "unknown parameter " + key);
+  if (key.find('(') != std::string::npos && (condition.empty() || !kGridKeys.count(base)))
+    throw InputError(at, "only a grid parameter names an operating condition, as in explicit_points_load(ss); not " + key);
   PinTypeBody& body = pin_types_[open_pin_type_];
   body.values[key] = value;
   body.set_at[key] = at;
@@ -425,17 +531,36 @@ void Config::resolve_into(const std::string& name, PinType& out,
   }
 }
 
-PinType Config::pin_type(const std::string& name) const {
+PinType Config::pin_type(const std::string& name, const std::string& condition) const {
   if (!pin_types_.count(name)) throw InputError(Where{}, "unknown pin type " + name);
+  if (!condition.empty() && !conditions_.count(condition))
+    throw InputError(pin_types_.at(name).where, "no operating condition " + condition);
   std::vector<std::string> chain;
   PinType unused;
   resolve_into(name, unused, chain);
 
-  // Values, parent first
+  // Values, parent first; in each pin type a grid of the condition wins
+  // over its plain grid, and a child's plain grid over its parent's.
   std::map<std::string, std::pair<std::string, Where>> values;
+  std::set<std::string> of_condition;
   for (auto it = chain.rbegin(); it != chain.rend(); ++it) {
     const PinTypeBody& body = pin_types_.at(*it);
-    for (const auto& [key, value] : body.values) values[key] = {value, body.set_at.at(key)};
+    for (const auto& [key, value] : body.values) {
+      auto [base, named] = split_qualified(key);
+      if (!named.empty() && !conditions_.count(named))
+        throw InputError(body.set_at.at(key), key + " names no operating condition " + named);
+      if (named.empty()) {
+        values[key] = {value, body.set_at.at(key)};
+        of_condition.erase(key);
+      }
+    }
+    for (const auto& [key, value] : body.values) {
+      auto [base, named] = split_qualified(key);
+      if (!named.empty() && named == condition) {
+        values[base] = {value, body.set_at.at(key)};
+        of_condition.insert(base);
+      }
+    }
   }
   const Where& home = pin_types_.at(name).where;
   auto text = [&](const std::string& key) -> std::optional<std::pair<std::string, Where>> {
@@ -458,6 +583,7 @@ PinType Config::pin_type(const std::string& name) const {
   PinType type;
   type.name = name;
   type.where = home;
+  type.grid_condition = condition;
   if (auto high = text("logic_high_name")) type.logic_high_name = trim(high->first);
   if (auto low = text("logic_low_name")) type.logic_low_name = trim(low->first);
   if (type.logic_high_name.empty() || type.logic_low_name.empty())
@@ -498,6 +624,9 @@ PinType Config::pin_type(const std::string& name) const {
     std::string both = std::string("explicit_points_") + axis;
     if (text(both) && text(std::string("numsteps_") + axis))
       type.notes.push_back(both + " wins over numsteps_" + axis + ", as the reference document's rule gives");
+    for (const char* key : {"explicit_points_", "numsteps_", "smallest_", "largest_"})
+      if (of_condition.count(key + std::string(axis)))
+        type.notes.push_back(std::string(key) + axis + " of operating condition " + condition + " is taken");
   }
 
   // Driver mode, hyphenated names as synonyms
@@ -508,10 +637,26 @@ PinType Config::pin_type(const std::string& name) const {
     std::replace(type.driver_mode.begin(), type.driver_mode.end(), '-', '_');
     mode_at = mode->second;
   }
-  if (type.driver_mode == "emulated" || type.driver_mode == "active" || type.driver_mode == "active_waveform")
-    throw InputError(mode_at, "driver_mode " + type.driver_mode + " is not built yet; use pwl, custom or custom_perslew");
-  if (type.driver_mode != "pwl" && type.driver_mode != "custom" && type.driver_mode != "custom_perslew")
-    throw InputError(mode_at, "unknown driver_mode " + type.driver_mode);
+  if (type.driver_mode == "emulated")
+    throw InputError(mode_at, "driver_mode emulated (the CCS predriver) is not a mode of Cupring; use pwl, active, "
+                              "active_waveform, custom or custom_perslew");
+  static const std::set<std::string> kModes = {"pwl", "active", "active_waveform", "custom", "custom_perslew"};
+  if (!kModes.count(type.driver_mode)) throw InputError(mode_at, "unknown driver_mode " + type.driver_mode);
+
+  // Active driver
+  if (type.driver_mode == "active" || type.driver_mode == "active_waveform") {
+    auto cell = text("driver");
+    if (!cell) throw InputError(mode_at, "driver_mode " + type.driver_mode + " needs driver");
+    type.driver = trim(cell->first);
+    if (!drivers_.count(type.driver))
+      throw InputError(cell->second, "driver " + type.driver + " was not imported by import_driver");
+    for (const char* key : {"driver_rise_time", "driver_fall_time"}) {
+      if (!text(key)) throw InputError(mode_at, "driver_mode " + type.driver_mode + " needs " + key);
+      double value = number(key);
+      if (!(value > 0.0)) throw InputError(text(key)->second, std::string(key) + " must be positive");
+      (std::string(key) == "driver_rise_time" ? type.driver_rise_time : type.driver_fall_time) = value;
+    }
+  }
 
   // Custom edges
   auto list = [&](const std::string& key) {

@@ -37,7 +37,12 @@ public:
   // Reads a cell list, one cell name a line, # for comments.
   static std::vector<std::string> read_cell_list(const std::string& path);
 
-  PinType pin_type(const std::string& name) const;
+  // A pin type after inheritance. Its grids are those of `condition`, where a
+  // grid parameter written with that condition, as in
+  // `set explicit_points_load(ss) {...}`, wins over the plain one of the same
+  // pin type; "" takes the plain grids.
+  PinType pin_type(const std::string& name, const std::string& condition = "") const;
+  const DriverCell& driver(const std::string& name) const;
   const OperatingCondition& condition(const std::string& name) const;
   const Cell& cell(const std::string& name) const;
   const std::vector<std::string>& condition_names() const { return condition_order_; }
@@ -60,6 +65,7 @@ public:
   void set_opc_temperature(const Where& at, const std::vector<std::string>& args);
   void set_opc_kit_liberty(const Where& at, const std::vector<std::string>& args);
   void set_config_opt(const Where& at, const std::vector<std::string>& args);
+  void import_driver(const Where& at, const std::vector<std::string>& args);
   void begin_pin_type(const Where& at, const std::string& name, const std::string& parent);
   void set_pin_type_value(const Where& at, const std::string& key, const std::string& value);
   void end_pin_type();
@@ -78,6 +84,7 @@ private:
   std::map<std::string, PinTypeBody> pin_types_;
   std::string open_pin_type_;
   std::map<std::string, Cell> cells_;
+  std::map<std::string, DriverCell> drivers_;
   Cell* open_cell_ = nullptr;
   std::vector<std::string> active_pvts_;
   Where active_pvts_at_;

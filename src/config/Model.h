@@ -59,12 +59,29 @@ struct PinType {
   double prop_delay_level = 0.0;
   std::vector<double> slews;  // seconds
   std::vector<double> loads;  // farads
-  std::string driver_mode;    // pwl, custom or custom_perslew
+  std::string driver_mode;    // pwl, active, active_waveform, custom or custom_perslew
+  std::string driver;         // active modes: the driver cell of import_driver
+  double driver_rise_time = 0.0;  // active modes: slew of the ramp into the driver
+  double driver_fall_time = 0.0;
+  std::string grid_condition;     // operating condition the grids were taken for, "" for none
   std::vector<double> driver_pwl_rise;  // custom: normalised time and level pairs
   std::vector<double> driver_pwl_fall;
   std::map<double, std::vector<double>> perslew_rise;  // custom_perslew: pairs by slew
   std::map<double, std::vector<double>> perslew_fall;
   std::vector<std::string> notes;  // choices the configuration made, for the log
+  Where where;
+};
+
+// Driver cell of import_driver, for the active driver modes
+struct DriverCell {
+  std::string name;
+  std::string netlist;      // SPICE file holding its .subckt
+  std::string kit_library;  // library whose shipped Liberty gives its supply voltage
+  std::string input;
+  std::string output;
+  std::vector<std::string> supplies;
+  std::vector<std::string> grounds;
+  std::vector<std::string> ports;  // .subckt order
   Where where;
 };
 

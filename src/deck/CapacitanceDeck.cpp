@@ -48,7 +48,7 @@ Edges edges_of(const CapacitanceSetup& setup, const PinType& type) {
 RunRequest capacitance_request(const CapacitanceSetup& setup) {
   const Cell& cell = *setup.cell;
   const CapacitanceRequest& request = *setup.request;
-  PinType type = setup.config->pin_type(cell.port(request.pin)->pin_type);
+  PinType type = setup.config->pin_type(cell.port(request.pin)->pin_type, setup.condition->name);
   Swing swing = swing_of(setup, type);
   Edges edges = edges_of(setup, type);
   double middle = edges.windows.first.end;
@@ -87,7 +87,7 @@ RunRequest capacitance_request(const CapacitanceSetup& setup) {
 }
 
 PinCapacitance capacitance_result(const CapacitanceSetup& setup, const RunResult& run) {
-  PinType type = setup.config->pin_type(setup.cell->port(setup.request->pin)->pin_type);
+  PinType type = setup.config->pin_type(setup.cell->port(setup.request->pin)->pin_type, setup.condition->name);
   Swing swing = swing_of(setup, type);
   Edges edges = edges_of(setup, type);
   auto value = [&](const std::string& name) {

@@ -18,7 +18,12 @@ namespace cupring {
 
 namespace {
 
-// Rise and fall of the input at one slew, in seconds and swing fractions
+bool is_active(const PinType& type) {
+  return type.driver_mode == "active" || type.driver_mode == "active_waveform";
+}
+
+// Rise and fall of the input at one slew, in seconds and swing fractions;
+// for the active driver, only the span of each edge on the pin
 struct InputEdges {
   EdgeShape rise;
   EdgeShape fall;
@@ -31,6 +36,14 @@ InputEdges input_edges(const NldmSetup& setup, const PinType& input, double slew
   if (input.driver_mode == "pwl") {
     double ramp = pwl_ramp_time(slew, derate, low, high);
     return {{{0.0, ramp}, {0.0, 1.0}}, {{0.0, ramp}, {1.0, 0.0}}};
+  }
+  if (is_active(input)) {
+    if (!setup.driver) throw std::logic_error("pin type " + input.name + " has no sized driver");
+    const DriverSlew& sized = setup.driver->at(slew);
+    if (input.driver_mode == "active_waveform") return {sized.rise.recording, sized.fall.recording};
+    // The pin's edge spans twice its time from the driver's input ramp to
+    // 99 % of the swing, so the driver's tail settles in the window.
+    return {{{0.0, 2.0 * sized.rise.settle}, {0.0, 1.0}}, {{0.0, 2.0 * sized.fall.settle}, {1.0, 0.0}}};
   }
   auto list = [&](const std::vector<double>& custom, const std::map<double, std::vector<double>>& perslew) {
     if (input.driver_mode == "custom") return custom;
@@ -92,8 +105,8 @@ RunRequest nldm_request(const NldmSetup& setup, const std::vector<NldmPoint>& po
   const Cell& cell = *setup.cell;
   const Arc& arc = *setup.arc;
   const OperatingCondition& condition = *setup.condition;
-  PinType input = setup.config->pin_type(cell.port(arc.from)->pin_type);
-  PinType output = setup.config->pin_type(cell.port(arc.to)->pin_type);
+  PinType input = setup.config->pin_type(cell.port(arc.from)->pin_type, condition.name);
+  PinType output = setup.config->pin_type(cell.port(arc.to)->pin_type, condition.name);
   Levels in = levels_of(condition, input);
   Levels out = levels_of(condition, output);
   bool negative = arc.sense == "negative_unate";
@@ -109,8 +122,11 @@ RunRequest nldm_request(const NldmSetup& setup, const std::vector<NldmPoint>& po
   fields["input_low"] = format_number(in.low);
   fields["input_high"] = format_number(in.high);
   fields["input_swing"] = format_number(in.high - in.low);
-  bool pulse = input.driver_mode == "pwl";
+  bool active = input.driver_mode == "active";
+  bool pulse = input.driver_mode == "pwl" || active;
   fields["source_kind"] = pulse ? "pulse" : "pwl";
+  fields["input_low_level"] = format_number(in.at(input.logic_low_threshold));
+  fields["input_high_level"] = format_number(in.at(input.logic_high_threshold));
   fields["input_mid"] = format_number(in.at(input.prop_delay_level));
   fields["output_mid"] = format_number(out.at(output.prop_delay_level));
   fields["output_low"] = format_number(out.at(output.logic_low_threshold));
@@ -126,6 +142,23 @@ RunRequest nldm_request(const NldmSetup& setup, const std::vector<NldmPoint>& po
   fields["to_node"] = node_of(arc.to);
   data.lists["sources"] = fixture.sources;
 
+  // Active driver between the source and the pin
+  std::string from_node = node_of(arc.from);
+  data.lists["driver"] = {};
+  data.lists["driver_netlists"] = {};
+  fields["source_node"] = active ? "drv_in" : from_node;
+  fields["driver_node"] = active ? "drv_out" : from_node;
+  fields["pin_current"] = active ? "vsense#branch" : "vin#branch";
+  if (active) {
+    const DriverCell& driver = setup.config->driver(input.driver);
+    if (driver.netlist != cell.netlist_path) data.lists["driver_netlists"].push_back({{"path", driver.netlist}});
+    for (const std::string& line :
+         {"vdrv_high drv_high 0 " + format_number(in.high), "vdrv_low drv_low 0 " + format_number(in.low),
+          "xdrv " + setup.driver->instance_nodes("drv_in", "drv_out", "drv_high", "drv_low") + " " + driver.name,
+          "vsense " + from_node + " drv_out 0"})
+      data.lists["driver"].push_back({{"line", line}});
+  }
+
   // Points
   RunRequest request;
   request.name = cell.name + " " + arc.from + "->" + arc.to + " " + condition.name + " " + label;
@@ -136,24 +169,24 @@ RunRequest nldm_request(const NldmSetup& setup, const std::vector<NldmPoint>& po
     Window window = window_of(setup, input, points[i]);
     double stop = window.start + 2.0 * window.half;
     Fields entry;
-    entry["index"] = std::to_string(i);
     entry["slew"] = format_number(points[i].slew);
     entry["load"] = format_number(points[i].load);
+    entry["driver_cap"] = "0";
 
-    // Input source: a pulse for the straight ramp, else the scaled edges
-    if (pulse) {
-      sources.push_back({in.low, in.high, window.start, window.ramp, window.ramp, window.half - window.ramp,
-                         4.0 * window.half});
+    // Input source: a pulse for the straight ramp or into the active
+    // driver, else the scaled or recorded edges
+    std::vector<double> values;
+    if (pulse && !active) {
+      values = {in.low, in.high, window.start, window.ramp, window.ramp, window.half - window.ramp, 4.0 * window.half};
     } else {
       const InputEdges& edges = window.edges;
-      std::vector<double> values = {0.0, in.low};
+      values = {0.0, in.low};
       for (const auto* edge : {&edges.rise, &edges.fall}) {
         double from = edge == &edges.rise ? window.start : window.start + window.half;
         if (edge == &edges.fall) values.insert(values.end(), {from, in.high});
         for (size_t k = edge == &edges.rise ? 0 : 1; k < edge->times.size(); ++k)
           values.insert(values.end(), {from + edge->times[k], in.at(edge->levels[k])});
       }
-      sources.push_back(values);
     }
     entry["step"] = format_number(window.step);
     entry["stop"] = format_number(stop);
@@ -161,17 +194,41 @@ RunRequest nldm_request(const NldmSetup& setup, const std::vector<NldmPoint>& po
     entry["middle"] = format_number(window.start + window.half);
     entry["late_middle"] = format_number(late_reading(window.windows.first));
     entry["late_stop"] = format_number(late_reading(window.windows.second));
-    list.push_back(entry);
-    for (const char* name : {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "charge_middle",
-                             "charge_stop", "charge_late_middle", "charge_late_stop"})
-      request.measures.push_back(std::string(name) + "_" + std::to_string(i));
+
+    // An active driver's point runs once per edge, each with its capacitor
+    // and from a settled level: the fall's transient starts high.
+    struct Run {
+      std::string index;
+      double cap;
+      std::vector<double> values;
+    };
+    std::vector<Run> runs = {{std::to_string(i), 0.0, values}};
+    if (active) {
+      const DriverSlew& sized = setup.driver->at(points[i].slew);
+      DriverWindow driven = setup.driver->window(points[i].slew);
+      runs = {{"r" + std::to_string(i), sized.rise.cap,
+               {in.low, in.high, window.start, driven.rise_ramp, driven.fall_ramp, window.half - driven.rise_ramp,
+                4.0 * window.half}},
+              {"f" + std::to_string(i), sized.fall.cap,
+               {in.high, in.low, window.start, driven.fall_ramp, driven.rise_ramp, window.half - driven.fall_ramp,
+                4.0 * window.half}}};
+    }
+    for (const auto& [index, cap, run_values] : runs) {
+      entry["index"] = index;
+      entry["driver_cap"] = format_number(cap);
+      list.push_back(entry);
+      sources.push_back(run_values);
+      for (const char* name : {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "input_rise",
+                               "input_fall", "charge_middle", "charge_stop", "charge_late_middle", "charge_late_stop"})
+        request.measures.push_back(std::string(name) + "_" + index);
+    }
   }
 
   // A pwl source keeps one length through every alter, so shorter lists
   // hold their last level at points after their last edge.
   size_t longest = 0;
   for (const auto& values : sources) longest = std::max(longest, values.size());
-  for (size_t i = 0; i < points.size(); ++i) {
+  for (size_t i = 0; i < list.size(); ++i) {
     std::vector<double>& values = sources[i];
     double time = values[values.size() - 2];
     double level = values.back();
@@ -196,10 +253,12 @@ std::vector<NldmPointResult> nldm_results(const NldmSetup& setup,
                                           const std::vector<NldmPoint>& points,
                                           const RunResult& run, bool with_charge) {
   const Cell& cell = *setup.cell;
-  PinType input = setup.config->pin_type(cell.port(setup.arc->from)->pin_type);
+  PinType input = setup.config->pin_type(cell.port(setup.arc->from)->pin_type, setup.condition->name);
   Levels in = levels_of(*setup.condition, input);
   double swing = in.high - in.low;
   double derate = setup.header->slew_derate_from_library;
+  bool active = input.driver_mode == "active";
+  bool negative = setup.arc->sense == "negative_unate";
 
   auto measure = [&](const std::string& name) {
     auto found = run.values.find(name);
@@ -211,17 +270,28 @@ std::vector<NldmPointResult> nldm_results(const NldmSetup& setup,
 
   std::vector<NldmPointResult> results;
   for (size_t i = 0; i < points.size(); ++i) {
-    std::string suffix = "_" + std::to_string(i);
-    auto value = [&](const std::string& name) { return measure(name + suffix); };
+    // The input's rise and fall, each from its own transient under an active driver
+    std::string rise = "_" + std::string(active ? "r" : "") + std::to_string(i);
+    std::string fall = "_" + std::string(active ? "f" : "") + std::to_string(i);
     std::string where = "run " + run.folder + " point " + std::to_string(i);
     NldmPointResult result;
-    result.cell_rise = value("cell_rise");
-    result.cell_fall = value("cell_fall");
-    result.rise_transition = value("rise_transition") / derate;
-    result.fall_transition = value("fall_transition") / derate;
+    result.cell_rise = measure("cell_rise" + (negative ? fall : rise));
+    result.cell_fall = measure("cell_fall" + (negative ? rise : fall));
+    result.rise_transition = measure("rise_transition" + (negative ? fall : rise)) / derate;
+    result.fall_transition = measure("fall_transition" + (negative ? rise : fall)) / derate;
+    result.input_rise = measure("input_rise" + rise) / derate;
+    result.input_fall = measure("input_fall" + fall) / derate;
 
     if (!(result.rise_transition > 0) || !(result.fall_transition > 0))
       throw RunError(where + ": transition not positive");
+    if (!active) {
+      try {
+        check_replay_slew(result.input_rise, points[i].slew, where + ": input rise");
+        check_replay_slew(result.input_fall, points[i].slew, where + ": input fall");
+      } catch (const std::runtime_error& error) {
+        throw RunError(error.what());
+      }
+    }
     if (!with_charge) {
       results.push_back(result);
       continue;
@@ -229,15 +299,19 @@ std::vector<NldmPointResult> nldm_results(const NldmSetup& setup,
 
     // Input charge of each edge
     Window window = window_of(setup, input, points[i]);
-    PulseCharges charges =
-        pulse_charges(window.windows,
-                      {value("charge_late_middle"), value("charge_middle"), value("charge_late_stop"),
-                       value("charge_stop"), steady_low, steady_high},
-                      where, "rise", "fall");
+    auto charges = [&](const std::string& suffix, bool starts_high) {
+      return pulse_charges(window.windows,
+                           {measure("charge_late_middle" + suffix), measure("charge_middle" + suffix),
+                            measure("charge_late_stop" + suffix), measure("charge_stop" + suffix),
+                            starts_high ? steady_high : steady_low, starts_high ? steady_low : steady_high},
+                           where, starts_high ? "fall" : "rise", starts_high ? "rise" : "fall");
+    };
+    PulseCharges of_rise = charges(rise, false);
 
-    // Charge delivered by the source is minus its branch charge.
-    result.capacitance_rise = -charges.first / swing;
-    result.capacitance_fall = charges.second / swing;
+    // Charge delivered into the pin is minus the branch charge; an active
+    // driver's fall is the first edge of its own transient.
+    result.capacitance_rise = -of_rise.first / swing;
+    result.capacitance_fall = (active ? charges(fall, true).first : of_rise.second) / swing;
     if (!(result.capacitance_rise > 0) || !(result.capacitance_fall > 0))
       throw RunError(where + ": input charge has the wrong sign");
     results.push_back(result);

@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "config/Config.h"
+#include "deck/DriverDeck.h"
 #include "spice/Runner.h"
 
 namespace cupring {
@@ -18,6 +19,7 @@ struct NldmSetup {
   const Arc* arc = nullptr;
   const KitHeader* header = nullptr;
   std::string template_path;
+  DriverPlan* driver = nullptr;  // active modes: the sized driver of the input, covering every slew asked
 };
 
 struct NldmPoint {
@@ -32,15 +34,21 @@ struct NldmPointResult {
   double fall_transition = 0.0;
   double capacitance_rise = 0.0;  // input charge over swing
   double capacitance_fall = 0.0;
+  double input_rise = 0.0;  // slews measured on the input pin, derated
+  double input_fall = 0.0;
 };
 
-// One deck for all points, in one ngspice process.
+// One deck for all points, in one ngspice process. An active driver's point
+// runs twice, with the capacitor of its rise and then of its fall, as the
+// entries rN and fN.
 RunRequest nldm_request(const NldmSetup& setup, const std::vector<NldmPoint>& points,
                         const std::string& label);
 
 // Delays, slews and input capacitances of each point, from the run's
 // measures. Without `with_charge` the capacitances are not taken and stay 0,
-// for a caller that reads timing only.
+// for a caller that reads timing only. Where the input is an ideal source
+// (every mode but active) its measured slews must lie within kReplayShare
+// of the point's slew; an active driver's are reported as measured.
 std::vector<NldmPointResult> nldm_results(const NldmSetup& setup,
                                           const std::vector<NldmPoint>& points,
                                           const RunResult& run, bool with_charge = true);

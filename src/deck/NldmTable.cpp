@@ -461,12 +461,20 @@ RefineResult characterise_arc(const NldmSetup& setup, Runner& runner, const Refi
                               const Judge& judge, std::ostream& log, const KnownPoints& known) {
   const Cell& cell = *setup.cell;
   const Arc& arc = *setup.arc;
-  std::vector<double> slews = setup.config->pin_type(cell.port(arc.from)->pin_type).slews;
-  std::vector<double> loads = setup.config->pin_type(cell.port(arc.to)->pin_type).loads;
+  const std::string& corner = setup.condition->name;
+  std::vector<double> slews = setup.config->pin_type(cell.port(arc.from)->pin_type, corner).slews;
+  std::vector<double> loads = setup.config->pin_type(cell.port(arc.to)->pin_type, corner).loads;
   if (slews.size() < 2) throw InputError(arc.where, "pin " + arc.from + " needs at least two slews");
   if (loads.size() < 2) throw InputError(arc.where, "pin " + arc.to + " needs at least two loads");
 
   Simulate simulate = [&](const std::vector<PointSet>& sets) {
+    // An active driver is sized at every slew a round adds
+    if (setup.driver) {
+      std::vector<double> asked;
+      for (const auto& set : sets)
+        for (const auto& point : set.points) asked.push_back(point.slew);
+      setup.driver->cover(asked, runner, log);
+    }
     Dealt dealt = deal_sets(sets, size_t(runner.jobs()));
     std::vector<RunRequest> requests;
     for (const auto& deck : dealt.decks) requests.push_back(nldm_request(setup, deck.points, deck.label));

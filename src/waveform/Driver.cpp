@@ -3,7 +3,9 @@
 // ============================================================
 #include "waveform/Driver.h"
 
+#include <algorithm>
 #include <cmath>
+#include <iomanip>
 #include <sstream>
 #include <stdexcept>
 
@@ -81,6 +83,98 @@ const std::vector<double>* perslew_list(const std::map<double, std::vector<doubl
   for (const auto& [listed, pairs] : lists)
     if (std::fabs(listed - slew) <= 1e-9 * slew) return &pairs;
   return nullptr;
+}
+
+// Active driver
+// ============================================================
+namespace {
+
+std::string ps(double seconds) {
+  std::ostringstream text;
+  text << std::setprecision(6) << seconds * 1e12 << " ps";
+  return text.str();
+}
+
+}  // namespace
+
+void check_floor(const std::vector<double>& slews, double floor_rise, double floor_fall, const std::string& what) {
+  if (!(floor_rise > 0) || !(floor_fall > 0)) throw std::runtime_error(what + ": the driver's floor is not positive");
+  for (size_t i = 0; i < slews.size(); ++i) {
+    for (bool rising : {true, false}) {
+      double floor = rising ? floor_rise : floor_fall;
+      if (slews[i] < floor)
+        throw std::runtime_error(what + ": slew point " + std::to_string(i + 1) + " (" + ps(slews[i]) +
+                                 ") lies below the driver's " + (rising ? "rise" : "fall") + " floor of " +
+                                 ps(floor) + " with the pin attached");
+    }
+  }
+}
+
+void check_driver_swing(double swing, double driver_volts, const std::string& what) {
+  if (!(driver_volts > 0)) throw std::runtime_error(what + ": the driver's supply is not positive");
+  if (std::fabs(swing - driver_volts) > 1e-6 * driver_volts) {
+    std::ostringstream text;
+    text << what << ": the pin swings " << swing << " V but the driver's supply is " << driver_volts
+         << " V, so an active mode cannot drive it";
+    throw std::runtime_error(text.str());
+  }
+}
+
+double next_cap(std::vector<SlewTrial> trials, double target) {
+  std::sort(trials.begin(), trials.end(), [](const SlewTrial& a, const SlewTrial& b) { return a.cap < b.cap; });
+  trials.erase(std::unique(trials.begin(), trials.end(),
+                           [](const SlewTrial& a, const SlewTrial& b) { return a.cap == b.cap; }),
+               trials.end());
+  if (trials.size() < 2 || trials.front().cap == trials.back().cap)
+    throw std::runtime_error("sizing needs two trials of different capacitors");
+  for (size_t i = 1; i < trials.size(); ++i)
+    if (!(trials[i].slew > trials[i - 1].slew) && trials[i].cap > trials[i - 1].cap)
+      throw std::runtime_error("the slew does not grow with the driver's capacitor");
+  if (target < trials.front().slew) throw std::runtime_error("target slew " + ps(target) + " lies below every trial");
+
+  // Tightest bracket
+  for (size_t i = 1; i < trials.size(); ++i) {
+    const SlewTrial& low = trials[i - 1];
+    const SlewTrial& high = trials[i];
+    if (target >= low.slew && target <= high.slew)
+      return low.cap + (target - low.slew) * (high.cap - low.cap) / (high.slew - low.slew);
+  }
+
+  // Above every trial
+  const SlewTrial& low = trials[trials.size() - 2];
+  const SlewTrial& high = trials.back();
+  double cap = high.cap + (target - high.slew) * (high.cap - low.cap) / (high.slew - low.slew);
+  return std::min(cap, 10.0 * high.cap);
+}
+
+const SlewTrial* sized_trial(const std::vector<SlewTrial>& trials, double target) {
+  const SlewTrial* best = nullptr;
+  for (const auto& trial : trials)
+    if (!best || std::fabs(trial.slew - target) < std::fabs(best->slew - target)) best = &trial;
+  if (best && std::fabs(best->slew - target) <= kSizingShare * target) return best;
+  return nullptr;
+}
+
+void check_recording_ends(const std::vector<double>& values, double low, double high, bool rising,
+                          const std::string& what) {
+  if (values.size() < 2 || !(high > low)) throw std::runtime_error(what + ": no recorded edge");
+  double first = (values.front() - low) / (high - low);
+  double last = (values.back() - low) / (high - low);
+  double start = rising ? 0.0 : 1.0;
+  if (!(std::fabs(first - start) <= kRecordingEnds) || !(std::fabs(last - (1.0 - start)) <= kRecordingEnds))
+    throw std::runtime_error(what + ": the edge does not start and settle within its window");
+}
+
+void check_replay_slew(double measured, double requested, const std::string& what) {
+  if (!(requested > 0) || !std::isfinite(measured)) throw std::runtime_error(what + ": no slew to compare");
+  double share = measured / requested - 1.0;
+  if (std::fabs(share) > kReplayShare) {
+    std::ostringstream text;
+    text << what << ": slew " << ps(measured) << " against the requested " << ps(requested) << " (" << std::showpos
+         << std::setprecision(3) << share * 100.0 << " %), beyond the " << std::noshowpos << kReplayShare * 100.0
+         << " % allowed";
+    throw std::runtime_error(text.str());
+  }
 }
 
 }  // namespace cupring

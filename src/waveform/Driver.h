@@ -38,4 +38,47 @@ std::map<double, std::vector<double>> perslew_lists(const std::vector<std::strin
 // The list of `slew` within a part in 1e9, or nullptr
 const std::vector<double>* perslew_list(const std::map<double, std::vector<double>>& lists, double slew);
 
+// Active driver limits
+constexpr double kSizingShare = 0.005;  // a sized driver's slew within this share of the request
+constexpr double kReplayShare = 0.02;   // a recorded edge's slew within this share of the request
+constexpr int kSizingRounds = 8;        // sizing decks before a slew is given up
+constexpr double kRecordingEnds = 0.01; // a recording's ends within this share of the swing of its levels
+
+// A slew point below the driver's floor on either edge is an error naming the
+// point, the edge and the floor; a point on the floor is sized with no
+// capacitor. Throws std::runtime_error prefixed by `what`.
+void check_floor(const std::vector<double>& slews, double floor_rise, double floor_fall, const std::string& what);
+
+// The active modes drive only a pin whose swing is the driver's supply,
+// within a part in 1e6. Throws std::runtime_error prefixed by `what`.
+void check_driver_swing(double swing, double driver_volts, const std::string& what);
+
+// One sizing trial of one edge: the capacitor and the slew it gave
+struct SlewTrial {
+  double cap = 0.0;   // farads
+  double slew = 0.0;  // seconds
+};
+
+// Capacitor for the next trial towards `target`: inside the tightest
+// bracket of the trials by the line through its ends, above every trial by
+// the line through the two largest capacitors (at most ten times the
+// largest). Needs two trials of different capacitors; throws
+// std::runtime_error for a target below every trial or a slew that does
+// not grow with the capacitor.
+double next_cap(std::vector<SlewTrial> trials, double target);
+
+// The trial whose slew is nearest the target, when within kSizingShare of
+// it, else nullptr.
+const SlewTrial* sized_trial(const std::vector<SlewTrial>& trials, double target);
+
+// A recording must start and end within kRecordingEnds of the swing of its
+// edge's levels. Throws std::runtime_error naming `what`.
+void check_recording_ends(const std::vector<double>& values, double low, double high, bool rising,
+                          const std::string& what);
+
+// A recorded or replayed edge's slew must lie within kReplayShare of the
+// request. Throws std::runtime_error naming `what`, both slews and the
+// difference.
+void check_replay_slew(double measured, double requested, const std::string& what);
+
 }  // namespace cupring

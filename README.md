@@ -8,11 +8,12 @@ tables before they are written (doc/pad_at_tt.rst). It is one C++17 program, `cu
 Tcl 8.6 interpreter that runs flow scripts from flows/. The configuration
 (config/configure.tcl and one CELL.inst a cell) follows the scheme of
 "SiliconSmart Basics: Understanding the Basic Files and Commands (Part 1)",
-sections "Global Settings" and "Pin type definitions": `set_config_opt` sets
-active_pvts, run_list_maxsize and simulator_cmd, `define_parameters` is a
-synonym of `pintype`, and a pin type's driver_mode is pwl, custom or
-custom_perslew (hyphenated names are accepted; the active modes are not built
-yet and stand on signoff/pending).
+sections "Global Settings" and "Pin type definitions": `set_config_opt` and
+`define_parameters default` set active_pvts, run_list_maxsize and
+simulator_cmd, `import_driver` names the hd buffer of the active driver modes,
+a grid parameter may name an operating condition (`explicit_points_load(ss)`),
+and a pin type's driver_mode is pwl, active, active_waveform, custom or
+custom_perslew, hyphenated names accepted (doc/driver_modes.rst).
 
 ## 1 Set-up and use
 
@@ -38,7 +39,10 @@ extraction; `cupring flows/study.tcl plain|extracted|annotated` compares the
 sample grids of a netlist with the kit, `cupring flows/study_compare.tcl
 NETLIST REFERENCE` gives the worst difference of two such runs, and
 `cupring flows/study_subnet.tcl plain|annotated|extracted` runs the output path
-alone, a segment-gate ramp and one pad's loop edges.
+alone, a segment-gate ramp and one pad's loop edges. The driver-mode study
+(doc/driver_modes.rst) runs `cupring flows/study.tcl custom|active|active_waveform`
+against the plain run, and `cupring flows/driver_floor.tcl CELL INST` prints the
+floor of each active driver.
 
 ## 2 Tools the project needs
 
