@@ -100,11 +100,11 @@ fiftieth of its slew (at most 20 ps).
 The NLDM deck of an active pin places the driver between the source and the pin,
 with its capacitor ``cdrv`` on the driver's output and a 0 V source ``vsense``
 into the pin, whose current gives the pin's charge. Each point runs twice, with
-the rise capacitor (measures such as ``cell_rise_rN``) and, from a high start, with the fall
-capacitor (``cell_fall_fN``). The rise-input figures come from the first edge of the first
-transient and the fall-input figures from the first edge of the second. The pin's slew is measured and reported, not checked, because the
-driver was sized with the first load and the pin's Miller charge moves with the
-load.
+the rise capacitor (measures such as ``cell_rise_rN``) and, from a high start, with
+the fall capacitor (``cell_fall_fN``). The rise-input figures come from the first
+edge of the first transient and the fall-input figures from the first edge of the
+second. The pin's slew is measured and reported, not checked, because the driver
+was sized with the first load and the pin's Miller charge moves with the load.
 
 Under active_waveform each sized edge is run once more in a recording deck that
 samples the pin at 200 evenly spaced times. The span runs from a quarter of the
@@ -197,4 +197,98 @@ of the largest slew. It is caught by the recording's 2 % check in
 6 Mode study
 ============
 
-The study is given in section 6 once its runs are made.
+OUT to PAD was run on the plain netlist's sample grid with OUT driven in each mode
+(``cupring flows/study.tcl plain|custom|active|active_waveform``, with the study
+descriptions in config/study/), and every own entry was compared with the pwl run
+by ``cupring flows/study_modes.tcl custom active active_waveform``, on the tree of
+commit 44264d4. The hd buffer sky130_fd_sc_hd__buf_4, fed by a 10 ps ramp, has a
+floor of 36.98 ps rising and 30.35 ps falling on OUT with the pad attached (and
+23.51 ps and 22.77 ps on the inverter's A, by ``cupring flows/driver_floor.tcl``).
+The sample grid's first slew, 0.01 ns, lies below the OUT floor, and the active run
+with it stops with ``slew point 1 (10 ps) lies below the driver's rise floor of
+36.981 ps with the pin attached``, so the active columns hold the sample grid's
+0.76 ns and 1.5 ns. The driver's capacitors, sized on the first PAD load, are listed
+below with the slews they gave.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - slew
+     - rise capacitor
+     - rise slew
+     - fall capacitor
+     - fall slew
+   * - 0.76 ns
+     - 273.2 fF
+     - 0.7566 ns
+     - 701.2 fF
+     - 0.7597 ns
+   * - 1.5 ns
+     - 556.8 fF
+     - 1.500 ns
+     - 1402 fF
+     - 1.500 ns
+
+Across the three loads OUT's slew under the active driver moved by at most 0.02 %
+(measures ``input_rise_rN`` and ``input_fall_fN`` of the active 2 x 3 deck, run
+2c007eb44ab4), so the pad's OUT barely loads the buffer. The differences from
+the pwl run at the middle load of 3.46242 pF are listed below, in percent of the
+pwl value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 11 11 11 11 11 12 11
+
+   * - figure
+     - custom 0.01 ns
+     - custom 0.76 ns
+     - custom 1.5 ns
+     - active 0.76 ns
+     - active 1.5 ns
+     - active_waveform 0.76 ns
+     - active_waveform 1.5 ns
+   * - cell_rise
+     - +0.03
+     - -0.46
+     - -0.48
+     - +0.01
+     - -0.03
+     - -0.04
+     - -0.07
+   * - cell_fall
+     - +0.07
+     - +1.43
+     - +2.05
+     - +0.71
+     - +0.60
+     - +0.22
+     - +0.16
+   * - rise_transition
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - fall_transition
+     - 0.00
+     - -0.02
+     - -0.06
+     - -0.19
+     - -0.17
+     - -0.02
+     - -0.10
+
+Over all entries the largest differences are, for custom, -0.56 % on cell_rise and
++2.33 % on cell_fall (1.5 ns, 1.12721 pF), for active +0.72 % on cell_fall (0.76 ns,
+1.12721 pF) and +0.45 % on fall_transition (1.5 ns, 1.12721 pF), and for
+active_waveform +0.28 % on cell_fall (0.76 ns, 1.12721 pF) and -0.10 % on
+fall_transition. The pad's output edges hardly follow the input's shape. Around its
+50 % point the custom rise is steeper than a straight ramp of the same slew (0.69
+against 0.6 of the swing per slew), and below 40 % the custom fall is slower, which
+fits OUT reaching the input stage's switching level earlier on a rise and later on a
+fall. The buffer's edges are rounded at both ends and move cell_fall by about
++0.6 %. The replay of the recorded edge leaves out the buffer's own response to the
+pin, and its cell_fall lies 0.4 to 0.5 % below that of the live buffer.
