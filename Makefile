@@ -14,9 +14,10 @@ build: deps
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=RelWithDebInfo
 	cmake --build $(BUILD) -j $(JOBS)
 
-# Main job: characterise the CI sample and write its Liberty
+# Main job: characterise the CI sample, write its Liberty and its CSM table files
 lib: build
 	$(BUILD)/cupring flows/characterise.tcl $(CORNER) config/cells.ci
+	$(BUILD)/cupring flows/characterise_csm.tcl $(CORNER) config/cells.ci
 
 # Unit tests, then the written Liberty through OpenSTA and Yosys
 test: lib

@@ -180,3 +180,31 @@ transistor-level ring and two of the planted faults. Those parts are not built, 
 their lines are not measured, and they cannot fit beside the sample as it runs now.
 The pad's tied-pin deck and its first grids could share the two jobs better, and
 the pad's sample grids could move to ``make full`` once its arcs are written.
+
+7 CSM decks
+===========
+
+The CSM decks of the CI sample run in ``make lib`` after the NLDM flow. Their wall
+times, from a run of ``cupring flows/characterise_csm.tcl tt`` on the working tree
+after commit 44264d4 with an empty cache for these decks, are listed below
+(doc/csm.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 14 36
+
+   * - deck
+     - wall time
+     - content
+   * - sky130_fd_sc_hd__inv_2 A to Y, DC
+     - 5.5 s
+     - 25 x 25, up and down
+   * - sky130_fd_sc_hd__inv_2 A to Y, ramp of A
+     - 6.6 s
+     - 25 ramps in one transient
+   * - sky130_fd_sc_hd__inv_2 A to Y, ramp of Y
+     - 6.5 s
+     - 25 ramps in one transient
+
+The plan's CSM line (12 minutes for three corners on two jobs) rests on the pad's
+decks, which are not built, so it is neither confirmed nor replaced yet.

@@ -4,10 +4,13 @@
 #pragma once
 
 #include <cmath>
+#include <filesystem>
+#include <string>
 #include <vector>
 
 #include "config/Model.h"
 #include "netlist/SpiceReader.h"
+#include "spice/Runner.h"
 #include "util/Text.h"
 
 namespace cupring {
@@ -39,6 +42,27 @@ inline KitHeader sky130_like_kit() {
   kit.nom_temperature = 25.0;
   kit.nom_voltage = 1.8;
   return kit;
+}
+
+// ============================================================
+// Made-up decks
+// ============================================================
+
+// Operating condition of the made-up cells: an empty model library at 25 C
+inline OperatingCondition made_up_condition() {
+  OperatingCondition condition;
+  condition.name = "tt";
+  condition.lib_path = std::string(CUPRING_ROOT) + "/tests/cases/nldm/models.lib";
+  condition.lib_section = "tt";
+  condition.temperature = 25;
+  return condition;
+}
+
+// Runner on an emptied folder of its own under build/test-runs
+inline Runner fresh_runner(const std::string& folder) {
+  std::filesystem::path runs = std::filesystem::path(CUPRING_ROOT) / "build" / "test-runs" / folder;
+  std::filesystem::remove_all(runs);
+  return Runner(runs.string());
 }
 
 // ============================================================

@@ -73,12 +73,6 @@ struct Case {
   Case& operator=(const Case&) = delete;
 };
 
-// Runner on a fresh folder of its own
-Runner fresh_runner(const std::string& folder) {
-  fs::path runs = fs::path(CUPRING_ROOT) / "build" / "test-runs" / folder;
-  fs::remove_all(runs);
-  return Runner(runs.string());
-}
 
 double recorded_slew(const EdgeShape& edge, bool rising) {
   return measured_slew(edge.times, edge.levels, 0.0, 1.0, 0.2, 0.8, 1.0, rising);

@@ -296,7 +296,8 @@ void Config::register_commands(Tcl_Interp* interp) {
   for (const char* name : {"set_netlist", "set_kit_library", "set_lef", "set_drive_resistance", "set_timing_window",
                            "add_pin", "add_supply", "add_ground", "add_tie", "add_open",
                            "add_function", "add_three_state", "add_arc", "add_capacitance",
-                           "add_tie_capacitances", "prepare_netlist"})
+                           "add_tie_capacitances", "prepare_netlist", "add_csm_arc", "add_csm_node",
+                           "add_csm_stage"})
     Tcl_CreateObjCommand(interp, name, cell_tcl_command, glue, nullptr);
 }
 
@@ -896,7 +897,64 @@ void Config::cell_command(const Where& at, const std::string& command, std::vect
     if (arc.sense != "negative_unate" && arc.sense != "positive_unate")
       throw InputError(at, "sense must be negative_unate or positive_unate");
     cell.arcs.push_back(arc);
+  } else if (command == "add_csm_arc" || command == "add_csm_node" || command == "add_csm_stage") {
+    csm_command(at, cell, command, args);
   }
+}
+
+// CSM description of an arc
+// ============================================================
+void Config::csm_command(const Where& at, Cell& cell, const std::string& command,
+                         const std::vector<std::string>& args) {
+  std::map<std::string, std::string> options;
+  for (size_t i = 0; i + 1 < args.size(); i += 2) options[args[i]] = args[i + 1];
+  auto usage = [&]() -> InputError {
+    if (command == "add_csm_arc") return InputError(at, "usage: add_csm_arc -from PIN -to PIN -points N");
+    if (command == "add_csm_node") return InputError(at, "usage: add_csm_node -from PIN -to PIN -name NODE -spice NODE");
+    return InputError(at, "usage: add_csm_stage -from PIN -to PIN -node NODE -fan_in {NODE ...}");
+  };
+  std::set<std::string> allowed = {"-from", "-to"};
+  if (command == "add_csm_arc") allowed.insert("-points");
+  if (command == "add_csm_node") allowed.insert({"-name", "-spice"});
+  if (command == "add_csm_stage") allowed.insert({"-node", "-fan_in"});
+  if (args.size() % 2 || options.size() * 2 != args.size() || options.size() != allowed.size()) throw usage();
+  for (const auto& [key, value] : options)
+    if (!allowed.count(key)) throw usage();
+
+  Arc* arc = nullptr;
+  for (auto& candidate : cell.arcs)
+    if (candidate.from == options["-from"] && candidate.to == options["-to"]) arc = &candidate;
+  if (!arc) throw InputError(at, "no arc from " + options["-from"] + " to " + options["-to"] + " for its CSM");
+
+  if (command == "add_csm_arc") {
+    double points = parse_number(at, options["-points"], "-points");
+    if (!(points >= 21) || points != std::floor(points) || points > 201)
+      throw InputError(at, "a CSM table needs a whole number of 21 to 201 points per axis");
+    arc->csm_points = static_cast<int>(points);
+    return;
+  }
+  if (!arc->csm_points) throw InputError(at, "add_csm_arc must come before the arc's nodes and stages");
+  auto known = [&](const std::string& node) {
+    if (node == "in" || node == "out") return true;
+    for (const auto& spec : arc->csm_nodes)
+      if (spec.name == node) return true;
+    return false;
+  };
+  if (command == "add_csm_node") {
+    const std::string& name = options["-name"];
+    if (name.empty() || known(name)) throw InputError(at, "CSM node " + name + " is named twice or reserved");
+    arc->csm_nodes.push_back({name, options["-spice"], at});
+    return;
+  }
+  CsmStageSpec stage{options["-node"], split_words(options["-fan_in"]), at};
+  if (stage.node == "in" || !known(stage.node))
+    throw InputError(at, "a CSM stage drives out or an internal node, not " + stage.node);
+  if (stage.fan_in.empty() || stage.fan_in.size() > 2)
+    throw InputError(at, "a CSM stage has one or two fan-in nodes");
+  for (const auto& node : stage.fan_in)
+    if (!known(node) || node == stage.node)
+      throw InputError(at, "fan-in " + node + " is neither in, out nor another internal node");
+  arc->csm_stages.push_back(stage);
 }
 
 std::vector<PinTie> Config::parse_ties(const Where& at, const std::string& text) const {

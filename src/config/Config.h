@@ -76,6 +76,7 @@ private:
   void finish_cell(Cell& cell) const;
   void check_rail(const Where& at, const std::string& rail) const;
   void prepare_cell_netlist(const Where& at, Cell& cell, const std::vector<std::string>& args);
+  void csm_command(const Where& at, Cell& cell, const std::string& command, const std::vector<std::string>& args);
   void resolve_into(const std::string& name, PinType& out,
                     std::vector<std::string>& chain) const;
 

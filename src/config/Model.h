@@ -144,6 +144,21 @@ struct PinTie {
   std::string rail;
 };
 
+// CSM of an arc: its internal nodes, each at a SPICE node of the cell,
+// and its stages, each driving out or an internal node from at most two
+// fan-in nodes (in, out or internal)
+struct CsmNodeSpec {
+  std::string name;
+  std::string spice;
+  Where where;
+};
+
+struct CsmStageSpec {
+  std::string node;
+  std::vector<std::string> fan_in;
+  Where where;
+};
+
 struct Arc {
   std::string from;
   std::string to;
@@ -152,6 +167,9 @@ struct Arc {
   std::vector<std::string> when_pins;  // held or tied pins whose levels make the `when`; empty: the held ones
   std::string kit_when;  // `when` of the kit's group to compare with, empty for none
   Where where;
+  int csm_points = 0;    // grid points per axis of its CSM tables, 0 for no CSM
+  std::vector<CsmNodeSpec> csm_nodes;
+  std::vector<CsmStageSpec> csm_stages;
 };
 
 // Input capacitance measured on its own deck

@@ -41,16 +41,19 @@ std::string capture(const std::string& command) {
 pid_t launch(const std::string& ngspice, const std::string& folder, const std::string& working_folder) {
   std::string deck = fs::absolute(folder + "/deck.sp").string();
   std::string listing = fs::absolute(folder + "/out.txt").string();
+  std::string notes = fs::absolute(folder + "/err.txt").string();
   pid_t pid = fork();
   if (pid < 0) throw RunError("fork failed");
   if (pid == 0) {
+    // Notes go apart from the listing, so they never split a printed line
     if (!working_folder.empty() && chdir(working_folder.c_str()) != 0) _exit(126);
     int out = open(listing.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-    if (out < 0) _exit(126);
+    int err = open(notes.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+    if (out < 0 || err < 0) _exit(126);
     int in = open("/dev/null", O_RDONLY);
     dup2(in, 0);
     dup2(out, 1);
-    dup2(out, 2);
+    dup2(err, 2);
     execlp(ngspice.c_str(), ngspice.c_str(), "-b", deck.c_str(), static_cast<char*>(nullptr));
     _exit(127);
   }
@@ -156,6 +159,7 @@ std::vector<RunResult> Runner::run_all(const std::vector<RunRequest>& requests) 
     std::string temporary = result.folder + ".part";
     std::string listing = read_file(temporary + "/out.txt");
     std::string error = first_error_line(listing);
+    if (error.empty()) error = first_error_line(read_file(temporary + "/err.txt"));
     bool exited = WIFEXITED(status) && WEXITSTATUS(status) == 0;
     auto values = parse_measures(listing);
     std::string missing;

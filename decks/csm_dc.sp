@@ -1,0 +1,45 @@
+* CSM DC table {{title}} at {{corner}}
+* ============================================================
+* csm_dc.sp  Nested DC sweeps of forced nodes, up and down
+* ============================================================
+* Two axes are swept by one dc statement and a third by alter, so the
+* netlist is parsed once. Each sweep runs upward and then downward from
+* the solution it reached, and prints the branch current of every read
+* source, which is the current the circuit drives into that node.
+.lib '{{model_lib}}' {{model_section}}
+{{#includes}}
+.include '{{path}}'
+{{/includes}}
+.temp {{temperature}}
+
+* Rails, mode pins and held inputs
+{{#sources}}
+{{line}}
+{{/sources}}
+
+* Circuit
+{{#instances}}
+{{line}}
+{{/instances}}
+
+* Forced nodes
+{{#forced}}
+{{line}}
+{{/forced}}
+
+.control
+set num_threads=1
+set nobreak
+set numdgt=10
+set width=1000
+{{#loops}}
+* {{label}}
+{{alter}}
+dc {{up}}
+print {{currents}}
+dc {{down}}
+print {{currents}}
+{{/loops}}
+quit
+.endc
+.end

@@ -1,0 +1,159 @@
+===========================
+Current-source models (CSM)
+===========================
+
+1 Design
+========
+
+A model is a network of stages between an arc's input (``in``) and its output
+(``out``). Every stage drives one node, the output or an internal node, with a
+current read from a table over that node's own voltage and at most two fan-in
+voltages, and it holds terminal charges on the nodes it couples to. The current of
+a node is the sum over the stages that drive it, and every capacitive current is the
+time derivative of a stored charge. The data model is src/csm/Model.h. Tables hold
+one to three axes and are looked up multilinearly, with the edge value held outside
+the grid (``CsmTable::at``).
+
+The stages of an arc are described in its CELL.inst by the commands below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - command
+     - meaning
+   * - ``add_csm_arc -from A -to Y -points N``
+     - the arc has a CSM whose tables take N points per axis (21 to 201)
+   * - ``add_csm_node -from A -to Y -name x -spice NODE``
+     - an internal node of the model at a SPICE node of the cell
+   * - ``add_csm_stage -from A -to Y -node out -fan_in {in}``
+     - a stage on ``out`` or an internal node, with one or two fan-in nodes
+
+``cupring flows/characterise_csm.tcl ?CORNER? ?CELL_LIST?`` extracts every described
+arc and writes build/models/CORNER/CELL.FROM-TO.csm.json, which ``make lib`` runs
+after the NLDM flow. The file holds the tables with their axes and units, the nodes
+and fan-ins, the latency stage, the thresholds and swings, what each stored charge
+stands for, and the cache key of every run it came from. Its reader
+(src/csm/ModelFile.cpp) refuses a missing or garbled field by name, and the writer
+applies the same checks, so a file that could not be read back is never written.
+
+2 Decks
+=======
+
+Currents come from decks/csm_dc.sp. Every node of the model is forced by its own
+source, and each axis runs 10 % of the swing beyond both rails. Two axes are swept
+by one ``dc`` statement and a third by ``alter``, so the netlist is parsed once,
+and each sweep runs upward and then downward. The branch current of each read
+source, which is the current the circuit drives into that node, is printed and read
+back from the listing; ngspice's notes go to a file of their own, so they never
+split a printed line.
+
+Capacitances come from decks/csm_ramp.sp. One node is ramped across its grid at a
+fixed rate at every level of the other, all in one transient, and the ramp runs 5 %
+of its span past the grid at both ends so that no sample falls on a corner. The
+capacitance of a matrix column is C = -(I - I_dc) / rate, with I_dc from the upward
+DC table at the same voltages. Ramping ``in`` gives C_ii and C_oi and ramping
+``out`` gives C_oo and C_io. The terminal charges Q_in and Q_out are integrated from
+the matrix by the trapezoidal rule along two paths, zero at the grid's first corner.
+
+3 Fit checks
+============
+
+A model is refused when a check below fails, and the error names the check, the
+table and the worst point. The limits are the constants of src/csm/Checks.h.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - check
+     - rule
+   * - sweep direction
+     - upward and downward sweeps agree within 1 % of the larger value or 1 uA
+   * - monotonicity
+     - the DC output current, with every internal node at its equilibrium, is
+       monotone in Vin at every output grid voltage between the output rails; a
+       step against a row may not exceed 1 % of its span or 1 uA
+   * - sign
+     - at each input rail, the output current drives toward the rail the arc ends
+       at, by more than 1 uA, wherever Vout lies at least 10 % of the swing from it
+   * - charge paths
+     - the two paths of each stored charge agree within 2 % or 0.1 fC
+   * - additivity
+     - a whole equals its off-level table plus the increments of the segments that
+       are on, within 2 % (1 uA or 0.1 fC at least)
+
+The architecture asks for monotonicity at every Vout. Beyond an output rail the
+device to that rail conducts backward, so the current is not monotone there. On the
+inverter at tt, at Vout = -0.18 V, the current into Y rises from 112.4 uA to
+133.3 uA as A goes from 0.99 V to 1.08 V, through the NMOS with Y as its source.
+The check therefore runs between the rails. Additivity is written and tested, and
+applies to the pad's segmented output stage, whose extraction is not built. The
+playback check needs the solver and the ngspice subcircuit, and comes with them.
+
+4 The inverter at tt
+====================
+
+sky130_fd_sc_hd__inv_2 A to Y is one stage on ``out`` with fan-in ``in``, on 25
+points per axis from -0.18 V to 1.98 V. Its run of ``cupring
+flows/characterise_csm.tcl tt`` (working tree after commit 44264d4, cores 2 and 3 of
+the development machine) met every check that applies and gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 54
+
+   * - figure
+     - value
+   * - DC deck, 25 x 25 up and down
+     - 5.5 s
+   * - ramp decks of in and of out
+     - 6.6 s and 6.5 s
+   * - Q_in from (0, 1.8 V) to (1.8 V, 0) over the swing
+     - 4.110 fF
+   * - NLDM deck of A, charge over swing on a rising input
+     - 4.113 fF
+   * - Q_in over the swing at Vout = 0 and at Vout = 1.8 V
+     - 3.403 fF and 3.491 fF
+
+The input charge of the model agrees with the NLDM deck's own measurement of A,
+made by a separate transient of the whole inverter, within 0.1 %.
+
+5 Tests
+=======
+
+The tests below run on made-up circuits in tests/cases/csm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - test
+     - what it holds
+   * - test_csm_dc
+     - a resistor network over one, two and three swept nodes matches Ohm's law
+       within 1 pA; a Schmitt trigger fails the sweep-direction check and a plain
+       inverter passes it; garbled listings fail
+   * - test_csm_ramp
+     - a linear two-node circuit gives C_nn 30 fF, C_no and C_on -20 fF and C_oo
+       50 fF within 1 %, after its 10 kohm DC current is taken off
+   * - test_csm_extract
+     - a made-up one-stage inverter gives its current within 1 nA and its charges
+       within 1 % of 10 fF and 14 fF, and reads back from its file; a Schmitt cell
+       is refused
+   * - test_csm_checks
+     - every check just inside and just past its limit, worst points in both
+       orders, garbled inputs, a two-segment additivity case with one increment
+       counted twice
+   * - test_csm_table, test_csm_file
+     - the lookup off the grid, in the last interval and beyond both edges on a
+       table whose corners all differ; the file's round trip and each refusal
+
+6 Not built
+===========
+
+The pad's two arcs need internal nodes (the segment gates, NBIAS and PBIAS, in_b),
+their extraction on the output path and the final driver, the off-level tables and
+per-segment increments, the latency stage, Q_out,0 and the structure study. Supply
+currents and charges, the ss and ff corners, the ngspice subcircuit and the playback
+check are not built either. Each stands on signoff/pending.

@@ -1,0 +1,203 @@
+// ============================================================
+// CsmDcDeck.cpp  DC sweep decks of CSM current tables
+// ============================================================
+#include "deck/CsmDcDeck.h"
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <sstream>
+
+#include "deck/Template.h"
+#include "netlist/SpiceReader.h"
+#include "util/Text.h"
+
+namespace cupring {
+
+namespace {
+
+const DcForce& forced_by_name(const CsmDcRequest& request, const std::string& name) {
+  for (const auto& force : request.forced)
+    if (force.name == name) return force;
+  throw std::invalid_argument(request.title + ": " + name + " is not a forced node");
+}
+
+void check_request(const CsmDcRequest& request) {
+  if (request.axes.empty() || request.axes.size() > 3)
+    throw std::invalid_argument(request.title + ": a DC table sweeps one to three nodes");
+  if (request.grids.size() != request.axes.size())
+    throw std::invalid_argument(request.title + ": one grid per swept node");
+  for (const auto& grid : request.grids)
+    if (grid.count < 2 || !(grid.step > 0) || !std::isfinite(grid.start))
+      throw std::invalid_argument(request.title + ": a grid needs two points or more and a positive step");
+  for (const auto& name : request.axes) forced_by_name(request, name);
+  if (request.currents.empty()) throw std::invalid_argument(request.title + ": no current to read");
+  for (const auto& name : request.currents) forced_by_name(request, name);
+}
+
+std::string sweep_text(const std::string& name, const DcGrid& grid, bool upward) {
+  double first = grid.start;
+  double last = grid.start + (grid.count - 1) * grid.step;
+  return "v" + name + " " + format_number(upward ? first : last) + " " + format_number(upward ? last : first) + " " +
+         format_number(upward ? grid.step : -grid.step);
+}
+
+// One printed table of the listing: its column names and rows
+struct Printed {
+  std::vector<std::string> columns;
+  std::vector<std::vector<double>> rows;
+};
+
+std::vector<Printed> printed_tables(const std::string& listing) {
+  std::vector<Printed> tables;
+  std::istringstream in(listing);
+  std::string line;
+  Printed* open = nullptr;
+  while (std::getline(in, line)) {
+    std::vector<std::string> words = split_words(line);
+    if (!words.empty() && words[0] == "Index") {
+      tables.push_back({words, {}});
+      open = &tables.back();
+      continue;
+    }
+    if (!open) continue;
+    if (words.empty() || line.find_first_not_of("-") == std::string::npos) continue;
+    if (!std::isdigit(static_cast<unsigned char>(words[0][0]))) {
+      open = nullptr;
+      continue;
+    }
+    std::vector<double> row;
+    for (const auto& word : words) {
+      double value = 0.0;
+      if (!parse_double(word, value) || !std::isfinite(value)) throw RunError("unparsed printed value '" + word + "'");
+      row.push_back(value);
+    }
+    open->rows.push_back(row);
+  }
+  return tables;
+}
+
+}  // namespace
+
+std::vector<double> DcGrid::values() const {
+  std::vector<double> out;
+  for (int k = 0; k < count; ++k) out.push_back(start + k * step);
+  return out;
+}
+
+TemplateData csm_circuit_data(const CsmCircuit& circuit) {
+  const OperatingCondition& condition = *circuit.condition;
+  TemplateData data;
+  auto& fields = data.fields;
+  fields["title"] = circuit.title;
+  fields["corner"] = condition.name;
+  fields["model_lib"] = condition.lib_path;
+  fields["model_section"] = condition.lib_section;
+  fields["temperature"] = format_number(condition.temperature);
+  for (const char* list : {"includes", "sources", "instances", "forced"}) data.lists[list] = {};
+  for (const auto& path : circuit.includes) data.lists["includes"].push_back({{"path", path}});
+  for (const auto& line : circuit.sources) data.lists["sources"].push_back({{"line", line}});
+  for (const auto& line : circuit.instances) data.lists["instances"].push_back({{"line", line}});
+  return data;
+}
+
+RunRequest csm_dc_request(const CsmDcRequest& request) {
+  check_request(request);
+  const OperatingCondition& condition = *request.condition;
+  TemplateData data = csm_circuit_data(request);
+  for (const auto& force : request.forced)
+    data.lists["forced"].push_back(
+        {{"line", "v" + force.name + " " + force.node + " 0 " + format_number(force.volts)}});
+
+  // Loops of the slowest axis when there are three
+  std::string currents;
+  for (const auto& name : request.currents) currents += std::string(currents.empty() ? "" : " ") + "v" + name + "#branch";
+  size_t count = request.axes.size();
+  auto& loops = data.lists["loops"];
+  auto dc_text = [&](bool upward) {
+    if (count == 1) return sweep_text(request.axes[0], request.grids[0], upward);
+    return sweep_text(request.axes[count - 1], request.grids[count - 1], upward) + " " +
+           sweep_text(request.axes[count - 2], request.grids[count - 2], upward);
+  };
+  std::vector<double> outer = count == 3 ? request.grids[0].values() : std::vector<double>{0.0};
+  for (size_t k = 0; k < outer.size(); ++k) {
+    Fields loop;
+    loop["label"] = count == 3 ? request.axes[0] + " at " + format_number(outer[k]) + " V" : "sweep";
+    loop["alter"] = count == 3 ? "alter v" + request.axes[0] + " = " + format_number(outer[k]) : "";
+    loop["up"] = dc_text(true);
+    loop["down"] = dc_text(false);
+    loop["currents"] = currents;
+    loops.push_back(loop);
+  }
+
+  RunRequest run;
+  run.name = "CSM DC " + request.title + " " + condition.name;
+  run.deck = render_template(read_file(request.template_path), data, request.template_path);
+  run.folder = std::filesystem::current_path().string();
+  return run;
+}
+
+CsmDcTables csm_dc_results(const CsmDcRequest& request, const RunResult& run) {
+  check_request(request);
+  std::string where = "run " + run.folder;
+  std::vector<Printed> tables;
+  try {
+    tables = printed_tables(read_file(run.folder + "/out.txt"));
+  } catch (const std::exception& error) {
+    throw RunError(where + ": " + error.what());
+  }
+
+  size_t count = request.axes.size();
+  std::vector<std::vector<double>> grids;
+  for (const auto& grid : request.grids) grids.push_back(grid.values());
+  size_t outer = count == 3 ? grids[0].size() : 1;
+  size_t slow = count >= 2 ? grids[count - 2].size() : 1;
+  const std::vector<double>& fast_grid = grids[count - 1];
+  size_t fast = fast_grid.size();
+  if (tables.size() != 2 * outer)
+    throw RunError(where + ": " + std::to_string(tables.size()) + " printed sweeps for " + std::to_string(2 * outer));
+
+  CsmDcTables out;
+  for (const auto& name : request.currents) {
+    for (auto* side : {&out.up, &out.down}) {
+      CsmTable& table = (*side)[name];
+      table.axes = request.axes;
+      table.grids = grids;
+      table.unit = "A";
+      table.values.assign(outer * slow * fast, 0.0);
+    }
+  }
+  for (size_t t = 0; t < tables.size(); ++t) {
+    const Printed& printed = tables[t];
+    bool upward = t % 2 == 0;
+    size_t loop = t / 2;
+    std::string what = where + " sweep " + std::to_string(t + 1);
+    if (printed.columns.size() != 2 + request.currents.size())
+      throw RunError(what + ": " + std::to_string(printed.columns.size()) + " columns");
+    for (size_t c = 0; c < request.currents.size(); ++c)
+      if (lower(printed.columns[2 + c]) != lower("v" + request.currents[c] + "#branch"))
+        throw RunError(what + ": column " + printed.columns[2 + c] + " where v" + request.currents[c] +
+                       "#branch was asked");
+    if (printed.rows.size() != slow * fast)
+      throw RunError(what + ": " + std::to_string(printed.rows.size()) + " rows for " + std::to_string(slow * fast));
+    for (size_t r = 0; r < printed.rows.size(); ++r) {
+      const std::vector<double>& row = printed.rows[r];
+      if (row.size() != printed.columns.size()) throw RunError(what + ": row " + std::to_string(r) + " is short");
+      size_t i_slow = r / fast, i_fast = r % fast;
+      if (!upward) {
+        i_slow = slow - 1 - i_slow;
+        i_fast = fast - 1 - i_fast;
+      }
+      double step = request.grids[count - 1].step;
+      if (std::fabs(row[1] - fast_grid[i_fast]) > 1e-6 * step)
+        throw RunError(what + ": row " + std::to_string(r) + " sweeps " + format_number(row[1]) + " V where " +
+                       format_number(fast_grid[i_fast]) + " V was due");
+      size_t index = (loop * slow + i_slow) * fast + i_fast;
+      for (size_t c = 0; c < request.currents.size(); ++c)
+        (upward ? out.up : out.down)[request.currents[c]].values[index] = row[2 + c];
+    }
+  }
+  return out;
+}
+
+}  // namespace cupring

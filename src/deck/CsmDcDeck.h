@@ -1,0 +1,70 @@
+// ============================================================
+// CsmDcDeck.h  DC sweep decks of CSM current tables
+// ============================================================
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "config/Model.h"
+#include "csm/Model.h"
+#include "deck/Template.h"
+#include "spice/Runner.h"
+
+namespace cupring {
+
+// Evenly spaced grid of one swept source
+struct DcGrid {
+  double start = 0.0;
+  double step = 0.0;
+  int count = 0;
+  std::vector<double> values() const;
+};
+
+// A node held by its own source: `name` is the source's name without its
+// leading v, `node` the SPICE node (a hierarchical name reaches inside the
+// cell), `volts` its level when it is not swept.
+struct DcForce {
+  std::string name;
+  std::string node;
+  double volts = 0.0;
+};
+
+// Circuit of a CSM deck: the cell or sub-netlist and its forced nodes
+struct CsmCircuit {
+  std::string title;
+  const OperatingCondition* condition = nullptr;
+  std::vector<std::string> includes;
+  std::vector<std::string> sources;    // rail, tie and held-input lines
+  std::vector<std::string> instances;  // circuit lines
+  std::vector<DcForce> forced;
+  std::string template_path;
+};
+
+// Fields and lists of the circuit, shared by the DC and ramp templates
+TemplateData csm_circuit_data(const CsmCircuit& circuit);
+
+// One table deck: 1 to 3 swept sources, first slowest, and the sources
+// whose currents are read
+struct CsmDcRequest : CsmCircuit {
+  std::vector<std::string> axes;       // forced names swept
+  std::vector<DcGrid> grids;
+  std::vector<std::string> currents;   // forced names read
+};
+
+// Tables of every read current, axes named by the swept sources, upward
+// and downward
+struct CsmDcTables {
+  std::map<std::string, CsmTable> up;
+  std::map<std::string, CsmTable> down;
+};
+
+RunRequest csm_dc_request(const CsmDcRequest& request);
+
+// Reads the printed sweeps of a finished run. A missing or short table,
+// a column that is not the one asked for, or a sweep value off its grid
+// throws RunError naming the run.
+CsmDcTables csm_dc_results(const CsmDcRequest& request, const RunResult& run);
+
+}  // namespace cupring

@@ -1,0 +1,171 @@
+// ============================================================
+// test_csm_dc.cpp  CSM DC sweep decks against Ohm's law
+// ============================================================
+#include <gtest/gtest.h>
+
+#include <filesystem>
+
+#include "Support.h"
+#include "csm/Checks.h"
+#include "deck/CsmDcDeck.h"
+#include "util/Text.h"
+
+namespace fs = std::filesystem;
+using namespace cupring;
+
+namespace {
+
+const std::string kCases = std::string(CUPRING_ROOT) + "/tests/cases/csm";
+
+
+// The network with A, B and C forced; C steps slowest, then A, then B
+CsmDcRequest network_request(const OperatingCondition& condition) {
+  CsmDcRequest request;
+  request.title = "rnet";
+  request.condition = &condition;
+  request.includes = {kCases + "/resistors.spice"};
+  request.instances = {"xnet a b c rnet"};
+  request.forced = {{"a", "a", 0.0}, {"b", "b", 0.0}, {"c", "c", 0.3}};
+  request.axes = {"c", "a", "b"};
+  request.grids = {{0.0, 0.5, 2}, {-0.18, 0.54, 5}, {-0.18, 0.72, 4}};
+  request.currents = {"a", "b"};
+  request.template_path = std::string(CUPRING_ROOT) + "/decks/csm_dc.sp";
+  return request;
+}
+
+
+}  // namespace
+
+// The current each source takes from the network is what the network
+// drives into that node: into A, (VB - VA) / 1k + (VC - VA) / 2k.
+TEST(CsmDc, ResistorNetworkMatchesOhmsLaw) {
+  OperatingCondition condition = made_up_condition();
+  CsmDcRequest request = network_request(condition);
+  Runner runner = fresh_runner("csm_dc");
+  RunResult run = runner.run_all({csm_dc_request(request)}).front();
+  CsmDcTables tables = csm_dc_results(request, run);
+  for (const auto* side : {&tables.up, &tables.down}) {
+    const CsmTable& into_a = side->at("a");
+    const CsmTable& into_b = side->at("b");
+    ASSERT_EQ(into_a.values.size(), 2u * 5u * 4u);
+    for (double vc : into_a.grids[0])
+      for (double va : into_a.grids[1])
+        for (double vb : into_a.grids[2]) {
+          SCOPED_TRACE(format_number(vc) + " " + format_number(va) + " " + format_number(vb));
+          EXPECT_NEAR(into_a.at({vc, va, vb}), (vb - va) / 1e3 + (vc - va) / 2e3, 1e-12);
+          EXPECT_NEAR(into_b.at({vc, va, vb}), (va - vb) / 1e3 + (vc - vb) / 4e3, 1e-12);
+        }
+  }
+  EXPECT_EQ(tables.up.at("a").axes, (std::vector<std::string>{"c", "a", "b"}));
+}
+
+// One and two swept nodes read the same way
+TEST(CsmDc, FewerAxes) {
+  OperatingCondition condition = made_up_condition();
+  CsmDcRequest request = network_request(condition);
+  request.axes = {"b"};
+  request.grids = {{0.0, 0.25, 5}};
+  Runner runner = fresh_runner("csm_dc_fewer");
+  CsmDcTables one = csm_dc_results(request, runner.run_all({csm_dc_request(request)}).front());
+  for (double vb : one.down.at("b").grids[0])
+    EXPECT_NEAR(one.down.at("b").at({vb}), (0.0 - vb) / 1e3 + (0.3 - vb) / 4e3, 1e-12);
+
+  request.axes = {"a", "b"};
+  request.grids = {{0.0, 0.9, 3}, {0.0, 0.25, 5}};
+  CsmDcTables two = csm_dc_results(request, runner.run_all({csm_dc_request(request)}).front());
+  for (double va : two.up.at("a").grids[0])
+    for (double vb : two.up.at("a").grids[1])
+      EXPECT_NEAR(two.up.at("a").at({va, vb}), (vb - va) / 1e3 + (0.3 - va) / 2e3, 1e-12);
+}
+
+// A listing cut short, a wrong column or a value off the grid stops the read.
+TEST(CsmDc, GarbledListingsFail) {
+  OperatingCondition condition = made_up_condition();
+  CsmDcRequest request = network_request(condition);
+  Runner runner = fresh_runner("csm_dc_garbled");
+  RunResult run = runner.run_all({csm_dc_request(request)}).front();
+  std::string listing = read_file(run.folder + "/out.txt");
+
+  struct Case {
+    std::string what;
+    std::string from;
+    std::string to;
+    std::string words;
+  };
+  std::vector<Case> cases = {
+      {"column", "vb#branch", "vc#branch", "column vc#branch"},
+      {"value", "-1.800000000e-01", "-1.7e-01", "sweeps"},
+      {"word", "-1.800000000e-01", "-1.8e-01x", "unparsed printed value"},
+  };
+  for (const auto& c : cases) {
+    SCOPED_TRACE(c.what);
+    size_t at = listing.find(c.from);
+    ASSERT_NE(at, std::string::npos);
+    RunResult bad = run;
+    bad.folder = (fs::path(CUPRING_ROOT) / "build" / "test-runs" / "csm_dc_garbled" / c.what).string();
+    fs::create_directories(bad.folder);
+    std::string text = listing;
+    text.replace(at, c.from.size(), c.to);
+    write_file(bad.folder + "/out.txt", text);
+    try {
+      csm_dc_results(request, bad);
+      ADD_FAILURE() << "a garbled listing was read";
+    } catch (const RunError& error) {
+      EXPECT_NE(std::string(error.what()).find(c.words), std::string::npos) << error.what();
+    }
+  }
+
+  // Cut after its first sweep, and no listing at all
+  RunResult cut = run;
+  cut.folder = (fs::path(CUPRING_ROOT) / "build" / "test-runs" / "csm_dc_garbled" / "cut").string();
+  fs::create_directories(cut.folder);
+  write_file(cut.folder + "/out.txt", listing.substr(0, listing.find("Index", listing.find("Index") + 5)));
+  EXPECT_THROW(csm_dc_results(request, cut), RunError);
+  RunResult none = run;
+  none.folder = cut.folder + "/absent";
+  EXPECT_THROW(csm_dc_results(request, none), RunError);
+
+  // Requests that cannot be swept
+  CsmDcRequest four = request;
+  four.axes = {"a", "b", "c", "a"};
+  four.grids.push_back({0.0, 0.1, 2});
+  EXPECT_THROW(csm_dc_request(four), std::invalid_argument);
+  CsmDcRequest unknown = request;
+  unknown.currents = {"d"};
+  EXPECT_THROW(csm_dc_request(unknown), std::invalid_argument);
+  CsmDcRequest flat = request;
+  flat.grids[1].step = 0.0;
+  EXPECT_THROW(csm_dc_request(flat), std::invalid_argument);
+}
+
+// A hidden state shows as upward and downward sweeps that differ: the
+// Schmitt trigger's Y current jumps at other levels of A each way, and the
+// plain inverter's does not.
+TEST(CsmDc, SweepDirectionRejectsASchmittTrigger) {
+  OperatingCondition condition = made_up_condition();
+  Runner runner = fresh_runner("csm_dc_schmitt");
+  for (const std::string cell : {"schmitt", "plain"}) {
+    SCOPED_TRACE(cell);
+    CsmDcRequest request;
+    request.title = cell;
+    request.condition = &condition;
+    request.includes = {kCases + "/schmitt.spice"};
+    request.instances = {"xcell a y " + cell};
+    request.forced = {{"a", "a", 0.0}, {"y", "y", 0.0}};
+    request.axes = {"y", "a"};
+    request.grids = {{-0.18, 0.54, 5}, {-0.18, 0.054, 41}};
+    request.currents = {"y"};
+    request.template_path = std::string(CUPRING_ROOT) + "/decks/csm_dc.sp";
+    CsmDcTables tables = csm_dc_results(request, runner.run_all({csm_dc_request(request)}).front());
+    if (cell == "plain") {
+      EXPECT_NO_THROW(check_sweep_direction(tables.up.at("y"), tables.down.at("y"), "plain I_o"));
+      continue;
+    }
+    try {
+      check_sweep_direction(tables.up.at("y"), tables.down.at("y"), "schmitt I_o");
+      ADD_FAILURE() << "the Schmitt trigger passed";
+    } catch (const CsmCheckError& error) {
+      EXPECT_NE(std::string(error.what()).find("schmitt I_o"), std::string::npos) << error.what();
+    }
+  }
+}

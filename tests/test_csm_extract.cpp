@@ -1,0 +1,149 @@
+// ============================================================
+// test_csm_extract.cpp  One-stage CSM of made-up cells
+// ============================================================
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <filesystem>
+#include <sstream>
+
+#include "Support.h"
+#include "csm/Checks.h"
+#include "csm/Extract.h"
+#include "csm/ModelFile.h"
+#include "util/Text.h"
+
+namespace fs = std::filesystem;
+using namespace cupring;
+
+namespace {
+
+const std::string kCases = std::string(CUPRING_ROOT) + "/tests/cases/csm";
+
+struct Case {
+  Tcl_Interp* interp = Tcl_CreateInterp();
+  Config config;
+  CsmArcSetup setup;
+
+  explicit Case(const std::string& cell) {
+    Tcl_SetVar(interp, "case_folder", kCases.c_str(), TCL_GLOBAL_ONLY);
+    config.register_commands(interp);
+    config.read_configuration(interp, kCases + "/configure.tcl");
+    const Cell& read = config.read_cell(interp, cell, kCases + "/" + cell + ".inst");
+    setup.config = &config;
+    setup.condition = &config.condition("tt");
+    setup.cell = &read;
+    setup.arc = &read.arcs[0];
+    setup.deck_folder = std::string(CUPRING_ROOT) + "/decks";
+  }
+  ~Case() { Tcl_DeleteInterp(interp); }
+  Case(const Case&) = delete;
+  Case& operator=(const Case&) = delete;
+};
+
+
+}  // namespace
+
+// I_out = (1.8 - Vin - Vout) / 2k; Q_in = 3f Vin + 2f (Vin - Vout) and
+// Q_out = 5f Vout + 2f (Vout - Vin), both zero at the grid's first corner
+// (-0.18 V, -0.18 V).
+TEST(CsmExtract, OneStageMatchesItsCircuit) {
+  Case one("one_stage");
+  Runner runner = fresh_runner("csm_extract");
+  std::ostringstream log;
+  CsmExtraction extraction = extract_one_stage(one.setup, runner, log);
+  const CsmModel& model = extraction.model;
+  ASSERT_EQ(model.stages.size(), 1u);
+  const CsmStage& stage = model.stages[0];
+  EXPECT_EQ(stage.current.axes, (std::vector<std::string>{"out", "in"}));
+  for (double vout : {-0.18, 0.3, 1.2, 1.98})
+    for (double vin : {-0.18, 0.45, 1.35, 1.98})
+      EXPECT_NEAR(stage.current.at({vout, vin}), (1.8 - vin - vout) / 2e3, 1e-9) << vout << " " << vin;
+  for (double vin : {-0.18, 0.45, 1.35, 1.98}) {
+    for (double vout : {-0.18, 0.3, 1.2, 1.98}) {
+      double q_in = 3e-15 * (vin + 0.18) + 2e-15 * ((vin + 0.18) - (vout + 0.18));
+      double q_out = 5e-15 * (vout + 0.18) + 2e-15 * ((vout + 0.18) - (vin + 0.18));
+      EXPECT_NEAR(model.input_charge.table.at({vin, vout}), q_in, 0.01 * 10e-15) << vin << " " << vout;
+      EXPECT_NEAR(stage.charges[0].table.at({vin, vout}), q_out, 0.01 * 14e-15) << vin << " " << vout;
+    }
+  }
+  EXPECT_EQ(model.deck_hashes.size(), 3u);
+
+  // The table file reads back the same model
+  std::string path = (fs::path(CUPRING_ROOT) / "build" / "test-runs" / "csm_extract" / "one.csm.json").string();
+  write_csm_model(model, path, "test");
+  CsmModel read = read_csm_model(path);
+  EXPECT_EQ(read.stages[0].current.values, stage.current.values);
+  EXPECT_EQ(read.input_charge.table.values, model.input_charge.table.values);
+}
+
+// The Schmitt trigger's hidden node makes its sweeps differ, so its model
+// is refused by the sweep-direction check.
+TEST(CsmExtract, HiddenStateIsRefused) {
+  Case schmitt("schmitt_cell");
+  Runner runner = fresh_runner("csm_extract_schmitt");
+  std::ostringstream log;
+  try {
+    extract_one_stage(schmitt.setup, runner, log);
+    ADD_FAILURE() << "a Schmitt trigger passed as one stage";
+  } catch (const CsmCheckError& error) {
+    EXPECT_NE(std::string(error.what()).find("I_out of schmitt_cell"), std::string::npos) << error.what();
+  }
+}
+
+// Garbled CSM descriptions fail at their line; 21 and 201 points are the
+// limits of a table's axis.
+TEST(CsmExtract, GarbledDescriptionsFail) {
+  struct Row {
+    std::string lines;
+    std::string words;
+  };
+  std::vector<Row> rows = {
+      {"add_csm_arc -from A -to Y -points 20", "21 to 201 points"},
+      {"add_csm_arc -from A -to Y -points 202", "21 to 201 points"},
+      {"add_csm_arc -from A -to Y -points 21.5", "21 to 201 points"},
+      {"add_csm_arc -from A -to Y -points 201", ""},
+      {"add_csm_arc -from A -to Z -points 21", "no arc from A to Z"},
+      {"add_csm_arc -from A -to Y", "usage: add_csm_arc"},
+      {"add_csm_stage -from A -to Y -node out -fan_in {in}", "must come before"},
+      {"add_csm_arc -from A -to Y -points 21\nadd_csm_stage -from A -to Y -node in -fan_in {out}",
+       "drives out or an internal node"},
+      {"add_csm_arc -from A -to Y -points 21\nadd_csm_stage -from A -to Y -node out -fan_in {x}",
+       "fan-in x is neither"},
+      {"add_csm_arc -from A -to Y -points 21\nadd_csm_node -from A -to Y -name x -spice xdut.n1\n"
+       "add_csm_stage -from A -to Y -node x -fan_in {in out x}", "one or two fan-in nodes"},
+      {"add_csm_arc -from A -to Y -points 21\nadd_csm_node -from A -to Y -name out -spice xdut.n1", "reserved"},
+      {"add_csm_arc -from A -to Y -points 21\nadd_csm_node -from A -to Y -name x -spice n1\n"
+       "add_csm_node -from A -to Y -name x -spice n2", "named twice"},
+      {"add_csm_arc -from A -to Y -points 21\nadd_csm_stage -from A -to Y -node out -fan_in {in} -extra 1",
+       "usage: add_csm_stage"},
+  };
+  fs::path folder = fs::path(CUPRING_ROOT) / "build" / "test-runs" / "csm_descriptions";
+  fs::create_directories(folder);
+  for (const Row& row : rows) {
+    SCOPED_TRACE(row.lines);
+    std::string inst = (folder / "cell.inst").string();
+    write_file(inst, "set_netlist $::case_folder/one_stage.spice\nset_kit_library made_up\nset_drive_resistance 2e3\n"
+                     "add_pin A default -input\nadd_pin Y default -output\nadd_supply VPWR vdd\n"
+                     "add_ground VGND vss\nadd_function Y {!A}\nadd_arc -from A -to Y -sense negative_unate\n" +
+                         row.lines + "\n");
+    Tcl_Interp* interp = Tcl_CreateInterp();
+    Tcl_SetVar(interp, "case_folder", kCases.c_str(), TCL_GLOBAL_ONLY);
+    Config config;
+    config.register_commands(interp);
+    config.read_configuration(interp, kCases + "/configure.tcl");
+    std::string message;
+    try {
+      config.read_cell(interp, "one_stage", inst);
+    } catch (const InputError& error) {
+      message = error.what();
+    }
+    Tcl_DeleteInterp(interp);
+    if (row.words.empty()) {
+      EXPECT_EQ(message, "");
+    } else {
+      EXPECT_NE(message.find(row.words), std::string::npos) << message;
+      EXPECT_NE(message.find("cell.inst:"), std::string::npos) << message;
+    }
+  }
+}

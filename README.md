@@ -22,7 +22,7 @@ packages of scripts/install-deps.sh, the CMake build) before they run.
 
 | command | what it does |
 |---|---|
-| `make lib` | main job: characterises the CI sample at tt and writes build/lib/tt/CELL.lib |
+| `make lib` | main job: characterises the CI sample at tt and writes build/lib/tt/CELL.lib and the CSM table files build/models/tt/CELL.ARC.csm.json (doc/csm.rst) |
 | `make test` | runs `make lib`, then every test under ctest (GoogleTest, and the written Liberty through OpenSTA and Yosys) |
 
 CI runs `bash .ci/run`, which calls `make test`, prints signoff/pending and runs
@@ -58,7 +58,7 @@ The source tree is laid out as follows.
 
 | path | content |
 |---|---|
-| src/ | C++ sources, one folder per stage (config, netlist, waveform, deck, spice, writer) and app/ for the program |
+| src/ | C++ sources, one folder per stage (config, netlist, waveform, deck, spice, csm, writer) and app/ for the program |
 | decks/ | SPICE deck templates |
 | config/ | configure.tcl, CELL.inst files, the cell list |
 | flows/ | Tcl flow scripts run by `cupring` |
