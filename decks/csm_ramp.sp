@@ -31,7 +31,7 @@
 set num_threads=1
 tran {{step}} {{stop}} 0 {{step}}
 {{#samples}}
-meas tran {{name}} find v{{source}}#branch at={{time}}
+meas tran {{name}} find {{source}}#branch at={{time}}
 {{/samples}}
 quit
 .endc

@@ -184,10 +184,11 @@ the pad's sample grids could move to ``make full`` once its arcs are written.
 7 CSM decks
 ===========
 
-The CSM decks of the CI sample run in ``make lib`` after the NLDM flow. Their wall
-times, from a run of ``cupring flows/characterise_csm.tcl tt`` on the working tree
-after commit 44264d4 with an empty cache for these decks, are listed below
-(doc/csm.rst).
+The CSM decks of the CI sample run in ``make lib`` after the NLDM flow, and those of
+PAD to IN run as a study. Their wall times, from runs of ``cupring
+flows/characterise_csm.tcl tt`` and ``cupring flows/study_csm.tcl`` on the working
+tree after commit 1b35c6a with an empty cache for these decks, on cores 0 and 1, are
+listed below (doc/csm.rst).
 
 .. list-table::
    :header-rows: 1
@@ -197,14 +198,26 @@ after commit 44264d4 with an empty cache for these decks, are listed below
      - wall time
      - content
    * - sky130_fd_sc_hd__inv_2 A to Y, DC
-     - 5.5 s
+     - 6.4 s
      - 25 x 25, up and down
    * - sky130_fd_sc_hd__inv_2 A to Y, ramp of A
-     - 6.6 s
+     - 7.8 s
      - 25 ramps in one transient
    * - sky130_fd_sc_hd__inv_2 A to Y, ramp of Y
-     - 6.5 s
+     - 7.0 s
      - 25 ramps in one transient
+   * - sky130_fd_io__top_gpiov2 PAD to IN, DC over three nodes (study)
+     - 719.8 s
+     - 21 x 21 x 21, up and down, whole pad
+   * - sky130_fd_io__top_gpiov2 PAD to IN, DC over two nodes (study)
+     - 118.1 s
+     - 21 x 21, up and down, whole pad
+   * - sky130_fd_io__top_gpiov2 PAD to IN, two ramps (study)
+     - 215.2 s and 249.9 s
+     - 21 ramps in one transient each, whole pad
 
-The plan's CSM line (12 minutes for three corners on two jobs) rests on the pad's
-decks, which are not built, so it is neither confirmed nor replaced yet.
+On the whole pad a DC point costs 39 ms in the three-node deck and 134 ms in the
+two-node one, against 4 ms (6.8 s for 1681 points) on the output path alone in the
+plan, so the plan's CSM line (12 minutes for three
+corners on two jobs) cannot hold with PAD to IN on the whole pad: its four decks at
+tt take 21.7 minutes on one job before its (in_b, out) decks.

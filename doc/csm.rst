@@ -55,6 +55,16 @@ capacitance of a matrix column is C = -(I - I_dc) / rate, with I_dc from the upw
 DC table at the same voltages. Ramping ``in`` gives C_ii and C_oi and ramping
 ``out`` gives C_oo and C_io. The terminal charges Q_in and Q_out are integrated from
 the matrix by the trapezoidal rule along two paths, zero at the grid's first corner.
+The ramps run in 100 ps across the swing, with 50 ps of settling after each step of
+the held node.
+
+Two structures are extracted. One stage on ``out`` from ``in`` takes one DC deck
+over (out, in) and the ramps of (in, out). One internal node x, with a stage on x
+from {in, out} and a stage on ``out`` from {in, x}, takes one DC deck over (in, x,
+out) for both stage currents, and the matrices of (in, out) with x at its low rail
+and of (x, out) with ``in`` at its low rail, each with a DC deck of its pair for the
+subtraction. Q_in comes from the first matrix, Q_x and Q_out from the second.
+Other structures are refused as not built.
 
 3 Fit checks
 ============
@@ -96,8 +106,9 @@ playback check needs the solver and the ngspice subcircuit, and comes with them.
 
 sky130_fd_sc_hd__inv_2 A to Y is one stage on ``out`` with fan-in ``in``, on 25
 points per axis from -0.18 V to 1.98 V. Its run of ``cupring
-flows/characterise_csm.tcl tt`` (working tree after commit 44264d4, cores 2 and 3 of
-the development machine) met every check that applies and gave the figures below.
+flows/characterise_csm.tcl tt`` (working tree after commit 1b35c6a, cores 0 and 1 of
+the development machine, empty cache for these decks) met every check that applies
+and gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -106,9 +117,9 @@ the development machine) met every check that applies and gave the figures below
    * - figure
      - value
    * - DC deck, 25 x 25 up and down
-     - 5.5 s
+     - 6.4 s
    * - ramp decks of in and of out
-     - 6.6 s and 6.5 s
+     - 7.8 s and 7.0 s
    * - Q_in from (0, 1.8 V) to (1.8 V, 0) over the swing
      - 4.110 fF
    * - NLDM deck of A, charge over swing on a rising input
@@ -119,7 +130,49 @@ the development machine) met every check that applies and gave the figures below
 The input charge of the model agrees with the NLDM deck's own measurement of A,
 made by a separate transient of the whole inverter, within 0.1 %.
 
-5 Tests
+5 PAD to IN at tt, a study
+==========================
+
+PAD to IN is described as one internal node, in_b of the Schmitt input buffer
+(``xdut.xipath_q0.xi106.xbuf_q0.in_b``, swinging between VSSD and VDDIO_Q), with a
+stage on in_b from {in, out} and a stage on IN from {in, in_b}, on 21 points per axis
+(config/study/sky130_fd_io__top_gpiov2.csm.inst). ``cupring flows/study_csm.tcl
+sky130_fd_io__top_gpiov2 config/study/sky130_fd_io__top_gpiov2.csm.inst`` ran it on
+the whole pad (working tree after commit 1b35c6a, cores 0 and 1). Its decks took the
+wall times listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 56 14 30
+
+   * - deck
+     - wall time
+     - content
+   * - DC over (in, in_b, out)
+     - 719.8 s
+     - 21 x 21 x 21, up and down
+   * - DC over (in, out), in_b at 0 V
+     - 118.1 s
+     - 21 x 21, up and down
+   * - ramp of in against out
+     - 215.2 s
+     - 21 ramps in one transient
+   * - ramp of out against in
+     - 249.9 s
+     - 21 ramps in one transient
+
+Both stage currents met the sweep-direction check, so neither the level shifters
+nor the Schmitt feedback left a hidden state once in_b was forced. The model was
+refused by the charge-path check of Q_in: at PAD = -0.132 V and IN = 1.872 V the two
+paths give 32.1 fC and 167.6 fC, apart by 135.5 fC against a limit of 3.4 fC. Below
+VSSD the pad's ESD diodes conduct, and the steady current then far exceeds the
+capacitive current that the ramp adds, so small differences between the DC and the
+transient currents enter the matrix. The (in_b, out) decks did not run, because the
+extraction stops at the first failed check. The arc stands on signoff/pending with
+that figure. The four decks alone took 21.7 minutes, which does not fit beside CI's
+other steps, so the arc runs outside CI.
+
+6 Tests
 =======
 
 The tests below run on made-up circuits in tests/cases/csm.
@@ -133,14 +186,18 @@ The tests below run on made-up circuits in tests/cases/csm.
    * - test_csm_dc
      - a resistor network over one, two and three swept nodes matches Ohm's law
        within 1 pA; a Schmitt trigger fails the sweep-direction check and a plain
-       inverter passes it; garbled listings fail
+       inverter passes it; a two-segment driver's increments of 1 and 3 kohm add
+       up to its whole current in either order and fail when one is counted twice;
+       garbled listings fail
    * - test_csm_ramp
      - a linear two-node circuit gives C_nn 30 fF, C_no and C_on -20 fF and C_oo
        50 fF within 1 %, after its 10 kohm DC current is taken off
    * - test_csm_extract
      - a made-up one-stage inverter gives its current within 1 nA and its charges
-       within 1 % of 10 fF and 14 fF, and reads back from its file; a Schmitt cell
-       is refused
+       within 1 % of 10 fF and 14 fF, and reads back from its file; a made-up
+       two-stage inverter gives both stage currents and Q_in, Q_x and Q_out the
+       same way; a Schmitt cell is refused; garbled CSM descriptions fail at
+       their line
    * - test_csm_checks
      - every check just inside and just past its limit, worst points in both
        orders, garbled inputs, a two-segment additivity case with one increment
@@ -149,11 +206,18 @@ The tests below run on made-up circuits in tests/cases/csm.
      - the lookup off the grid, in the last interval and beyond both edges on a
        table whose corners all differ; the file's round trip and each refusal
 
-6 Not built
+The planted fault tests/faults/negated_miller.patch negates the cross terms C_no and
+C_on before the charges are integrated. It is caught by
+``CsmExtract.OneStageMatchesItsCircuit``, whose Q_in and Q_out then miss the made-up
+circuit's charges.
+
+7 Not built
 ===========
 
-The pad's two arcs need internal nodes (the segment gates, NBIAS and PBIAS, in_b),
-their extraction on the output path and the final driver, the off-level tables and
-per-segment increments, the latency stage, Q_out,0 and the structure study. Supply
+OUT to PAD needs more internal nodes than the extraction handles (the segment gates,
+NBIAS and PBIAS), their extraction on the output path and the final driver, the
+off-level tables and per-segment increments, the latency stage, Q_out,0 and the
+structure study. PAD to IN needs a model that meets the charge-path check and decks
+that fit CI. Supply
 currents and charges, the ss and ff corners, the ngspice subcircuit and the playback
 check are not built either. Each stands on signoff/pending.

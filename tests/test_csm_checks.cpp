@@ -303,6 +303,20 @@ TEST(DcOutput, NodeOrderMustFollowFanIn) {
   EXPECT_NO_THROW(dc_output_currents(model, 0.45, {0.9}));
 }
 
+TEST(DcOutput, TwoStableLevelsFail) {
+  // Current -(V_x - 0.3)(V_x - 0.9)(V_x - 1.5) / 10k: positive at 0 V and
+  // negative at 1.8 V, falling through zero at 0.3 V and 1.5 V and rising at
+  // 0.9 V, which a bisection of the whole range would return.
+  CsmModel model = two_stage();
+  std::vector<double> x;
+  for (int k = 0; k <= 12; ++k) x.push_back(0.15 * k);
+  model.stages[0].current = plane_table({"x", "in"}, x, {0.0, 1.8}, [](double vx, double) {
+    return -(vx - 0.3) * (vx - 0.9) * (vx - 1.5) / 10e3;
+  });
+  std::string message = failure([&] { dc_output_currents(model, 0.9, {0.9}); });
+  EXPECT_TRUE(has(message, "falls through zero 2 times")) << message;
+}
+
 TEST(DcOutput, RisingNodeCurrentFails) {
   // Current that grows with V_x: low, middle and high are all equilibria
   CsmModel model = two_stage();

@@ -93,7 +93,7 @@ TEST(CsmDc, GarbledListingsFail) {
     std::string words;
   };
   std::vector<Case> cases = {
-      {"column", "vb#branch", "vc#branch", "column vc#branch"},
+      {"column", "vf_b#branch", "vf_c#branch", "column vf_c#branch"},
       {"value", "-1.800000000e-01", "-1.7e-01", "sweeps"},
       {"word", "-1.800000000e-01", "-1.8e-01x", "unparsed printed value"},
   };
@@ -133,6 +133,12 @@ TEST(CsmDc, GarbledListingsFail) {
   CsmDcRequest unknown = request;
   unknown.currents = {"d"};
   EXPECT_THROW(csm_dc_request(unknown), std::invalid_argument);
+  CsmDcRequest long_name = request;
+  long_name.forced.push_back({"abcdef", "a", 0.0});
+  long_name.currents = {"abcdef"};
+  EXPECT_THROW(csm_dc_request(long_name), std::invalid_argument);
+  long_name.forced.back().name = long_name.currents[0] = "abcde";
+  EXPECT_NO_THROW(csm_dc_request(long_name));
   CsmDcRequest flat = request;
   flat.grids[1].step = 0.0;
   EXPECT_THROW(csm_dc_request(flat), std::invalid_argument);
@@ -168,4 +174,44 @@ TEST(CsmDc, SweepDirectionRejectsASchmittTrigger) {
       EXPECT_NE(std::string(error.what()).find("schmitt I_o"), std::string::npos) << error.what();
     }
   }
+}
+
+// A segmented driver's output current is its off-level current plus the
+// increase each segment's gate makes over its off level: the whole at
+// both gates on equals the sum, whichever segment comes first, and counting
+// one increment twice fails the additivity check.
+TEST(CsmDc, TwoSegmentsAddUp) {
+  OperatingCondition condition = made_up_condition();
+  Runner runner = fresh_runner("csm_dc_segments");
+  auto output_current = [&](double g1, double g2) {
+    CsmDcRequest request;
+    request.title = "two_segment";
+    request.condition = &condition;
+    request.includes = {kCases + "/two_segment.spice"};
+    request.instances = {"xdrv g1 g2 o two_segment"};
+    request.forced = {{"g1", "g1", g1}, {"g2", "g2", g2}, {"o", "o", 0.0}};
+    request.axes = {"o"};
+    request.grids = {{-0.18, 0.54, 5}};
+    request.currents = {"o"};
+    request.template_path = std::string(CUPRING_ROOT) + "/decks/csm_dc.sp";
+    return csm_dc_results(request, runner.run_all({csm_dc_request(request)}).front()).up.at("o");
+  };
+  CsmTable off = output_current(0.0, 0.0);
+  CsmTable whole = output_current(1.8, 1.8);
+  CsmTable first = output_current(1.8, 0.0);
+  CsmTable second = output_current(0.0, 1.8);
+
+  std::vector<AdditivityPoint> points, twice;
+  for (size_t k = 0; k < off.values.size(); ++k) {
+    double increment_1 = first.values[k] - off.values[k];
+    double increment_2 = second.values[k] - off.values[k];
+    std::string label = "o = " + format_number(off.grids[0][k]) + " V";
+    EXPECT_NEAR(increment_1, (1.8 - off.grids[0][k]) / 1e3, 1e-12) << label;
+    EXPECT_NEAR(increment_2, (1.8 - off.grids[0][k]) / 3e3, 1e-12) << label;
+    points.push_back({label, whole.values[k], {off.values[k], increment_1, increment_2}});
+    points.push_back({label + ", second first", whole.values[k], {off.values[k], increment_2, increment_1}});
+    twice.push_back({label, whole.values[k], {off.values[k], increment_1, increment_1, increment_2}});
+  }
+  EXPECT_NO_THROW(check_additivity(points, 1e-6, "two_segment I_o"));
+  EXPECT_THROW(check_additivity(twice, 1e-6, "two_segment I_o"), CsmCheckError);
 }

@@ -51,7 +51,7 @@ TEST(CsmExtract, OneStageMatchesItsCircuit) {
   Case one("one_stage");
   Runner runner = fresh_runner("csm_extract");
   std::ostringstream log;
-  CsmExtraction extraction = extract_one_stage(one.setup, runner, log);
+  CsmExtraction extraction = extract_csm(one.setup, runner, log);
   const CsmModel& model = extraction.model;
   ASSERT_EQ(model.stages.size(), 1u);
   const CsmStage& stage = model.stages[0];
@@ -77,6 +77,36 @@ TEST(CsmExtract, OneStageMatchesItsCircuit) {
   EXPECT_EQ(read.input_charge.table.values, model.input_charge.table.values);
 }
 
+// I_x = (1.8 - Vin - Vx) / 10k and I_out = (Vx - Vout) / 1k; with the
+// other node at its low rail, Q_in = 3f Vin, Q_x = 4f Vx + 1f (Vx - Vout)
+// and Q_out = 5f Vout + 1f (Vout - Vx), all from (-0.18 V, -0.18 V).
+TEST(CsmExtract, TwoStageMatchesItsCircuit) {
+  Case two("two_stage");
+  Runner runner = fresh_runner("csm_extract_two");
+  std::ostringstream log;
+  CsmModel model = extract_csm(two.setup, runner, log).model;
+  ASSERT_EQ(model.internal_nodes, std::vector<std::string>{"x"});
+  ASSERT_EQ(model.stages.size(), 2u);
+  const CsmStage& x = model.stages[0];
+  const CsmStage& out = model.stages[1];
+  EXPECT_EQ(x.current.axes, (std::vector<std::string>{"x", "in", "out"}));
+  EXPECT_EQ(out.current.axes, (std::vector<std::string>{"out", "in", "x"}));
+  for (double a : {-0.18, 0.45, 1.35})
+    for (double b : {0.0, 0.9, 1.98})
+      for (double c : {-0.18, 1.2}) {
+        EXPECT_NEAR(x.current.at({a, b, c}), (1.8 - b - a) / 10e3, 1e-9) << a << " " << b << " " << c;
+        EXPECT_NEAR(out.current.at({a, b, c}), (c - a) / 1e3, 1e-9) << a << " " << b << " " << c;
+      }
+  for (double a : {-0.18, 0.45, 1.98})
+    for (double b : {-0.18, 0.9, 1.98}) {
+      double va = a + 0.18, vb = b + 0.18;
+      EXPECT_NEAR(model.input_charge.table.at({a, b}), 3e-15 * va, 0.01 * 7e-15) << a << " " << b;
+      EXPECT_NEAR(x.charges[0].table.at({a, b}), 4e-15 * va + 1e-15 * (va - vb), 0.01 * 11e-15) << a << " " << b;
+      EXPECT_NEAR(out.charges[0].table.at({a, b}), 5e-15 * vb + 1e-15 * (vb - va), 0.01 * 13e-15) << a << " " << b;
+    }
+  EXPECT_EQ(model.deck_hashes.size(), 7u);
+}
+
 // The Schmitt trigger's hidden node makes its sweeps differ, so its model
 // is refused by the sweep-direction check.
 TEST(CsmExtract, HiddenStateIsRefused) {
@@ -84,7 +114,7 @@ TEST(CsmExtract, HiddenStateIsRefused) {
   Runner runner = fresh_runner("csm_extract_schmitt");
   std::ostringstream log;
   try {
-    extract_one_stage(schmitt.setup, runner, log);
+    extract_csm(schmitt.setup, runner, log);
     ADD_FAILURE() << "a Schmitt trigger passed as one stage";
   } catch (const CsmCheckError& error) {
     EXPECT_NE(std::string(error.what()).find("I_out of schmitt_cell"), std::string::npos) << error.what();
@@ -110,11 +140,13 @@ TEST(CsmExtract, GarbledDescriptionsFail) {
        "drives out or an internal node"},
       {"add_csm_arc -from A -to Y -points 21\nadd_csm_stage -from A -to Y -node out -fan_in {x}",
        "fan-in x is neither"},
-      {"add_csm_arc -from A -to Y -points 21\nadd_csm_node -from A -to Y -name x -spice xdut.n1\n"
+      {"add_csm_arc -from A -to Y -points 21\nadd_csm_node -from A -to Y -name x -spice xdut.n1 -rails {vss vdd}\n"
        "add_csm_stage -from A -to Y -node x -fan_in {in out x}", "one or two fan-in nodes"},
-      {"add_csm_arc -from A -to Y -points 21\nadd_csm_node -from A -to Y -name out -spice xdut.n1", "reserved"},
-      {"add_csm_arc -from A -to Y -points 21\nadd_csm_node -from A -to Y -name x -spice n1\n"
-       "add_csm_node -from A -to Y -name x -spice n2", "named twice"},
+      {"add_csm_arc -from A -to Y -points 21\nadd_csm_node -from A -to Y -name out -spice xdut.n1 -rails {vss vdd}", "reserved"},
+      {"add_csm_arc -from A -to Y -points 21\nadd_csm_node -from A -to Y -name x -spice n1 -rails {vss vdd}\n"
+       "add_csm_node -from A -to Y -name x -spice n2 -rails {vss vdd}", "named twice"},
+      {"add_csm_arc -from A -to Y -points 21\nadd_csm_node -from A -to Y -name x -spice n1 -rails {vss}", "-rails takes"},
+      {"add_csm_arc -from A -to Y -points 21\nadd_csm_node -from A -to Y -name x -spice n1 -rails {vss norail}", "rail norail"},
       {"add_csm_arc -from A -to Y -points 21\nadd_csm_stage -from A -to Y -node out -fan_in {in} -extra 1",
        "usage: add_csm_stage"},
   };
@@ -146,4 +178,18 @@ TEST(CsmExtract, GarbledDescriptionsFail) {
       EXPECT_NE(message.find("cell.inst:"), std::string::npos) << message;
     }
   }
+}
+
+// A table with its axes reordered looks up the same value at every point.
+TEST(CsmExtract, PermutedTableKeepsItsValues) {
+  CsmTable table{{"a", "b", "c"}, {{0.0, 1.0}, {0.0, 0.5, 2.0}, {-1.0, 0.0, 1.0, 3.0}}, {}, "A"};
+  for (int k = 0; k < 24; ++k) table.values.push_back(std::pow(1.3, k) - 0.7 * k);
+  CsmTable moved = permuted(table, {"c", "a", "b"});
+  EXPECT_EQ(moved.axes, (std::vector<std::string>{"c", "a", "b"}));
+  for (double a : table.grids[0])
+    for (double b : table.grids[1])
+      for (double c : table.grids[2]) EXPECT_EQ(moved.at({c, a, b}), table.at({a, b, c})) << a << b << c;
+  EXPECT_NEAR(moved.at({0.5, 0.25, 1.0}), table.at({0.25, 1.0, 0.5}), 1e-12);
+  EXPECT_THROW(permuted(table, {"c", "a"}), std::invalid_argument);
+  EXPECT_THROW(permuted(table, {"c", "a", "d"}), std::invalid_argument);
 }

@@ -910,12 +910,13 @@ void Config::csm_command(const Where& at, Cell& cell, const std::string& command
   for (size_t i = 0; i + 1 < args.size(); i += 2) options[args[i]] = args[i + 1];
   auto usage = [&]() -> InputError {
     if (command == "add_csm_arc") return InputError(at, "usage: add_csm_arc -from PIN -to PIN -points N");
-    if (command == "add_csm_node") return InputError(at, "usage: add_csm_node -from PIN -to PIN -name NODE -spice NODE");
+    if (command == "add_csm_node")
+      return InputError(at, "usage: add_csm_node -from PIN -to PIN -name NODE -spice NODE -rails {LOW HIGH}");
     return InputError(at, "usage: add_csm_stage -from PIN -to PIN -node NODE -fan_in {NODE ...}");
   };
   std::set<std::string> allowed = {"-from", "-to"};
   if (command == "add_csm_arc") allowed.insert("-points");
-  if (command == "add_csm_node") allowed.insert({"-name", "-spice"});
+  if (command == "add_csm_node") allowed.insert({"-name", "-spice", "-rails"});
   if (command == "add_csm_stage") allowed.insert({"-node", "-fan_in"});
   if (args.size() % 2 || options.size() * 2 != args.size() || options.size() != allowed.size()) throw usage();
   for (const auto& [key, value] : options)
@@ -943,7 +944,10 @@ void Config::csm_command(const Where& at, Cell& cell, const std::string& command
   if (command == "add_csm_node") {
     const std::string& name = options["-name"];
     if (name.empty() || known(name)) throw InputError(at, "CSM node " + name + " is named twice or reserved");
-    arc->csm_nodes.push_back({name, options["-spice"], at});
+    std::vector<std::string> rails = split_words(options["-rails"]);
+    if (rails.size() != 2) throw InputError(at, "-rails takes the low and the high rail of the node's swing");
+    for (const auto& rail : rails) check_rail(at, rail);
+    arc->csm_nodes.push_back({name, options["-spice"], rails[0], rails[1], at});
     return;
   }
   CsmStageSpec stage{options["-node"], split_words(options["-fan_in"]), at};

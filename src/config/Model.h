@@ -150,6 +150,8 @@ struct PinTie {
 struct CsmNodeSpec {
   std::string name;
   std::string spice;
+  std::string low_rail;   // rails of its swing
+  std::string high_rail;
   Where where;
 };
 

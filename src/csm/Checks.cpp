@@ -232,26 +232,45 @@ std::string model_name(const CsmModel& model) {
   return model.arc.empty() ? text : text + " " + model.arc;
 }
 
-// Level where the current into the node is zero
+// Level where the current into the node is zero. The node's own grid is
+// scanned first: a level is stable where the current falls through zero,
+// and a node with two stable levels, or a current that rises through zero
+// at its ends, has no single level.
 double equilibrium(const CsmModel& model, const std::string& node, const std::vector<const CsmStage*>& stages,
                    const std::map<std::string, double>& levels) {
   const std::vector<double>& grid = stages.front()->current.grids[0];
-  double low = grid.front(), high = grid.back();
-  double at_low = summed_current(stages, low, levels), at_high = summed_current(stages, high, levels);
-
-  // One sign over the range
-  if (at_low > 0.0 && at_high > 0.0) return high;
-  if (at_low < 0.0 && at_high < 0.0) return low;
-
-  // A current that rises through zero leaves a low, a high and an unstable
-  // level, and bisection would return the unstable one.
-  if (at_low < 0.0 || at_high > 0.0)
+  std::vector<double> currents;
+  for (double volts : grid) currents.push_back(summed_current(stages, volts, levels));
+  auto refuse = [&](const std::string& why) {
     throw CsmCheckError("dc equilibrium: node " + node + " of " + model_name(model) + " at " +
-                        volts_text("in", levels.at("in")) + ", " + volts_text("out", levels.at("out")) +
-                        ": current rises from " + format_number(at_low) + " A at " + format_number(low) + " V to " +
-                        format_number(at_high) + " A at " + format_number(high) + " V, so the node has no single level");
+                        volts_text("in", levels.at("in")) + ", " + volts_text("out", levels.at("out")) + ": " + why +
+                        ", so the node has no single level");
+  };
 
-  // Bisect with the current >= 0 at low and <= 0 at high
+  // One sign over the range, zero allowed
+  bool none_negative = std::none_of(currents.begin(), currents.end(), [](double i) { return i < 0.0; });
+  bool none_positive = std::none_of(currents.begin(), currents.end(), [](double i) { return i > 0.0; });
+  if (none_negative && !none_positive) return grid.back();
+  if (none_positive && !none_negative) return grid.front();
+  if (currents.front() < 0.0 || currents.back() > 0.0)
+    refuse("current rises from " + format_number(currents.front()) + " A at " + format_number(grid.front()) +
+           " V to " + format_number(currents.back()) + " A at " + format_number(grid.back()) + " V");
+
+  // Stable crossings of the grid: the current falls to zero or below
+  std::vector<size_t> crossings;
+  for (size_t i = 0; i + 1 < grid.size(); ++i)
+    if ((currents[i] > 0.0 || (i == 0 && currents[i] == 0.0)) && currents[i + 1] <= 0.0 &&
+        !(currents[i] == 0.0 && currents[i + 1] == 0.0))
+      crossings.push_back(i);
+  if (crossings.size() != 1)
+    refuse("current falls through zero " + std::to_string(crossings.size()) + " times between " +
+           format_number(grid.front()) + " V and " + format_number(grid.back()) + " V");
+  size_t at = crossings[0];
+  if (currents[at] == 0.0) return grid[at];
+  if (currents[at + 1] == 0.0) return grid[at + 1];
+
+  // Bisect with the current > 0 at low and < 0 at high
+  double low = grid[at], high = grid[at + 1];
   for (int i = 0; i < 200; ++i) {
     double middle = 0.5 * (low + high);
     if (!(middle > low && middle < high)) break;

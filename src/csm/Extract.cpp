@@ -3,6 +3,7 @@
 // ============================================================
 #include "csm/Extract.h"
 
+#include <algorithm>
 #include <chrono>
 
 #include "csm/Checks.h"
@@ -34,17 +35,57 @@ CsmTable transposed(const CsmTable& table) {
 
 }  // namespace
 
-CsmExtraction extract_one_stage(const CsmArcSetup& setup, Runner& runner, std::ostream& log) {
+CsmTable permuted(const CsmTable& table, const std::vector<std::string>& order) {
+  size_t count = table.axes.size();
+  if (order.size() != count) throw std::invalid_argument("permutation of another axis count");
+  std::vector<size_t> from(count);
+  for (size_t k = 0; k < count; ++k) {
+    auto found = std::find(table.axes.begin(), table.axes.end(), order[k]);
+    if (found == table.axes.end()) throw std::invalid_argument("table has no axis " + order[k]);
+    from[k] = static_cast<size_t>(found - table.axes.begin());
+  }
+  CsmTable out = table;
+  out.axes = order;
+  for (size_t k = 0; k < count; ++k) out.grids[k] = table.grids[from[k]];
+  std::vector<size_t> strides(count);
+  size_t stride = 1;
+  for (size_t axis = count; axis-- > 0;) {
+    strides[axis] = stride;
+    stride *= table.grids[axis].size();
+  }
+  for (size_t flat = 0; flat < out.values.size(); ++flat) {
+    size_t rest = flat, source = 0;
+    for (size_t k = count; k-- > 0;) {
+      size_t i = rest % out.grids[k].size();
+      rest /= out.grids[k].size();
+      source += i * strides[from[k]];
+    }
+    out.values[flat] = table.values[source];
+  }
+  return out;
+}
+
+CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream& log) {
   const Cell& cell = *setup.cell;
   const Arc& arc = *setup.arc;
   const OperatingCondition& condition = *setup.condition;
   std::string name = cell.name + " " + arc.from + "-" + arc.to + " at " + condition.name;
   if (!arc.csm_points) throw InputError(arc.where, "arc " + arc.from + "-" + arc.to + " has no CSM");
-  if (!arc.csm_nodes.empty())
-    throw InputError(arc.csm_nodes.front().where, name + ": the extraction of internal CSM nodes is not built");
-  if (arc.csm_stages.size() != 1 || arc.csm_stages[0].node != "out" ||
-      arc.csm_stages[0].fan_in != std::vector<std::string>{"in"})
-    throw InputError(arc.where, name + ": a one-stage CSM has one stage on out with fan-in in");
+
+  // Structures built: one stage on out from in, or one internal node x
+  // with its stage over (x, in, out) and the output's over (out, in, x)
+  bool two_stage = arc.csm_nodes.size() == 1;
+  std::string x = two_stage ? arc.csm_nodes[0].name : "";
+  auto has_stage = [&](const std::string& node, const std::vector<std::string>& fan_in) {
+    for (const auto& stage : arc.csm_stages)
+      if (stage.node == node && stage.fan_in == fan_in) return true;
+    return false;
+  };
+  bool built = two_stage ? arc.csm_stages.size() == 2 && has_stage(x, {"in", "out"}) && has_stage("out", {"in", x})
+                         : arc.csm_nodes.empty() && arc.csm_stages.size() == 1 && has_stage("out", {"in"});
+  if (!built)
+    throw InputError(arc.where, name + ": the extraction is built for one stage on out from in, or one internal "
+                                       "node x with stages x from {in out} and out from {in x}");
 
   // Swings, grids and the circuit
   PinType input = setup.config->pin_type(cell.port(arc.from)->pin_type, condition.name);
@@ -58,6 +99,14 @@ CsmExtraction extract_one_stage(const CsmArcSetup& setup, Runner& runner, std::o
   std::vector<std::string> sources;
   for (const auto& source : fixture.sources) sources.push_back(source.at("line"));
   std::vector<DcForce> forced = {{"in", node_of(arc.from), in_low}, {"out", node_of(arc.to), out_low}};
+  double x_low = 0.0, x_high = 0.0;
+  DcGrid x_grid;
+  if (two_stage) {
+    x_low = rail_volts(condition, arc.csm_nodes[0].low_rail);
+    x_high = rail_volts(condition, arc.csm_nodes[0].high_rail);
+    x_grid = axis_grid(x_low, x_high, arc.csm_points);
+    forced.push_back({x, arc.csm_nodes[0].spice, x_low});
+  }
   std::vector<std::string> instances = {"xdut " + fixture.nodes + " " + cell.name};
 
   CsmExtraction result;
@@ -77,41 +126,59 @@ CsmExtraction extract_one_stage(const CsmArcSetup& setup, Runner& runner, std::o
   dc.sources = sources;
   dc.instances = instances;
   dc.forced = forced;
-  dc.axes = {"out", "in"};
-  dc.grids = {out_grid, in_grid};
-  dc.currents = {"out", "in"};
+  dc.axes = two_stage ? std::vector<std::string>{"in", x, "out"} : std::vector<std::string>{"out", "in"};
+  dc.grids = two_stage ? std::vector<DcGrid>{in_grid, x_grid, out_grid} : std::vector<DcGrid>{out_grid, in_grid};
+  dc.currents = two_stage ? std::vector<std::string>{"out", x, "in"} : std::vector<std::string>{"out", "in"};
   dc.template_path = setup.deck_folder + "/csm_dc.sp";
-  log << "  " << name << ": DC " << arc.csm_points << " x " << arc.csm_points << "\n" << std::flush;
+  log << "  " << name << ": DC of " << dc.axes.size() << " nodes, " << arc.csm_points << " points each\n"
+      << std::flush;
   CsmDcTables steady = csm_dc_results(dc, timed("dc", csm_dc_request(dc)));
-  check_sweep_direction(steady.up.at("out"), steady.down.at("out"), "I_out of " + name);
-  check_sweep_direction(steady.up.at("in"), steady.down.at("in"), "I_in of " + name);
+  for (const auto& node : dc.currents)
+    check_sweep_direction(steady.up.at(node), steady.down.at(node), "I_" + node + " of " + name);
 
-  // Capacitance matrix over (Vin, Vout)
-  std::map<std::string, std::map<std::string, CsmTable>> columns;  // ramped -> source -> farads
-  for (const std::string ramped : {"in", "out"}) {
-    CsmRampRequest ramp;
-    ramp.title = dc.title + " ramping " + ramped;
-    ramp.condition = &condition;
-    ramp.includes = dc.includes;
-    ramp.sources = sources;
-    ramp.instances = instances;
-    ramp.forced = forced;
-    ramp.axes = {"in", "out"};
-    ramp.grids = {in_grid.values(), out_grid.values()};
-    ramp.ramped = ramped;
-    double swing = ramped == "in" ? in_high - in_low : out_high - out_low;
-    ramp.rate = swing / kCsmRampTime;
-    ramp.settle = kCsmRampSettle;
-    ramp.template_path = setup.deck_folder + "/csm_ramp.sp";
-    log << "  " << name << ": ramp of " << ramped << "\n" << std::flush;
-    auto currents = csm_ramp_currents(ramp, timed("ramp_" + ramped, csm_ramp_request(ramp)));
-    for (const std::string source : {"in", "out"})
-      columns[ramped][source] = capacitance_column(currents.at(source), transposed(steady.up.at(source)), ramp.rate);
-  }
-  ChargePaths charges = integrate_charges(columns["in"]["in"], columns["out"]["in"], columns["in"]["out"],
-                                          columns["out"]["out"]);
-  check_charge_paths(charges.node_a, charges.node_b, "Q_in of " + name);
-  check_charge_paths(charges.out_a, charges.out_b, "Q_out of " + name);
+  // Capacitance matrix of a pair of nodes, the others held at their low
+  // rails, and the charges integrated from it over (first, second)
+  auto charges_of = [&](const std::string& first, const DcGrid& first_grid, double first_swing,
+                        const std::string& second, const DcGrid& second_grid, double second_swing) {
+    CsmDcRequest pair = dc;
+    pair.axes = {second, first};
+    pair.grids = {second_grid, first_grid};
+    pair.currents = {second, first};
+    CsmDcTables pair_steady = steady;
+    if (two_stage) {
+      log << "  " << name << ": DC of " << first << " and " << second << "\n" << std::flush;
+      pair_steady = csm_dc_results(pair, timed("dc_" + first + "_" + second, csm_dc_request(pair)));
+    }
+    std::map<std::string, std::map<std::string, CsmTable>> columns;  // ramped -> source -> farads
+    for (const std::string& ramped : {first, second}) {
+      CsmRampRequest ramp;
+      ramp.title = dc.title + " ramping " + ramped;
+      if (two_stage) ramp.title += " against " + (ramped == first ? second : first);
+      ramp.condition = &condition;
+      ramp.includes = dc.includes;
+      ramp.sources = sources;
+      ramp.instances = instances;
+      ramp.forced = forced;
+      ramp.axes = {first, second};
+      ramp.grids = {first_grid.values(), second_grid.values()};
+      ramp.ramped = ramped;
+      ramp.rate = (ramped == first ? first_swing : second_swing) / kCsmRampTime;
+      ramp.settle = kCsmRampSettle;
+      ramp.template_path = setup.deck_folder + "/csm_ramp.sp";
+      log << "  " << name << ": ramp of " << ramped << "\n" << std::flush;
+      std::string deck = two_stage ? "ramp_" + ramped + "_" + (ramped == first ? second : first) : "ramp_" + ramped;
+      auto currents = csm_ramp_currents(ramp, timed(deck, csm_ramp_request(ramp)));
+      for (const std::string& source : {first, second})
+        columns[ramped][source] =
+            capacitance_column(currents.at(source), transposed(pair_steady.up.at(source)), ramp.rate);
+    }
+    ChargePaths charges = integrate_charges(columns[first][first], columns[second][first], columns[first][second],
+                                            columns[second][second]);
+    check_charge_paths(charges.node_a, charges.node_b, "Q_" + first + " against " + second + " of " + name);
+    check_charge_paths(charges.out_a, charges.out_b, "Q_" + second + " against " + first + " of " + name);
+    return charges;
+  };
+  ChargePaths outer = charges_of("in", in_grid, in_high - in_low, "out", out_grid, out_high - out_low);
 
   // Model
   CsmModel& model = result.model;
@@ -122,15 +189,35 @@ CsmExtraction extract_one_stage(const CsmArcSetup& setup, Runner& runner, std::o
   model.delay_level = output.prop_delay_level;
   model.slew_low = output.logic_low_threshold;
   model.slew_high = output.logic_high_threshold;
-  CsmStage stage;
-  stage.node = "out";
-  stage.fan_in = {"in"};
-  stage.current = steady.up.at("out");
-  stage.charges = {{"out", charges.out_a}};
-  model.stages = {stage};
-  model.input_charge = {"in", charges.node_a};
-  model.charges_held = {"Q_out: every device of the cell on " + arc.to,
-                        "Q_in: every device of the cell on " + arc.from};
+  model.input_charge = {"in", outer.node_a};
+  if (!two_stage) {
+    CsmStage stage;
+    stage.node = "out";
+    stage.fan_in = {"in"};
+    stage.current = steady.up.at("out");
+    stage.charges = {{"out", outer.out_a}};
+    model.stages = {stage};
+    model.charges_held = {"Q_out: every device of the cell on " + arc.to,
+                          "Q_in: every device of the cell on " + arc.from};
+  } else {
+    ChargePaths inner = charges_of(x, x_grid, x_high - x_low, "out", out_grid, out_high - out_low);
+    model.internal_nodes = {x};
+    model.swings[x] = {x_low, x_high};
+    CsmStage node_stage;
+    node_stage.node = x;
+    node_stage.fan_in = {"in", "out"};
+    node_stage.current = permuted(steady.up.at(x), {x, "in", "out"});
+    node_stage.charges = {{x, inner.node_a}};
+    CsmStage out_stage;
+    out_stage.node = "out";
+    out_stage.fan_in = {"in", x};
+    out_stage.current = permuted(steady.up.at("out"), {"out", "in", x});
+    out_stage.charges = {{"out", inner.out_a}};
+    model.stages = {node_stage, out_stage};
+    model.charges_held = {"Q_out: every device of the cell on " + arc.to + ", " + x + " held",
+                          "Q_" + x + ": every device on " + x + ", " + arc.from + " at its low rail",
+                          "Q_in: every device of the cell on " + arc.from + ", " + x + " at its low rail"};
+  }
 
   // Beyond a rail the device to that rail conducts backward, so the current
   // there is not monotone in Vin; the rule holds between the rails.

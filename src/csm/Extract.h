@@ -32,12 +32,16 @@ struct CsmExtraction {
   std::map<std::string, double> seconds;  // deck -> ngspice wall time, 0 for a cache hit
 };
 
-// The one-stage model of an arc whose CSM is a single stage on out with
-// fan-in in: I_o(Vout, Vin) from nested DC sweeps up and down, the 2 x 2
-// capacitance matrix of (Vin, Vout) from two ramp decks, and the terminal
-// charges Q_in and Q_out integrated from it. Every fit check that applies
-// runs, and the first that fails throws CsmCheckError. An arc with
-// internal nodes throws InputError: their extraction is not built.
-CsmExtraction extract_one_stage(const CsmArcSetup& setup, Runner& runner, std::ostream& log);
+// The model of an arc whose CSM is one stage on out from in, or one
+// internal node x with stages x from {in, out} and out from {in, x}:
+// currents from nested DC sweeps up and down over every node, the 2 x 2
+// capacitance matrix of (in, out) and of (x, out) from ramp decks with the
+// other node at its low rail, and the terminal charges integrated from
+// them. Every fit check that applies runs, and the first that fails throws
+// CsmCheckError. Any other structure throws InputError: it is not built.
+CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream& log);
+
+// Table with its axes in the given order of its axis names
+CsmTable permuted(const CsmTable& table, const std::vector<std::string>& order);
 
 }  // namespace cupring

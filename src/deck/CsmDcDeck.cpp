@@ -33,12 +33,17 @@ void check_request(const CsmDcRequest& request) {
   for (const auto& name : request.axes) forced_by_name(request, name);
   if (request.currents.empty()) throw std::invalid_argument(request.title + ": no current to read");
   for (const auto& name : request.currents) forced_by_name(request, name);
+
+  // ngspice cuts a printed column's name at 15 characters
+  for (const auto& name : request.currents)
+    if ((force_source(name) + "#branch").size() > 15)
+      throw std::invalid_argument(request.title + ": forced node name " + name + " is longer than 5 characters");
 }
 
 std::string sweep_text(const std::string& name, const DcGrid& grid, bool upward) {
   double first = grid.start;
   double last = grid.start + (grid.count - 1) * grid.step;
-  return "v" + name + " " + format_number(upward ? first : last) + " " + format_number(upward ? last : first) + " " +
+  return force_source(name) + " " + format_number(upward ? first : last) + " " + format_number(upward ? last : first) + " " +
          format_number(upward ? grid.step : -grid.step);
 }
 
@@ -79,6 +84,8 @@ std::vector<Printed> printed_tables(const std::string& listing) {
 
 }  // namespace
 
+std::string force_source(const std::string& name) { return "vf_" + name; }
+
 std::vector<double> DcGrid::values() const {
   std::vector<double> out;
   for (int k = 0; k < count; ++k) out.push_back(start + k * step);
@@ -107,11 +114,11 @@ RunRequest csm_dc_request(const CsmDcRequest& request) {
   TemplateData data = csm_circuit_data(request);
   for (const auto& force : request.forced)
     data.lists["forced"].push_back(
-        {{"line", "v" + force.name + " " + force.node + " 0 " + format_number(force.volts)}});
+        {{"line", force_source(force.name) + " " + force.node + " 0 " + format_number(force.volts)}});
 
   // Loops of the slowest axis when there are three
   std::string currents;
-  for (const auto& name : request.currents) currents += std::string(currents.empty() ? "" : " ") + "v" + name + "#branch";
+  for (const auto& name : request.currents) currents += std::string(currents.empty() ? "" : " ") + force_source(name) + "#branch";
   size_t count = request.axes.size();
   auto& loops = data.lists["loops"];
   auto dc_text = [&](bool upward) {
@@ -123,7 +130,7 @@ RunRequest csm_dc_request(const CsmDcRequest& request) {
   for (size_t k = 0; k < outer.size(); ++k) {
     Fields loop;
     loop["label"] = count == 3 ? request.axes[0] + " at " + format_number(outer[k]) + " V" : "sweep";
-    loop["alter"] = count == 3 ? "alter v" + request.axes[0] + " = " + format_number(outer[k]) : "";
+    loop["alter"] = count == 3 ? "alter " + force_source(request.axes[0]) + " = " + format_number(outer[k]) : "";
     loop["up"] = dc_text(true);
     loop["down"] = dc_text(false);
     loop["currents"] = currents;
@@ -175,8 +182,8 @@ CsmDcTables csm_dc_results(const CsmDcRequest& request, const RunResult& run) {
     if (printed.columns.size() != 2 + request.currents.size())
       throw RunError(what + ": " + std::to_string(printed.columns.size()) + " columns");
     for (size_t c = 0; c < request.currents.size(); ++c)
-      if (lower(printed.columns[2 + c]) != lower("v" + request.currents[c] + "#branch"))
-        throw RunError(what + ": column " + printed.columns[2 + c] + " where v" + request.currents[c] +
+      if (lower(printed.columns[2 + c]) != lower(force_source(request.currents[c]) + "#branch"))
+        throw RunError(what + ": column " + printed.columns[2 + c] + " where " + force_source(request.currents[c]) +
                        "#branch was asked");
     if (printed.rows.size() != slow * fast)
       throw RunError(what + ": " + std::to_string(printed.rows.size()) + " rows for " + std::to_string(slow * fast));

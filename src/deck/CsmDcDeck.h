@@ -22,14 +22,19 @@ struct DcGrid {
   std::vector<double> values() const;
 };
 
-// A node held by its own source: `name` is the source's name without its
-// leading v, `node` the SPICE node (a hierarchical name reaches inside the
-// cell), `volts` its level when it is not swept.
+// A node held by its own source: `name` names the node in the model and
+// the source (force_source), `node` is the SPICE node (a hierarchical name
+// reaches inside the cell) and `volts` its level when it is not swept.
 struct DcForce {
   std::string name;
   std::string node;
   double volts = 0.0;
 };
+
+// Source that forces a node, vf_NAME, kept apart from the cell's own rail
+// and pin sources, whose names are v and a port. A read node's name has at
+// most five characters, because ngspice cuts printed column names at 15.
+std::string force_source(const std::string& name);
 
 // Circuit of a CSM deck: the cell or sub-netlist and its forced nodes
 struct CsmCircuit {

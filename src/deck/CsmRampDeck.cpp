@@ -96,7 +96,7 @@ RunRequest csm_ramp_request(const CsmRampRequest& request) {
     std::string value = format_number(force.volts);
     if (force.name == held) value = "pwl(" + held_pwl + ")";
     if (force.name == ramped) value = "pwl(" + ramped_pwl + ")";
-    data.lists["forced"].push_back({{"line", "v" + force.name + " " + force.node + " 0 " + value}});
+    data.lists["forced"].push_back({{"line", force_source(force.name) + " " + force.node + " 0 " + value}});
   }
 
   // Samples of both currents at every grid point
@@ -108,7 +108,7 @@ RunRequest csm_ramp_request(const CsmRampRequest& request) {
       double time = sample_time(plan, request, row, across[column]);
       for (const auto& source : request.axes) {
         std::string name = sample_name(source, row, column);
-        samples.push_back({{"name", name}, {"source", source}, {"time", format_number(time)}});
+        samples.push_back({{"name", name}, {"source", force_source(source)}, {"time", format_number(time)}});
         run.measures.push_back(name);
       }
     }

@@ -1,0 +1,16 @@
+# ============================================================
+# study_csm.tcl  CSM of a cell from a study description
+# ============================================================
+# usage: cupring flows/study_csm.tcl CELL INST ?CORNER?
+# Extracts every CSM arc that INST describes and writes its table file
+# under build/models/CORNER, with the verdicts held to signoff/pending.
+# Not run in CI.
+
+if {$argc < 2} { error "usage: cupring flows/study_csm.tcl CELL INST ?CORNER?" }
+lassign $argv cell inst
+set corner [expr {$argc > 2 ? [lindex $argv 2] : "tt"}]
+
+read_configuration config/configure.tcl
+read_cell          $cell $inst
+set count [characterise_csm -corner $corner -cell $cell -pending signoff/pending]
+puts "$cell at $corner: $count CSM arcs"

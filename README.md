@@ -42,7 +42,8 @@ NETLIST REFERENCE` gives the worst difference of two such runs, and
 alone, a segment-gate ramp and one pad's loop edges. The driver-mode study
 (doc/driver_modes.rst) runs `cupring flows/study.tcl custom|active|active_waveform`
 against the plain run, and `cupring flows/driver_floor.tcl CELL INST` prints the
-floor of each active driver.
+floor of each active driver. `cupring flows/study_csm.tcl CELL INST` extracts the
+CSM arcs of a study description, such as PAD to IN on the whole pad (doc/csm.rst).
 
 ## 2 Tools the project needs
 
