@@ -173,13 +173,42 @@ signoff/cells.toml.
 ==================
 
 The plan gave 4 minutes to the build and unit tests, 5 minutes to the NLDM sample of
-the pad and the inverter, and 15 minutes to signoff with three faults. On this
-machine the NLDM sample takes about 33 minutes and the whole CI run 44 min 39 s, which
-leaves about 15 minutes of the 60 for the CSM sweeps, the unseen waveforms, the
-transistor-level ring and two of the planted faults. Those parts are not built, so
-their lines are not measured, and they cannot fit beside the sample as it runs now.
-The pad's tied-pin deck and its first grids could share the two jobs better, and
-the pad's sample grids could move to ``make full`` once its arcs are written.
+the pad and the inverter, and 15 minutes to signoff with three faults. At commit
+82b19ee the NLDM sample took about 33 minutes and the whole CI run 44 min 39 s. Later
+runs of the same kind, listed below, came after the pad's decks were reworked
+(doc/pad_at_tt.rst) and as the CSM decks and planted faults were added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 18 18 30
+
+   * - commit
+     - ``make test``
+     - signoff
+     - whole run
+     - signoff's planted faults
+   * - 7e78036
+     - not split
+     - not split
+     - 23 min 51 s
+     - one, 116 s
+   * - 1b35c6a
+     - 21 min 31 s
+     - 8 min 26 s
+     - 29 min 57 s
+     - two, 432 s
+   * - 94bdcd0
+     - 25 min 12 s
+     - 11 min 37 s
+     - 36 min 49 s
+     - three, 609 s
+
+The 3 minutes 41 s between the ``make test`` of the last two runs came from the
+pad's decks (the 3 x 3 grid of PAD to IN took 297 s in one and 344 s in the other)
+on the same machine, and each planted fault rebuilds the core library in a copy
+of the project. The unseen waveforms, the transistor-level ring and the CSM decks of
+the pad are not built, so their lines are not measured; at 94bdcd0 about 23 minutes
+of the 60 remain for them.
 
 7 CSM decks
 ===========

@@ -22,17 +22,6 @@ DcGrid axis_grid(double low, double high, int points) {
   return {low - 0.1 * swing, 1.2 * swing / (points - 1), points};
 }
 
-// Two-axis table with its axes swapped
-CsmTable transposed(const CsmTable& table) {
-  CsmTable out = table;
-  out.axes = {table.axes[1], table.axes[0]};
-  out.grids = {table.grids[1], table.grids[0]};
-  size_t rows = table.grids[0].size(), columns = table.grids[1].size();
-  for (size_t i = 0; i < rows; ++i)
-    for (size_t j = 0; j < columns; ++j) out.values[j * rows + i] = table.values[i * columns + j];
-  return out;
-}
-
 }  // namespace
 
 CsmTable permuted(const CsmTable& table, const std::vector<std::string>& order) {
@@ -170,7 +159,7 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
       auto currents = csm_ramp_currents(ramp, timed(deck, csm_ramp_request(ramp)));
       for (const std::string& source : {first, second})
         columns[ramped][source] =
-            capacitance_column(currents.at(source), transposed(pair_steady.up.at(source)), ramp.rate);
+            capacitance_column(currents.at(source), permuted(pair_steady.up.at(source), {first, second}), ramp.rate);
     }
     ChargePaths charges = integrate_charges(columns[first][first], columns[second][first], columns[first][second],
                                             columns[second][second]);
