@@ -25,10 +25,11 @@ constexpr double kProbeCap        = 100e-15;
 constexpr double kFloorWindowSlew = 100e-12;
 constexpr double kProbeWindowSlew = 1e-9;
 
-std::string ps_text(double seconds) {
-  std::ostringstream text;
-  text << std::fixed << std::setprecision(2) << seconds * 1e12 << " ps";
-  return text.str();
+// Capacitor and slew of every trial of one edge
+std::vector<SlewTrial> trials_of(const std::map<double, DriverEdge>& edges) {
+  std::vector<SlewTrial> trials;
+  for (const auto& [cap, edge] : edges) trials.push_back({cap, edge.slew});
+  return trials;
 }
 
 }  // namespace
@@ -63,6 +64,14 @@ DriverWindow DriverPlan::window(double target) const {
   window.half = std::max(window.rise_ramp, window.fall_ramp) + 0.5e-9 + 6.0 * target;
   window.step = std::clamp(target / 50.0, 0.05e-12, 20e-12);
   return window;
+}
+
+std::vector<double> DriverPlan::input_pulse(bool rising, double target, double start, double hold,
+                                           double period) const {
+  DriverWindow w = window(target);
+  double ramp = rising ? w.rise_ramp : w.fall_ramp;
+  double back = rising ? w.fall_ramp : w.rise_ramp;
+  return {rising ? low_ : high_, rising ? high_ : low_, start, ramp, back, hold - ramp, period};
 }
 
 std::string DriverPlan::instance_nodes(const std::string& in, const std::string& out, const std::string& high,
@@ -111,15 +120,12 @@ RunRequest DriverPlan::deck(const std::string& label, const std::vector<DriverTr
   request.name = driver_->name + " on " + cell.name + " " + arc.from + " " + condition.name + " " + label;
   auto transient = [&](const DriverTrial& trial, Fields& entry) {
     DriverWindow w = window(trial.target);
-    double from = trial.rising ? low_ : high_;
-    double to = trial.rising ? high_ : low_;
-    double ramp = trial.rising ? w.rise_ramp : w.fall_ramp;
-    double back = trial.rising ? w.fall_ramp : w.rise_ramp;
     entry["edge"] = trial.rising ? "rise" : "fall";
     entry["cap"] = format_number(trial.cap);
-    entry["pulse"] = format_number(from) + " " + format_number(to) + " " + format_number(w.start) + " " +
-                     format_number(ramp) + " " + format_number(back) + " " + format_number(4.0 * w.half) + " " +
-                     format_number(8.0 * w.half);
+    std::string pulse;
+    for (double value : input_pulse(trial.rising, trial.target, w.start, 4.0 * w.half, 8.0 * w.half))
+      pulse += (pulse.empty() ? "" : " ") + format_number(value);
+    entry["pulse"] = pulse;
     entry["step"] = format_number(w.step);
     entry["stop"] = format_number(w.start + w.half);
     double low_threshold = type_.logic_low_threshold, high_threshold = type_.logic_high_threshold;
@@ -159,14 +165,14 @@ std::string DriverPlan::what() const {
 }
 
 void DriverPlan::measure_floor(Runner& runner, std::ostream& log) {
-  if (!rise_trials_.empty()) return;
+  if (!rise_edges_.empty()) return;
   run_trials("floor",
              {{0.0, kFloorWindowSlew, true}, {0.0, kFloorWindowSlew, false}, {kProbeCap, kProbeWindowSlew, true},
               {kProbeCap, kProbeWindowSlew, false}},
              runner);
   floor_rise_ = rise_edges_.at(0.0).slew;
   floor_fall_ = fall_edges_.at(0.0).slew;
-  log << "  " << what() << ": floor " << ps_text(floor_rise_) << " rise, " << ps_text(floor_fall_) << " fall\n"
+  log << "  " << what() << ": floor " << picoseconds(floor_rise_) << " rise, " << picoseconds(floor_fall_) << " fall\n"
       << std::flush;
 }
 
@@ -184,7 +190,6 @@ void DriverPlan::run_trials(const std::string& label, const std::vector<DriverTr
                     value("end"), trial.target, {}};
     if (!(edge.slew > 0) || !(edge.end > edge.begin))
       throw RunError(what() + ": run " + run.folder + " trial " + std::to_string(k) + " has an edge out of order");
-    (trial.rising ? rise_trials_ : fall_trials_).push_back({trial.cap, edge.slew});
     (trial.rising ? rise_edges_ : fall_edges_)[trial.cap] = edge;
   }
 }
@@ -203,7 +208,7 @@ void DriverPlan::size(const std::vector<double>& slews, Runner& runner, std::ost
     std::vector<DriverTrial> trials;
     for (double slew : slews) {
       for (bool rising : {true, false}) {
-        const auto& tried = rising ? rise_trials_ : fall_trials_;
+        std::vector<SlewTrial> tried = trials_of(rising ? rise_edges_ : fall_edges_);
         if (sized_trial(tried, slew)) continue;
         trials.push_back({next_cap(tried, slew), slew, rising});
       }
@@ -221,8 +226,9 @@ void DriverPlan::size(const std::vector<double>& slews, Runner& runner, std::ost
   for (double slew : slews) {
     DriverSlew entry;
     entry.slew = slew;
-    entry.rise = rise_edges_.at(sized_trial(rise_trials_, slew)->cap);
-    entry.fall = fall_edges_.at(sized_trial(fall_trials_, slew)->cap);
+    std::vector<SlewTrial> rises = trials_of(rise_edges_), falls = trials_of(fall_edges_);
+    entry.rise = rise_edges_.at(sized_trial(rises, slew)->cap);
+    entry.fall = fall_edges_.at(sized_trial(falls, slew)->cap);
     slews_[slew] = entry;
   }
 }

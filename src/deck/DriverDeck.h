@@ -89,6 +89,11 @@ public:
   // input ramp, 0.5 ns and six times the target after the edge starts
   DriverWindow window(double target) const;
 
+  // Pulse into the driver whose first edge rises or falls at `start` with
+  // the input ramp of that edge, holds `hold` seconds from its start, and
+  // repeats every `period`: V1 V2 TD TR TF PW PER.
+  std::vector<double> input_pulse(bool rising, double target, double start, double hold, double period) const;
+
   // Driver lines of a deck: its sources, the instance on `in`, `out`,
   // `high` and `low` nodes.
   std::string instance_nodes(const std::string& in, const std::string& out, const std::string& high,
@@ -115,9 +120,7 @@ private:
   double load_ = 0.0;  // first load of the arc's output
   double floor_rise_ = 0.0;
   double floor_fall_ = 0.0;
-  std::vector<SlewTrial> rise_trials_;
-  std::vector<SlewTrial> fall_trials_;
-  std::map<double, DriverEdge> rise_edges_;  // by the capacitor of its trial
+  std::map<double, DriverEdge> rise_edges_;  // every trial, by its capacitor
   std::map<double, DriverEdge> fall_edges_;
   std::map<double, DriverSlew> slews_;
 };

@@ -205,13 +205,11 @@ RunRequest nldm_request(const NldmSetup& setup, const std::vector<NldmPoint>& po
     std::vector<Run> runs = {{std::to_string(i), 0.0, values}};
     if (active) {
       const DriverSlew& sized = setup.driver->at(points[i].slew);
-      DriverWindow driven = setup.driver->window(points[i].slew);
+      double slew = points[i].slew;
       runs = {{"r" + std::to_string(i), sized.rise.cap,
-               {in.low, in.high, window.start, driven.rise_ramp, driven.fall_ramp, window.half - driven.rise_ramp,
-                4.0 * window.half}},
+               setup.driver->input_pulse(true, slew, window.start, window.half, 4.0 * window.half)},
               {"f" + std::to_string(i), sized.fall.cap,
-               {in.high, in.low, window.start, driven.fall_ramp, driven.rise_ramp, window.half - driven.fall_ramp,
-                4.0 * window.half}}};
+               setup.driver->input_pulse(false, slew, window.start, window.half, 4.0 * window.half)}};
     }
     for (const auto& [index, cap, run_values] : runs) {
       entry["index"] = index;

@@ -87,15 +87,11 @@ const std::vector<double>* perslew_list(const std::map<double, std::vector<doubl
 
 // Active driver
 // ============================================================
-namespace {
-
-std::string ps(double seconds) {
+std::string picoseconds(double seconds) {
   std::ostringstream text;
   text << std::setprecision(6) << seconds * 1e12 << " ps";
   return text.str();
 }
-
-}  // namespace
 
 void check_floor(const std::vector<double>& slews, double floor_rise, double floor_fall, const std::string& what) {
   if (!(floor_rise > 0) || !(floor_fall > 0)) throw std::runtime_error(what + ": the driver's floor is not positive");
@@ -103,9 +99,9 @@ void check_floor(const std::vector<double>& slews, double floor_rise, double flo
     for (bool rising : {true, false}) {
       double floor = rising ? floor_rise : floor_fall;
       if (slews[i] < floor)
-        throw std::runtime_error(what + ": slew point " + std::to_string(i + 1) + " (" + ps(slews[i]) +
+        throw std::runtime_error(what + ": slew point " + std::to_string(i + 1) + " (" + picoseconds(slews[i]) +
                                  ") lies below the driver's " + (rising ? "rise" : "fall") + " floor of " +
-                                 ps(floor) + " with the pin attached");
+                                 picoseconds(floor) + " with the pin attached");
     }
   }
 }
@@ -130,7 +126,7 @@ double next_cap(std::vector<SlewTrial> trials, double target) {
   for (size_t i = 1; i < trials.size(); ++i)
     if (!(trials[i].slew > trials[i - 1].slew) && trials[i].cap > trials[i - 1].cap)
       throw std::runtime_error("the slew does not grow with the driver's capacitor");
-  if (target < trials.front().slew) throw std::runtime_error("target slew " + ps(target) + " lies below every trial");
+  if (target < trials.front().slew) throw std::runtime_error("target slew " + picoseconds(target) + " lies below every trial");
 
   // Tightest bracket
   for (size_t i = 1; i < trials.size(); ++i) {
@@ -170,7 +166,7 @@ void check_replay_slew(double measured, double requested, const std::string& wha
   double share = measured / requested - 1.0;
   if (std::fabs(share) > kReplayShare) {
     std::ostringstream text;
-    text << what << ": slew " << ps(measured) << " against the requested " << ps(requested) << " (" << std::showpos
+    text << what << ": slew " << picoseconds(measured) << " against the requested " << picoseconds(requested) << " (" << std::showpos
          << std::setprecision(3) << share * 100.0 << " %), beyond the " << std::noshowpos << kReplayShare * 100.0
          << " % allowed";
     throw std::runtime_error(text.str());

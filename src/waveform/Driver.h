@@ -38,6 +38,9 @@ std::map<double, std::vector<double>> perslew_lists(const std::vector<std::strin
 // The list of `slew` within a part in 1e9, or nullptr
 const std::vector<double>* perslew_list(const std::map<double, std::vector<double>>& lists, double slew);
 
+// "36.981 ps", for messages and logs
+std::string picoseconds(double seconds);
+
 // Active driver limits
 constexpr double kSizingShare = 0.005;  // a sized driver's slew within this share of the request
 constexpr double kReplayShare = 0.02;   // a recorded edge's slew within this share of the request
