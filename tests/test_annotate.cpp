@@ -119,6 +119,18 @@ TEST(Annotate, MapsPlaceNameThroughResistor) {
   EXPECT_EQ(annotated.top_nets.at("link"), 125000000);
 }
 
+// gnd_a and gnd_b both map to the schematic's node 0 through X1. Node 0 is
+// ground, not a net whose extracted pieces need a link, so nothing is shared.
+TEST(Annotate, NetsMappedToNodeZeroAreNotShared) {
+  AnnotatedNetlist annotated = annotate_netlist(kCases + "ground_extracted.spice", kCases + "ground_schematic.spice",
+                                                kCases + "ground_schematic.spice", "nokit__top", output("ground.spice"));
+  EXPECT_EQ(annotated.by_propagation, 2);
+  EXPECT_EQ(annotated.shared, 0);
+  EXPECT_EQ(read_file(annotated.report).find(" <- "), std::string::npos) << read_file(annotated.report);
+  EXPECT_EQ(card_text(output("ground.spice"), "nokit__top", "XN1"),
+            "XN1 OUT IN 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.3 as=0.2 pd=1.5 ps=1");
+}
+
 TEST(Annotate, UnmappedNetOnDeviceFailsNamingIt) {
   std::string error = error_of("unmapped.spice");
   EXPECT_NE(error.find("unmapped.spice:12"), std::string::npos) << error;

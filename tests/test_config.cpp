@@ -223,6 +223,13 @@ TEST_F(ConfigTest, MissingFile) {
   EXPECT_TRUE(mentions(message, "cannot read")) << message;
 }
 
+TEST_F(ConfigTest, EmptyProcessFailsBareAndWrapped) {
+  std::string message = configuration_error("empty_process.tcl", 3);
+  EXPECT_TRUE(mentions(message, "no process given for tt")) << message;
+  message = configuration_error("empty_process_wrapped.tcl", 3);
+  EXPECT_TRUE(mentions(message, "no process given for ss")) << message;
+}
+
 // ============================================================
 // Cells
 // ============================================================

@@ -3,6 +3,7 @@
 // ============================================================
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <set>
 #include <sstream>
@@ -470,4 +471,82 @@ TEST(Refine, PointsRunBeforeAreNotRunAgain) {
       refine_tables(kSlews, kLoads, recorder.simulate(), judge, RefineOptions(), "analytic", log, known);
   EXPECT_TRUE(recorder.labels.empty());
   EXPECT_DOUBLE_EQ(result.arc.cell_rise.values[1][1], first.model.value(kSlews[1], kLoads[1]));
+}
+
+// ------------------------------------------------------------
+// Chord points of a second table along load
+// ------------------------------------------------------------
+namespace {
+
+// Two delay tables curved along load, straight along slew. On the first load
+// interval (x from 0 to 1) the lead table strays most at x = 2/3 and the
+// other at x = 1/3, each by the ratio to the bound that it is given.
+struct TwoCurves {
+  double lead_ratio = 0.8;
+  double other_ratio = 0.5;
+  bool lead_is_rise = true;
+
+  static double x_of(double load) { return (load - 1e-12) / 1e-12; }
+  static double straight(double load) { return 1e-9 + 50.0 * load; }
+
+  // Curve term whose deviation from the chord at `at` is `ratio` of the bound
+  static double scale(double ratio, double at, double shape) {
+    double chord = straight(1e-12 + at * 1e-12);
+    double share = ratio * RefineOptions().percent / 100.0;
+    double deviation = share * chord / (1.0 - share * (shape > 0 ? 1.0 : -1.0));
+    return deviation / std::fabs(shape);
+  }
+  double lead(double load) const {
+    double x = x_of(load), shape = (2.0 / 3) * (2.0 / 3) * (2.0 / 3 - 1.0);
+    return straight(load) + scale(lead_ratio, 2.0 / 3, shape) * x * x * (x - 1.0);
+  }
+  double other(double load) const {
+    double x = x_of(load), shape = (1.0 / 3) * (1.0 / 3 - 1.0) * (1.0 / 3 - 1.0);
+    return straight(load) + scale(other_ratio, 1.0 / 3, shape) * x * (x - 1.0) * (x - 1.0);
+  }
+  NldmPointResult result(const NldmPoint& p) const {
+    NldmPointResult r;
+    r.cell_rise = lead_is_rise ? lead(p.load) : other(p.load);
+    r.cell_fall = lead_is_rise ? other(p.load) : lead(p.load);
+    r.rise_transition = r.fall_transition = straight(p.load);
+    return r;
+  }
+};
+
+// Loads of the chord points inside the first load interval, at the first slew
+std::vector<double> first_interval_points(const TwoCurves& model) {
+  std::vector<double> slews = {0.1e-9, 0.5e-9}, loads = {1e-12, 2e-12, 3e-12};
+  std::vector<NldmPointResult> grid, simulated;
+  for (double s : slews)
+    for (double l : loads) grid.push_back(model.result({s, l}));
+  auto checks = check_points(slews, loads);
+  for (const auto& check : checks) simulated.push_back(model.result(check.point));
+  std::vector<double> at;
+  for (const auto& chord : chord_points(tables_from(slews, loads, grid), checks, simulated, RefineOptions()))
+    if (chord.slew_interval < 0 && chord.load_interval == 0 && chord.point.slew == slews[0])
+      at.push_back(chord.point.load);
+  std::sort(at.begin(), at.end());
+  return at;
+}
+
+}  // namespace
+
+TEST(Refine, SecondTableAlongLoadGetsItsOwnPointJustAboveHalfTheBound) {
+  for (bool lead_is_rise : {true, false}) {
+    SCOPED_TRACE(lead_is_rise ? "cell_rise leads" : "cell_fall leads");
+    TwoCurves model;
+    model.lead_is_rise = lead_is_rise;
+
+    // The scan steps by 1/512 of the interval
+    model.other_ratio = 0.51;
+    std::vector<double> at = first_interval_points(model);
+    ASSERT_EQ(at.size(), 2u);
+    EXPECT_NEAR(at[0], 1.3333e-12, 0.005e-12);
+    EXPECT_NEAR(at[1], 1.6667e-12, 0.005e-12);
+
+    model.other_ratio = 0.49;
+    at = first_interval_points(model);
+    ASSERT_EQ(at.size(), 1u);
+    EXPECT_NEAR(at[0], 1.6667e-12, 0.005e-12);
+  }
 }

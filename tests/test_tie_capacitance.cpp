@@ -327,6 +327,20 @@ TEST(TieCapacitance, SwingMustStartAtTheTie) {
   }
 }
 
+// MODE_C is tied to vdd at 1.8 V. A swing from 1.8 to 3.3 V starts at the
+// tie, so the pin is tied low and rises first, though its low end is not 0 V.
+TEST(TieCapacitance, TieAtALowEndAboveZeroRisesFirst) {
+  Reader reader;
+  const Cell& cell = reader.read("raised", {"add_tie_capacitances -slew 0.1e-9 -pins {MODE_C} -tie {IN vss}"});
+  KitHeader header = sky130_like_kit();
+  TieCapacitanceSetup setup = setup_of(reader, cell, cell.tie_capacitance_requests[0], header);
+  setup.swings["MODE_C"] = {kVdd, kVio};
+  RunRequest run = tie_capacitance_request(setup);
+  EXPECT_TRUE(mentions(run.deck, "* MODE_C: rise and back")) << run.deck;
+  EXPECT_TRUE(mentions(run.deck, "vMODE_C MODE_C 0 pwl(0 1.8 5e-11 1.8 ")) << run.deck;
+  EXPECT_TRUE(mentions(run.deck, "dc vMODE_C 1.8 3.3 1.5")) << run.deck;
+}
+
 // ============================================================
 // add_tie_capacitances in CELL.inst
 // ============================================================

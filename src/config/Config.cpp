@@ -447,6 +447,7 @@ void Config::set_opc_process(const Where& at, const std::vector<std::string>& ar
   std::string spec = trim(args[1]);
   if (spec.size() >= 2 && spec.front() == '{' && spec.back() == '}')
     spec = trim(spec.substr(1, spec.size() - 2));
+  if (spec.empty()) throw InputError(at, "no process given for " + args[0]);
   auto words = split_words(spec);
   if (words.size() != 3 || lower(words[0]) != ".lib")
     throw InputError(at, "process must read {.lib 'PATH' SECTION}: " + args[1]);

@@ -12,6 +12,7 @@
 #include <functional>
 #include <limits>
 #include <numeric>
+#include <optional>
 #include <set>
 #include <sstream>
 #include <stdexcept>
@@ -476,9 +477,9 @@ public:
   // tell interchangeable nets apart (two open link halves on one net, say), so
   // the first candidate by name is taken and the elimination runs again.
   void by_elimination() {
-    for (int stuck = eliminate(map_); stuck >= 0; stuck = eliminate(map_)) {
-      map_.dead.insert(stuck);
-      map_.domain.erase(stuck);
+    for (std::optional<int> stuck = eliminate(map_); stuck; stuck = eliminate(map_)) {
+      map_.dead.insert(*stuck);
+      map_.domain.erase(*stuck);
     }
     while (true) {
       int pick = -1;
@@ -502,7 +503,7 @@ public:
       for (int target : among) {
         Mapping trial = map_;
         trial.set(pick, target, Found::choice);
-        if (eliminate(trial) >= 0) continue;
+        if (eliminate(trial)) continue;
         map_ = std::move(trial);
         choices_.push_back({pick, target, among});
         placed = true;
@@ -547,8 +548,8 @@ private:
   }
 
   // Narrows the domains to a fixed point; returns a net left without a
-  // candidate, or -1.
-  int eliminate(Mapping& map) const {
+  // candidate, if any.
+  std::optional<int> eliminate(Mapping& map) const {
     for (bool changed = true; changed;) {
       changed = false;
       for (size_t e = 0; e < ex_.elements.size(); ++e) {
@@ -586,7 +587,7 @@ private:
         }
       }
     }
-    return -1;
+    return std::nullopt;
   }
 
   const Extraction& ex_;
