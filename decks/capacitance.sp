@@ -5,6 +5,7 @@
 * The pin rises and falls once; the charge the source delivers over each
 * whole edge, less its steady current, divided by the swing, is the pin's
 * capacitance. Readings as in nldm.sp.
+.options klu
 .lib '{{model_lib}}' {{model_section}}
 .include '{{netlist}}'
 .temp {{temperature}}

@@ -6,6 +6,7 @@
 * netlist is parsed once. Each sweep runs upward and then downward from
 * the solution it reached, and prints the branch current of every read
 * source, which is the current the circuit drives into that node.
+.options klu
 .lib '{{model_lib}}' {{model_section}}
 {{#includes}}
 .include '{{path}}'

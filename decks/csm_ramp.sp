@@ -6,6 +6,7 @@
 * runs once across its range at a fixed rate, a little past the grid at
 * both ends so that no sample falls on a corner of the ramp. Every
 * sample reads the branch current of both sources.
+.options klu
 .lib '{{model_lib}}' {{model_section}}
 {{#includes}}
 .include '{{path}}'

@@ -7,6 +7,7 @@
 * settled level: each sizing trial alters the capacitor and reads that
 * edge's slew and where it starts and settles, and a recording samples
 * the edge of the sized driver at fixed times.
+.options klu
 .lib '{{model_lib}}' {{model_section}}
 .include '{{netlist}}'
 {{#driver_netlists}}

@@ -10,6 +10,7 @@
 * read where the last quarter of the span after each edge starts. An
 * active driver sits between the source and the pin with cdrv on its
 * output; without one cdrv stays at 0 on the pin.
+.options klu
 .lib '{{model_lib}}' {{model_section}}
 .include '{{netlist}}'
 {{#driver_netlists}}
@@ -31,9 +32,14 @@ cdrv {{driver_node}} 0 0
 xdut {{nodes}} {{cell}}
 cload {{to_node}} 0 1f
 
+* Copies of nets inside the cell, for a one-point deck
+{{#probes}}
+e{{name}} {{name}} 0 {{node}} 0 1
+{{/probes}}
+
 .control
 set num_threads=1
-save {{from_node}} {{to_node}} {{pin_current}}
+save {{from_node}} {{to_node}} {{pin_current}}{{probe_nodes}}
 
 * Steady current into the pin at each input level
 dc vin {{input_low}} {{input_high}} {{input_swing}}
@@ -58,6 +64,11 @@ meas tran charge_stop_{{index}} find q_{{index}} at={{stop}}
 meas tran charge_late_middle_{{index}} find q_{{index}} at={{late_middle}}
 meas tran charge_late_stop_{{index}} find q_{{index}} at={{late_stop}}
 {{/points}}
+{{#probes}}
+meas tran level_{{name}} find v({{name}}) at={{probe_at}}
+meas tran low_{{name}} min v({{name}})
+meas tran high_{{name}} max v({{name}})
+{{/probes}}
 quit
 .endc
 .end

@@ -5,6 +5,8 @@
 * Every measured tie has a pwl source resting at its tie level. Each run
 * alters one source to leave for the other rail and come back, then puts
 * it back at rest, so the netlist is parsed once.
+* KLU stops this deck with a step too small at a pin's 0.01 ns return edge
+* (seen at tt), so it keeps ngspice's own sparse solver.
 .lib '{{model_lib}}' {{model_section}}
 .include '{{netlist}}'
 .temp {{temperature}}

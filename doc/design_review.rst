@@ -516,3 +516,69 @@ switch of netlist that the study recommends stands on signoff/pending under
        on an unmapped net at a device, groups junction geometry by model and nets
        and assigns it by net, and checks conservation exactly
        (tests/test_annotate.cpp, doc/pad_netlist_study.rst section 6).
+
+7 Findings of the fifth round
+=============================
+
+The findings of the section "Fifth round: the switch to the back-annotated netlist
+and sub-netlists" of the "Design review of the Cupring architecture" are listed
+below. The sub-netlist issue built the rows of sub-netlists and fault builds; the
+rows of the switch stand on signoff/pending until the switch issue lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 30 24
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR-27
+     - high
+     - signoff's arcs check places a PAD table's index as the load, so on a table
+       indexed by external load plus the pad's own capacitance it simulates the pad
+       loaded by that capacitance twice (13 of 15 items failed by -6.8 % to -16.8 %).
+     - The load rule stays. Each such item stands as a 'tool:' row with signoff's
+       placed load and figure and the flow's figure at that load, and the flow's
+       between-point runs at the correct external load stand in (8.2).
+     - The switch issue, not built; ``plan:netlist:annotated_pad_switch`` and
+       ``plan:review2:pad_capacitance_index`` stand on signoff/pending.
+   * - DR-28
+     - medium
+     - Removing placements strands annotated capacitors on nets with no device or
+       source, and ngspice then finds no DC path at the operating point.
+     - The writer drops a capacitor left with no device or source on one of its
+       nets, lists it, and refuses a kept net with no DC path before ngspice
+       starts (2.5).
+     - tests/test_subnet.cpp: ``PlanHoldsTheBiasNetAndDropsTheStrandedCapacitor``,
+       ``WrittenFileHoldsTheLevelAndListsWhatItLeftOut`` and
+       ``NodeLeftWithoutADcPathIsRefused`` (doc/subnetlists.rst, section 1).
+   * - DR-29
+     - medium
+     - The 1 mV rule for joining nets was checked at one point, but coupling onto a
+       held net grows with the edge rate.
+     - Each proof runs at the grid point with the fastest edges and records every
+       joining net's excursion; ``make full`` runs the proofs at ss and ff first (2.5).
+     - The flow's proof decks at tt (doc/subnetlists.rst, sections 2, 4 and 5) and
+       ``JoiningNetThatMovesJustPastOneMillivoltStopsTheFlow``; the proofs of ss and
+       ff come with ``make full`` (``plan:signoff:full``).
+   * - DR-30
+     - high
+     - The rule kept every placement on a net the deck drives, which contradicts
+       the output path's own row, and in the ring every block would stay.
+     - A gate on a net driven by the deck's own ideal source keeps nothing, while a
+       net driven by a real stage keeps its loads (2.5).
+     - The writer never holds or checks a port the deck drives by an ideal source
+       (``PlanHoldsTheBiasNetAndDropsTheStrandedCapacitor``, whose removed Xtap
+       reads the driven input); the ring's part comes with the ring (``plan:ring``).
+   * - DR-31
+     - high
+     - signoff's three faults took 522 to 609 s, mostly compiling each copy from
+       nothing, and a lone long deck left one job idle.
+     - The faults build from the main build's objects, a lone long deck is dealt
+       over both jobs, and signoff's step and time are measured with the switch
+       (8.2, 9).
+     - A compiler cache under build/ that signoff's copy carries (CMakeLists.txt),
+       the tied pins dealt over both jobs (doc/subnetlists.rst, section 6); the
+       figures are in doc/budget.rst. signoff's step comes with the switch issue.

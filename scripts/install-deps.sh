@@ -4,7 +4,7 @@
 # ============================================================
 set -euo pipefail
 
-packages=(cmake g++ make libeigen3-dev libgtest-dev tcl-dev nlohmann-json3-dev libssl-dev gnuplot-nox)
+packages=(cmake g++ make ccache libeigen3-dev libgtest-dev tcl-dev nlohmann-json3-dev libssl-dev gnuplot-nox)
 
 missing=()
 for package in "${packages[@]}"; do

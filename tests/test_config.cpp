@@ -345,6 +345,38 @@ TEST_F(ConfigTest, ArcLeavingAnInputWithoutALevelFails) {
                case_path("tribuf_untied.inst"), 13, "EN");
 }
 
+TEST_F(ConfigTest, SubnetKeepsItsPlacementsOnTheArc) {
+  read_good();
+  const Cell& cell = config.read_cell(interp, "inv_test", case_path("inv_subnet_good.inst"));
+  EXPECT_EQ(cell.arcs[0].subnet_keep, (std::vector<std::string>{"Xa", "Xb/Xc"}));
+  EXPECT_EQ(cell.arcs[0].subnet_where.line, 3);
+}
+
+TEST_F(ConfigTest, GarbledSubnetFailsWithItsLine) {
+  std::map<std::string, std::pair<int, std::string>> cases = {
+      {"no_keep",     {3, "usage: add_subnet"}},
+      {"unknown_arc", {3, "no arc from Y to A"}},
+      {"empty_keep",  {3, "-keep names no placement"}},
+      {"twice",       {4, "named twice"}}};
+  for (const auto& [name, expected] : cases) {
+    SCOPED_TRACE(name);
+    Config fresh;
+    Tcl_Interp* own = Tcl_CreateInterp();
+    fresh.register_commands(own);
+    fresh.read_configuration(own, case_path("good.tcl"));
+    std::string inst = case_path("inv_subnet_" + name + ".inst");
+    try {
+      fresh.read_cell(own, "inv_test", inst);
+      ADD_FAILURE() << "no error";
+    } catch (const InputError& error) {
+      EXPECT_EQ(error.where().file, inst);
+      EXPECT_EQ(error.where().line, expected.first);
+      EXPECT_TRUE(mentions(error.what(), expected.second)) << error.what();
+    }
+    Tcl_DeleteInterp(own);
+  }
+}
+
 TEST_F(ConfigTest, ArcHoldingItsOwnOutputFails) {
   read_good();
   expect_error([&] { config.read_cell(interp, "tribuf", case_path("tribuf_tie_output.inst")); },

@@ -7,6 +7,7 @@
 * also carries the predriver's DC current. Each circuit runs the same
 * edge at two rates; the DC part scales with the ramp time and the
 * charge does not, which separates them.
+.options klu
 .lib '{{model_lib}}' {{model_section}}
 .include '{{netlist}}'
 .temp {{temperature}}

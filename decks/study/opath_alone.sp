@@ -4,6 +4,7 @@
 * ============================================================
 * The control inputs sit at the levels opath_beside_pad.sp read off
 * the whole pad.
+.options klu
 .lib '{{model_lib}}' {{model_section}}
 .include '{{netlist}}'
 .temp {{temperature}}

@@ -5,6 +5,7 @@
 * The output path's control inputs copy the whole pad's own nets, so
 * both see the same levels; OUT is shared and the alone PAD copies the
 * pad's. The sweep is the one a CSM output stage needs.
+.options klu
 .lib '{{model_lib}}' {{model_section}}
 .include '{{netlist}}'
 .temp {{temperature}}

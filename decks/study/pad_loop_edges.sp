@@ -5,6 +5,7 @@
 * OUT rises and falls once with the edge of an IN pin; PAD carries the
 * ring's external load. The two OUT-to-IN delays of one pad give the
 * pads' share of the ring's period.
+.options klu
 .lib '{{model_lib}}' {{model_section}}
 .include '{{netlist}}'
 .temp {{temperature}}

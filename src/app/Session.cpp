@@ -3,6 +3,7 @@
 // ============================================================
 #include "app/Session.h"
 
+#include <algorithm>
 #include <cstdio>
 #include <filesystem>
 #include <iomanip>
@@ -16,6 +17,8 @@
 #include "csm/ModelFile.h"
 #include "deck/CapacitanceDeck.h"
 #include "deck/Fixture.h"
+#include "deck/SubnetProof.h"
+#include "netlist/Subnet.h"
 #include "deck/TieCapacitanceDeck.h"
 #include "report/Histogram.h"
 #include "report/KitTable.h"
@@ -197,12 +200,31 @@ void characterise(Session& session, const std::string& corner, const std::string
     capacitances[i].template_path = session.deck_folder + "/capacitance.sp";
   }
 
-  std::vector<TieCapacitanceSetup> tie_capacitances(cell.tie_capacitance_requests.size());
+  // Tied pins dealt over the jobs, as a lone set of points is
+  std::vector<TieCapacitanceRequest> tie_parts;
+  std::vector<size_t> tie_owner;               // request of each part
+  std::vector<std::vector<size_t>> tie_order;  // pin of each part's result in its request
+  for (size_t r = 0; r < cell.tie_capacitance_requests.size(); ++r) {
+    const TieCapacitanceRequest& request = cell.tie_capacitance_requests[r];
+    size_t parts = std::max<size_t>(1, std::min<size_t>(size_t(runner.jobs()), request.pins.size()));
+    for (size_t part = 0; part < parts; ++part) {
+      TieCapacitanceRequest piece = request;
+      piece.pins.clear();
+      tie_owner.push_back(r);
+      tie_order.emplace_back();
+      for (size_t k = part; k < request.pins.size(); k += parts) {
+        piece.pins.push_back(request.pins[k]);
+        tie_order.back().push_back(k);
+      }
+      tie_parts.push_back(piece);
+    }
+  }
+  std::vector<TieCapacitanceSetup> tie_capacitances(tie_parts.size());
   for (size_t i = 0; i < tie_capacitances.size(); ++i) {
     TieCapacitanceSetup& setup = tie_capacitances[i];
     setup.condition = &condition;
     setup.cell = &cell;
-    setup.request = &cell.tie_capacitance_requests[i];
+    setup.request = &tie_parts[i];
     setup.header = &run.header;
     setup.template_path = session.deck_folder + "/tie_capacitance.sp";
     for (const auto& pin : setup.request->pins) {
@@ -212,35 +234,134 @@ void characterise(Session& session, const std::string& corner, const std::string
     }
   }
 
-  // Drivers, then grids and capacitance decks, all at once
+  // Drivers, then the first decks all at once: each sub-netlist's proof on
+  // the whole cell, the grids of arcs on the whole cell, the tied-pin decks
+  // and the capacitance decks, longest first as a rule
   plan_drivers(session, run, arcs);
-  std::vector<RunRequest> first;
   std::vector<std::vector<double>> slews, loads;
   for (const auto& setup : arcs) {
     slews.push_back(config.pin_type(cell.port(setup.arc->from)->pin_type, corner).slews);
     loads.push_back(config.pin_type(cell.port(setup.arc->to)->pin_type, corner).loads);
-    first.push_back(grid_request(setup, slews.back(), loads.back()));
   }
-  for (const auto& setup : capacitances) first.push_back(capacitance_request(setup));
-  for (const auto& setup : tie_capacitances) first.push_back(tie_capacitance_request(setup));
+  std::vector<SubnetRun> subnets(arcs.size());
+  std::vector<NldmSetup> wholes(arcs.size());
+  std::vector<NldmPointResult> whole_results(arcs.size());
+  for (size_t i = 0; i < arcs.size(); ++i) {
+    const Arc& arc = *arcs[i].arc;
+    if (arc.subnet_keep.empty()) continue;
+    SubnetRequest request{cell.netlist_path, cell.name, arc.subnet_keep, driven_ports(cell, arc), arc.subnet_where};
+    SubnetRun& subnet = subnets[i];
+    subnet.arc = arc.from + "-" + arc.to;
+    subnet.plan = plan_subnet(request);
+    subnet.point = {slews[i].front(), loads[i].front()};
+    std::cout << cell.name << " " << arc.from << "->" << arc.to << ": sub-netlist of " << subnet.plan.transistors
+              << " of " << subnet.plan.whole_transistors << " transistors, " << subnet.plan.removed.size()
+              << " placements removed, " << subnet.plan.joining.size() << " joining nets, "
+              << subnet.plan.dropped.size() << " capacitors dropped\n";
+    wholes[i] = arcs[i];
+    wholes[i].probes = probes_of(subnet.plan);
+  }
+
+  std::vector<RunRequest> first;
+  std::vector<size_t> tie_at, proof_at(arcs.size()), capacitance_at, grid_at(arcs.size());
+  for (size_t i = 0; i < arcs.size(); ++i) {
+    if (subnets[i].arc.empty()) continue;
+    proof_at[i] = first.size();
+    first.push_back(nldm_request(wholes[i], {subnets[i].point}, "proof on the whole cell"));
+  }
+  for (size_t i = 0; i < arcs.size(); ++i) {
+    if (!subnets[i].arc.empty()) continue;
+    grid_at[i] = first.size();
+    first.push_back(grid_request(arcs[i], slews[i], loads[i]));
+  }
+  for (size_t part = 0; part < tie_capacitances.size(); ++part) {
+    tie_at.push_back(first.size());
+    first.push_back(tie_capacitance_request(tie_capacitances[part]));
+    size_t parts = std::count(tie_owner.begin(), tie_owner.end(), tie_owner[part]);
+    size_t index = std::count(tie_owner.begin(), tie_owner.begin() + static_cast<long>(part), tie_owner[part]);
+    if (parts > 1) first.back().name += ", part " + std::to_string(index + 1) + " of " + std::to_string(parts);
+  }
+  for (const auto& setup : capacitances) {
+    capacitance_at.push_back(first.size());
+    first.push_back(capacitance_request(setup));
+  }
   std::cout << cell.name << " at " << corner << ": " << first.size() << " first decks\n" << std::flush;
   auto first_runs = runner.run_all(first);
 
   for (size_t i = 0; i < capacitances.size(); ++i)
-    run.result.capacitances.push_back(capacitance_result(capacitances[i], first_runs[arcs.size() + i]));
-  for (size_t i = 0; i < tie_capacitances.size(); ++i)
-    for (const auto& c :
-         tie_capacitance_results(tie_capacitances[i], first_runs[arcs.size() + capacitances.size() + i]))
-      run.result.capacitances.push_back(c);
+    run.result.capacitances.push_back(capacitance_result(capacitances[i], first_runs[capacitance_at[i]]));
+  for (size_t r = 0; r < cell.tie_capacitance_requests.size(); ++r) {
+    std::vector<PinCapacitance> pins(cell.tie_capacitance_requests[r].pins.size());
+    for (size_t part = 0; part < tie_parts.size(); ++part) {
+      if (tie_owner[part] != r) continue;
+      auto results = tie_capacitance_results(tie_capacitances[part], first_runs[tie_at[part]]);
+      for (size_t k = 0; k < results.size(); ++k) pins[tie_order[part][k]] = results[k];
+    }
+    run.result.capacitances.insert(run.result.capacitances.end(), pins.begin(), pins.end());
+  }
+
+  // Each sub-netlist: its joining nets must stay put in the whole cell, it is
+  // written at their levels, and its grid runs on it
+  std::vector<RunRequest> second;
+  std::vector<size_t> second_of(arcs.size());
+  for (size_t i = 0; i < arcs.size(); ++i) {
+    SubnetRun& subnet = subnets[i];
+    if (subnet.arc.empty()) continue;
+    const Arc& arc = *arcs[i].arc;
+    const RunResult& proof = first_runs[proof_at[i]];
+    std::string deck = first[proof_at[i]].name;
+    const NldmPointResult& whole = whole_results[i] = nldm_results(wholes[i], {subnet.point}, proof).front();
+    run.result.capacitances.push_back({arc.from, whole.capacitance_rise, whole.capacitance_fall});
+    subnet.excursions = excursions_of(subnet.plan, proof, deck);
+    for (const auto& excursion : subnet.excursions)
+      std::cout << "  joining " << excursion.net << " at " << format_number(excursion.level) << " V moves "
+                << format_number(excursion.size() * 1e3) << " mV\n";
+    check_excursions(subnet.excursions, deck);
+
+    std::map<std::string, double> levels;
+    for (const auto& excursion : subnet.excursions) levels[excursion.net] = excursion.level;
+    subnet.path = "build/netlist/" + corner + "/" + cell.name + "." + subnet.arc + ".spice";
+    write_subnet(subnet.plan, levels, subnet.path);
+    arcs[i].netlist = subnet.path;
+    second_of[i] = second.size();
+    second.push_back(grid_request(arcs[i], slews[i], loads[i]));
+  }
+  std::vector<RunResult> second_runs;
+  if (!second.empty()) {
+    std::cout << cell.name << " at " << corner << ": " << second.size() << " grids on sub-netlists\n" << std::flush;
+    second_runs = runner.run_all(second);
+  }
+
+  // Grids; the first point of each on a sub-netlist is its proof point
+  std::vector<std::vector<NldmPointResult>> grids(arcs.size());
+  for (size_t i = 0; i < arcs.size(); ++i) {
+    const Arc& arc = *arcs[i].arc;
+    auto points = grid_points(slews[i], loads[i]);
+    SubnetRun& subnet = subnets[i];
+    if (subnet.arc.empty()) {
+      grids[i] = nldm_results(arcs[i], points, first_runs[grid_at[i]]);
+      size_t centre = (slews[i].size() / 2) * loads[i].size() + loads[i].size() / 2;
+      run.result.capacitances.push_back({arc.from, grids[i][centre].capacitance_rise, grids[i][centre].capacitance_fall});
+      continue;
+    }
+    grids[i] = nldm_results(arcs[i], points, second_runs[second_of[i]], false);
+    subnet.proof = proof_figures(whole_results[i], grids[i].front());
+    std::cout << cell.name << " " << arc.from << "->" << arc.to << " proof at slew "
+              << format_number(subnet.point.slew * 1e9) << " ns, load " << format_number(subnet.point.load * 1e12)
+              << " pF\n";
+    for (const auto& figure : subnet.proof)
+      std::cout << "  " << figure.table << " whole " << format_number(figure.whole * 1e12) << " ps, sub-netlist "
+                << format_number(figure.sub * 1e12) << " ps, " << format_number(100.0 * figure.share()) << " %\n";
+    check_proof(subnet.proof, second[second_of[i]].name);
+    run.subnets.push_back(subnet);
+  }
 
   // Refinement, with the kit's verdict on each round's grid for arcs the kit has
   std::vector<PartVerdict> verdicts;
   for (size_t i = 0; i < arcs.size(); ++i) {
     const Arc& arc = *arcs[i].arc;
     auto points = grid_points(slews[i], loads[i]);
-    auto results = nldm_results(arcs[i], points, first_runs[i]);
-    size_t centre = (slews[i].size() / 2) * loads[i].size() + loads[i].size() / 2;
-    run.result.capacitances.push_back({arc.from, results[centre].capacitance_rise, results[centre].capacitance_fall});
+    const std::vector<NldmPointResult>& results = grids[i];
 
     Judge judge;
     KitVerdict verdict;
@@ -415,6 +536,23 @@ std::string nldm_report(const CellRun& run, const RefineOptions& options) {
     text << "\n  points_between " << arc.points_between << " in round " << arc.checked_round;
     text << "\n  worst_between " << arc.worst.table << " " << std::setprecision(3) << arc.worst.error_percent
          << " % at slew " << arc.worst.slew * 1e9 << " ns load " << arc.worst.load * 1e12 << " pF\n";
+  }
+  for (const auto& subnet : run.subnets) {
+    text << "subnet " << subnet.arc << " " << subnet.path << " transistors " << subnet.plan.transistors << " of "
+         << subnet.plan.whole_transistors << "\n";
+    for (const auto& path : subnet.plan.keep) text << "  kept " << path << "\n";
+    for (const auto& path : subnet.plan.removed) text << "  removed " << path << "\n";
+    for (const auto& excursion : subnet.excursions)
+      text << "  joining " << excursion.net << " level_v " << format_number(excursion.level) << " excursion_mv "
+           << format_number(excursion.size() * 1e3) << "\n";
+    for (const auto& dropped : subnet.plan.dropped)
+      text << "  dropped " << dropped.path << " " << capacitance_text(dropped.value) << " on " << dropped.net << "\n";
+    text << "  proof slew_ns " << format_number(subnet.point.slew * 1e9) << " load_pf "
+         << format_number(subnet.point.load * 1e12) << "\n";
+    for (const auto& figure : subnet.proof)
+      text << "    " << figure.table << " whole_ps " << format_number(figure.whole * 1e12) << " sub_ps "
+           << format_number(figure.sub * 1e12) << " difference " << std::setprecision(3) << 100.0 * figure.share()
+           << " %\n";
   }
   for (const auto& plan : run.drivers) {
     text << "driver " << plan->setup().arc->from << " " << plan->driver().name << " " << plan->pin_type().driver_mode

@@ -11,6 +11,7 @@
 
 #include "config/Config.h"
 #include "deck/NldmTable.h"
+#include "deck/SubnetProof.h"
 #include "netlist/Domains.h"
 #include "report/KitCompare.h"
 #include "report/KitTable.h"
@@ -26,6 +27,16 @@ struct KitVerdict {
   std::string grid;  // the table judged, e.g. "4 x 4"
 };
 
+// Sub-netlist of one arc and its proof against the whole cell
+struct SubnetRun {
+  std::string arc;      // FROM-TO
+  std::string path;     // the sub-netlist written
+  SubnetPlan plan;
+  std::vector<Excursion> excursions;
+  std::vector<ProofFigure> proof;
+  NldmPoint point;      // the proof point
+};
+
 struct CellRun {
   CellResult result;
   KitHeader header;
@@ -35,6 +46,7 @@ struct CellRun {
   std::map<std::string, PinDomain> domains;  // every port that is no rail
   std::map<std::string, KitPin> kit_pins;     // the kit's view of the same ports
   std::vector<std::shared_ptr<DriverPlan>> drivers;  // sized active drivers of the arcs' inputs
+  std::vector<SubnetRun> subnets;
 };
 
 class Session {

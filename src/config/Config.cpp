@@ -297,7 +297,7 @@ void Config::register_commands(Tcl_Interp* interp) {
                            "add_pin", "add_supply", "add_ground", "add_tie", "add_open",
                            "add_function", "add_three_state", "add_arc", "add_capacitance",
                            "add_tie_capacitances", "prepare_netlist", "add_csm_arc", "add_csm_node",
-                           "add_csm_stage"})
+                           "add_csm_stage", "add_subnet"})
     Tcl_CreateObjCommand(interp, name, cell_tcl_command, glue, nullptr);
 }
 
@@ -900,6 +900,20 @@ void Config::cell_command(const Where& at, const std::string& command, std::vect
     cell.arcs.push_back(arc);
   } else if (command == "add_csm_arc" || command == "add_csm_node" || command == "add_csm_stage") {
     csm_command(at, cell, command, args);
+  } else if (command == "add_subnet") {
+    std::map<std::string, std::string> options;
+    for (size_t i = 0; i + 1 < args.size(); i += 2) options[args[i]] = args[i + 1];
+    if (args.size() != 6 || options.size() != 3 || !options.count("-from") || !options.count("-to") ||
+        !options.count("-keep"))
+      throw InputError(at, "usage: add_subnet -from PIN -to PIN -keep {PLACEMENT ...}");
+    Arc* arc = nullptr;
+    for (auto& candidate : cell.arcs)
+      if (candidate.from == options["-from"] && candidate.to == options["-to"]) arc = &candidate;
+    if (!arc) throw InputError(at, "no arc from " + options["-from"] + " to " + options["-to"] + " for its sub-netlist");
+    if (!arc->subnet_keep.empty()) throw InputError(at, "the arc's sub-netlist is named twice");
+    arc->subnet_keep = split_words(options["-keep"]);
+    if (arc->subnet_keep.empty()) throw InputError(at, "-keep names no placement");
+    arc->subnet_where = at;
   }
 }
 

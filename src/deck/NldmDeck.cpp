@@ -119,6 +119,7 @@ RunRequest nldm_request(const NldmSetup& setup, const std::vector<NldmPoint>& po
   fields["corner"] = condition.name;
   fields["label"] = label;
   circuit_fields(fields, cell, condition);
+  if (!setup.netlist.empty()) fields["netlist"] = setup.netlist;
   fields["input_low"] = format_number(in.low);
   fields["input_high"] = format_number(in.high);
   fields["input_swing"] = format_number(in.high - in.low);
@@ -159,6 +160,16 @@ RunRequest nldm_request(const NldmSetup& setup, const std::vector<NldmPoint>& po
       data.lists["driver"].push_back({{"line", line}});
   }
 
+  // Probes of nets inside the cell, read after the deck's one transient
+  if (!setup.probes.empty() && points.size() != 1) throw std::logic_error("probes need a deck of one point");
+  data.lists["probes"] = {};
+  std::string probe_nodes;
+  for (const auto& probe : setup.probes) {
+    data.lists["probes"].push_back({{"name", probe.name}, {"node", probe.node}});
+    probe_nodes += " " + probe.name;
+  }
+  fields["probe_nodes"] = probe_nodes;
+
   // Points
   RunRequest request;
   request.name = cell.name + " " + arc.from + "->" + arc.to + " " + condition.name + " " + label;
@@ -168,6 +179,7 @@ RunRequest nldm_request(const NldmSetup& setup, const std::vector<NldmPoint>& po
   for (size_t i = 0; i < points.size(); ++i) {
     Window window = window_of(setup, input, points[i]);
     double stop = window.start + 2.0 * window.half;
+    fields["probe_at"] = format_number(0.5 * window.start);
     Fields entry;
     entry["slew"] = format_number(points[i].slew);
     entry["load"] = format_number(points[i].load);
@@ -238,6 +250,8 @@ RunRequest nldm_request(const NldmSetup& setup, const std::vector<NldmPoint>& po
     for (double value : values) text += (text.empty() ? "" : " ") + format_number(value);
     list[i]["source_values"] = text;
   }
+  for (const auto& probe : setup.probes)
+    for (const char* kind : {"level_", "low_", "high_"}) request.measures.push_back(kind + probe.name);
   fields["source"] = pulse ? "pulse(" + format_number(in.low) + " " + format_number(in.high) + " 0 1p 1p 1n 4n)"
                            : "pwl(" + list[0]["source_values"] + ")";
 

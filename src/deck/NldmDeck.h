@@ -12,6 +12,12 @@
 
 namespace cupring {
 
+// Net inside the cell whose level and extremes a one-point deck records
+struct Probe {
+  std::string name;  // node of the deck's copy, and suffix of its measures
+  std::string node;  // the net in the deck: a port's own node, else a hierarchical name
+};
+
 struct NldmSetup {
   const Config* config = nullptr;
   const OperatingCondition* condition = nullptr;
@@ -20,6 +26,8 @@ struct NldmSetup {
   const KitHeader* header = nullptr;
   std::string template_path;
   DriverPlan* driver = nullptr;  // active modes: the sized driver of the input, covering every slew asked
+  std::string netlist;           // a sub-netlist in place of the cell's own; its decks read timing only
+  std::vector<Probe> probes;     // one-point decks: level_, low_ and high_ of each
 };
 
 struct NldmPoint {

@@ -480,7 +480,8 @@ RefineResult characterise_arc(const NldmSetup& setup, Runner& runner, const Refi
     for (const auto& deck : dealt.decks) requests.push_back(nldm_request(setup, deck.points, deck.label));
     auto runs = runner.run_all(requests);
     std::vector<std::vector<NldmPointResult>> values;
-    for (size_t d = 0; d < dealt.decks.size(); ++d) values.push_back(nldm_results(setup, dealt.decks[d].points, runs.at(d)));
+    for (size_t d = 0; d < dealt.decks.size(); ++d)
+      values.push_back(nldm_results(setup, dealt.decks[d].points, runs.at(d), setup.netlist.empty()));
     return gather_sets(sets, dealt, values);
   };
   RefineResult out = refine_tables(slews, loads, simulate, judge, options,

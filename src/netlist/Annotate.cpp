@@ -19,6 +19,7 @@
 #include <tuple>
 
 #include "config/Model.h"
+#include "netlist/Flatten.h"
 #include "netlist/SpiceReader.h"
 #include "util/Text.h"
 
@@ -26,9 +27,6 @@ namespace cupring {
 
 namespace {
 
-using Blocks = std::map<std::string, Block>;  // lower-case name -> subcircuit
-
-constexpr int kGround = 0;  // net 0 of every netlist below
 constexpr double kNone = std::numeric_limits<double>::quiet_NaN();
 
 bool add_exact(Yoctofarads& sum, Yoctofarads value) { return !__builtin_add_overflow(sum, value, &sum); }
@@ -36,29 +34,6 @@ bool add_exact(Yoctofarads& sum, Yoctofarads value) { return !__builtin_add_over
 // ------------------------------------------------------------
 // Words and numbers
 // ------------------------------------------------------------
-std::string without_comment(const std::string& text) {
-  for (size_t i = 0; i < text.size(); ++i)
-    if ((text[i] == '$' || text[i] == ';') && (i == 0 || std::isspace(static_cast<unsigned char>(text[i - 1]))))
-      return text.substr(0, i);
-  return text;
-}
-
-std::string bracketed(std::string name) {
-  for (char& c : name) {
-    if (c == '<') c = '[';
-    if (c == '>') c = ']';
-  }
-  return name;
-}
-
-// Nodes, then model or subcircuit
-std::vector<std::string> plain_words(const std::vector<std::string>& words) {
-  std::vector<std::string> plain;
-  for (size_t i = 1; i < words.size(); ++i)
-    if (!is_assignment(words[i])) plain.push_back(words[i]);
-  return plain;
-}
-
 double parameter(const std::map<std::string, std::string>& values, const std::string& key) {
   auto found = values.find(key);
   double value = 0.0;
@@ -71,191 +46,10 @@ bool near(double a, double b) {
   return std::fabs(a - b) <= 1e-3 * std::max(std::fabs(a), std::fabs(b));
 }
 
-bool is_mos(const std::string& model, size_t nodes) {
-  return nodes == 4 && lower(model).find("fet") != std::string::npos;
-}
-
 std::string join(const std::vector<std::string>& words, const std::string& between) {
   std::string text;
   for (const auto& word : words) text += (text.empty() ? "" : between) + word;
   return text;
-}
-
-// ------------------------------------------------------------
-// Hierarchical netlist, flattened
-// ------------------------------------------------------------
-struct Device {
-  std::string name;   // card name
-  std::string path;   // instance path from the cell, `/` between levels
-  std::string model;  // lower case; empty for a resistor given by value
-  std::vector<int> nets;
-  std::map<std::string, std::string> values;
-  int line = 0;
-  int placement = 0;
-  size_t card = 0;
-};
-
-struct Capacitor {
-  std::string name;
-  int first = 0;
-  int second = 0;
-  Yoctofarads value = 0;
-};
-
-struct Placement {
-  std::string key;            // subcircuit, lower case
-  size_t card = 0;            // its X card in the parent
-  std::string path;           // instance path from the cell
-  std::vector<int> locals;    // nets local to the placement, in order of appearance
-  std::vector<int> children;  // placements below
-  int depth = 0;
-};
-
-struct FlatNetlist {
-  std::string file;
-  Blocks blocks;
-  std::vector<std::string> names{"0"};  // flat net names as the extraction spells them
-  std::map<std::string, int> index{{"0", kGround}};
-  std::vector<int> level{-1};             // placement where the net is local
-  std::vector<std::string> local{"0"};    // its name there
-  std::vector<Placement> placements;      // 0 is the cell
-  std::vector<Device> devices;
-  std::map<std::string, size_t> device_at;  // lower-case path -> device
-  std::vector<Capacitor> capacitors;
-};
-
-// Subcircuits holding an M card are device models, not hierarchy.
-bool is_hierarchy(const Blocks& blocks, const std::string& key) {
-  auto found = blocks.find(key);
-  if (found == blocks.end()) return false;
-  for (const Card& card : found->second.cards)
-    if (!card.text.empty() && std::tolower(static_cast<unsigned char>(card.text[0])) == 'm') return false;
-  return true;
-}
-
-std::vector<std::string> ports_of(const Block& block) {
-  std::vector<std::string> ports;
-  auto words = card_words(block.cards.front().text);
-  for (size_t i = 2; i < words.size(); ++i)
-    if (!is_assignment(words[i]) && lower(words[i]) != "params:") ports.push_back(words[i]);
-  return ports;
-}
-
-class Flattener {
-public:
-  explicit Flattener(FlatNetlist& flat) : flat_(flat) {}
-
-  void walk(int placement, const std::string& prefix, std::map<std::string, int> locals) {
-    const Block& block = flat_.blocks.at(flat_.placements[placement].key);
-    auto net_of = [&](const std::string& name, int line) {
-      if (name == "0") return kGround;
-      std::string key = lower(name);
-      auto found = locals.find(key);
-      if (found != locals.end()) return found->second;
-      std::string flat_name = prefix + bracketed(name);
-      if (flat_.index.count(lower(flat_name)))
-        throw InputError(flat_.file, line, "net " + name + " of " + block.name + " flattens to " + flat_name +
-                                               ", which another net has too");
-      int id = static_cast<int>(flat_.names.size());
-      flat_.names.push_back(flat_name);
-      flat_.index[lower(flat_name)] = id;
-      flat_.level.push_back(placement);
-      flat_.local.push_back(name);
-      flat_.placements[placement].locals.push_back(id);
-      locals[key] = id;
-      return id;
-    };
-    if (placement == 0)
-      for (const auto& port : ports_of(block)) net_of(port, block.line);
-
-    for (size_t c = 0; c < block.cards.size(); ++c) {
-      const Card& card = block.cards[c];
-      if (card.text.empty() || card.text[0] == '.') continue;
-      auto words = card_words(without_comment(card.text));
-      auto plain = plain_words(words);
-      char kind = static_cast<char>(std::tolower(static_cast<unsigned char>(words[0][0])));
-      std::string path = flat_.placements[placement].path;
-      path += (path.empty() ? "" : "/") + words[0];
-
-      if (kind == 'x') {
-        if (plain.empty()) throw InputError(flat_.file, card.line, words[0] + " names no subcircuit");
-        std::string target = plain.back();
-        plain.pop_back();
-        std::string key = lower(target);
-        if (is_hierarchy(flat_.blocks, key)) {
-          auto ports = ports_of(flat_.blocks.at(key));
-          if (ports.size() != plain.size())
-            throw InputError(flat_.file, card.line,
-                             words[0] + " gives " + std::to_string(plain.size()) + " nodes to " + target +
-                                 ", which has " + std::to_string(ports.size()) + " ports");
-          std::map<std::string, int> bound;
-          for (size_t i = 0; i < ports.size(); ++i) bound[lower(ports[i])] = net_of(plain[i], card.line);
-          Placement child;
-          child.key = key;
-          child.card = c;
-          child.path = path;
-          child.depth = flat_.placements[placement].depth + 1;
-          int id = static_cast<int>(flat_.placements.size());
-          flat_.placements.push_back(child);
-          flat_.placements[placement].children.push_back(id);
-          walk(id, prefix + lower(bracketed(words[0])) + "_", bound);
-          continue;
-        }
-        add_device(words, key, plain, placement, c, card.line, path, net_of);
-      } else if (kind == 'r') {
-        if (plain.size() < 3) throw InputError(flat_.file, card.line, words[0] + " needs two nodes and a value");
-        double value = 0.0;
-        std::string model = parse_spice_number(plain[2], value) ? "" : lower(plain[2]);
-        plain.resize(2);
-        add_device(words, model, plain, placement, c, card.line, path, net_of);
-      } else if (kind == 'c') {
-        if (plain.size() < 3) throw InputError(flat_.file, card.line, "capacitor " + words[0] + " has no value");
-        Capacitor capacitor;
-        capacitor.name = words[0];
-        if (!parse_capacitance(plain[2], capacitor.value))
-          throw InputError(flat_.file, card.line,
-                           "capacitor " + words[0] + " value '" + plain[2] + "' is no number");
-        capacitor.first = net_of(plain[0], card.line);
-        capacitor.second = net_of(plain[1], card.line);
-        flat_.capacitors.push_back(capacitor);
-      } else {
-        throw InputError(flat_.file, card.line, words[0] + ": only X, R and C cards are read here");
-      }
-    }
-  }
-
-private:
-  template <typename NetOf>
-  void add_device(const std::vector<std::string>& words, const std::string& model,
-                  const std::vector<std::string>& nodes, int placement, size_t card, int line,
-                  const std::string& path, NetOf& net_of) {
-    Device device;
-    device.name = words[0];
-    device.path = path;
-    device.model = model;
-    for (const auto& node : nodes) device.nets.push_back(net_of(node, line));
-    device.values = assignments(words);
-    device.line = line;
-    device.placement = placement;
-    device.card = card;
-    flat_.device_at[lower(path)] = flat_.devices.size();
-    flat_.devices.push_back(device);
-  }
-
-  FlatNetlist& flat_;
-};
-
-FlatNetlist flatten(const std::string& path, const std::string& what, const std::string& cell) {
-  FlatNetlist flat;
-  flat.file = path;
-  flat.blocks = read_blocks(path, what);
-  std::string key = lower(cell);
-  if (!flat.blocks.count(key)) throw InputError(path, 0, "the " + what + " has no .subckt " + cell);
-  Placement top;
-  top.key = key;
-  flat.placements.push_back(top);
-  Flattener(flat).walk(0, "", {});
-  return flat;
 }
 
 // ------------------------------------------------------------

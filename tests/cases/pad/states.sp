@@ -1,6 +1,7 @@
 * Driven and high-impedance states of the pad at tt
 * PAD has a 10 Mohm pull; with OE_N = 1 it must follow the pull to each
 * rail, and with OE_N = 0 it must follow OUT against it.
+.options klu
 .lib '{{model_lib}}' {{model_section}}
 .include '{{netlist}}'
 .temp {{temperature}}

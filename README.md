@@ -3,8 +3,9 @@
 Cupring characterises the sky130 GPIO pad (sky130_fd_io__top_gpiov2) and the hd
 inverter sky130_fd_sc_hd__inv_2 with ngspice 45 and writes NLDM Liberty that
 OpenSTA and Yosys read. The pad is simulated from a prepared copy of the kit
-netlist (doc/pad_netlist.rst), and its arcs are compared with the kit's own
-tables before they are written (doc/pad_at_tt.rst). It is one C++17 program, `cupring`, with an embedded
+netlist (doc/pad_netlist.rst), each arc on the smallest sub-netlist proven equal
+to the whole pad (doc/subnetlists.rst), and its arcs are compared with the kit's
+own tables before they are written (doc/pad_at_tt.rst). It is one C++17 program, `cupring`, with an embedded
 Tcl 8.6 interpreter that runs flow scripts from flows/. The configuration
 (config/configure.tcl and one CELL.inst a cell) follows the scheme of
 "SiliconSmart Basics: Understanding the Basic Files and Commands (Part 1)",
