@@ -1,9 +1,11 @@
 # ============================================================
 # Makefile  Set-up, the CI sample and its tests
 # ============================================================
-BUILD  := build/cmake
-JOBS   := 2
-CORNER := tt
+BUILD    := build/cmake
+JOBS     := 2
+CORNER   := tt
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 
 .PHONY: deps build lib test signoff clean
 

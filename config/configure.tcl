@@ -54,7 +54,10 @@ pintype hd_output -parent default {
 }
 
 # The pad's points are 3 x 3 subsets of the kit's own tt index. PAD loads
-# are the index values placed as the external load.
+# are external: the kit's index 1.12721, 3.46242 and 15.5797 pF less the
+# kit's PAD capacitance of 1.117215 pF, as the kit's index holds the pin's
+# own capacitance. Tables that drive PAD are written at the external load
+# plus the PAD capacitance measured here.
 pintype pad_core_input -parent default {
   set explicit_points_slew {0.01e-9 0.76e-9 1.5e-9}
 }
@@ -62,7 +65,7 @@ pintype pad_core_input -parent default {
 pintype pad_io -parent default {
   set logic_high_name      vddio
   set explicit_points_slew {0.01e-9 4.17e-9 8.34e-9}
-  set explicit_points_load {1.12721e-12 3.46242e-12 15.5797e-12}
+  set explicit_points_load {0.009995e-12 2.345205e-12 14.462485e-12}
 }
 
 pintype pad_core_output -parent default {

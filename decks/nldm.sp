@@ -41,10 +41,12 @@ e{{name}} {{name}} 0 {{node}} 0 1
 set num_threads=1
 save {{from_node}} {{to_node}} {{pin_current}}{{probe_nodes}}
 
-* Steady current into the pin at each input level
-dc vin {{input_low}} {{input_high}} {{input_swing}}
-meas dc steady_low find {{pin_current}} at={{input_low}}
-meas dc steady_high find {{pin_current}} at={{input_high}}
+* Steady current into the pin at each input level; a timing-only deck
+* reads no charge and leaves these lines and those of each point's charge
+* as comments
+{{charge}}dc vin {{input_low}} {{input_high}} {{input_swing}}
+{{charge}}meas dc steady_low find {{pin_current}} at={{input_low}}
+{{charge}}meas dc steady_high find {{pin_current}} at={{input_high}}
 
 {{#points}}
 * point {{index}}: slew {{slew}} s, load {{load}} F
@@ -58,11 +60,11 @@ meas tran rise_transition_{{index}} trig v({{to_node}}) val={{output_low}} rise=
 meas tran fall_transition_{{index}} trig v({{to_node}}) val={{output_high}} fall=1 targ v({{to_node}}) val={{output_low}} fall=1
 meas tran input_rise_{{index}} trig v({{from_node}}) val={{input_low_level}} rise=1 targ v({{from_node}}) val={{input_high_level}} rise=1
 meas tran input_fall_{{index}} trig v({{from_node}}) val={{input_high_level}} fall=1 targ v({{from_node}}) val={{input_low_level}} fall=1
-let q_{{index}} = integ({{pin_current}})
-meas tran charge_middle_{{index}} find q_{{index}} at={{middle}}
-meas tran charge_stop_{{index}} find q_{{index}} at={{stop}}
-meas tran charge_late_middle_{{index}} find q_{{index}} at={{late_middle}}
-meas tran charge_late_stop_{{index}} find q_{{index}} at={{late_stop}}
+{{charge}}let q_{{index}} = integ({{pin_current}})
+{{charge}}meas tran charge_middle_{{index}} find q_{{index}} at={{middle}}
+{{charge}}meas tran charge_stop_{{index}} find q_{{index}} at={{stop}}
+{{charge}}meas tran charge_late_middle_{{index}} find q_{{index}} at={{late_middle}}
+{{charge}}meas tran charge_late_stop_{{index}} find q_{{index}} at={{late_stop}}
 {{/points}}
 {{#probes}}
 meas tran level_{{name}} find v({{name}}) at={{probe_at}}

@@ -250,3 +250,99 @@ two-node one, against 4 ms (6.8 s for 1681 points) on the output path alone in t
 plan, so the plan's CSM line (12 minutes for three
 corners on two jobs) cannot hold with PAD to IN on the whole pad: its four decks at
 tt take 21.7 minutes on one job before its (in_b, out) decks.
+
+8 Sub-netlists, KLU and the faults' builds
+==========================================
+
+The sub-netlist issue ran ``bash .ci/run`` in a fresh clone of commit bf18c63 with
+an empty HOME, pinned to cores 0 and 1 while other cores of the machine compiled
+and ran probes. It passed in 41 min 12 s (2472 s), and its steps took the wall times
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 44
+
+   * - step
+     - wall time
+     - content
+   * - ``make test``
+     - 2229 s
+     - build, the NLDM sample and CSM decks at tt, and ctest
+   * - of which ctest
+     - 155 s
+     - 38 of 38 tests passed
+   * - signoff run (tt)
+     - 243 s
+     - arcs 112 s, logic 147 s, faults 94 s (checks run side by side)
+   * - total
+     - 2472 s
+     - SIGNOFF OPEN, with only the 'tool:' logic row of the pad open
+
+The pad's decks in that run took 365.3 s (OUT to PAD grid), 522.7 s (PAD to IN
+grid), 372.3 s and 314.9 s (tied pins, two parts), 76.0 s (OE_N), the two PAD to IN
+between decks and its 4 x 4 grid in two parts of 144.9 and 207.6 s. They ran about a
+quarter slower than the same decks a few minutes before on the same machine
+(doc/subnetlists.rst, section 7), so the machine was busier during the run.
+
+signoff's three planted faults took 94 s, against 522 to 609 s at commit f55409f,
+because each copy of the project now compiles through the compiler cache that
+build/ carries (CMakeLists.txt), and only what the patch touches is compiled again.
+A fault's build in a copy of the project, timed alone with ``negated_miller``, took
+26 s from the main build's cache. No sub-netlist of the pad passed its proof, so
+the pad's arcs still run on the whole pad (doc/subnetlists.rst).
+
+9 The pad on its back-annotated netlist
+=======================================
+
+The switch issue ran the flow and signoff with the pad on its back-annotated
+netlist (doc/pad_at_tt.rst, section 8), but not a whole ``bash .ci/run``, because
+the measured steps already add up to more than the 60 minutes. The lines below are
+the wall times of those runs on cores 0 and 1 of the development machine, with the
+first decks taken as the two jobs would run them from an empty cache.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 16 40
+
+   * - step
+     - wall time
+     - source
+   * - build
+     - about 5 min
+     - the CI run of section 8
+   * - extraction and back-annotation
+     - 47 s
+     - ``annotate_cell`` from an empty build/extracted
+   * - inverter, NLDM and CSM
+     - about 5 min
+     - the flow run
+   * - pad first decks: two grids, two tied-pin parts, OE_N
+     - about 925 s
+     - decks of 614.2, 454.9, 364.8, 311.2 and 88.0 s on two jobs
+   * - OUT to PAD refinement, two rounds
+     - 1057 s
+     - the flow run, timing-only decks
+   * - PAD to IN refinement, one round
+     - 859 s
+     - the flow run, timing-only decks
+   * - ctest
+     - about 155 s
+     - the CI run of section 8
+   * - signoff run (tt), ``step_ns = 20``
+     - 1067 s
+     - arcs 773 s, logic 143 s, faults 292 s, side by side
+   * - total
+     - about 77 min
+     - against the 60 allowed
+
+A pad deck spends about 55 s before its first transient: ngspice reported 10.8 s
+to load the netlist and models and 42.2 s to expand the pad's subcircuits and
+parameters on the OUT to PAD chord deck, then about 40 s a point. The rounds of
+refinement read timing only, so their decks now leave out the DC sweep and the
+charge readings and wait the pad's 4 ns intrinsic delay instead of the 8 ns that
+the annotated pad's input charge needs, which cut those decks by 12 % to 18 %
+against the same decks with charge windows. No sub-netlist of the pad passes its
+proof (doc/subnetlists.rst), so the pad's decks cannot be cut by the plan's own
+means, and the switch stands on signoff/pending until the budget or the CI sample
+is reviewed.

@@ -522,8 +522,9 @@ switch of netlist that the study recommends stands on signoff/pending under
 
 The findings of the section "Fifth round: the switch to the back-annotated netlist
 and sub-netlists" of the "Design review of the Cupring architecture" are listed
-below. The sub-netlist issue built the rows of sub-netlists and fault builds; the
-rows of the switch stand on signoff/pending until the switch issue lands.
+below. The sub-netlist issue built the rows of sub-netlists and fault builds. The
+switch issue built the load rule and the switch itself, measured in full, but the
+switch waits on signoff/pending for its CI cost.
 
 .. list-table::
    :header-rows: 1
@@ -542,8 +543,12 @@ rows of the switch stand on signoff/pending until the switch issue lands.
      - The load rule stays. Each such item stands as a 'tool:' row with signoff's
        placed load and figure and the flow's figure at that load, and the flow's
        between-point runs at the correct external load stand in (8.2).
-     - The switch issue, not built; ``plan:netlist:annotated_pad_switch`` and
-       ``plan:review2:pad_capacitance_index`` stand on signoff/pending.
+     - The load rule is built and in CI (tests/test_kit_compare.cpp,
+       tests/test_liberty.cpp). On the back-annotated pad signoff failed four OUT to
+       PAD items, and at each the flow's own deck at signoff's placed load gives
+       signoff's figure within 0.65 % (``flows/signoff_loads.tcl``, doc/pad_at_tt.rst
+       section 8.4). Their 'tool:' rows land with the switch, which stands on
+       signoff/pending (``plan:netlist:annotated_pad_switch``) for its CI cost.
    * - DR-28
      - medium
      - Removing placements strands annotated capacitors on nets with no device or
@@ -581,4 +586,6 @@ rows of the switch stand on signoff/pending until the switch issue lands.
        (8.2, 9).
      - A compiler cache under build/ that signoff's copy carries (CMakeLists.txt),
        the tied pins dealt over both jobs (doc/subnetlists.rst, section 6); the
-       figures are in doc/budget.rst. signoff's step comes with the switch issue.
+       figures are in doc/budget.rst. signoff on the back-annotated pad with
+       ``step_ns = 20`` took 773 s for its arcs and 17 min 47 s in all
+       (doc/pad_at_tt.rst, section 8.4); that step lands with the switch.

@@ -10,8 +10,9 @@ VDDA and VSWITCH 3.30 V) from its prepared netlist (doc/pad_netlist.rst), in
 push-pull output mode with the input buffer on. The ties of every mode pin are
 those of config/sky130_fd_io__top_gpiov2.inst, and every port of the kit
 netlist's ``.SUBCKT`` line is classified there, so an unclassified port stops the
-run. Both arcs use the pwl driver, and the index value of each table is placed on
-the output as its external load.
+run. Both arcs use the pwl driver. Tables that drive PAD follow the load rule of
+section 8.1: they are simulated at external loads and written at the external load
+plus the pad's own PAD capacitance as written.
 
 The sample grids are 3 x 3 subsets of the kit's own tt index points, listed below.
 
@@ -25,20 +26,21 @@ The sample grids are 3 x 3 subsets of the kit's own tt index points, listed belo
      - held
    * - OUT to PAD
      - 0.01, 0.76, 1.5
-     - 1.12721, 3.46242, 15.5797
+     - 0.009995, 2.345205, 14.462485 external (the kit's 1.12721, 3.46242 and
+       15.5797 less its PAD capacitance of 1.117215)
      - OE_N = 0
    * - PAD to IN
      - 0.01, 4.17, 8.34
      - 0.01, 0.118509, 1.40443
      - OE_N = 1, OUT = 0
 
-Every figure of this document comes from runs of ``cupring
+Every figure of sections 1 to 7 comes from runs of ``cupring
 flows/characterise.tcl tt config/cells.ci``, written to
-build/reports/tt/sky130_fd_io__top_gpiov2.nldm.txt. The pin capacitances of
-section 5 come from the run at commit a22e885, whose charges leave out the steady
-current; the other figures come from the run on the working tree of commit 003a6e0,
-and the run at a22e885 gave the same medians and the same worst figures between
-grid points.
+build/reports/tt/sky130_fd_io__top_gpiov2.nldm.txt. The OUT to PAD verdict comes
+from the run on the working tree after commit bf18c63, with the load rule; the pin
+capacitances of section 5 come from the run at commit a22e885, and the other
+figures from the run on the working tree of commit 003a6e0, which the run after
+bf18c63 repeated for PAD to IN.
 
 2 Comparison with the kit
 =========================
@@ -49,10 +51,11 @@ comparison stands in as the gate. It reads the kit's shipped tt table of the sam
 arc at run time (OUT to PAD when ``!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW``, PAD to
 IN when ``!IB_MODE_SEL & !VTRIP_SEL``) and takes the median of the absolute
 relative errors of all delays and slews of the table. Under the index convention
-the kit is read at the own index value. Under the physical convention it is read at
-the own index plus the kit's PAD capacitance (1.117215 pF), because the kit's PAD
-index holds the pin's own capacitance. Both medians must be within the 25 % bound
-for a plain netlist.
+the kit is read at the own written index, the external load plus the own PAD
+capacitance for a table that drives PAD. Under the physical convention it is read at
+the same external load plus the kit's PAD capacitance (1.117215 pF), because the
+kit's PAD index holds the pin's own capacitance. Both medians must be within the
+25 % bound for a plain netlist.
 
 The verdict is taken on the grid of every refinement round, before the points
 between grid points of that round are run. An arc that misses on any round is left
@@ -71,8 +74,8 @@ below.
      - result
    * - OUT to PAD
      - 3 x 3
-     - 25.6 %
-     - 28.2 %
+     - 29.2 %
+     - 31.1 %
      - misses on its first grid; left out and listed on signoff/pending
    * - PAD to IN
      - 3 x 3
@@ -86,7 +89,7 @@ below.
      - misses on the refined grid; left out and listed on signoff/pending
 
 Every OUT to PAD entry is faster than the kit: under the index convention the
-delays by 22.5 % to 30 % and the transitions by 8.4 % to 34.3 %. On PAD to IN the
+delays by 23.7 % to 42.5 % and the transitions by 10.2 % to 48.2 %. On PAD to IN the
 4 x 4 table adds a load column at 0.0344 pF and a slew row at 0.204 ns. Of the 28
 entries that refinement adds, 16 lie in the new small-load column, whose IN
 transitions of 46 to 58 ps stand against the kit's 99 to 109 ps. This fits the
@@ -526,3 +529,196 @@ to IN have no signoff item. PAD to IN is left out of the written Liberty, and it
 'tool:' row returns with its first written table. The capacitance decks are
 checked on RC cases of known capacitance on each edge
 (tests/test_capacitance_deck.cpp, tests/test_tie_capacitance.cpp).
+
+8 The pad on its back-annotated netlist
+=======================================
+
+The switch of the pad to its back-annotated netlist is built and was run in full,
+but it is not the CI configuration yet, because its CI run would take about 77
+minutes on two cores of the development machine (section 8.4). The switch is the
+description config/study/sky130_fd_io__top_gpiov2.annotated.inst: the pad's own
+CELL.inst, then ``back_annotate`` (the kit netlist with the listed differences as
+the schematic, ``signoff extract`` of the kit layout against it, and the
+annotation of the prepared netlist), the 10 % kit bound of extracted netlists, and
+8 ns windows where the input's charge is read. ``annotate_cell`` in
+flows/characterise.tcl writes the netlist before the pad's first deck, and reuses
+the extraction while its schematic and configuration are unchanged. Every figure
+of this section comes from one run of ``cupring flows/characterise.tcl tt
+config/cells.ci`` on the working tree after commit bf18c63 with that description
+in the pad's own CELL.inst, and from one ``signoff run signoff/cupring.toml`` on its
+libraries with the annotated netlist in ``netlist`` and ``step_ns = 20``.
+
+8.1 Load rule
+-------------
+
+Every table that drives PAD is characterised at external loads, the kit's tt index
+less the kit's PAD capacitance of 1.117215 pF (0.009995, 2.345205 and
+14.462485 pF), and written at the external load plus the PAD capacitance that the
+Liberty states for the pin, the mean of its rise and fall charge over swing with
+OE_N = 1 (2.069 pF on this netlist). max_capacitance follows from the written
+index. The kit is read at the same written index under the index reading and at
+the same external load, plus the kit's own PAD capacitance, under the physical
+reading, and both medians must be within the bound on the written table after its
+last refinement round. The rule is in the CI configuration for the plain netlist
+too (sections 1 and 2), and tests/test_liberty.cpp and tests/test_kit_compare.cpp
+check it against hand calculations on made-up tables.
+
+8.2 Arcs
+--------
+
+Both arcs meet the 10 % bound on every round and are written. Their figures are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 14 14 46
+
+   * - arc
+     - table
+     - index median
+     - physical median
+     - worst entry and worst between grid points
+   * - OUT to PAD
+     - 3 x 4 after 2 rounds
+     - 3.7 %
+     - 4.7 %
+     - fall_transition +15.3 % by index and +25.6 % physical at 0.01 ns and the
+       smallest load; between grid points cell_rise -3.28 % at 0.385 ns and
+       1.18 pF external, of 152 values over 38 points
+   * - PAD to IN
+     - 3 x 3 after 1 round
+     - 2.9 %
+     - 2.9 %
+     - rise_transition -8.9 % at 8.34 ns and 1.40443 pF; between grid points
+       cell_rise -4.09 % at 2.09 ns and 0.01 pF, of 100 values over 25 points
+
+OUT to PAD's first round missed between grid points (rise_transition +7.12 % at
+0.01 ns and 8.4 pF), so its load axis was split at 5.824 pF. The written OUT to PAD
+index is 2.079, 4.414, 7.893 and 16.53 pF.
+
+8.3 Pin capacitances
+--------------------
+
+The annotated pad's capacitances come close to the kit's, where the plain netlist's
+were about half of them. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 16 30
+
+   * - pin
+     - rise (fF)
+     - fall (fF)
+     - kit (fF)
+     - deck
+   * - PAD
+     - 2073.0
+     - 2065.6
+     - 1117.2
+     - PAD to IN grid centre, OE_N = 1
+   * - OUT
+     - 42.37
+     - 42.37
+     - 36.79
+     - OUT to PAD grid centre
+   * - OE_N
+     - 27.45
+     - 26.71
+     - 24.90
+     - own deck, OUT = 0
+   * - DM[2], DM[1], DM[0]
+     - 7.30, 6.41, 9.92
+     - 7.29, 6.39, 10.17
+     - 6.44, 4.67, 6.33
+     - tied-pin decks
+   * - SLOW, INP_DIS, HLD_H_N
+     - 17.83, 7.32, 6.98
+     - 17.35, 7.31, 7.02
+     - 14.12, 6.64, 5.35
+     - tied-pin decks
+   * - ENABLE_H, ENABLE_INP_H, ENABLE_VDDA_H
+     - 20.84, 11.73, 40.41
+     - 20.75, 12.12, 38.54
+     - 18.19, 12.30, 33.01
+     - tied-pin decks
+   * - ENABLE_VSWITCH_H, ENABLE_VDDIO, HLD_OVR
+     - 32.19, 64.99, 7.95
+     - 31.19, 62.44, 7.94
+     - 28.24, 51.97, 6.88
+     - tied-pin decks
+   * - IB_MODE_SEL, VTRIP_SEL
+     - 5.86, 7.61
+     - 5.85, 7.60
+     - 5.34, 6.73
+     - tied-pin decks
+   * - ANALOG_EN, ANALOG_POL, ANALOG_SEL
+     - 38.86, 22.74, 25.50
+     - 37.16, 22.29, 24.66
+     - 32.78, 17.68, 16.76
+     - tied-pin decks
+
+8.4 Sign-off and cost
+---------------------
+
+signoff ran on the annotated pad with ``step_ns = 20``, which holds the sample's
+slowest edges (PAD to IN's 8.34 ns PAD slew is a 13.9 ns ramp, and OUT to PAD's
+edge at the largest index ends about 14 ns after OUT starts to move). Its arcs
+check passed 14 of 18 items in 773 s. The four items that failed are all OUT to PAD
+items at which signoff placed the written index as the external load, so the pad
+carried its own 2.07 pF twice. The flow's own deck at signoff's placed load, taken
+as external, gives signoff's figure within 0.65 % at each of them (``cupring
+flows/signoff_loads.tcl tt REPORT config/study/sky130_fd_io__top_gpiov2.annotated.inst``),
+so the miss is the placed load and not the table. The items are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - item (OUT to PAD)
+     - placed load (pF)
+     - table (ps)
+     - signoff (ps)
+     - flow at that load (ps)
+     - flow against signoff
+   * - fall_transition, slew 10 ps
+     - 16.53
+     - 2628.2
+     - 2854.1
+     - 2857.7
+     - +0.13 %
+   * - fall_transition between points, slew 1130 ps
+     - 12.21
+     - 2104.3
+     - 2348.8
+     - 2351.1
+     - +0.10 %
+   * - cell_rise, slew 760 ps
+     - 2.079
+     - 3265.6
+     - 3878.6
+     - 3892.9
+     - +0.37 %
+   * - rise_transition, slew 760 ps
+     - 2.079
+     - 1156.0
+     - 1343.2
+     - 1352.0
+     - +0.65 %
+
+These become 'tool:' rows on signoff/pending when the switch lands, each stating the
+placed load and both figures, with the flow's own between-point runs at the correct
+external load standing in. signoff simulated no PAD to IN item ("no allowed input
+sequence shows them"), so that arc's 'tool:' row returns with the switch. The logic
+check left PAD at 0.274 V and 0.262 V after 18 ns under its pulls to each rail with
+OE_N = 1, the item of the existing 'tool:' row. The whole signoff run took 17 min
+47 s on two cores, of which arcs 773 s, logic 143 s and the three faults 292 s, run
+side by side. The DR-27 probe of the design review ran 15 OUT to PAD items in
+1675 s with ``step_ns = 60``; that setting was not run again here.
+
+The flow itself took 45 min 23 s on two cores with the tied-pin and OE_N decks taken
+from the run cache (the grids 454.9 and 614.2 s, OUT to PAD's refinement 1918 s
+and PAD to IN's 1667 s of deck time), and the tied-pin decks take about 11 minutes
+of deck time more from an empty cache. With the build, the extraction (47 s),
+ctest and signoff, a CI run with the switch would take about 77 minutes on two
+cores of this machine, against the 60 allowed, so the switch waits for a reviewed
+change of the budget or of the sample (``plan:netlist:annotated_pad_switch``).

@@ -12,6 +12,7 @@ if {$corner ni [active_pvts]} { error "operating condition $corner is not in act
 
 foreach cell [read_cell_list $cell_list] {
   read_cell $cell config/$cell.inst
+  annotate_cell -cell $cell
   characterise_nldm -corner $corner -cell $cell -pending signoff/pending
   write_liberty     -corner $corner -cell $cell build/lib/$corner/$cell.lib
   write_nldm_report -corner $corner -cell $cell build/reports/$corner/$cell.nldm.txt

@@ -13,6 +13,7 @@ if {$corner ni [active_pvts]} { error "operating condition $corner is not in act
 
 foreach cell [read_cell_list $cell_list] {
   read_cell $cell config/$cell.inst
+  annotate_cell -cell $cell
   set count [characterise_csm -corner $corner -cell $cell -pending signoff/pending]
   puts "$cell at $corner: $count CSM arcs"
 }

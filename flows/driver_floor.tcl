@@ -11,6 +11,7 @@ set corner [expr {$argc > 2 ? [lindex $argv 2] : "tt"}]
 
 read_configuration config/configure.tcl
 read_cell          $cell $inst
+annotate_cell -cell $cell
 set floors [driver_floors -corner $corner -cell $cell]
 if {[dict size $floors] == 0} { error "$cell has no input with an active driver mode" }
 dict for {pin edges} $floors {

@@ -25,6 +25,7 @@ switch -- $netlist {
 
 read_configuration config/configure.tcl
 read_cell           $cell $inst
+annotate_cell -cell $cell
 compare_grids       -corner $corner -cell $cell -bound $bound
 write_nldm_report   -corner $corner -cell $cell build/study/$corner/$cell.$netlist.txt
 write_kit_histogram -corner $corner -cell $cell build/study/$corner/$cell.$netlist.kit

@@ -21,6 +21,7 @@ close $handle
 
 read_configuration config/configure.tcl
 read_cell $cell config/study/$cell.$netlist.inst
+annotate_cell -cell $cell
 characterise_nldm -corner $corner -cell $cell -pending $pending -bound 10
 write_nldm_report -corner $corner -cell $cell build/study/$corner/$cell.$netlist.flow.txt
 write_liberty -corner $corner -cell $cell build/study/$corner/$cell.$netlist.lib

@@ -12,5 +12,6 @@ set corner [expr {$argc > 2 ? [lindex $argv 2] : "tt"}]
 
 read_configuration config/configure.tcl
 read_cell          $cell $inst
+annotate_cell -cell $cell
 set count [characterise_csm -corner $corner -cell $cell -pending signoff/pending]
 puts "$cell at $corner: $count CSM arcs"

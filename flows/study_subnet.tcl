@@ -18,6 +18,7 @@ switch -- $netlist {
 source [file join [file dirname [info script]] lib reports.tcl]
 read_configuration config/configure.tcl
 read_cell $cell $inst
+annotate_cell -cell $cell
 
 # Deck text of a template with its {{key}} fields filled
 proc render {template fields} {

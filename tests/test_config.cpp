@@ -377,6 +377,32 @@ TEST_F(ConfigTest, GarbledSubnetFailsWithItsLine) {
   }
 }
 
+TEST_F(ConfigTest, KitBoundIsThePercentTheCellNames) {
+  struct Case {
+    const char* name;
+    double bound;  // 0 for an error at line 3
+  };
+  for (const Case& c : {Case{"good", 10.0}, Case{"zero", 0.0}, Case{"over", 0.0}, Case{"text", 0.0}}) {
+    SCOPED_TRACE(c.name);
+    Config fresh;
+    Tcl_Interp* own = Tcl_CreateInterp();
+    fresh.register_commands(own);
+    fresh.read_configuration(own, case_path("good.tcl"));
+    std::string inst = case_path(std::string("inv_bound_") + c.name + ".inst");
+    try {
+      EXPECT_EQ(fresh.read_cell(own, "inv_test", inst).kit_bound_percent, c.bound);
+      EXPECT_GT(c.bound, 0.0) << "no error";
+    } catch (const InputError& error) {
+      EXPECT_EQ(c.bound, 0.0) << error.what();
+      EXPECT_EQ(error.where().line, 3);
+      EXPECT_TRUE(mentions(error.what(), "kit bound")) << error.what();
+    }
+    Tcl_DeleteInterp(own);
+  }
+  read_good();
+  EXPECT_EQ(config.read_cell(interp, "inv_test", case_path("inv_good.inst")).kit_bound_percent, 0.0);
+}
+
 TEST_F(ConfigTest, ArcHoldingItsOwnOutputFails) {
   read_good();
   expect_error([&] { config.read_cell(interp, "tribuf", case_path("tribuf_tie_output.inst")); },

@@ -120,6 +120,36 @@ TEST(KitCompare, PhysicalConventionByHand) {
   EXPECT_NEAR(c.median_abs_percent, 19.7179487, 1e-6);
 }
 
+// The pad's tables are indexed by external load. Kit flat in slew and linear
+// in load, 10 + 4 L at load L: the own entries at external loads 1 and 2
+// with an own pin capacitance of 0.25 are written at 1.25 and 2.25, where the
+// kit reads 15 and 19; with the kit's own 0.5 the same external loads read
+// 16 and 20. Own values 16.5 and 19: index +10 % and 0 %, physical +3.125 %
+// and -5 %.
+TEST(KitCompare, IndexReadingTakesTheWrittenIndexOfAnInoutPin) {
+  NldmArc kit = arc_of(table({1.0, 2.0}, {0.0, 4.0}, {{10.0, 26.0}, {10.0, 26.0}}));
+  NldmArc own = arc_of(table({1.0}, {1.0, 2.0}, {{16.5, 19.0}}));
+  KitComparison index = compare_with_kit(own, kit, "index", 0.5, 0.25);
+  ASSERT_EQ(index.entries.size(), 8u);
+  EXPECT_DOUBLE_EQ(index.entries[0].load, 1.0);
+  EXPECT_DOUBLE_EQ(index.entries[0].kit_load, 1.25);
+  EXPECT_DOUBLE_EQ(index.entries[0].kit, 15.0);
+  EXPECT_NEAR(index.entries[0].error_percent, 10.0, 1e-12);
+  EXPECT_NEAR(index.entries[1].error_percent, 0.0, 1e-12);
+
+  KitComparison physical = compare_with_kit(own, kit, "physical", 0.5, 0.25);
+  EXPECT_DOUBLE_EQ(physical.entries[1].kit_load, 2.5);
+  EXPECT_NEAR(physical.entries[0].error_percent, 3.125, 1e-12);
+  EXPECT_NEAR(physical.entries[1].error_percent, -5.0, 1e-12);
+
+  // Both readings judged together: medians 5 % and 4.0625 % against a bound of 5
+  KitJudgement judgement = judge_with_kit(own, kit, 0.5, 0.25, 5.0);
+  EXPECT_NEAR(judgement.comparisons[0].median_abs_percent, 5.0, 1e-12);
+  EXPECT_NEAR(judgement.comparisons[1].median_abs_percent, 4.0625, 1e-12);
+  EXPECT_TRUE(judgement.met);
+  EXPECT_FALSE(judge_with_kit(own, kit, 0.5, 0.25, 4.99).met);
+}
+
 TEST(KitCompare, MedianAbs) {
   EXPECT_THROW(median_abs({}), std::invalid_argument);
   // Odd: |3|, |-1|, |2| -> 1, 2, 3: median 2.
@@ -163,7 +193,7 @@ KitJudgement judged(double own) {
   double bound = Session(interp).kit_bound_percent;
   Tcl_DeleteInterp(interp);
   NldmArc kit = arc_of(table({1.0, 2.0}, {1.0, 2.0}, {{12.0, 20.0}, {12.0, 20.0}}));
-  return judge_with_kit(arc_of(table({1.0}, {1.0}, {{own}})), kit, 1.0, bound);
+  return judge_with_kit(arc_of(table({1.0}, {1.0}, {{own}})), kit, 1.0, 0.0, bound);
 }
 
 }  // namespace

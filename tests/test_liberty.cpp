@@ -8,6 +8,7 @@
 #include <string>
 
 #include "Support.h"
+#include "deck/NldmTable.h"
 #include "writer/Liberty.h"
 
 using namespace cupring;
@@ -233,6 +234,42 @@ TEST(Liberty, PinsPowerPinsAndTiming) {
   EXPECT_TRUE(has(tie, "direction : input;"));
   EXPECT_FALSE(has(tie, "capacitance"));
   EXPECT_FALSE(has(tie, "timing"));
+}
+
+// A made-up three-state pad: A drives the inout PAD while OE_N is low. Its
+// table is characterised at external loads 0.01, 2.3452 and 14.4625 pF, and
+// PAD measures 1.9 pF rising and 2.1 pF falling, so it is written with
+// capacitance 2.0 pF and every index is the external load plus 2.0 pF: 2.01,
+// 4.3452 and 16.4625 pF, the last also its max_capacitance.
+TEST(Liberty, InoutTableIsIndexedByExternalLoadPlusTheWrittenPinCapacitance) {
+  Cell cell;
+  cell.name = "pad_test";
+  cell.ports = {{"A", PortClass::Input, "core", "", {}},   {"OE_N", PortClass::Input, "core", "", {}},
+                {"PAD", PortClass::Inout, "io", "", {}},   {"VPWR", PortClass::Supply, "", "vdd", {}},
+                {"VGND", PortClass::Ground, "", "vss", {}}};
+  cell.functions["PAD"] = "A";
+  cell.three_states["PAD"] = "OE_N";
+  cell.arcs = {{"A", "PAD", "positive_unate", {}}};
+
+  NldmTable external{{1e-11, 1e-9}, {0.01e-12, 2.3452e-12, 14.4625e-12}, {{1e-9, 2e-9, 5e-9}, {1.5e-9, 2.5e-9, 5.5e-9}}};
+  NldmArc arc;
+  arc.related_pin = "A";
+  arc.pin = "PAD";
+  arc.timing_sense = "positive_unate";
+  arc.cell_rise = arc.cell_fall = arc.rise_transition = arc.fall_transition = external;
+  CellResult result;
+  result.cell = "pad_test";
+  result.corner = "tt";
+  result.capacitances = {{"A", 2e-15, 2e-15}, {"OE_N", 3e-15, 3e-15}, {"PAD", 1.9e-12, 2.1e-12}};
+  double written = written_capacitance(result.capacitances[2]);
+  result.arcs = {indexed_with_pin(arc, written)};
+
+  std::string pad = group(write_liberty(ns_pf_kit(), tt_corner(), cell, result, "cupring test"), "pin (\"PAD\")");
+  EXPECT_DOUBLE_EQ(attribute(pad, "capacitance"), 2.0);
+  EXPECT_TRUE(has(pad, "index_2 (\"2.01, 4.3452, 16.4625\");")) << pad;
+  EXPECT_DOUBLE_EQ(attribute(pad, "max_capacitance"), 16.4625);
+  EXPECT_TRUE(has(pad, "three_state : \"OE_N\";")) << pad;
+  EXPECT_THROW(indexed_with_pin(arc, -1e-15), std::invalid_argument);
 }
 
 TEST(Liberty, OneTemplatePerGrid) {

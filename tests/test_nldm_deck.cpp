@@ -198,6 +198,45 @@ TEST(NldmDeck, TimingOnlyReadsNoCharge) {
   }
 }
 
+// A timing-only deck keeps the charge lines as comments, reads no steady
+// current, and waits the intrinsic 0.3 ns where a charge deck waits 2 ns;
+// its delays and slews are the full deck's, from a second simulation,
+// within the 0.05 % that moving an edge against the time steps gives.
+TEST(NldmDeck, TimingOnlyDeckLeavesTheChargeOutAndTakesTheShorterWindow) {
+  Case full("rc_inverter", "rc_inverter_charge");
+  NldmSetup timing = full.setup;
+  timing.timing_only = true;
+  RunRequest request = nldm_request(timing, kPoints, "timing");
+  EXPECT_NE(request.deck.find("* dc vin 0 1.8 1.8"), std::string::npos) << request.deck;
+  EXPECT_NE(request.deck.find("* let q_0 = integ(vin#branch)"), std::string::npos) << request.deck;
+  EXPECT_EQ(std::find(request.measures.begin(), request.measures.end(), "steady_low"), request.measures.end());
+  EXPECT_EQ(std::find(request.measures.begin(), request.measures.end(), "charge_stop_0"), request.measures.end());
+
+  // Point 0 (20 ps, 10 fF, 1 kohm): the full deck's half window is 2 ns longer
+  auto end_of = [](const std::string& deck) {
+    size_t at = deck.find("tran ", deck.find("* point 0"));
+    return std::stod(split_words(deck.substr(at, deck.find('\n', at) - at))[2]);
+  };
+  double timing_end = end_of(request.deck), full_end = end_of(nldm_request(full.setup, kPoints, "full").deck);
+  EXPECT_NEAR(full_end - timing_end, 2.0 * (2e-9 - 0.3e-9), 1e-15);
+
+  fs::path runs = fs::path(CUPRING_ROOT) / "build" / "test-runs" / "nldm_timing_only";
+  fs::remove_all(runs);
+  Runner runner(runs.string());
+  auto both = runner.run_all({request, nldm_request(full.setup, kPoints, "full")});
+  auto short_results = nldm_results(timing, kPoints, both[0]);
+  auto long_results = nldm_results(full.setup, kPoints, both[1]);
+  for (size_t i = 0; i < kPoints.size(); ++i) {
+    SCOPED_TRACE(i);
+    EXPECT_NEAR(short_results[i].cell_rise, long_results[i].cell_rise, 5e-4 * long_results[i].cell_rise);
+    EXPECT_NEAR(short_results[i].cell_fall, long_results[i].cell_fall, 5e-4 * long_results[i].cell_fall);
+    EXPECT_NEAR(short_results[i].rise_transition, long_results[i].rise_transition, 5e-4 * long_results[i].rise_transition);
+    EXPECT_NEAR(short_results[i].fall_transition, long_results[i].fall_transition, 5e-4 * long_results[i].fall_transition);
+    EXPECT_EQ(short_results[i].capacitance_rise, 0.0);
+    EXPECT_GT(long_results[i].capacitance_rise, 0.0);
+  }
+}
+
 // The straight ramp's measured slew must be the point's within 2 %: just
 // inside passes, just past fails on either edge.
 TEST(NldmDeck, InputSlewOfTheSourceIsChecked) {

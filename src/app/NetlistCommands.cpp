@@ -98,12 +98,7 @@ void annotate_netlist_command(Tcl_Interp* interp, int objc, Tcl_Obj* const objv[
   AnnotatedNetlist annotated =
       annotate_netlist(need(options, "extracted", usage), need(options, "schematic", usage),
                        need(options, "prepared", usage), need(options, "cell", usage), need(options, "output", usage));
-  std::cout << "wrote " << annotated.path << ": " << annotated.capacitors << " capacitors, "
-            << capacitance_text(annotated.annotated_total) << " of " << capacitance_text(annotated.extracted_total)
-            << " extracted (" << capacitance_text(annotated.folded_total) << " folded, "
-            << capacitance_text(annotated.not_placed_total) << " not placed), " << annotated.copies.size()
-            << " copies, " << annotated.mos_devices << " MOS devices in " << annotated.mos_groups << " groups\n"
-            << "wrote " << annotated.report << "\n";
+  std::cout << annotation_summary(annotated) << "\nwrote " << annotated.report << "\n";
   std::string top_nets;
   for (const auto& [net, value] : annotated.top_nets)
     top_nets += (top_nets.empty() ? "" : " ") + net + " " + capacitance_text(value);

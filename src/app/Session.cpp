@@ -18,7 +18,10 @@
 #include "deck/CapacitanceDeck.h"
 #include "deck/Fixture.h"
 #include "deck/SubnetProof.h"
+#include "netlist/Annotate.h"
+#include "netlist/Schematic.h"
 #include "netlist/Subnet.h"
+#include "spice/Hash.h"
 #include "deck/TieCapacitanceDeck.h"
 #include "report/Histogram.h"
 #include "report/KitTable.h"
@@ -89,6 +92,19 @@ std::map<std::string, std::string>::const_iterator kit_of(const OperatingConditi
   return kit;
 }
 
+// Deck setup of one arc on the cell's own netlist
+NldmSetup nldm_setup(const Session& session, const OperatingCondition& condition, const Cell& cell, const Arc& arc,
+                     const KitHeader& header) {
+  NldmSetup setup;
+  setup.config = &session.config;
+  setup.condition = &condition;
+  setup.cell = &cell;
+  setup.arc = &arc;
+  setup.header = &header;
+  setup.template_path = session.deck_folder + "/nldm.sp";
+  return setup;
+}
+
 // Driver of an arc whose input pin type has an active mode, else nullptr
 std::shared_ptr<DriverPlan> driver_of(Session& session, const NldmSetup& setup) {
   const Config& config = session.config;
@@ -132,12 +148,7 @@ Tcl_Obj* driver_floors(Session& session, const std::string& corner, const std::s
   KitHeader header = read_kit_header(kit_of(condition, cell)->second);
   Tcl_Obj* floors = Tcl_NewDictObj();
   for (const Arc& arc : cell.arcs) {
-    NldmSetup setup;
-    setup.config = &session.config;
-    setup.condition = &condition;
-    setup.cell = &cell;
-    setup.arc = &arc;
-    setup.header = &header;
+    NldmSetup setup = nldm_setup(session, condition, cell, arc, header);
     auto plan = driver_of(session, setup);
     if (!plan) continue;
     plan->measure_floor(runner_of(session), std::cout);
@@ -147,6 +158,91 @@ Tcl_Obj* driver_floors(Session& session, const std::string& corner, const std::s
     Tcl_DictObjPut(nullptr, floors, Tcl_NewStringObj(arc.from.c_str(), -1), edges);
   }
   return floors;
+}
+
+// Back-annotated netlist of a cell that names one. The schematic as drawn
+// is written each time, and the extraction runs again only when that
+// schematic or the extraction's configuration changed.
+void annotate_cell(const Cell& cell) {
+  const BackAnnotation& recipe = cell.annotation;
+  if (recipe.output.empty()) return;
+  std::string schematic = "build/schematic/" + cell.name + ".spice";
+  std::filesystem::create_directories("build/schematic");
+  write_schematic(recipe.kit_netlist, cell.name, recipe.differences, schematic);
+
+  std::string extracted = "build/extracted/" + cell.name + ".spice";
+  std::string key_path = "build/extracted/" + cell.name + ".key";
+  std::string key = sha256_hex(read_file(schematic) + read_file(recipe.extraction));
+  bool reused = std::filesystem::exists(extracted) && std::filesystem::exists(key_path) &&
+                trim(read_file(key_path)) == key;
+  if (reused) {
+    std::cout << cell.name << ": extraction of the same schematic reused\n";
+  } else {
+    std::cout << cell.name << ": signoff extract " << recipe.extraction << "\n" << std::flush;
+    std::filesystem::remove(key_path);
+    std::string command = "signoff extract '" + recipe.extraction + "' '" + cell.name + "' 2>&1";
+    std::string listing;
+    FILE* pipe = ::popen(command.c_str(), "r");
+    if (!pipe) throw InputError(recipe.where, "cannot start signoff extract");
+    char buffer[4096];
+    for (size_t n; (n = std::fread(buffer, 1, sizeof buffer, pipe)) > 0;) listing.append(buffer, n);
+    int status = ::pclose(pipe);
+    std::cout << listing << std::flush;
+    if (status != 0 || !std::filesystem::exists(extracted))
+      throw InputError(recipe.where, "signoff extract failed for " + cell.name + ": " + trim(listing));
+    write_file(key_path, key + "\n");
+  }
+
+  std::filesystem::create_directories(std::filesystem::path(recipe.output).parent_path());
+  AnnotatedNetlist annotated = annotate_netlist(extracted, schematic, recipe.prepared, cell.name, recipe.output);
+  std::cout << annotation_summary(annotated) << "\n" << std::flush;
+}
+
+// Timing of chosen points of one arc on the cell's own netlist, for studies
+Tcl_Obj* nldm_points(Session& session, Tcl_Interp* interp, const Options& options) {
+  const OperatingCondition& condition = session.config.condition(need(options, "corner"));
+  const Cell& cell = session.config.cell(need(options, "cell"));
+  const Arc* arc = nullptr;
+  for (const Arc& candidate : cell.arcs)
+    if (candidate.from == need(options, "from") && candidate.to == need(options, "to")) arc = &candidate;
+  if (!arc) throw std::runtime_error("no arc from " + need(options, "from") + " to " + need(options, "to"));
+
+  std::vector<NldmPoint> points;
+  int count = 0;
+  const char** items = nullptr;
+  if (Tcl_SplitList(interp, need(options, "points").c_str(), &count, &items) != TCL_OK || count == 0)
+    throw std::runtime_error("nldm_points: -points is no list of {SLEW LOAD}");
+  std::vector<std::string> texts(items, items + count);
+  Tcl_Free(reinterpret_cast<char*>(items));
+  for (size_t i = 0; i < texts.size(); ++i) {
+    auto words = split_words(texts[i]);
+    if (words.size() != 2) throw std::runtime_error("nldm_points: point " + std::to_string(i + 1) + " is not {SLEW LOAD}");
+    points.push_back({parse_number(Where{}, words[0], "slew"), parse_number(Where{}, words[1], "load")});
+  }
+
+  CellRun run;
+  run.header = read_kit_header(kit_of(condition, cell)->second);
+  std::vector<NldmSetup> setups = {nldm_setup(session, condition, cell, *arc, run.header)};
+  setups[0].timing_only = true;
+  plan_drivers(session, run, setups);
+  Runner& runner = runner_of(session);
+  auto results = nldm_results(setups[0], points, runner.run_all({nldm_request(setups[0], points, "study points")})[0]);
+
+  Tcl_Obj* list = Tcl_NewListObj(0, nullptr);
+  for (size_t i = 0; i < points.size(); ++i) {
+    Tcl_Obj* dict = Tcl_NewDictObj();
+    auto put = [&](const char* key, double value) {
+      Tcl_DictObjPut(interp, dict, Tcl_NewStringObj(key, -1), Tcl_NewDoubleObj(value));
+    };
+    put("slew", points[i].slew);
+    put("load", points[i].load);
+    put("cell_rise", results[i].cell_rise);
+    put("cell_fall", results[i].cell_fall);
+    put("rise_transition", results[i].rise_transition);
+    put("fall_transition", results[i].fall_transition);
+    Tcl_ListObjAppendElement(interp, list, dict);
+  }
+  return list;
 }
 
 void characterise(Session& session, const std::string& corner, const std::string& cell_name,
@@ -181,15 +277,8 @@ void characterise(Session& session, const std::string& corner, const std::string
   }
 
   // Setups
-  std::vector<NldmSetup> arcs(cell.arcs.size());
-  for (size_t i = 0; i < cell.arcs.size(); ++i) {
-    arcs[i].config = &config;
-    arcs[i].condition = &condition;
-    arcs[i].cell = &cell;
-    arcs[i].arc = &cell.arcs[i];
-    arcs[i].header = &run.header;
-    arcs[i].template_path = session.deck_folder + "/nldm.sp";
-  }
+  std::vector<NldmSetup> arcs;
+  for (const Arc& arc : cell.arcs) arcs.push_back(nldm_setup(session, condition, cell, arc, run.header));
   std::vector<CapacitanceSetup> capacitances(cell.capacitance_requests.size());
   for (size_t i = 0; i < capacitances.size(); ++i) {
     capacitances[i].config = &config;
@@ -323,6 +412,7 @@ void characterise(Session& session, const std::string& corner, const std::string
     subnet.path = "build/netlist/" + corner + "/" + cell.name + "." + subnet.arc + ".spice";
     write_subnet(subnet.plan, levels, subnet.path);
     arcs[i].netlist = subnet.path;
+    arcs[i].timing_only = true;
     second_of[i] = second.size();
     second.push_back(grid_request(arcs[i], slews[i], loads[i]));
   }
@@ -344,7 +434,7 @@ void characterise(Session& session, const std::string& corner, const std::string
       run.result.capacitances.push_back({arc.from, grids[i][centre].capacitance_rise, grids[i][centre].capacitance_fall});
       continue;
     }
-    grids[i] = nldm_results(arcs[i], points, second_runs[second_of[i]], false);
+    grids[i] = nldm_results(arcs[i], points, second_runs[second_of[i]]);
     subnet.proof = proof_figures(whole_results[i], grids[i].front());
     std::cout << cell.name << " " << arc.from << "->" << arc.to << " proof at slew "
               << format_number(subnet.point.slew * 1e9) << " ns, load " << format_number(subnet.point.load * 1e12)
@@ -363,6 +453,18 @@ void characterise(Session& session, const std::string& corner, const std::string
     auto points = grid_points(slews[i], loads[i]);
     const std::vector<NldmPointResult>& results = grids[i];
 
+    // A table that drives an inout pin is written at its external load plus
+    // the pin's own capacitance as written
+    double own_pin = 0.0;
+    if (cell.port(arc.to)->kind == PortClass::Inout) {
+      const PinCapacitance* measured = nullptr;
+      for (const auto& c : run.result.capacitances)
+        if (c.pin == arc.to) measured = &c;
+      if (!measured) throw InputError(arc.where, arc.to + " drives no table of its own capacitance: no arc or deck measures it");
+      own_pin = written_capacitance(*measured);
+    }
+    double bound = cell.kit_bound_percent > 0.0 ? cell.kit_bound_percent : session.kit_bound_percent;
+
     Judge judge;
     KitVerdict verdict;
     NldmArc kit_arc;
@@ -378,13 +480,13 @@ void characterise(Session& session, const std::string& corner, const std::string
         verdict.key = arc_key(cell, arc, corner);
         verdict.grid = std::to_string(own.cell_rise.index_1.size()) + " x " +
                        std::to_string(own.cell_rise.index_2.size());
-        KitJudgement judgement = judge_with_kit(own, kit_arc, pin_capacitance, session.kit_bound_percent);
+        KitJudgement judgement = judge_with_kit(own, kit_arc, pin_capacitance, own_pin, bound);
         verdict.comparisons = judgement.comparisons;
         verdict.met = judgement.met;
         for (const auto& comparison : verdict.comparisons)
           std::cout << "  " << arc.from << "->" << arc.to << " " << verdict.grid << " against the kit ("
                     << comparison.convention << "): median " << percent_text(comparison.median_abs_percent)
-                    << (comparison.median_abs_percent <= session.kit_bound_percent ? "" : " misses") << "\n";
+                    << (comparison.median_abs_percent <= bound ? "" : " misses") << "\n";
         return verdict.met;
       };
     }
@@ -401,13 +503,14 @@ void characterise(Session& session, const std::string& corner, const std::string
       run.kit.push_back(verdict);
     }
     run.arcs.push_back(done);
+    run.pin_shift.push_back(own_pin);
     if (done.stopped) {
-      run.missed.push_back(done.arc);
-      std::cout << "  " << arc.from << "->" << arc.to << " misses the kit bound of "
-                << percent_text(session.kit_bound_percent) << " and is left out of the Liberty\n";
+      run.missed.push_back(indexed_with_pin(done.arc, own_pin));
+      std::cout << "  " << arc.from << "->" << arc.to << " misses the kit bound of " << percent_text(bound)
+                << " and is left out of the Liberty\n";
       continue;
     }
-    run.result.arcs.push_back(done.arc);
+    run.result.arcs.push_back(indexed_with_pin(done.arc, own_pin));
   }
   if (!verdicts.empty()) check_pending(read_pending(pending_path), pending_path, verdicts);
 
@@ -469,17 +572,8 @@ void compare_grids(Session& session, const std::string& corner, const std::strin
   run.result.corner = corner;
   std::vector<NldmSetup> setups;
   std::vector<RunRequest> requests;
-  for (const Arc& arc : cell.arcs) {
-    if (arc.kit_when.empty()) continue;
-    NldmSetup setup;
-    setup.config = &config;
-    setup.condition = &condition;
-    setup.cell = &cell;
-    setup.arc = &arc;
-    setup.header = &run.header;
-    setup.template_path = session.deck_folder + "/nldm.sp";
-    setups.push_back(setup);
-  }
+  for (const Arc& arc : cell.arcs)
+    if (!arc.kit_when.empty()) setups.push_back(nldm_setup(session, condition, cell, arc, run.header));
   if (setups.empty()) throw std::runtime_error(cell.name + " has no arc with a kit table");
   plan_drivers(session, run, setups);
   std::vector<std::vector<double>> slews, loads;
@@ -500,7 +594,7 @@ void compare_grids(Session& session, const std::string& corner, const std::strin
                                  ? read_kit_pin_capacitance(kit->second, cell.name, arc.to)
                                  : 0.0;
     KitJudgement judgement =
-        judge_with_kit(own, read_kit_arc(kit->second, cell.name, arc.to, arc.from, arc.kit_when), pin_capacitance, bound);
+        judge_with_kit(own, read_kit_arc(kit->second, cell.name, arc.to, arc.from, arc.kit_when), pin_capacitance, 0.0, bound);
     KitVerdict verdict;
     verdict.key = arc_key(cell, arc, corner);
     verdict.grid = std::to_string(slews[i].size()) + " x " + std::to_string(loads[i].size());
@@ -520,7 +614,9 @@ std::string nldm_report(const CellRun& run, const RefineOptions& options) {
   std::ostringstream text;
   text << "# NLDM report of " << run.result.cell << " at " << run.result.corner << "\n";
   text << "# between-point bound " << options.percent << " % or " << options.absolute * 1e12 << " ps\n";
-  for (const auto& arc : run.arcs) {
+  for (size_t k = 0; k < run.arcs.size(); ++k) {
+    const RefineResult& arc = run.arcs[k];
+    double shift = k < run.pin_shift.size() ? run.pin_shift[k] : 0.0;
     text << "arc " << arc.arc.related_pin << " " << arc.arc.pin << " " << arc.arc.timing_sense
          << (arc.stopped ? " left out by its kit verdict" : " written") << "\n";
     text << "  grid " << arc.arc.cell_rise.index_1.size() << " x " << arc.arc.cell_rise.index_2.size()
@@ -529,6 +625,11 @@ std::string nldm_report(const CellRun& run, const RefineOptions& options) {
     for (double slew : arc.arc.cell_rise.index_1) text << " " << format_number(slew * 1e9);
     text << "\n  loads_pf";
     for (double load : arc.arc.cell_rise.index_2) text << " " << format_number(load * 1e12);
+    if (shift > 0.0) {
+      text << "\n  index_pf";
+      for (double load : arc.arc.cell_rise.index_2) text << " " << format_number((load + shift) * 1e12);
+      text << " (external load plus " << format_number(shift * 1e12) << " pF of " << arc.arc.pin << ")";
+    }
     if (arc.checked_round == 0) {
       text << "\n  worst_between none, no round was checked between grid points\n";
       continue;
@@ -626,6 +727,11 @@ int flow_command(ClientData data, Tcl_Interp* interp, int objc, Tcl_Obj* const o
         session.kit_bound_percent = parse_number(Where{}, options.at("bound"), "-bound");
       characterise(session, need(options, "corner"), need(options, "cell"),
                    pending == options.end() ? "signoff/pending" : pending->second);
+    } else if (name == "nldm_points") {
+      Tcl_SetObjResult(interp, nldm_points(session, interp, options));
+      return TCL_OK;
+    } else if (name == "annotate_cell") {
+      annotate_cell(session.config.cell(need(options, "cell")));
     } else if (name == "characterise_csm") {
       auto pending = options.find("pending");
       size_t count = characterise_csm(session, need(options, "corner"), need(options, "cell"),
@@ -750,7 +856,7 @@ void register_flow_commands(Tcl_Interp* interp, Session& session) {
   for (const char* name : {"read_configuration", "read_cell", "read_cell_list", "characterise_nldm", "compare_grids",
                            "write_liberty", "write_nldm_report", "write_kit_histogram", "kit_compared",
                            "cell_fixture", "run_decks", "active_pvts", "driver_floors",
-                           "characterise_csm"})
+                           "characterise_csm", "annotate_cell", "nldm_points"})
     Tcl_CreateObjCommand(interp, name, flow_command, &session, nullptr);
 }
 

@@ -40,7 +40,8 @@ struct SubnetRun {
 struct CellRun {
   CellResult result;
   KitHeader header;
-  std::vector<RefineResult> arcs;  // every arc, written or left out
+  std::vector<RefineResult> arcs;  // every arc, written or left out, indexed by external load
+  std::vector<double> pin_shift;   // per arc: the own capacitance its written index adds
   std::vector<KitVerdict> kit;
   std::vector<NldmArc> missed;     // judged tables of arcs left out, for trial libraries only
   std::map<std::string, PinDomain> domains;  // every port that is no rail
@@ -58,7 +59,7 @@ public:
   std::unique_ptr<Runner> runner;
   std::string deck_folder = "decks";
   RefineOptions refine;
-  double kit_bound_percent = 25.0;  // median against the kit's tables, plain netlist
+  double kit_bound_percent = 25.0;  // median against the kit's tables, unless the cell names its own
 };
 
 // Registers read_configuration, read_cell, read_cell_list, characterise_nldm,

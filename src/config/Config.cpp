@@ -294,6 +294,7 @@ void Config::register_commands(Tcl_Interp* interp) {
   Tcl_CreateObjCommand(interp, "pintype", pintype_command, glue, nullptr);
   Tcl_CreateObjCommand(interp, "define_parameters", define_parameters_command, glue, nullptr);
   for (const char* name : {"set_netlist", "set_kit_library", "set_lef", "set_drive_resistance", "set_timing_window",
+                           "set_kit_bound", "back_annotate",
                            "add_pin", "add_supply", "add_ground", "add_tie", "add_open",
                            "add_function", "add_three_state", "add_arc", "add_capacitance",
                            "add_tie_capacitances", "prepare_netlist", "add_csm_arc", "add_csm_node",
@@ -782,6 +783,27 @@ void Config::cell_command(const Where& at, const std::string& command, std::vect
   if (command == "set_netlist") {
     need(1, "set_netlist PATH");
     cell.netlist_path = args[0];
+    cell.annotation = BackAnnotation();
+  } else if (command == "back_annotate") {
+    const std::string usage = "usage: back_annotate -differences PATH -extraction PATH -output PATH";
+    if (args.size() != 6) throw InputError(at, usage);
+    BackAnnotation annotation;
+    for (size_t i = 0; i < args.size(); i += 2) {
+      if (args[i] == "-differences") annotation.differences = args[i + 1];
+      else if (args[i] == "-extraction") annotation.extraction = args[i + 1];
+      else if (args[i] == "-output") annotation.output = args[i + 1];
+      else throw InputError(at, "back_annotate has no option " + args[i]);
+    }
+    if (annotation.differences.empty() || annotation.extraction.empty() || annotation.output.empty())
+      throw InputError(at, usage);
+    if (cell.kit_netlist.empty()) throw InputError(at, "back_annotate needs prepare_netlist before it");
+    for (const auto& path : {annotation.differences, annotation.extraction})
+      if (!std::ifstream(path)) throw InputError(at, "cannot read " + path);
+    annotation.kit_netlist = cell.kit_netlist;
+    annotation.prepared = cell.netlist_path;
+    annotation.where = at;
+    cell.annotation = annotation;
+    cell.netlist_path = annotation.output;
   } else if (command == "set_kit_library") {
     need(1, "set_kit_library NAME");
     cell.kit_library = args[0];
@@ -792,13 +814,21 @@ void Config::cell_command(const Where& at, const std::string& command, std::vect
     need(1, "set_drive_resistance OHMS");
     cell.drive_resistance = parse_number(at, args[0], "drive resistance");
     if (!(cell.drive_resistance > 0)) throw InputError(at, "drive resistance must be positive");
+  } else if (command == "set_kit_bound") {
+    need(1, "set_kit_bound PERCENT");
+    cell.kit_bound_percent = parse_number(at, args[0], "kit bound");
+    if (!(cell.kit_bound_percent > 0) || cell.kit_bound_percent > 100)
+      throw InputError(at, "the kit bound is a percentage above 0 and at most 100");
   } else if (command == "set_timing_window") {
-    if (args.size() != 4) throw InputError(at, "usage: set_timing_window -intrinsic SECONDS -edge SECONDS");
+    if (args.size() != 4 && args.size() != 6)
+      throw InputError(at, "usage: set_timing_window -intrinsic SECONDS -edge SECONDS ?-charge SECONDS?");
+    cell.charge_delay = 0.0;
     for (size_t i = 0; i < args.size(); i += 2) {
       double value = parse_number(at, args[i + 1], args[i]);
       if (!(value > 0)) throw InputError(at, args[i] + " must be positive");
       if (args[i] == "-intrinsic") cell.intrinsic_delay = value;
       else if (args[i] == "-edge") cell.fastest_edge = value;
+      else if (args[i] == "-charge") cell.charge_delay = value;
       else throw InputError(at, "set_timing_window has no option " + args[i]);
     }
   } else if (command == "add_pin") {
@@ -1010,6 +1040,8 @@ void Config::prepare_cell_netlist(const Where& at, Cell& cell, const std::vector
   PreparedNetlist prepared = prepare_netlist(kit, cell.name, model_file, models, output);
   cell.netlist_path = prepared.path;
   cell.prepared_edits = prepared.edits.size();
+  cell.kit_netlist = kit;
+  cell.annotation = BackAnnotation();
 }
 
 void Config::finish_cell(Cell& cell) const {
@@ -1019,7 +1051,9 @@ void Config::finish_cell(Cell& cell) const {
   if (cell.drive_resistance <= 0) throw InputError(file, "no set_drive_resistance");
   if (cell.arcs.empty()) throw InputError(file, "no add_arc");
 
-  SubcktHeader header = read_subckt_header(cell.netlist_path, cell.name);
+  // A netlist still to be back-annotated keeps the prepared one's ports
+  SubcktHeader header =
+      read_subckt_header(cell.annotation.output.empty() ? cell.netlist_path : cell.annotation.prepared, cell.name);
   cell.subckt_ports = header.ports;
   cell.subckt_line = header.line;
   for (const auto& name : header.ports)

@@ -191,6 +191,17 @@ struct TieCapacitanceRequest {
   Where where;
 };
 
+// Prepared netlist back-annotated from the match and extraction of the
+// kit's layout
+struct BackAnnotation {
+  std::string kit_netlist;  // the kit's netlist, for the schematic as drawn
+  std::string prepared;
+  std::string differences;  // rows where the layout differs from the kit netlist
+  std::string extraction;   // signoff configuration of the match and extraction
+  std::string output;
+  Where where;
+};
+
 struct Cell {
   std::string name;
   std::string inst_path;
@@ -201,8 +212,12 @@ struct Cell {
   std::string lef_path;                   // for the area
   double drive_resistance = 0.0;          // ohm, sizes the simulated window
   double intrinsic_delay = 0.3e-9;        // seconds added to each edge's window
+  double charge_delay = 0.0;              // the same where the input's charge is read, if longer
   double fastest_edge = 5e-12;            // seconds, floor of the time step's edge
+  double kit_bound_percent = 0.0;         // median against the kit's tables; 0 takes the flow's
   size_t prepared_edits = 0;              // instances re-pointed by prepare_netlist
+  std::string kit_netlist;                // prepare_netlist's kit netlist
+  BackAnnotation annotation;              // empty output for none
   std::vector<Port> ports;
   std::map<std::string, std::string> functions;    // output -> Liberty function
   std::map<std::string, std::string> three_states; // output -> enable expression

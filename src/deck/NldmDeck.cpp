@@ -81,7 +81,8 @@ Window window_of(const NldmSetup& setup, const PinType& input, const NldmPoint& 
   window.ramp = std::max(window.edges.rise.times.back(), window.edges.fall.times.back());
   double tau = cell.drive_resistance * point.load;
   window.start = 50e-12;
-  window.half = window.ramp + cell.intrinsic_delay + 12.0 * tau;
+  double intrinsic = setup.timing_only ? cell.intrinsic_delay : std::max(cell.intrinsic_delay, cell.charge_delay);
+  window.half = window.ramp + intrinsic + 12.0 * tau;
   double edge = std::min(std::max(window.ramp, cell.fastest_edge), 1.4 * tau + cell.fastest_edge);
   window.step = std::clamp(edge / 40.0, 0.05e-12, 20e-12);
   window.windows = pulse_windows(window.start, window.ramp, window.ramp, window.half - window.ramp);
@@ -173,7 +174,8 @@ RunRequest nldm_request(const NldmSetup& setup, const std::vector<NldmPoint>& po
   // Points
   RunRequest request;
   request.name = cell.name + " " + arc.from + "->" + arc.to + " " + condition.name + " " + label;
-  request.measures = {"steady_low", "steady_high"};
+  fields["charge"] = setup.timing_only ? "* " : "";
+  if (!setup.timing_only) request.measures = {"steady_low", "steady_high"};
   auto& list = data.lists["points"];
   std::vector<std::vector<double>> sources;
   for (size_t i = 0; i < points.size(); ++i) {
@@ -228,9 +230,11 @@ RunRequest nldm_request(const NldmSetup& setup, const std::vector<NldmPoint>& po
       entry["driver_cap"] = format_number(cap);
       list.push_back(entry);
       sources.push_back(run_values);
-      for (const char* name : {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "input_rise",
-                               "input_fall", "charge_middle", "charge_stop", "charge_late_middle", "charge_late_stop"})
-        request.measures.push_back(std::string(name) + "_" + index);
+      std::vector<const char*> names = {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "input_rise",
+                                        "input_fall"};
+      if (!setup.timing_only)
+        names.insert(names.end(), {"charge_middle", "charge_stop", "charge_late_middle", "charge_late_stop"});
+      for (const char* name : names) request.measures.push_back(std::string(name) + "_" + index);
     }
   }
 
@@ -277,8 +281,9 @@ std::vector<NldmPointResult> nldm_results(const NldmSetup& setup,
     if (found == run.values.end()) throw RunError("run " + run.folder + " lacks measure " + name);
     return found->second;
   };
-  double steady_low = measure("steady_low");
-  double steady_high = measure("steady_high");
+  with_charge = with_charge && !setup.timing_only;
+  double steady_low = with_charge ? measure("steady_low") : 0.0;
+  double steady_high = with_charge ? measure("steady_high") : 0.0;
 
   std::vector<NldmPointResult> results;
   for (size_t i = 0; i < points.size(); ++i) {

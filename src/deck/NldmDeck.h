@@ -26,8 +26,9 @@ struct NldmSetup {
   const KitHeader* header = nullptr;
   std::string template_path;
   DriverPlan* driver = nullptr;  // active modes: the sized driver of the input, covering every slew asked
-  std::string netlist;           // a sub-netlist in place of the cell's own; its decks read timing only
+  std::string netlist;           // a sub-netlist in place of the cell's own
   std::vector<Probe> probes;     // one-point decks: level_, low_ and high_ of each
+  bool timing_only = false;      // no input charge read, so no DC sweep and the shorter window
 };
 
 struct NldmPoint {
@@ -53,8 +54,8 @@ RunRequest nldm_request(const NldmSetup& setup, const std::vector<NldmPoint>& po
                         const std::string& label);
 
 // Delays, slews and input capacitances of each point, from the run's
-// measures. Without `with_charge` the capacitances are not taken and stay 0,
-// for a caller that reads timing only. Where the input is an ideal source
+// measures. Without `with_charge`, or on a timing-only deck, the capacitances
+// are not taken and stay 0. Where the input is an ideal source
 // (every mode but active) its measured slews must lie within kReplayShare
 // of the point's slew; an active driver's are reported as measured.
 std::vector<NldmPointResult> nldm_results(const NldmSetup& setup,

@@ -41,6 +41,14 @@ std::vector<double> split_intervals(const std::vector<double>& grid, const std::
   return out;
 }
 
+NldmArc indexed_with_pin(const NldmArc& arc, double pin_capacitance) {
+  if (!(pin_capacitance >= 0.0)) throw std::invalid_argument("pin capacitance must not be negative");
+  NldmArc written = arc;
+  for (NldmTable* table : {&written.cell_rise, &written.cell_fall, &written.rise_transition, &written.fall_transition})
+    for (double& load : table->index_2) load += pin_capacitance;
+  return written;
+}
+
 NldmArc tables_from(const std::vector<double>& slews, const std::vector<double>& loads,
                     const std::vector<NldmPointResult>& results) {
   NldmArc arc;
@@ -467,6 +475,9 @@ RefineResult characterise_arc(const NldmSetup& setup, Runner& runner, const Refi
   if (slews.size() < 2) throw InputError(arc.where, "pin " + arc.from + " needs at least two slews");
   if (loads.size() < 2) throw InputError(arc.where, "pin " + arc.to + " needs at least two loads");
 
+  // Rounds read timing only, so their decks take the shorter window
+  NldmSetup timing = setup;
+  timing.timing_only = true;
   Simulate simulate = [&](const std::vector<PointSet>& sets) {
     // An active driver is sized at every slew a round adds
     if (setup.driver) {
@@ -477,11 +488,10 @@ RefineResult characterise_arc(const NldmSetup& setup, Runner& runner, const Refi
     }
     Dealt dealt = deal_sets(sets, size_t(runner.jobs()));
     std::vector<RunRequest> requests;
-    for (const auto& deck : dealt.decks) requests.push_back(nldm_request(setup, deck.points, deck.label));
+    for (const auto& deck : dealt.decks) requests.push_back(nldm_request(timing, deck.points, deck.label));
     auto runs = runner.run_all(requests);
     std::vector<std::vector<NldmPointResult>> values;
-    for (size_t d = 0; d < dealt.decks.size(); ++d)
-      values.push_back(nldm_results(setup, dealt.decks[d].points, runs.at(d), setup.netlist.empty()));
+    for (size_t d = 0; d < dealt.decks.size(); ++d) values.push_back(nldm_results(timing, dealt.decks[d].points, runs.at(d)));
     return gather_sets(sets, dealt, values);
   };
   RefineResult out = refine_tables(slews, loads, simulate, judge, options,

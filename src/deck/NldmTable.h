@@ -103,6 +103,11 @@ std::vector<CheckPoint> check_points(const std::vector<double>& slews, const std
 // Grid after splitting the marked intervals at their geometric means.
 std::vector<double> split_intervals(const std::vector<double>& grid, const std::vector<bool>& split);
 
+// The arc's tables indexed by external load plus `pin_capacitance`, the
+// written capacitance of the inout pin they drive, as OpenSTA adds that pin
+// to the net's load.
+NldmArc indexed_with_pin(const NldmArc& arc, double pin_capacitance);
+
 // Tables from grid results, rows in slew order.
 NldmArc tables_from(const std::vector<double>& slews, const std::vector<double>& loads,
                     const std::vector<NldmPointResult>& results);

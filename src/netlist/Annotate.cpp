@@ -46,11 +46,6 @@ bool near(double a, double b) {
   return std::fabs(a - b) <= 1e-3 * std::max(std::fabs(a), std::fabs(b));
 }
 
-std::string join(const std::vector<std::string>& words, const std::string& between) {
-  std::string text;
-  for (const auto& word : words) text += (text.empty() ? "" : between) + word;
-  return text;
-}
 
 // ------------------------------------------------------------
 // Extraction
@@ -445,16 +440,6 @@ struct Variant {
   int placement = 0;  // first placement written as this variant
 };
 
-std::string renamed_card(const std::string& text, const std::string& target) {
-  auto words = card_words(without_comment(text));
-  for (size_t i = words.size(); i-- > 1;)
-    if (!is_assignment(words[i])) {
-      words[i] = target;
-      break;
-    }
-  return join(words, " ");
-}
-
 std::string card_with_geometry(const std::string& text, const std::string& geometry) {
   std::vector<std::string> kept;
   for (const auto& word : card_words(without_comment(text))) {
@@ -504,7 +489,7 @@ std::vector<std::string> variant_lines(const Block& block, const Annotation& ann
       i = card.last;
     } else if (child != annotation.children.end() &&
                lower(instance_target(card_words(without_comment(card.text)))) != lower(child->second)) {
-      lines.push_back(renamed_card(card.text, child->second));
+      lines.push_back(with_target(card.text, child->second));
       i = card.last;
     } else {
       lines.push_back(block.lines[i]);
@@ -518,6 +503,16 @@ std::vector<std::string> variant_lines(const Block& block, const Annotation& ann
 // ------------------------------------------------------------
 // Entry points
 // ------------------------------------------------------------
+std::string annotation_summary(const AnnotatedNetlist& annotated) {
+  std::ostringstream text;
+  text << "wrote " << annotated.path << ": " << annotated.capacitors << " capacitors, "
+       << capacitance_text(annotated.annotated_total) << " of " << capacitance_text(annotated.extracted_total)
+       << " extracted (" << capacitance_text(annotated.folded_total) << " folded, "
+       << capacitance_text(annotated.not_placed_total) << " not placed), " << annotated.copies.size() << " copies, "
+       << annotated.mos_devices << " MOS devices in " << annotated.mos_groups << " groups";
+  return text.str();
+}
+
 void check_conservation(Yoctofarads extracted, Yoctofarads folded, Yoctofarads not_placed, Yoctofarads annotated) {
   Yoctofarads expected = extracted - folded - not_placed;
   if (annotated == expected) return;

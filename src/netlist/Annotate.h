@@ -42,6 +42,9 @@ struct AnnotatedNetlist {
   long mos_devices = 0;  // prepared devices given ad, as, pd and ps
 };
 
+// One line of what the annotation wrote, for a flow's log
+std::string annotation_summary(const AnnotatedNetlist& annotated);
+
 // Throws unless `annotated` equals `extracted` less `folded` less `not_placed`.
 void check_conservation(Yoctofarads extracted, Yoctofarads folded, Yoctofarads not_placed, Yoctofarads annotated);
 

@@ -37,6 +37,16 @@ bool is_mos(const std::string& model, size_t nodes) {
   return nodes == 4 && lower(model).find("fet") != std::string::npos;
 }
 
+std::string with_target(const std::string& text, const std::string& target) {
+  auto words = card_words(without_comment(text));
+  for (size_t i = words.size(); i-- > 1;)
+    if (!is_assignment(words[i])) {
+      words[i] = target;
+      break;
+    }
+  return join(words, " ");
+}
+
 bool is_hierarchy(const Blocks& blocks, const std::string& key) {
   auto found = blocks.find(key);
   if (found == blocks.end()) return false;

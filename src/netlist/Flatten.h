@@ -28,6 +28,9 @@ std::vector<std::string> plain_words(const std::vector<std::string>& words);
 
 bool is_mos(const std::string& model, size_t nodes);
 
+// An X card's text with the subcircuit it places renamed
+std::string with_target(const std::string& text, const std::string& target);
+
 // One element of the netlist that is not a capacitor given by value
 struct Device {
   std::string name;   // card name

@@ -23,10 +23,10 @@ bool beyond(double x, const std::vector<double>& index) {
 }  // namespace
 
 KitComparison compare_with_kit(const NldmArc& own, const NldmArc& kit, const std::string& convention,
-                               double kit_pin_capacitance) {
+                               double kit_pin_capacitance, double own_pin_capacitance) {
   if (convention != "index" && convention != "physical")
     throw std::invalid_argument("unknown convention " + convention + " (index or physical)");
-  double shift = convention == "physical" ? kit_pin_capacitance : 0.0;
+  double shift = convention == "physical" ? kit_pin_capacitance : own_pin_capacitance;
   const struct {
     const char* name;
     const NldmTable& own;
@@ -71,11 +71,11 @@ KitComparison compare_with_kit(const NldmArc& own, const NldmArc& kit, const std
 }
 
 KitJudgement judge_with_kit(const NldmArc& own, const NldmArc& kit, double kit_pin_capacitance,
-                            double bound_percent) {
+                            double own_pin_capacitance, double bound_percent) {
   KitJudgement out;
   out.met = true;
   for (const char* convention : {"index", "physical"}) {
-    out.comparisons.push_back(compare_with_kit(own, kit, convention, kit_pin_capacitance));
+    out.comparisons.push_back(compare_with_kit(own, kit, convention, kit_pin_capacitance, own_pin_capacitance));
     out.met = out.met && out.comparisons.back().median_abs_percent <= bound_percent;
   }
   return out;

@@ -57,6 +57,12 @@ void write_file(const std::string& path, const std::string& text) {
   std::filesystem::rename(temporary, target);
 }
 
+std::string join(const std::vector<std::string>& words, const std::string& between) {
+  std::string text;
+  for (const auto& word : words) text += (text.empty() ? "" : between) + word;
+  return text;
+}
+
 std::string format_number(double value) {
   char buffer[40];
   std::snprintf(buffer, sizeof buffer, "%.9g", value);

@@ -219,7 +219,7 @@ private:
            << "      direction : " << direction(port) << ";\n";
       const PinCapacitance* c = capacitance(port.name);
       if (c)
-        out_ << "      capacitance : " << format_number((c->rise + c->fall) / 2.0 / kit_.capacitance_farads) << ";\n"
+        out_ << "      capacitance : " << format_number(written_capacitance(*c) / kit_.capacitance_farads) << ";\n"
              << "      rise_capacitance : " << format_number(c->rise / kit_.capacitance_farads) << ";\n"
              << "      fall_capacitance : " << format_number(c->fall / kit_.capacitance_farads) << ";\n";
       auto function = cell_.functions.find(port.name);
@@ -325,6 +325,8 @@ private:
 };
 
 }  // namespace
+
+double written_capacitance(const PinCapacitance& capacitance) { return (capacitance.rise + capacitance.fall) / 2.0; }
 
 std::string write_liberty(const KitHeader& kit, const OperatingCondition& corner, const Cell& cell,
                           const CellResult& result, const std::string& generator_line) {

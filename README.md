@@ -3,9 +3,11 @@
 Cupring characterises the sky130 GPIO pad (sky130_fd_io__top_gpiov2) and the hd
 inverter sky130_fd_sc_hd__inv_2 with ngspice 45 and writes NLDM Liberty that
 OpenSTA and Yosys read. The pad is simulated from a prepared copy of the kit
-netlist (doc/pad_netlist.rst), each arc on the smallest sub-netlist proven equal
-to the whole pad (doc/subnetlists.rst), and its arcs are compared with the kit's
-own tables before they are written (doc/pad_at_tt.rst). It is one C++17 program, `cupring`, with an embedded
+netlist (doc/pad_netlist.rst) with the capacitance and junction geometry of the
+kit's layout written back into its hierarchy (doc/pad_netlist_study.rst), and its
+arcs are compared with the kit's own tables before they are written
+(doc/pad_at_tt.rst). A CELL.inst may name a sub-netlist for an arc, which the
+flow proves against the whole cell first (doc/subnetlists.rst). It is one C++17 program, `cupring`, with an embedded
 Tcl 8.6 interpreter that runs flow scripts from flows/. The configuration
 (config/configure.tcl and one CELL.inst a cell) follows the scheme of
 "SiliconSmart Basics: Understanding the Basic Files and Commands (Part 1)",
@@ -23,13 +25,17 @@ packages of scripts/install-deps.sh, the CMake build) before they run.
 
 | command | what it does |
 |---|---|
-| `make lib` | main job: characterises the CI sample at tt and writes build/lib/tt/CELL.lib and the CSM table files build/models/tt/CELL.ARC.csm.json (doc/csm.rst) |
+| `make lib` | main job: matches and extracts the pad's layout with `signoff extract` and back-annotates its netlist, characterises the CI sample at tt, and writes build/lib/tt/CELL.lib and the CSM table files build/models/tt/CELL.ARC.csm.json (doc/csm.rst) |
 | `make test` | runs `make lib`, then every test under ctest (GoogleTest, and the written Liberty through OpenSTA and Yosys) |
 
 CI runs `bash .ci/run`, which calls `make test`, prints signoff/pending and runs
 `signoff run signoff/cupring.toml` whole. signoff/cupring-trial.toml is not run
 in CI: it times signoff on build/trial/lib, which also holds the arcs that miss
 the kit bound. Both include the cell description signoff/cells.toml.
+
+`cupring flows/signoff_loads.tcl` reads signoff's report after a `signoff run`
+and, for each failed arcs item of a table that drives PAD, runs the flow's own
+deck at the load signoff placed, printing the pending row of that item.
 
 The extracted-pad study runs outside CI (doc/pad_netlist_study.rst):
 `cupring flows/extract.tcl` matches the kit layout of the pad against a
