@@ -346,3 +346,31 @@ against the same decks with charge windows. No sub-netlist of the pad passes its
 proof (doc/subnetlists.rst), so the pad's decks cannot be cut by the plan's own
 means, and the switch stands on signoff/pending until the budget or the CI sample
 is reviewed.
+
+10 Transient solver
+===================
+
+The solver's tests add under a few seconds to ctest. The dense and sparse ladders
+take most of it (about 1.5 s on one core), and the pi network's ngspice run about
+0.1 s. The runs below were made on the development machine, one core each, to
+compare the solver with ngspice at transistor level. No table file of OUT to PAD
+exists yet (signoff/pending), so the solver's time for a pad edge cannot be given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - run
+     - simulated time
+     - wall time
+   * - solver, the inverter's table file into 2 pF, a rising and a falling 100 ps
+       ramp at a 1 ps step (``flows/solve_edge.tcl``, doc/solver.rst section 6)
+     - 60.3 ns
+     - 0.29 s
+   * - ngspice, the inverter at transistor level, same input and load, ``tran 1p``
+     - 60.3 ns
+     - 12.1 s
+   * - ngspice, the whole plain pad, one rising OUT edge of 100 ps into 2 pF on
+       PAD, the NLDM deck's ties and 10 ps step
+     - 6.5 ns
+     - 67.5 s, of which 48.1 s parse, expansion and operating point

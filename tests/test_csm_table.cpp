@@ -151,6 +151,40 @@ TEST(CsmTable, ThreeAxesOffTheGrid) {
 }
 
 // ============================================================
+// Slopes
+// ============================================================
+
+void expect_slopes(const CsmTable& table, const std::vector<double>& volts, const std::vector<double>& expected) {
+  std::vector<double> slopes;
+  double value = table.at(volts, &slopes);
+  EXPECT_EQ(value, table.at(volts));
+  ASSERT_EQ(slopes.size(), expected.size());
+  for (size_t a = 0; a < expected.size(); ++a) EXPECT_NEAR(slopes[a], expected[a], 1e-9) << "axis " << a;
+}
+
+// d/din = ((1-v)(t10 - t00) + v(t11 - t01)) / (in1 - in0), and along out
+// the same with u; beyond an edge the held value has no slope
+TEST(CsmTable, TwoAxesSlopes) {
+  CsmTable table = two_axis_table();
+  // first intervals, u = 0.25, v = 0.5: (0.5*6 - 0.5*17) / 0.4 and (0.75*12 - 0.25*11) / 0.3
+  expect_slopes(table, {0.1, 0.35}, {-13.75, 6.25 / 0.3});
+  // last intervals, u = 0.5, v = 0.75: (0.25*21 - 0.75*26) / 1.2 and (0.5*29 - 0.5*18) / 1.2
+  expect_slopes(table, {1.0, 1.4}, {-11.875, 5.5 / 1.2});
+  // in beyond both ends, out in its last interval on the held row
+  expect_slopes(table, {2.0, 1.4}, {0.0, -18.0 / 1.2});
+  expect_slopes(table, {-0.3, 1.4}, {0.0, -15.0 / 1.2});
+  // out beyond its top, u = 0.75 in the first interval
+  expect_slopes(table, {0.3, 2.0}, {(31.0 - 4.0) / 0.4, 0.0});
+}
+
+// At (0.25, 0.75, 0.6) as in ThreeAxesOffTheGrid: along a 15.25 - 7.75;
+// along b (0.75*3 + 0.25*14.5) / 0.9; along c the corner differences 9,
+// 29, 12 and -26 weighted 0.375, 0.375, 0.125, 0.125, over 0.4
+TEST(CsmTable, ThreeAxesSlopesByHand) {
+  expect_slopes(three_axis_table(), {0.25, 0.75, 0.6}, {7.5, 5.875 / 0.9, 12.5 / 0.4});
+}
+
+// ============================================================
 // One axis and axes of one point
 // ============================================================
 

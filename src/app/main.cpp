@@ -8,6 +8,7 @@
 
 #include "app/NetlistCommands.h"
 #include "app/Session.h"
+#include "app/SolverCommands.h"
 
 int main(int argc, char** argv) {
   if (argc < 2) {
@@ -33,6 +34,7 @@ int main(int argc, char** argv) {
     cupring::Session session(interp);
     cupring::register_flow_commands(interp, session);
     cupring::register_netlist_commands(interp);
+    cupring::register_solver_commands(interp);
     code = Tcl_EvalFile(interp, argv[1]);
     if (code != TCL_OK) {
       std::cerr << "cupring: " << Tcl_GetStringResult(interp) << "\n";

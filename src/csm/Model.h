@@ -19,6 +19,9 @@ struct CsmTable {
 
   // Multilinear value at one voltage per axis
   double at(const std::vector<double>& volts) const;
+  // The same, and its slope along each axis: the difference quotient of the
+  // interval there, 0 beyond the grid where the edge value holds
+  double at(const std::vector<double>& volts, std::vector<double>* slopes) const;
 };
 
 // Charge that a stage holds on one terminal, over the voltages of its axes

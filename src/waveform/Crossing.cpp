@@ -35,4 +35,15 @@ double measured_slew(const std::vector<double>& times, const std::vector<double>
   return (second - first) / derate;
 }
 
+double measured_delay(const std::vector<double>& times, const std::vector<double>& input, double in_low,
+                      double in_high, bool in_rising, const std::vector<double>& output, double out_low,
+                      double out_high, bool out_rising, double level) {
+  double start = 0.0, end = 0.0;
+  if (!crossing_time(times, input, in_low + level * (in_high - in_low), in_rising, 1, start))
+    throw std::runtime_error("input does not cross its delay level");
+  if (!crossing_time(times, output, out_low + level * (out_high - out_low), out_rising, 1, end))
+    throw std::runtime_error("output does not cross its delay level");
+  return end - start;
+}
+
 }  // namespace cupring

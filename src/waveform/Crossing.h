@@ -19,4 +19,11 @@ bool crossing_time(const std::vector<double>& times, const std::vector<double>& 
 double measured_slew(const std::vector<double>& times, const std::vector<double>& values, double low, double high,
                      double low_threshold, double high_threshold, double derate, bool rising);
 
+// Delay from the input's first crossing of its delay level in its sense to
+// the output's, each level a fraction of its own swing. Throws
+// std::runtime_error naming the waveform that does not cross.
+double measured_delay(const std::vector<double>& times, const std::vector<double>& input, double in_low,
+                      double in_high, bool in_rising, const std::vector<double>& output, double out_low,
+                      double out_high, bool out_rising, double level);
+
 }  // namespace cupring

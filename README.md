@@ -52,6 +52,11 @@ against the plain run, and `cupring flows/driver_floor.tcl CELL INST` prints the
 floor of each active driver. `cupring flows/study_csm.tcl CELL INST` extracts the
 CSM arcs of a study description, such as PAD to IN on the whole pad (doc/csm.rst).
 
+The transient solver (doc/solver.rst) plays CSM table files with resistors,
+capacitors and piecewise-linear sources from a flow script (`solve_circuit`,
+`csm_model`); `cupring flows/solve_edge.tcl MODEL SENSE LOAD SLEW HOLD` plays
+one rising and one falling ramp through a table file into a capacitor.
+
 ## 2 Tools the project needs
 
 The project needs these tools of the machine besides the Debian packages:
@@ -66,7 +71,7 @@ The source tree is laid out as follows.
 
 | path | content |
 |---|---|
-| src/ | C++ sources, one folder per stage (config, netlist, waveform, deck, spice, csm, writer) and app/ for the program |
+| src/ | C++ sources, one folder per stage (config, netlist, waveform, deck, spice, csm, solver, writer) and app/ for the program |
 | decks/ | SPICE deck templates |
 | config/ | configure.tcl, CELL.inst files, the cell list |
 | flows/ | Tcl flow scripts run by `cupring` |
