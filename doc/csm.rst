@@ -172,7 +172,99 @@ extraction stops at the first failed check. The arc stands on signoff/pending wi
 that figure. The four decks alone took 21.7 minutes, which does not fit beside CI's
 other steps, so the arc runs outside CI.
 
-6 Tests
+6 Structure study of OUT to PAD
+===============================
+
+The study compares candidate structures of OUT to PAD, played in the solver
+(doc/solver.rst), with the whole pad at transistor level at the corners of the tt
+sample grid. The references are the NLDM flow's own grid deck of OUT to PAD on the
+plain netlist (slews 0.01 and 1.5 ns, external loads 0.009995 and 14.462485 pF, both
+edges), listed below from build/trial/lib of ``make lib`` at commit 39a4990.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 16 16 16 16
+
+   * - slew (ns)
+     - load (pF)
+     - rise (ps)
+     - fall (ps)
+     - rise slew (ps)
+     - fall slew (ps)
+   * - 0.01
+     - 0.009995
+     - 1776.5
+     - 1828.5
+     - 593.7
+     - 513.0
+   * - 0.01
+     - 14.462485
+     - 3524.4
+     - 3908.0
+     - 1618.7
+     - 2212.1
+   * - 1.5
+     - 0.009995
+     - 2030.6
+     - 2351.2
+     - 593.7
+     - 513.1
+   * - 1.5
+     - 14.462485
+     - 3780.1
+     - 4431.1
+     - 1618.7
+     - 2211.9
+
+The first candidate holds the gates of every active segment, PU_H_N[3:1] and
+PD_H[4:1], together as one node x (config/study/sky130_fd_io__top_gpiov2.merged_gate.inst).
+Both gate sets fall on a rising PAD, so one voltage between VSSIO and VDDIO moves them
+the same way. Nodes held together hang by 0 V sources from the node of one force
+source, whose current is then the sum of theirs (``force_lines`` in
+src/deck/CsmDcDeck.h). ``cupring flows/study_csm.tcl sky130_fd_io__top_gpiov2
+config/study/sky130_fd_io__top_gpiov2.merged_gate.inst`` extracts it on the whole pad,
+and ``cupring flows/study_structure.tcl MODEL ?LISTING?`` plays a table file at the
+four corners.
+
+The level shifter and the cross-coupled latch at the head of the output path hold
+the edge before any gate moves. decks/study_latency.sp measured, on the plain pad
+with 2.345205 pF on PAD, the delay from OUT at half its swing to each latch output at
+half of VDDIO (run of 2026-12-21 on the tree of commit 39a4990, 197.7 s). The latch
+output that turns a segment off moves first and the one that turns a segment on
+follows about 0.7 ns later, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - slew (ns)
+     - rise, off side DRVLO_H_N (ps)
+     - rise, on side DRVHI_H (ps)
+     - fall, off side DRVHI_H (ps)
+     - fall, on side DRVLO_H_N (ps)
+   * - 0.01
+     - 671.4
+     - 1343.4
+     - 673.8
+     - 1314.7
+   * - 0.76
+     - 857.9
+     - 1527.3
+     - 989.0
+     - 1624.3
+   * - 1.5
+     - 928.9
+     - 1597.5
+     - 1197.7
+     - 1836.7
+
+A quasi-static table follows OUT with no such delay, so the study plays each model
+once as it is and once behind an RC latency stage whose time constant is the
+least-squares fit to the six on-side latencies (``flows/study_structure.tcl`` with the
+listing of decks/study_latency.sp). An RC lag grows by less than these latencies
+with the slew, so the fit leaves an rms error of its own, which the flow prints.
+
+7 Tests
 =======
 
 The tests below run on made-up circuits in tests/cases/csm.
@@ -211,7 +303,7 @@ C_on before the charges are integrated. It is caught by
 ``CsmExtract.OneStageMatchesItsCircuit``, whose Q_in and Q_out then miss the made-up
 circuit's charges.
 
-7 Not built
+8 Not built
 ===========
 
 OUT to PAD needs more internal nodes than the extraction handles (the segment gates,

@@ -59,6 +59,30 @@ TEST(CsmDc, ResistorNetworkMatchesOhmsLaw) {
   EXPECT_EQ(tables.up.at("a").axes, (std::vector<std::string>{"c", "a", "b"}));
 }
 
+// A and B held together by one source: its current is what flows into both,
+// (VC - V) / 2k + (VC - V) / 4k, the 1 kohm between them carrying none
+TEST(CsmDc, NodesHeldTogetherSumTheirCurrents) {
+  OperatingCondition condition = made_up_condition();
+  CsmDcRequest request = network_request(condition);
+  request.forced = {{"ab", "a b", 0.0}, {"c", "c", 0.3}};
+  request.axes = {"c", "ab"};
+  request.grids = {{0.0, 0.5, 2}, {-0.18, 0.54, 5}};
+  request.currents = {"ab"};
+  Runner runner = fresh_runner("csm_dc_together");
+  RunResult run = runner.run_all({csm_dc_request(request)}).front();
+  CsmDcTables tables = csm_dc_results(request, run);
+  const CsmTable& into = tables.up.at("ab");
+  for (double vc : into.grids[0])
+    for (double v : into.grids[1]) EXPECT_NEAR(into.at({vc, v}), (vc - v) * (1 / 2e3 + 1 / 4e3), 1e-12);
+}
+
+TEST(CsmDc, ForceLines) {
+  EXPECT_EQ(force_lines({"x", "xdut.n1", 0.0}, "1.8"), std::vector<std::string>{"vf_x xdut.n1 0 1.8"});
+  EXPECT_EQ(force_lines({"x", "xdut.n1 xdut.n2", 0.0}, "pwl(0 0 1n 1)"),
+            (std::vector<std::string>{"vf_x fn_x 0 pwl(0 0 1n 1)", "vt_x_1 xdut.n1 fn_x 0", "vt_x_2 xdut.n2 fn_x 0"}));
+  EXPECT_THROW(force_lines({"x", " ", 0.0}, "0"), std::invalid_argument);
+}
+
 // One and two swept nodes read the same way
 TEST(CsmDc, FewerAxes) {
   OperatingCondition condition = made_up_condition();

@@ -146,6 +146,9 @@ TEST(CsmExtract, GarbledDescriptionsFail) {
       {"add_csm_arc -from A -to Y -points 21\nadd_csm_node -from A -to Y -name x -spice n1 -rails {vss vdd}\n"
        "add_csm_node -from A -to Y -name x -spice n2 -rails {vss vdd}", "named twice"},
       {"add_csm_arc -from A -to Y -points 21\nadd_csm_node -from A -to Y -name x -spice n1 -rails {vss}", "-rails takes"},
+      {"add_csm_arc -from A -to Y -points 21\nadd_csm_node -from A -to Y -name x -spice {} -rails {vss vdd}",
+       "names no SPICE node"},
+      {"add_csm_arc -from A -to Y -points 21\nadd_csm_node -from A -to Y -name x -spice {n1 n2} -rails {vss vdd}", ""},
       {"add_csm_arc -from A -to Y -points 21\nadd_csm_node -from A -to Y -name x -spice n1 -rails {vss norail}", "rail norail"},
       {"add_csm_arc -from A -to Y -points 21\nadd_csm_stage -from A -to Y -node out -fan_in {in} -extra 1",
        "usage: add_csm_stage"},

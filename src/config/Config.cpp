@@ -956,7 +956,7 @@ void Config::csm_command(const Where& at, Cell& cell, const std::string& command
   auto usage = [&]() -> InputError {
     if (command == "add_csm_arc") return InputError(at, "usage: add_csm_arc -from PIN -to PIN -points N");
     if (command == "add_csm_node")
-      return InputError(at, "usage: add_csm_node -from PIN -to PIN -name NODE -spice NODE -rails {LOW HIGH}");
+      return InputError(at, "usage: add_csm_node -from PIN -to PIN -name NODE -spice {NODE ...} -rails {LOW HIGH}");
     return InputError(at, "usage: add_csm_stage -from PIN -to PIN -node NODE -fan_in {NODE ...}");
   };
   std::set<std::string> allowed = {"-from", "-to"};
@@ -992,7 +992,9 @@ void Config::csm_command(const Where& at, Cell& cell, const std::string& command
     std::vector<std::string> rails = split_words(options["-rails"]);
     if (rails.size() != 2) throw InputError(at, "-rails takes the low and the high rail of the node's swing");
     for (const auto& rail : rails) check_rail(at, rail);
-    arc->csm_nodes.push_back({name, options["-spice"], rails[0], rails[1], at});
+    std::vector<std::string> spice = split_words(options["-spice"]);
+    if (spice.empty()) throw InputError(at, "CSM node " + name + " names no SPICE node");
+    arc->csm_nodes.push_back({name, join(spice, " "), rails[0], rails[1], at});
     return;
   }
   CsmStageSpec stage{options["-node"], split_words(options["-fan_in"]), at};

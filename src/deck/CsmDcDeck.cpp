@@ -86,6 +86,17 @@ std::vector<Printed> printed_tables(const std::string& listing) {
 
 std::string force_source(const std::string& name) { return "vf_" + name; }
 
+std::vector<std::string> force_lines(const DcForce& force, const std::string& value) {
+  std::vector<std::string> nodes = split_words(force.node);
+  if (nodes.empty()) throw std::invalid_argument("forced node " + force.name + " has no SPICE node");
+  if (nodes.size() == 1) return {force_source(force.name) + " " + nodes[0] + " 0 " + value};
+  std::string common = "fn_" + force.name;
+  std::vector<std::string> lines{force_source(force.name) + " " + common + " 0 " + value};
+  for (size_t k = 0; k < nodes.size(); ++k)
+    lines.push_back("vt_" + force.name + "_" + std::to_string(k + 1) + " " + nodes[k] + " " + common + " 0");
+  return lines;
+}
+
 std::vector<double> DcGrid::values() const {
   std::vector<double> out;
   for (int k = 0; k < count; ++k) out.push_back(start + k * step);
@@ -113,8 +124,7 @@ RunRequest csm_dc_request(const CsmDcRequest& request) {
   const OperatingCondition& condition = *request.condition;
   TemplateData data = csm_circuit_data(request);
   for (const auto& force : request.forced)
-    data.lists["forced"].push_back(
-        {{"line", force_source(force.name) + " " + force.node + " 0 " + format_number(force.volts)}});
+    for (const auto& line : force_lines(force, format_number(force.volts))) data.lists["forced"].push_back({{"line", line}});
 
   // Loops of the slowest axis when there are three
   std::string currents;

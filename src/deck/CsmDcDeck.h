@@ -25,11 +25,17 @@ struct DcGrid {
 // A node held by its own source: `name` names the node in the model and
 // the source (force_source), `node` is the SPICE node (a hierarchical name
 // reaches inside the cell) and `volts` its level when it is not swept.
+// Several SPICE nodes, separated by spaces, are held together as one.
 struct DcForce {
   std::string name;
   std::string node;
   double volts = 0.0;
 };
+
+// Deck lines that hold a forced node at `value` (a level or a pwl). Nodes
+// held together hang by 0 V sources from one node of the force source, so
+// its branch current is the sum of theirs.
+std::vector<std::string> force_lines(const DcForce& force, const std::string& value);
 
 // Source that forces a node, vf_NAME, kept apart from the cell's own rail
 // and pin sources, whose names are v and a port. A read node's name has at

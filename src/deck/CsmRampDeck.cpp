@@ -96,7 +96,7 @@ RunRequest csm_ramp_request(const CsmRampRequest& request) {
     std::string value = format_number(force.volts);
     if (force.name == held) value = "pwl(" + held_pwl + ")";
     if (force.name == ramped) value = "pwl(" + ramped_pwl + ")";
-    data.lists["forced"].push_back({{"line", force_source(force.name) + " " + force.node + " 0 " + value}});
+    for (const auto& line : force_lines(force, value)) data.lists["forced"].push_back({{"line", line}});
   }
 
   // Samples of both currents at every grid point

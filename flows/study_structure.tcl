@@ -1,0 +1,112 @@
+# ============================================================
+# study_structure.tcl  A CSM of OUT to PAD at the sample corners
+# ============================================================
+# usage: cupring flows/study_structure.tcl MODEL ?LATENCY_LISTING?
+# Plays a table file of OUT to PAD in the solver at the four corners of the
+# tt sample grid (slews 0.01 and 1.5 ns, external loads 0.009995 and
+# 14.462485 pF on PAD), one rising and one falling OUT edge each, at a 1 ps
+# step, and prints delays and slews by the model's thresholds. Given the
+# listing of decks/study_latency.sp, an RC latency stage fitted to the
+# latch's latencies is chained ahead of the model. Not run in CI.
+
+if {$argc < 1} { error "usage: cupring flows/study_structure.tcl MODEL ?LATENCY_LISTING?" }
+set path [lindex $argv 0]
+set model [csm_model $path]
+lassign [dict get $model swings in] low high
+set share [expr {[dict get $model slew_high] - [dict get $model slew_low]}]
+set hold 15e-9
+set slews {0.01e-9 0.76e-9 1.5e-9}
+
+# RC lag of a ramp
+# Node of time constant tau behind a 0-to-1 ramp of length T, and the delay
+# of its half crossing after the ramp's.
+proc ramp_response {t ramp tau} {
+  if {$t <= $ramp} { return [expr {($t - $tau * (1.0 - exp(-$t / $tau))) / $ramp}] }
+  return [expr {1.0 - $tau / $ramp * (exp($ramp / $tau) - 1.0) * exp(-$t / $tau)}]
+}
+proc half_delay {ramp tau} {
+  set low 0.0
+  set high [expr {$ramp + 50.0 * $tau}]
+  for {set k 0} {$k < 100} {incr k} {
+    set middle [expr {($low + $high) / 2}]
+    if {[ramp_response $middle $ramp $tau] < 0.5} { set low $middle } else { set high $middle }
+  }
+  return [expr {$low - $ramp / 2}]
+}
+
+# Latency stage
+# The latch output that turns a segment on moves last on each edge (DRVHI_H
+# on a rise, DRVLO_H_N on a fall); tau is the least-squares fit of the RC
+# lag to those six latencies, scanned in steps of 1 ps.
+set chain {}
+if {$argc > 1} {
+  set listing [read [set file [open [lindex $argv 1]]]]
+  close $file
+  set measured {}
+  foreach k {0 1 2} {
+    foreach name [list hi_rise_$k lo_fall_$k] {
+      if {![regexp -line "^$name\\s*=\\s*(\\S+)" $listing -> value]} {
+        error "[lindex $argv 1]: no $name"
+      }
+      lappend measured [list [expr {[lindex $slews $k] / $share}] $value]
+    }
+  }
+  set best {}
+  for {set tau 0.5e-9} {$tau <= 4e-9} {set tau [expr {$tau + 1e-12}]} {
+    set sum 0.0
+    foreach pair $measured {
+      lassign $pair ramp value
+      set sum [expr {$sum + ([half_delay $ramp $tau] - $value) ** 2}]
+    }
+    if {$best eq "" || $sum < [lindex $best 1]} { set best [list $tau $sum] }
+  }
+  set tau [lindex $best 0]
+  puts [format "latency stage: tau %.1f ps, rms error %.1f ps over %d latencies" [expr {$tau * 1e12}] \
+            [expr {sqrt([lindex $best 1] / [llength $measured]) * 1e12}] [llength $measured]]
+
+  # A 10 pF node fed by (in - V_L) C / tau, linear, so two points an axis hold it
+  set farads 10e-12
+  set g [expr {$farads / $tau}]
+  set a [expr {$low - 0.5}]
+  set b [expr {$high + 0.5}]
+  file mkdir build/study
+  set latency build/study/latency.csm.json
+  set file [open $latency w]
+  puts $file [format {{"format": "cupring-csm 1",
+ "generator": "written by flows/study_structure.tcl: an RC latency stage of %s s",
+ "cell": "latency", "arc": "in-out", "corner": "%s",
+ "swings": {"in": [%s, %s], "out": [%s, %s]},
+ "thresholds": {"delay_level": 0.5, "slew_low": 0.2, "slew_high": 0.8},
+ "internal_nodes": [],
+ "stages": [{"node": "out", "fan_in": ["in"],
+   "current": {"axes": ["out", "in"], "grids": [[%s, %s], [%s, %s]], "unit": "A", "values": [0.0, %s, %s, 0.0]},
+   "charges": [{"terminal": "out", "table": {"axes": ["out"], "grids": [[%s, %s]], "unit": "C", "values": [%s, %s]}}]}],
+ "input_charge": {"terminal": "in", "table": {"axes": ["in"], "grids": [[%s, %s]], "unit": "C", "values": [0.0, 0.0]}},
+ "latency": {"node": "", "capacitance": 0.0},
+ "charges_held": ["Q_out: the stage's own 10 pF"], "deck_hashes": {}}} \
+      $tau [dict get $model corner] $low $high $low $high $a $b $a $b \
+      [expr {$g * ($b - $a)}] [expr {$g * ($a - $b)}] $a $b [expr {$farads * $a}] [expr {$farads * $b}] $a $b]
+  close $file
+  set chain [list [list csm latency $latency {in in out lat}]]
+}
+
+# Corners
+puts [format "%-8s %-12s %10s %10s %10s %10s" slew_ns load_pf rise_ps fall_ps rise_tr_ps fall_tr_ps]
+foreach slew {0.01e-9 1.5e-9} {
+  foreach load {0.009995e-12 14.462485e-12} {
+    set ramp [expr {$slew / $share}]
+    set t2 [expr {$hold + $ramp}]
+    set t3 [expr {$t2 + $hold}]
+    set t4 [expr {$t3 + $ramp}]
+    set driven [expr {$chain eq "" ? "in" : "lat"}]
+    set elements [concat [list [list source in [list 0 $low $hold $low $t2 $high $t3 $high $t4 $low]]] $chain \
+                      [list [list csm dut $path [list in $driven out out]] [list capacitor out 0 $load]]]
+    set figures [solve_circuit "OUT-PAD $slew $load" -elements $elements -step 1e-12 \
+                     -stop [expr {$t4 + $hold}] -swings [list in [list $low $high]] \
+                     -measures {{delay rise in rise out rise} {delay fall in fall out fall}
+                                {slew rise_tr out rise} {slew fall_tr out fall}}]
+    set row {}
+    foreach key {rise fall rise_tr fall_tr} { lappend row [format %.1f [expr {[dict get $figures $key] * 1e12}]] }
+    puts [format "%-8s %-12s %10s %10s %10s %10s" [format %g [expr {$slew * 1e9}]] [format %g [expr {$load * 1e12}]] {*}$row]
+  }
+}
