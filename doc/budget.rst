@@ -251,6 +251,14 @@ plan, so the plan's CSM line (12 minutes for three
 corners on two jobs) cannot hold with PAD to IN on the whole pad: its four decks at
 tt take 21.7 minutes on one job before its (in_b, out) decks.
 
+The merged-gate candidate of OUT to PAD (doc/csm.rst section 6) ran its DC deck over
+(OUT, the held gates, PAD) on the whole pad at about 240 ms a point, 20 of its 42
+sweeps in 35 minutes on one core, before a point at OUT = 0.9 V failed to converge and
+the run was stopped after 48 minutes. A whole-pad DC deck of three nodes at 21 points
+therefore takes over an hour for OUT to PAD, where the latch stays in the DC path.
+The measurement of the latch latencies (decks/study_latency.sp, three slews and both
+edges on the whole pad) took 173.0 s.
+
 8 Sub-netlists, KLU and the faults' builds
 ==========================================
 

@@ -229,7 +229,7 @@ four corners.
 The level shifter and the cross-coupled latch at the head of the output path hold
 the edge before any gate moves. decks/study_latency.sp measured, on the plain pad
 with 2.345205 pF on PAD, the delay from OUT at half its swing to each latch output at
-half of VDDIO (run of 2026-12-21 on the tree of commit 39a4990, 197.7 s). The latch
+half of VDDIO (run at commit 61a12af, 173.0 s on one core). The latch
 output that turns a segment off moves first and the one that turns a segment on
 follows about 0.7 ns later, as listed below.
 
@@ -264,6 +264,25 @@ least-squares fit to the six on-side latencies (``flows/study_structure.tcl`` wi
 listing of decks/study_latency.sp). An RC lag grows by less than these latencies
 with the slew, so the fit leaves an rms error of its own, which the flow prints.
 
+The merged-gate extraction was run by ``cupring flows/study_csm.tcl
+sky130_fd_io__top_gpiov2 config/study/sky130_fd_io__top_gpiov2.merged_gate.inst`` at
+commit 39a4990 with the forcing of commit 61a12af, on one core. Its DC deck over (in,
+x, out) ran 20 of its 42 sweeps of 441 points in 35 minutes, about 240 ms a point
+against 39 ms in PAD to IN's deck, with dynamic gmin stepping at 650 points. In the
+21st sweep, at OUT = 0.9 V, one point failed dynamic and true gmin stepping and source
+stepping, and ngspice's transient operating point had run for 13 minutes when the run
+was stopped, 48 minutes after it started. No table file was written, so no structure
+was played and none is kept.
+
+With only the gates held, the level shifter and the cross-coupled latch of the
+output path stay in the DC path, and with OUT half-way between its rails the latch
+has no single DC state. The next candidate therefore holds the latch outputs
+(DRVHI_H and DRVLO_H_N) as the predriver's input in the DC and ramp decks and feeds
+them from the latency stage, as architecture 3.3 has the stages fed by the level
+shifter take V_L as their input. The extraction forces an arc's input at its pin
+today, and the structures with one node per segment and with NBIAS and PBIAS need
+more internal nodes than it handles. The study stands on signoff/pending.
+
 7 Tests
 =======
 
@@ -281,6 +300,15 @@ The tests below run on made-up circuits in tests/cases/csm.
        inverter passes it; a two-segment driver's increments of 1 and 3 kohm add
        up to its whole current in either order and fail when one is counted twice;
        garbled listings fail
+   * - test_csm_dc (held together)
+     - nodes A and B held by one force source read the sum of their currents,
+       (VC - V)(1/2k + 1/4k), within 1 pA; the deck lines of one and of several
+       held nodes, and a node list that names none refused
+   * - latency_fit
+     - the RC lag's half crossing against a step (tau ln 2), a long ramp and the
+       closed form by hand; latencies made from a known tau fitted back within
+       0.5 ps; two unequal latencies in both orders fit the same; a missing or
+       garbled listing value refused
    * - test_csm_ramp
      - a linear two-node circuit gives C_nn 30 fF, C_no and C_on -20 fF and C_oo
        50 fF within 1 %, after its 10 kohm DC current is taken off
@@ -306,10 +334,11 @@ circuit's charges.
 8 Not built
 ===========
 
-OUT to PAD needs more internal nodes than the extraction handles (the segment gates,
-NBIAS and PBIAS), their extraction on the output path and the final driver, the
-off-level tables and per-segment increments, the latency stage, Q_out,0 and the
-structure study. PAD to IN needs a model that meets the charge-path check and decks
+OUT to PAD needs the predriver's input held at the latch outputs (section 6), more
+internal nodes than the extraction handles (the segment gates, NBIAS and PBIAS),
+their extraction on the output path and the final driver, the off-level tables and
+per-segment increments, the latency stage in the model file, Q_out,0 and the
+structure study's figures. PAD to IN needs a model that meets the charge-path check and decks
 that fit CI. Supply
 currents and charges, the ss and ff corners, the ngspice subcircuit and the playback
 check are not built either. Each stands on signoff/pending.

@@ -17,27 +17,12 @@ set share [expr {[dict get $model slew_high] - [dict get $model slew_low]}]
 set hold 15e-9
 set slews {0.01e-9 0.76e-9 1.5e-9}
 
-# RC lag of a ramp
-# Node of time constant tau behind a 0-to-1 ramp of length T, and the delay
-# of its half crossing after the ramp's.
-proc ramp_response {t ramp tau} {
-  if {$t <= $ramp} { return [expr {($t - $tau * (1.0 - exp(-$t / $tau))) / $ramp}] }
-  return [expr {1.0 - $tau / $ramp * (exp($ramp / $tau) - 1.0) * exp(-$t / $tau)}]
-}
-proc half_delay {ramp tau} {
-  set low 0.0
-  set high [expr {$ramp + 50.0 * $tau}]
-  for {set k 0} {$k < 100} {incr k} {
-    set middle [expr {($low + $high) / 2}]
-    if {[ramp_response $middle $ramp $tau] < 0.5} { set low $middle } else { set high $middle }
-  }
-  return [expr {$low - $ramp / 2}]
-}
+source [file dirname [info script]]/lib/latency.tcl
 
 # Latency stage
 # The latch output that turns a segment on moves last on each edge (DRVHI_H
 # on a rise, DRVLO_H_N on a fall); tau is the least-squares fit of the RC
-# lag to those six latencies, scanned in steps of 1 ps.
+# lag to those six latencies.
 set chain {}
 if {$argc > 1} {
   set listing [read [set file [open [lindex $argv 1]]]]
@@ -45,24 +30,12 @@ if {$argc > 1} {
   set measured {}
   foreach k {0 1 2} {
     foreach name [list hi_rise_$k lo_fall_$k] {
-      if {![regexp -line "^$name\\s*=\\s*(\\S+)" $listing -> value]} {
-        error "[lindex $argv 1]: no $name"
-      }
-      lappend measured [list [expr {[lindex $slews $k] / $share}] $value]
+      lappend measured [list [expr {[lindex $slews $k] / $share}] [listing_value $listing $name [lindex $argv 1]]]
     }
   }
-  set best {}
-  for {set tau 0.5e-9} {$tau <= 4e-9} {set tau [expr {$tau + 1e-12}]} {
-    set sum 0.0
-    foreach pair $measured {
-      lassign $pair ramp value
-      set sum [expr {$sum + ([half_delay $ramp $tau] - $value) ** 2}]
-    }
-    if {$best eq "" || $sum < [lindex $best 1]} { set best [list $tau $sum] }
-  }
-  set tau [lindex $best 0]
+  lassign [fit_latency $measured] tau rms
   puts [format "latency stage: tau %.1f ps, rms error %.1f ps over %d latencies" [expr {$tau * 1e12}] \
-            [expr {sqrt([lindex $best 1] / [llength $measured]) * 1e12}] [llength $measured]]
+            [expr {$rms * 1e12}] [llength $measured]]
 
   # A 10 pF node fed by (in - V_L) C / tau, linear, so two points an axis hold it
   set farads 10e-12

@@ -56,6 +56,10 @@ The transient solver (doc/solver.rst) plays CSM table files with resistors,
 capacitors and piecewise-linear sources from a flow script (`solve_circuit`,
 `csm_model`); `cupring flows/solve_edge.tcl MODEL SENSE LOAD SLEW HOLD` plays
 one rising and one falling ramp through a table file into a capacitor.
+`cupring flows/study_structure.tcl MODEL ?LISTING?` plays a table file of OUT to
+PAD at the corners of the tt sample grid, behind an RC latency stage fitted to
+the latch latencies that `ngspice -b decks/study_latency.sp` prints
+(doc/csm.rst, section 6).
 
 ## 2 Tools the project needs
 
