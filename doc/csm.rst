@@ -26,6 +26,9 @@ The stages of an arc are described in its CELL.inst by the commands below.
      - the arc has a CSM whose tables take N points per axis (21 to 201)
    * - ``add_csm_node -from A -to Y -name x -spice NODE``
      - an internal node of the model at a SPICE node of the cell
+   * - ``add_csm_input -from A -to Y -spice {NODE ...} -rails {LOW HIGH}``
+     - the model's in is held at these SPICE nodes inside the cell, held together
+       as one, and the arc's input pin is tied at its low rail
    * - ``add_csm_stage -from A -to Y -node out -fan_in {in}``
      - a stage on ``out`` or an internal node, with one or two fan-in nodes
 
@@ -279,9 +282,13 @@ output path stay in the DC path, and with OUT half-way between its rails the lat
 has no single DC state. The next candidate therefore holds the latch outputs
 (DRVHI_H and DRVLO_H_N) as the predriver's input in the DC and ramp decks and feeds
 them from the latency stage, as architecture 3.3 has the stages fed by the level
-shifter take V_L as their input. The extraction forces an arc's input at its pin
-today, and the structures with one node per segment and with NBIAS and PBIAS need
-more internal nodes than it handles. The study stands on signoff/pending.
+shifter take V_L as their input. ``add_csm_input`` holds a model's in at such nodes
+and ties the arc's input pin low, and
+config/study/sky130_fd_io__top_gpiov2.merged_gate_latched.inst describes that
+candidate, which ``flows/study_structure.tcl`` plays behind the latency stage with
+OUT's swing mapped onto the latch's (PIN_SWING ``"0 1.8"``). It has not run yet. The
+structures with one node per segment and with NBIAS and PBIAS need more internal nodes
+than the extraction handles. The study stands on signoff/pending.
 
 7 Tests
 =======
@@ -304,6 +311,10 @@ The tests below run on made-up circuits in tests/cases/csm.
      - nodes A and B held by one force source read the sum of their currents,
        (VC - V)(1/2k + 1/4k), within 1 pA; the deck lines of one and of several
        held nodes, and a node list that names none refused
+   * - test_csm_extract (held input)
+     - a made-up cell whose model holds its in at the internal node x gives its
+       output current within 1 nA and its charges within 1 %, the deck holds x
+       and ties A low, and add_csm_input twice, empty or without rails fails
    * - latency_fit
      - the RC lag's half crossing against a step (tau ln 2), a long ramp and the
        closed form by hand; latencies made from a known tau fitted back within

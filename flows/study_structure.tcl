@@ -1,18 +1,22 @@
 # ============================================================
 # study_structure.tcl  A CSM of OUT to PAD at the sample corners
 # ============================================================
-# usage: cupring flows/study_structure.tcl MODEL ?LATENCY_LISTING?
+# usage: cupring flows/study_structure.tcl MODEL ?LATENCY_LISTING? ?PIN_SWING?
 # Plays a table file of OUT to PAD in the solver at the four corners of the
 # tt sample grid (slews 0.01 and 1.5 ns, external loads 0.009995 and
 # 14.462485 pF on PAD), one rising and one falling OUT edge each, at a 1 ps
 # step, and prints delays and slews by the model's thresholds. Given the
 # listing of decks/study_latency.sp, an RC latency stage fitted to the
-# latch's latencies is chained ahead of the model. Not run in CI.
+# latch's latencies is chained ahead of the model. PIN_SWING, the low and
+# high volts of OUT, is given when the model's in is held inside the pad
+# (add_csm_input); the latency stage then maps OUT onto the model's swing.
+# Not run in CI.
 
-if {$argc < 1} { error "usage: cupring flows/study_structure.tcl MODEL ?LATENCY_LISTING?" }
+if {$argc < 1} { error "usage: cupring flows/study_structure.tcl MODEL ?LATENCY_LISTING? ?PIN_SWING?" }
 set path [lindex $argv 0]
 set model [csm_model $path]
-lassign [dict get $model swings in] low high
+lassign [dict get $model swings in] model_low model_high
+lassign [expr {$argc > 2 ? [lindex $argv 2] : [dict get $model swings in]}] low high
 set share [expr {[dict get $model slew_high] - [dict get $model slew_low]}]
 set hold 15e-9
 set slews {0.01e-9 0.76e-9 1.5e-9}
@@ -25,7 +29,8 @@ source [file dirname [info script]]/lib/latency.tcl
 # lag to those six latencies.
 set chain {}
 if {$argc > 1} {
-  set listing [read [set file [open [lindex $argv 1]]]]
+  set file [open [lindex $argv 1]]
+  set listing [read $file]
   close $file
   set measured {}
   foreach k {0 1 2} {
@@ -37,28 +42,37 @@ if {$argc > 1} {
   puts [format "latency stage: tau %.1f ps, rms error %.1f ps over %d latencies" [expr {$tau * 1e12}] \
             [expr {$rms * 1e12}] [llength $measured]]
 
-  # A 10 pF node fed by (in - V_L) C / tau, linear, so two points an axis hold it
+  # A 10 pF node fed by (in - V_L) C / tau, with in mapped onto the model's
+  # swing; linear, so two points an axis hold it
   set farads 10e-12
   set g [expr {$farads / $tau}]
   set a [expr {$low - 0.5}]
   set b [expr {$high + 0.5}]
+  set c [expr {$model_low - 0.5}]
+  set d [expr {$model_high + 0.5}]
+  set scale [expr {($model_high - $model_low) / ($high - $low)}]
+  set mapped_a [expr {$model_low + ($a - $low) * $scale}]
+  set mapped_b [expr {$model_low + ($b - $low) * $scale}]
+  set values [list [expr {$g * ($mapped_a - $c)}] [expr {$g * ($mapped_b - $c)}] \
+                   [expr {$g * ($mapped_a - $d)}] [expr {$g * ($mapped_b - $d)}]]
   file mkdir build/study
   set latency build/study/latency.csm.json
   set file [open $latency w]
-  puts $file [format {{"format": "cupring-csm 1",
- "generator": "written by flows/study_structure.tcl: an RC latency stage of %s s",
- "cell": "latency", "arc": "in-out", "corner": "%s",
- "swings": {"in": [%s, %s], "out": [%s, %s]},
- "thresholds": {"delay_level": 0.5, "slew_low": 0.2, "slew_high": 0.8},
- "internal_nodes": [],
- "stages": [{"node": "out", "fan_in": ["in"],
-   "current": {"axes": ["out", "in"], "grids": [[%s, %s], [%s, %s]], "unit": "A", "values": [0.0, %s, %s, 0.0]},
-   "charges": [{"terminal": "out", "table": {"axes": ["out"], "grids": [[%s, %s]], "unit": "C", "values": [%s, %s]}}]}],
- "input_charge": {"terminal": "in", "table": {"axes": ["in"], "grids": [[%s, %s]], "unit": "C", "values": [0.0, 0.0]}},
- "latency": {"node": "", "capacitance": 0.0},
- "charges_held": ["Q_out: the stage's own 10 pF"], "deck_hashes": {}}} \
-      $tau [dict get $model corner] $low $high $low $high $a $b $a $b \
-      [expr {$g * ($b - $a)}] [expr {$g * ($a - $b)}] $a $b [expr {$farads * $a}] [expr {$farads * $b}] $a $b]
+  puts $file "{\"format\": \"cupring-csm 1\",
+ \"generator\": \"written by flows/study_structure.tcl: an RC latency stage of $tau s\",
+ \"cell\": \"latency\", \"arc\": \"in-out\", \"corner\": \"[dict get $model corner]\",
+ \"swings\": {\"in\": \[$low, $high\], \"out\": \[$model_low, $model_high\]},
+ \"thresholds\": {\"delay_level\": 0.5, \"slew_low\": 0.2, \"slew_high\": 0.8},
+ \"internal_nodes\": \[\],
+ \"stages\": \[{\"node\": \"out\", \"fan_in\": \[\"in\"\],
+   \"current\": {\"axes\": \[\"out\", \"in\"\], \"grids\": \[\[$c, $d\], \[$a, $b\]\], \"unit\": \"A\",
+               \"values\": \[[join $values {, }]\]},
+   \"charges\": \[{\"terminal\": \"out\", \"table\": {\"axes\": \[\"out\"\], \"grids\": \[\[$c, $d\]\], \"unit\": \"C\",
+               \"values\": \[[expr {$farads * $c}], [expr {$farads * $d}]\]}}\]}\],
+ \"input_charge\": {\"terminal\": \"in\", \"table\": {\"axes\": \[\"in\"\], \"grids\": \[\[$a, $b\]\], \"unit\": \"C\",
+                  \"values\": \[0.0, 0.0\]}},
+ \"latency\": {\"node\": \"\", \"capacitance\": 0.0},
+ \"charges_held\": \[\"Q_out: the stage's own 10 pF\"\], \"deck_hashes\": {}}"
   close $file
   set chain [list [list csm latency $latency {in in out lat}]]
 }

@@ -107,6 +107,33 @@ TEST(CsmExtract, TwoStageMatchesItsCircuit) {
   EXPECT_EQ(model.deck_hashes.size(), 7u);
 }
 
+// The model's in held at x inside the cell, A tied low: I_out = (1.8 - Vx
+// - Vout) / 2k, Q_in = 4f Vx + 2f (Vx - Vout) and Q_out = 5f Vout + 2f
+// (Vout - Vx), as in OneStageMatchesItsCircuit. The input stage's pull
+// from A at 0 V lands on the held source, not in the model.
+TEST(CsmExtract, InputHeldInsideTheCell) {
+  Case held("held_input");
+  Runner runner = fresh_runner("csm_extract_held");
+  std::ostringstream log;
+  CsmModel model = extract_csm(held.setup, runner, log).model;
+  ASSERT_EQ(model.stages.size(), 1u);
+  const CsmStage& stage = model.stages[0];
+  for (double vout : {-0.18, 0.3, 1.2, 1.98})
+    for (double vin : {-0.18, 0.45, 1.35, 1.98})
+      EXPECT_NEAR(stage.current.at({vout, vin}), (1.8 - vin - vout) / 2e3, 1e-9) << vout << " " << vin;
+  for (double vin : {-0.18, 0.45, 1.98})
+    for (double vout : {-0.18, 1.2, 1.98}) {
+      double a = vin + 0.18, b = vout + 0.18;
+      EXPECT_NEAR(model.input_charge.table.at({vin, vout}), 4e-15 * a + 2e-15 * (a - b), 0.01 * 10e-15);
+      EXPECT_NEAR(stage.charges[0].table.at({vin, vout}), 5e-15 * b + 2e-15 * (b - a), 0.01 * 14e-15);
+    }
+  EXPECT_NE(model.charges_held.back().find("the held input xdut.x"), std::string::npos);
+  std::string deck = read_file(std::string(CUPRING_ROOT) + "/build/test-runs/csm_extract_held/" +
+                               model.deck_hashes.at("dc") + "/deck.sp");
+  EXPECT_NE(deck.find("\nvA A 0 0\n"), std::string::npos);
+  EXPECT_NE(deck.find("\nvf_in xdut.x 0 "), std::string::npos);
+}
+
 // The Schmitt trigger's hidden node makes its sweeps differ, so its model
 // is refused by the sweep-direction check.
 TEST(CsmExtract, HiddenStateIsRefused) {
@@ -149,6 +176,12 @@ TEST(CsmExtract, GarbledDescriptionsFail) {
       {"add_csm_arc -from A -to Y -points 21\nadd_csm_node -from A -to Y -name x -spice {} -rails {vss vdd}",
        "names no SPICE node"},
       {"add_csm_arc -from A -to Y -points 21\nadd_csm_node -from A -to Y -name x -spice {n1 n2} -rails {vss vdd}", ""},
+      {"add_csm_arc -from A -to Y -points 21\nadd_csm_input -from A -to Y -spice {n1 n2} -rails {vss vdd}", ""},
+      {"add_csm_arc -from A -to Y -points 21\nadd_csm_input -from A -to Y -spice {n1} -rails {vss vdd}\n"
+       "add_csm_input -from A -to Y -spice {n2} -rails {vss vdd}", "held twice"},
+      {"add_csm_arc -from A -to Y -points 21\nadd_csm_input -from A -to Y -spice {} -rails {vss vdd}",
+       "names no SPICE node"},
+      {"add_csm_arc -from A -to Y -points 21\nadd_csm_input -from A -to Y -spice {n1}", "usage: add_csm_input"},
       {"add_csm_arc -from A -to Y -points 21\nadd_csm_node -from A -to Y -name x -spice n1 -rails {vss norail}", "rail norail"},
       {"add_csm_arc -from A -to Y -points 21\nadd_csm_stage -from A -to Y -node out -fan_in {in} -extra 1",
        "usage: add_csm_stage"},

@@ -297,7 +297,7 @@ void Config::register_commands(Tcl_Interp* interp) {
                            "set_kit_bound", "back_annotate",
                            "add_pin", "add_supply", "add_ground", "add_tie", "add_open",
                            "add_function", "add_three_state", "add_arc", "add_capacitance",
-                           "add_tie_capacitances", "prepare_netlist", "add_csm_arc", "add_csm_node",
+                           "add_tie_capacitances", "prepare_netlist", "add_csm_arc", "add_csm_node", "add_csm_input",
                            "add_csm_stage", "add_subnet"})
     Tcl_CreateObjCommand(interp, name, cell_tcl_command, glue, nullptr);
 }
@@ -928,7 +928,8 @@ void Config::cell_command(const Where& at, const std::string& command, std::vect
     if (arc.sense != "negative_unate" && arc.sense != "positive_unate")
       throw InputError(at, "sense must be negative_unate or positive_unate");
     cell.arcs.push_back(arc);
-  } else if (command == "add_csm_arc" || command == "add_csm_node" || command == "add_csm_stage") {
+  } else if (command == "add_csm_arc" || command == "add_csm_node" || command == "add_csm_input" ||
+             command == "add_csm_stage") {
     csm_command(at, cell, command, args);
   } else if (command == "add_subnet") {
     std::map<std::string, std::string> options;
@@ -957,11 +958,14 @@ void Config::csm_command(const Where& at, Cell& cell, const std::string& command
     if (command == "add_csm_arc") return InputError(at, "usage: add_csm_arc -from PIN -to PIN -points N");
     if (command == "add_csm_node")
       return InputError(at, "usage: add_csm_node -from PIN -to PIN -name NODE -spice {NODE ...} -rails {LOW HIGH}");
+    if (command == "add_csm_input")
+      return InputError(at, "usage: add_csm_input -from PIN -to PIN -spice {NODE ...} -rails {LOW HIGH}");
     return InputError(at, "usage: add_csm_stage -from PIN -to PIN -node NODE -fan_in {NODE ...}");
   };
   std::set<std::string> allowed = {"-from", "-to"};
   if (command == "add_csm_arc") allowed.insert("-points");
   if (command == "add_csm_node") allowed.insert({"-name", "-spice", "-rails"});
+  if (command == "add_csm_input") allowed.insert({"-spice", "-rails"});
   if (command == "add_csm_stage") allowed.insert({"-node", "-fan_in"});
   if (args.size() % 2 || options.size() * 2 != args.size() || options.size() != allowed.size()) throw usage();
   for (const auto& [key, value] : options)
@@ -986,15 +990,22 @@ void Config::csm_command(const Where& at, Cell& cell, const std::string& command
       if (spec.name == node) return true;
     return false;
   };
-  if (command == "add_csm_node") {
-    const std::string& name = options["-name"];
-    if (name.empty() || known(name)) throw InputError(at, "CSM node " + name + " is named twice or reserved");
+  if (command == "add_csm_node" || command == "add_csm_input") {
+    bool input = command == "add_csm_input";
+    std::string name = input ? "in" : options["-name"];
+    if (input && !arc->csm_input.spice.empty()) throw InputError(at, "the CSM's input is held twice");
+    if (!input && (name.empty() || known(name)))
+      throw InputError(at, "CSM node " + name + " is named twice or reserved");
     std::vector<std::string> rails = split_words(options["-rails"]);
     if (rails.size() != 2) throw InputError(at, "-rails takes the low and the high rail of the node's swing");
     for (const auto& rail : rails) check_rail(at, rail);
     std::vector<std::string> spice = split_words(options["-spice"]);
     if (spice.empty()) throw InputError(at, "CSM node " + name + " names no SPICE node");
-    arc->csm_nodes.push_back({name, join(spice, " "), rails[0], rails[1], at});
+    CsmNodeSpec spec{name, join(spice, " "), rails[0], rails[1], at};
+    if (input)
+      arc->csm_input = spec;
+    else
+      arc->csm_nodes.push_back(spec);
     return;
   }
   CsmStageSpec stage{options["-node"], split_words(options["-fan_in"]), at};

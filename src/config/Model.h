@@ -172,6 +172,7 @@ struct Arc {
   int csm_points = 0;    // grid points per axis of its CSM tables, 0 for no CSM
   std::vector<CsmNodeSpec> csm_nodes;
   std::vector<CsmStageSpec> csm_stages;
+  CsmNodeSpec csm_input;  // SPICE nodes held as the model's in, none for the arc's input pin
   std::vector<std::string> subnet_keep;  // placements its decks keep, empty for the whole cell
   Where subnet_where;
 };

@@ -79,7 +79,11 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
   // Swings, grids and the circuit
   PinType input = setup.config->pin_type(cell.port(arc.from)->pin_type, condition.name);
   PinType output = setup.config->pin_type(cell.port(arc.to)->pin_type, condition.name);
-  double in_low = rail_volts(condition, input.logic_low_name), in_high = rail_volts(condition, input.logic_high_name);
+  double pin_low = rail_volts(condition, input.logic_low_name);
+  bool held_input = !arc.csm_input.spice.empty();
+  double in_low = held_input ? rail_volts(condition, arc.csm_input.low_rail) : pin_low;
+  double in_high = held_input ? rail_volts(condition, arc.csm_input.high_rail)
+                              : rail_volts(condition, input.logic_high_name);
   double out_low = rail_volts(condition, output.logic_low_name);
   double out_high = rail_volts(condition, output.logic_high_name);
   DcGrid in_grid = axis_grid(in_low, in_high, arc.csm_points);
@@ -87,7 +91,12 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
   Fixture fixture = fixture_of(cell, condition, arc.ties);
   std::vector<std::string> sources;
   for (const auto& source : fixture.sources) sources.push_back(source.at("line"));
-  std::vector<DcForce> forced = {{"in", node_of(arc.from), in_low}, {"out", node_of(arc.to), out_low}};
+
+  // A model whose in is held inside the cell, at a latch's outputs for
+  // example, ties the arc's input pin at its low rail
+  if (held_input) sources.push_back("v" + node_of(arc.from) + " " + node_of(arc.from) + " 0 " + format_number(pin_low));
+  std::vector<DcForce> forced = {{"in", held_input ? arc.csm_input.spice : node_of(arc.from), in_low},
+                                 {"out", node_of(arc.to), out_low}};
   double x_low = 0.0, x_high = 0.0;
   DcGrid x_grid;
   if (two_stage) {
@@ -179,6 +188,7 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
   model.slew_low = output.logic_low_threshold;
   model.slew_high = output.logic_high_threshold;
   model.input_charge = {"in", outer.node_a};
+  std::string in_place = held_input ? "the held input " + arc.csm_input.spice : arc.from;
   if (!two_stage) {
     CsmStage stage;
     stage.node = "out";
@@ -187,7 +197,7 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
     stage.charges = {{"out", outer.out_a}};
     model.stages = {stage};
     model.charges_held = {"Q_out: every device of the cell on " + arc.to,
-                          "Q_in: every device of the cell on " + arc.from};
+                          "Q_in: every device of the cell on " + in_place};
   } else {
     ChargePaths inner = charges_of(x, x_grid, x_high - x_low, "out", out_grid, out_high - out_low);
     model.internal_nodes = {x};
@@ -205,7 +215,7 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
     model.stages = {node_stage, out_stage};
     model.charges_held = {"Q_out: every device of the cell on " + arc.to + ", " + x + " held",
                           "Q_" + x + ": every device on " + x + ", " + arc.from + " at its low rail",
-                          "Q_in: every device of the cell on " + arc.from + ", " + x + " at its low rail"};
+                          "Q_in: every device of the cell on " + in_place + ", " + x + " at its low rail"};
   }
 
   // Beyond a rail the device to that rail conducts backward, so the current

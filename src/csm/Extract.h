@@ -37,8 +37,10 @@ struct CsmExtraction {
 // currents from nested DC sweeps up and down over every node, the 2 x 2
 // capacitance matrix of (in, out) and of (x, out) from ramp decks with the
 // other node at its low rail, and the terminal charges integrated from
-// them. Every fit check that applies runs, and the first that fails throws
-// CsmCheckError. Any other structure throws InputError: it is not built.
+// them. The model's in is the arc's input pin, or the nodes of
+// add_csm_input held together with the pin tied at its low rail. Every fit
+// check that applies runs, and the first that fails throws CsmCheckError.
+// Any other structure throws InputError: it is not built.
 CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream& log);
 
 // Table with its axes in the given order of its axis names
