@@ -256,8 +256,10 @@ The merged-gate candidate of OUT to PAD (doc/csm.rst section 6) ran its DC deck 
 sweeps in 35 minutes on one core, before a point at OUT = 0.9 V failed to converge and
 the run was stopped after 48 minutes. A whole-pad DC deck of three nodes at 21 points
 therefore takes over an hour for OUT to PAD, where the latch stays in the DC path.
-The measurement of the latch latencies (decks/study_latency.sp, three slews and both
-edges on the whole pad) took 173.0 s.
+With the latch outputs held as well (merged_gate_latched.inst) the same deck ran 2 of
+its 42 sweeps in 9 minutes, about 4 minutes a sweep. The measurement of the latch
+latencies (decks/study_latency.sp, three slews and both edges on the whole pad) took
+173.0 s.
 
 8 Sub-netlists, KLU and the faults' builds
 ==========================================
