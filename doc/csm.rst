@@ -287,9 +287,10 @@ and ties the arc's input pin low, and
 config/study/sky130_fd_io__top_gpiov2.merged_gate_latched.inst describes that
 candidate, which ``flows/study_structure.tcl`` plays behind the latency stage with
 OUT's swing mapped onto the latch's (PIN_SWING ``"0 1.8"``). Its whole-pad DC deck
-was started at commit 8ed910b and ran 2 of its 42 sweeps in 9 minutes, with gmin
-stepping at most points and one point reached only by ngspice's transient operating
-point, so the deck would have taken close to three hours on one core. It was stopped,
+was started at commit 8ed910b and ran 2 of its 42 sweeps in 9 minutes, with dynamic
+gmin stepping at 66 of their 882 points and one point reached only by ngspice's
+transient operating point, so the deck would have taken close to three hours on one
+core. It was stopped,
 and the candidate has no figures either. The whole pad is the wrong netlist for these
 tables: architecture 3.2 extracts the predriver stages on the output path alone, and
 that sub-netlist is the next step. The structures with one node per segment and with
