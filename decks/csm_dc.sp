@@ -2,10 +2,11 @@
 * ============================================================
 * csm_dc.sp  Nested DC sweeps of forced nodes, up and down
 * ============================================================
-* Two axes are swept by one dc statement and a third by alter, so the
-* netlist is parsed once. Each sweep runs upward and then downward from
-* the solution it reached, and prints the branch current of every read
-* source, which is the current the circuit drives into that node.
+* The fastest axis is swept by one dc statement a row and the others
+* are set by alter, so the netlist is parsed once and each row starts
+* from its own operating point. Each row runs upward and then downward,
+* and prints the branch current of every read source, which is the
+* current the circuit drives into that node.
 .options klu
 .lib '{{model_lib}}' {{model_section}}
 {{#includes}}

@@ -31,6 +31,12 @@ The stages of an arc are described in its CELL.inst by the commands below.
        as one, and the arc's input pin is tied at its low rail
    * - ``add_csm_stage -from A -to Y -node out -fan_in {in}``
      - a stage on ``out`` or an internal node, with one or two fan-in nodes
+   * - ``add_csm_node ... -off {RAIL ...}``
+     - the rail at which each SPICE node of the internal node turns its output
+       segment off; the output stage is then split at those levels (section 2)
+   * - ``add_csm_subnet -from A -to Y -keep {PLACEMENT ...}``
+     - the stage decks run on the cell with only these placements kept, each
+       joining net held at its level in the whole cell's operating point
 
 ``cupring flows/characterise_csm.tcl ?CORNER? ?CELL_LIST?`` extracts every described
 arc and writes build/models/CORNER/CELL.FROM-TO.csm.json, which ``make lib`` runs
@@ -44,9 +50,14 @@ applies the same checks, so a file that could not be read back is never written.
 =======
 
 Currents come from decks/csm_dc.sp. Every node of the model is forced by its own
-source, and each axis runs 10 % of the swing beyond both rails. Two axes are swept
-by one ``dc`` statement and a third by ``alter``, so the netlist is parsed once,
-and each sweep runs upward and then downward. The branch current of each read
+source, and each axis runs 10 % of the swing beyond both rails. The fastest axis is
+swept by one ``dc`` statement a row and the others are set by ``alter``, so the
+netlist is parsed once, each row starts from its own operating point, and each row
+runs upward and then downward. Architecture 3.2 sweeps two axes by one ``dc``
+statement; there each row after the first starts from the far end of the one before,
+and on the output path of the pad (section 6) such a start failed every stepping
+that ngspice has, where the same row started from its own operating point converged
+(21 rows of 21 points in under 45 s). The branch current of each read
 source, which is the current the circuit drives into that node, is printed and read
 back from the listing; ngspice's notes go to a file of their own, so they never
 split a printed line.
@@ -68,6 +79,23 @@ out) for both stage currents, and the matrices of (in, out) with x at its low ra
 and of (x, out) with ``in`` at its low rail, each with a DC deck of its pair for the
 subtraction. Q_in comes from the first matrix, Q_x and Q_out from the second.
 Other structures are refused as not built.
+
+When the internal node names the off level of each of its SPICE nodes
+(``-off``), the output stage is split as architecture 3.2 stores it: a stage on
+``out`` with no fan-in holds I_o,0(Vout) and Q_out,0(Vout) of the whole cell with
+every node of x at its off level, and the stage on ``out`` from {in, x} holds the
+increase over the stage decks' own off level, so nothing on the output is counted
+twice. The off level takes one DC sweep of ``out`` and one ramp of ``out`` on each
+netlist, the ramp's held axis being one group of x's nodes at its one level. A
+held input is left to the cell in these decks, its pin tied low, which is the state
+that holding it at its low rail forces. With ``add_csm_subnet`` the stage decks run
+on the sub-netlist written by src/netlist/Subnet.cpp; its joining nets are held at
+their levels in an operating point of the whole cell (decks/csm_levels.sp) with the
+arc's ties and its input pin low, the same ties that architecture 2.5 names. The
+off-level pair of the whole cell then comes from the whole cell, and every other
+table from the sub-netlist. A v() in a B source is no terminal to the sub-netlist
+planner, so a net that only a behavioural source reads is not held; every net of
+the pad's output path reaches a transistor.
 
 3 Fit checks
 ============
@@ -318,6 +346,21 @@ The tests below run on made-up circuits in tests/cases/csm.
      - nodes A and B held by one force source read the sum of their currents,
        (VC - V)(1/2k + 1/4k), within 1 pA; the deck lines of one and of several
        held nodes, and a node list that names none refused
+   * - test_csm_extract (split output)
+     - a made-up segmented driver (tests/cases/csm/split_output.*) with its stage
+       decks on Xdrv alone: the whole cell's off-level current and charge, the
+       increment over Xdrv's off level, the x stage and Q_in match the circuit
+       within 1 nA and 1 %, the bias net behind the removed Xrest is held at its
+       0.6 V, and the off-level decks hold the two gate groups at 1.8 V and 0 V;
+       ``-off`` of the wrong count or rail and ``add_csm_subnet`` twice, empty or
+       before ``add_csm_arc`` fail
+   * - test_csm_dc (levels)
+     - the operating point of the resistor network puts the free node at 0.54 V
+       within 1 nV; a missing level names its node; an empty node list or a node
+       of two words is refused
+   * - test_csm_ramp (one level)
+     - a held axis of one level is ramped; a held axis of none and a ramped axis
+       of one point are refused
    * - test_csm_extract (held input)
      - a made-up cell whose model holds its in at the internal node x gives its
        output current within 1 nA and its charges within 1 %, the deck holds x

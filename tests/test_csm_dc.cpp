@@ -239,3 +239,38 @@ TEST(CsmDc, TwoSegmentsAddUp) {
   EXPECT_NO_THROW(check_additivity(points, 1e-6, "two_segment I_o"));
   EXPECT_THROW(check_additivity(twice, 1e-6, "two_segment I_o"), CsmCheckError);
 }
+
+// The operating point with A at 0.3 V and C at 1.5 V puts B at
+// (0.3 / 1k + 1.5 / 4k) / (1 / 1k + 1 / 4k) = 0.54 V; a level that the
+// listing lacks fails, naming its node.
+TEST(CsmDc, LevelsOfAFreeNode) {
+  OperatingCondition condition = made_up_condition();
+  CsmLevelsRequest request;
+  request.title = "rnet";
+  request.condition = &condition;
+  request.includes = {kCases + "/resistors.spice"};
+  request.instances = {"xnet a b c rnet"};
+  request.forced = {{"a", "a", 0.3}, {"c", "c", 1.5}};
+  request.nodes = {"b", "c"};
+  request.template_path = std::string(CUPRING_ROOT) + "/decks/csm_levels.sp";
+  Runner runner = fresh_runner("csm_levels");
+  RunResult run = runner.run_all({csm_levels_request(request)}).front();
+  std::vector<double> levels = csm_levels(request, run);
+  ASSERT_EQ(levels.size(), 2u);
+  EXPECT_NEAR(levels[0], 0.54, 1e-9);
+  EXPECT_NEAR(levels[1], 1.5, 1e-12);
+
+  RunResult lacking = run;
+  lacking.values.erase("level_2");
+  try {
+    csm_levels(request, lacking);
+    ADD_FAILURE() << "a missing level was read";
+  } catch (const RunError& error) {
+    EXPECT_NE(std::string(error.what()).find("no level of c"), std::string::npos) << error.what();
+  }
+  CsmLevelsRequest bad = request;
+  bad.nodes = {};
+  EXPECT_THROW(csm_levels_request(bad), std::invalid_argument);
+  bad.nodes = {"b c"};
+  EXPECT_THROW(csm_levels_request(bad), std::invalid_argument);
+}

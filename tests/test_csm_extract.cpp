@@ -25,11 +25,11 @@ struct Case {
   Config config;
   CsmArcSetup setup;
 
-  explicit Case(const std::string& cell) {
+  explicit Case(const std::string& cell, const std::string& inst = "") {
     Tcl_SetVar(interp, "case_folder", kCases.c_str(), TCL_GLOBAL_ONLY);
     config.register_commands(interp);
     config.read_configuration(interp, kCases + "/configure.tcl");
-    const Cell& read = config.read_cell(interp, cell, kCases + "/" + cell + ".inst");
+    const Cell& read = config.read_cell(interp, cell, kCases + "/" + (inst.empty() ? cell : inst) + ".inst");
     setup.config = &config;
     setup.condition = &config.condition("tt");
     setup.cell = &read;
@@ -134,6 +134,87 @@ TEST(CsmExtract, InputHeldInsideTheCell) {
   EXPECT_NE(deck.find("\nvf_in xdut.x 0 "), std::string::npos);
 }
 
+// The output split at x's off levels (G1 at 1.8 V, G2 at 0), the stage
+// decks on Xdrv alone with B held at its 0.6 V. With V' the volts from the
+// grid's first corner (-0.18 V): I_out,0 = -Vout / 40k - Vout / 20k on
+// the whole cell; the increment (1.8 - Vx) / 1.8 (1.8 - Vout) / 1k -
+// Vx / 1.8 Vout / 3k; I_x = (1.8 - Vin - Vx) (1 / 10k + 1 / 20k);
+// Q_out,0 = 11f Vout' (4f, 6f and G1's 1f with G1 held); Q_out,x = -1f Vx';
+// Q_x = 5f Vx' + 1f (Vx' - Vout'); Q_in = 2f Vin'.
+TEST(CsmExtract, SplitOutputOnItsSubnet) {
+  Case split("split_output");
+  split.setup.netlist_folder = (fs::path(CUPRING_ROOT) / "build" / "test-runs" / "csm_split_netlist").string();
+  fs::create_directories(split.setup.netlist_folder);
+  Runner runner = fresh_runner("csm_split");
+  std::ostringstream log;
+  CsmModel model = extract_csm(split.setup, runner, log).model;
+  ASSERT_EQ(model.stages.size(), 3u);
+  const CsmStage& x = model.stages[0];
+  const CsmStage& increment = model.stages[1];
+  const CsmStage& off = model.stages[2];
+  EXPECT_EQ(off.node, "out");
+  EXPECT_TRUE(off.fan_in.empty());
+  EXPECT_EQ(off.current.axes, std::vector<std::string>{"out"});
+  for (double vout : {-0.18, 0.3, 1.2, 1.98}) {
+    EXPECT_NEAR(off.current.at({vout}), -vout / 40e3 - vout / 20e3, 1e-9) << vout;
+    EXPECT_NEAR(off.charges[0].table.at({vout}), 11e-15 * (vout + 0.18), 0.01 * 24e-15) << vout;
+  }
+  for (double vout : {-0.18, 0.3, 1.98})
+    for (double vin : {-0.18, 0.9, 1.98})
+      for (double vx : {-0.18, 0.45, 1.35, 1.98}) {
+        double pull = (1.8 - vx) / 1.8 * (1.8 - vout) / 1e3 - vx / 1.8 * vout / 3e3;
+        EXPECT_NEAR(increment.current.at({vout, vin, vx}), pull, 1e-9) << vout << " " << vin << " " << vx;
+        EXPECT_NEAR(x.current.at({vx, vin, vout}), (1.8 - vin - vx) * (1 / 10e3 + 1 / 20e3), 1e-9);
+      }
+  for (double vx : {-0.18, 0.9, 1.98})
+    for (double vout : {-0.18, 0.9, 1.98}) {
+      double a = vx + 0.18, b = vout + 0.18;
+      EXPECT_NEAR(increment.charges[0].table.at({vx, vout}), -1e-15 * a, 0.01 * 24e-15) << vx << " " << vout;
+      EXPECT_NEAR(x.charges[0].table.at({vx, vout}), 5e-15 * a + 1e-15 * (a - b), 0.01 * 13e-15) << vx << " " << vout;
+    }
+  for (double vin : {-0.18, 0.9, 1.98}) EXPECT_NEAR(model.input_charge.table.at({vin, 0.9}), 2e-15 * (vin + 0.18), 0.01 * 5e-15);
+
+  // The stage decks include the sub-netlist, B held at the whole cell's level
+  std::string subnet = read_file(split.setup.netlist_folder + "/split_output.A-Y.csm.spice");
+  EXPECT_NE(subnet.find("0.6"), std::string::npos);
+  EXPECT_NE(lower(subnet).find("xrest"), std::string::npos);
+  std::string root = std::string(CUPRING_ROOT) + "/build/test-runs/csm_split/";
+  std::string dc = read_file(root + model.deck_hashes.at("dc") + "/deck.sp");
+  EXPECT_NE(dc.find("split_output.A-Y.csm.spice"), std::string::npos);
+  std::string whole_off = read_file(root + model.deck_hashes.at("dc_out_off_cell") + "/deck.sp");
+  EXPECT_NE(whole_off.find("tests/cases/csm/split_output.spice"), std::string::npos);
+  EXPECT_NE(whole_off.find("\nvf_xo1 xdut.xdrv.g1 0 1.8\n"), std::string::npos);
+  EXPECT_NE(whole_off.find("\nvf_xo2 xdut.xdrv.g2 0 0\n"), std::string::npos);
+  EXPECT_EQ(model.deck_hashes.size(), 12u);
+}
+
+// The predriver's na held at its operating-point level, 1.8 V with A at
+// 0 V, in every deck: x then no longer follows in, so the output sign
+// check refuses the model, after every deck has held na there.
+TEST(CsmExtract, HeldNodeStaysAtItsLevel) {
+  Case held("split_output", "split_output_held");
+  held.setup.netlist_folder = (fs::path(CUPRING_ROOT) / "build" / "test-runs" / "csm_held_netlist").string();
+  fs::create_directories(held.setup.netlist_folder);
+  Runner runner = fresh_runner("csm_held_node");
+  std::ostringstream log;
+  try {
+    extract_csm(held.setup, runner, log);
+    ADD_FAILURE() << "a model deaf to its input passed";
+  } catch (const CsmCheckError& error) {
+    EXPECT_NE(std::string(error.what()).find("output sign"), std::string::npos) << error.what();
+  }
+  EXPECT_NE(log.str().find("xdut.xdrv.na held at 1.8 V"), std::string::npos) << log.str();
+  size_t decks = 0, holding = 0;
+  for (const auto& entry : fs::directory_iterator(fs::path(CUPRING_ROOT) / "build" / "test-runs" / "csm_held_node")) {
+    fs::path deck = entry.path() / "deck.sp";
+    if (!fs::exists(deck) || read_file(deck.string()).find("CSM levels") != std::string::npos) continue;
+    ++decks;
+    if (read_file(deck.string()).find("\nvf_h1 xdut.xdrv.na 0 1.8\n") != std::string::npos) ++holding;
+  }
+  EXPECT_EQ(decks, 11u);
+  EXPECT_EQ(holding, decks);
+}
+
 // The Schmitt trigger's hidden node makes its sweeps differ, so its model
 // is refused by the sweep-direction check.
 TEST(CsmExtract, HiddenStateIsRefused) {
@@ -185,6 +266,24 @@ TEST(CsmExtract, GarbledDescriptionsFail) {
       {"add_csm_arc -from A -to Y -points 21\nadd_csm_node -from A -to Y -name x -spice n1 -rails {vss norail}", "rail norail"},
       {"add_csm_arc -from A -to Y -points 21\nadd_csm_stage -from A -to Y -node out -fan_in {in} -extra 1",
        "usage: add_csm_stage"},
+      {"add_csm_arc -from A -to Y -points 21\nadd_csm_node -from A -to Y -name x -spice {n1 n2} -rails {vss vdd} "
+       "-off {vdd}", "-off takes one rail for each of the 2"},
+      {"add_csm_arc -from A -to Y -points 21\nadd_csm_node -from A -to Y -name x -spice {n1 n2} -rails {vss vdd} "
+       "-off {vdd vss vss}", "-off takes one rail for each of the 2"},
+      {"add_csm_arc -from A -to Y -points 21\nadd_csm_node -from A -to Y -name x -spice {n1 n2} -rails {vss vdd} "
+       "-off {vdd norail}", "rail norail"},
+      {"add_csm_arc -from A -to Y -points 21\nadd_csm_node -from A -to Y -name x -spice {n1 n2} -rails {vss vdd} "
+       "-off {vdd vss}", ""},
+      {"add_csm_arc -from A -to Y -points 21\nadd_csm_subnet -from A -to Y -keep {}", "-keep names no placement"},
+      {"add_csm_arc -from A -to Y -points 21\nadd_csm_subnet -from A -to Y -keep {Xa}\n"
+       "add_csm_subnet -from A -to Y -keep {Xb}", "sub-netlist is named twice"},
+      {"add_csm_subnet -from A -to Y -keep {Xa}", "must come before"},
+      {"add_csm_arc -from A -to Y -points 21\nadd_csm_subnet -from A -to Y", "usage: add_csm_subnet"},
+      {"add_csm_arc -from A -to Y -points 21\nadd_csm_hold -from A -to Y -spice {}", "names no SPICE node"},
+      {"add_csm_arc -from A -to Y -points 21\nadd_csm_hold -from A -to Y -spice {n1 n1}", "held twice"},
+      {"add_csm_arc -from A -to Y -points 21\nadd_csm_hold -from A -to Y -spice {n1}\n"
+       "add_csm_hold -from A -to Y -spice {n2}", ""},
+      {"add_csm_arc -from A -to Y -points 21\nadd_csm_hold -from A -to Y", "usage: add_csm_hold"},
   };
   fs::path folder = fs::path(CUPRING_ROOT) / "build" / "test-runs" / "csm_descriptions";
   fs::create_directories(folder);

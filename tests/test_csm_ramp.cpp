@@ -105,6 +105,17 @@ TEST(CsmRamp, GarbledInputsFail) {
   bad.axes = {"n", "x"};
   EXPECT_THROW(csm_ramp_request(bad), std::invalid_argument);
 
+  // The held axis may hold one level, the ramped one needs two
+  size_t held = request.axes[0] == request.ramped ? 1 : 0;
+  bad = request;
+  bad.grids[held] = {bad.grids[held].front()};
+  EXPECT_NO_THROW(csm_ramp_request(bad));
+  bad.grids[held] = {};
+  EXPECT_THROW(csm_ramp_request(bad), std::invalid_argument);
+  bad = request;
+  bad.grids[1 - held] = {bad.grids[1 - held].front()};
+  EXPECT_THROW(csm_ramp_request(bad), std::invalid_argument);
+
   RunResult empty;
   empty.folder = "made_up";
   EXPECT_THROW(csm_ramp_currents(request, empty), RunError);

@@ -159,6 +159,7 @@ CsmModel cubic_model(double g, double k) {
       stage.current.values.push_back(g * d + k * d * d * d);
     }
   model.stages = {stage};
+  model.input_charge = {"in", {{"in"}, {{-0.5, 1.5}}, {0.0, 0.0}, "C"}};
   return model;
 }
 
@@ -469,6 +470,7 @@ TEST(Newton, DampedUpdateReachesAnArctangentRoot) {
   stage.current = {{"out"}, {grid}, {}, "A"};
   for (double out : grid) stage.current.values.push_back(-1e-3 * std::atan((out - 0.9) / 0.05));
   model.stages = {stage};
+  model.input_charge = {"in", {{"in"}, {{-0.5, 2.0}}, {0.0, 0.0}, "C"}};
   Circuit circuit;
   circuit.source("a", {{0.0}, {0.0}});
   circuit.csm("u1", model, {{"in", "a"}, {"out", "y"}});

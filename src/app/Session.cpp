@@ -537,6 +537,8 @@ size_t characterise_csm(Session& session, const std::string& corner, const std::
     setup.cell = &cell;
     setup.arc = &arc;
     setup.deck_folder = session.deck_folder;
+    setup.netlist_folder = "build/netlist/" + corner;
+    std::filesystem::create_directories(setup.netlist_folder);
     std::string key = "plan:arc:" + cell.name + "/" + arc.from + "-" + arc.to + "/csm/" + corner;
     std::cout << cell.name << " " << arc.from << "-" << arc.to << " at " << corner << ": CSM\n" << std::flush;
     try {

@@ -298,7 +298,7 @@ void Config::register_commands(Tcl_Interp* interp) {
                            "add_pin", "add_supply", "add_ground", "add_tie", "add_open",
                            "add_function", "add_three_state", "add_arc", "add_capacitance",
                            "add_tie_capacitances", "prepare_netlist", "add_csm_arc", "add_csm_node", "add_csm_input",
-                           "add_csm_stage", "add_subnet"})
+                           "add_csm_stage", "add_csm_subnet", "add_csm_hold", "add_subnet"})
     Tcl_CreateObjCommand(interp, name, cell_tcl_command, glue, nullptr);
 }
 
@@ -929,7 +929,7 @@ void Config::cell_command(const Where& at, const std::string& command, std::vect
       throw InputError(at, "sense must be negative_unate or positive_unate");
     cell.arcs.push_back(arc);
   } else if (command == "add_csm_arc" || command == "add_csm_node" || command == "add_csm_input" ||
-             command == "add_csm_stage") {
+             command == "add_csm_stage" || command == "add_csm_subnet" || command == "add_csm_hold") {
     csm_command(at, cell, command, args);
   } else if (command == "add_subnet") {
     std::map<std::string, std::string> options;
@@ -957,7 +957,10 @@ void Config::csm_command(const Where& at, Cell& cell, const std::string& command
   auto usage = [&]() -> InputError {
     if (command == "add_csm_arc") return InputError(at, "usage: add_csm_arc -from PIN -to PIN -points N");
     if (command == "add_csm_node")
-      return InputError(at, "usage: add_csm_node -from PIN -to PIN -name NODE -spice {NODE ...} -rails {LOW HIGH}");
+      return InputError(at, "usage: add_csm_node -from PIN -to PIN -name NODE -spice {NODE ...} -rails {LOW HIGH} "
+                            "?-off {RAIL ...}?");
+    if (command == "add_csm_subnet") return InputError(at, "usage: add_csm_subnet -from PIN -to PIN -keep {PLACEMENT ...}");
+    if (command == "add_csm_hold") return InputError(at, "usage: add_csm_hold -from PIN -to PIN -spice {NODE ...}");
     if (command == "add_csm_input")
       return InputError(at, "usage: add_csm_input -from PIN -to PIN -spice {NODE ...} -rails {LOW HIGH}");
     return InputError(at, "usage: add_csm_stage -from PIN -to PIN -node NODE -fan_in {NODE ...}");
@@ -967,6 +970,10 @@ void Config::csm_command(const Where& at, Cell& cell, const std::string& command
   if (command == "add_csm_node") allowed.insert({"-name", "-spice", "-rails"});
   if (command == "add_csm_input") allowed.insert({"-spice", "-rails"});
   if (command == "add_csm_stage") allowed.insert({"-node", "-fan_in"});
+  if (command == "add_csm_subnet") allowed.insert("-keep");
+  if (command == "add_csm_hold") allowed.insert("-spice");
+  bool has_off = command == "add_csm_node" && options.count("-off");
+  if (has_off) allowed.insert("-off");
   if (args.size() % 2 || options.size() * 2 != args.size() || options.size() != allowed.size()) throw usage();
   for (const auto& [key, value] : options)
     if (!allowed.count(key)) throw usage();
@@ -984,6 +991,23 @@ void Config::csm_command(const Where& at, Cell& cell, const std::string& command
     return;
   }
   if (!arc->csm_points) throw InputError(at, "add_csm_arc must come before the arc's nodes and stages");
+  if (command == "add_csm_subnet") {
+    if (!arc->csm_subnet_keep.empty()) throw InputError(at, "the CSM's sub-netlist is named twice");
+    arc->csm_subnet_keep = split_words(options["-keep"]);
+    if (arc->csm_subnet_keep.empty()) throw InputError(at, "-keep names no placement");
+    arc->csm_subnet_where = at;
+    return;
+  }
+  if (command == "add_csm_hold") {
+    std::vector<std::string> nodes = split_words(options["-spice"]);
+    if (nodes.empty()) throw InputError(at, "add_csm_hold names no SPICE node");
+    for (const auto& node : nodes) {
+      if (std::find(arc->csm_held.begin(), arc->csm_held.end(), node) != arc->csm_held.end())
+        throw InputError(at, "SPICE node " + node + " is held twice");
+      arc->csm_held.push_back(node);
+    }
+    return;
+  }
   auto known = [&](const std::string& node) {
     if (node == "in" || node == "out") return true;
     for (const auto& spec : arc->csm_nodes)
@@ -1001,7 +1025,13 @@ void Config::csm_command(const Where& at, Cell& cell, const std::string& command
     for (const auto& rail : rails) check_rail(at, rail);
     std::vector<std::string> spice = split_words(options["-spice"]);
     if (spice.empty()) throw InputError(at, "CSM node " + name + " names no SPICE node");
-    CsmNodeSpec spec{name, join(spice, " "), rails[0], rails[1], at};
+    CsmNodeSpec spec{name, join(spice, " "), rails[0], rails[1], at, {}};
+    if (has_off) {
+      spec.off_rails = split_words(options["-off"]);
+      if (spec.off_rails.size() != spice.size())
+        throw InputError(at, "-off takes one rail for each of the " + std::to_string(spice.size()) + " SPICE nodes of " + name);
+      for (const auto& rail : spec.off_rails) check_rail(at, rail);
+    }
     if (input)
       arc->csm_input = spec;
     else

@@ -153,6 +153,7 @@ struct CsmNodeSpec {
   std::string low_rail;   // rails of its swing
   std::string high_rail;
   Where where;
+  std::vector<std::string> off_rails;  // one a SPICE node: its level with its segment off, empty for none
 };
 
 struct CsmStageSpec {
@@ -173,6 +174,9 @@ struct Arc {
   std::vector<CsmNodeSpec> csm_nodes;
   std::vector<CsmStageSpec> csm_stages;
   CsmNodeSpec csm_input;  // SPICE nodes held as the model's in, none for the arc's input pin
+  std::vector<std::string> csm_subnet_keep;  // placements of its stage decks, empty for the whole cell
+  std::vector<std::string> csm_held;         // SPICE nodes held at their operating-point level in its decks
+  Where csm_subnet_where;
   std::vector<std::string> subnet_keep;  // placements its decks keep, empty for the whole cell
   Where subnet_where;
 };

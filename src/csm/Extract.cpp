@@ -5,11 +5,14 @@
 
 #include <algorithm>
 #include <chrono>
+#include <memory>
 
 #include "csm/Checks.h"
 #include "deck/CsmDcDeck.h"
 #include "deck/CsmRampDeck.h"
 #include "deck/Fixture.h"
+#include "deck/SubnetProof.h"
+#include "netlist/Subnet.h"
 #include "util/Text.h"
 
 namespace cupring {
@@ -20,6 +23,18 @@ namespace {
 DcGrid axis_grid(double low, double high, int points) {
   double swing = high - low;
   return {low - 0.1 * swing, 1.2 * swing / (points - 1), points};
+}
+
+// Charge along one axis from its capacitance, zero at the first point
+CsmTable charge_along(const std::vector<double>& grid, const std::vector<double>& farads, const std::string& axis) {
+  CsmTable charge;
+  charge.axes = {axis};
+  charge.grids = {grid};
+  charge.unit = "C";
+  charge.values.assign(grid.size(), 0.0);
+  for (size_t k = 1; k < grid.size(); ++k)
+    charge.values[k] = charge.values[k - 1] + 0.5 * (farads[k - 1] + farads[k]) * (grid[k] - grid[k - 1]);
+  return charge;
 }
 
 }  // namespace
@@ -54,6 +69,7 @@ CsmTable permuted(const CsmTable& table, const std::vector<std::string>& order) 
   return out;
 }
 
+
 CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream& log) {
   const Cell& cell = *setup.cell;
   const Arc& arc = *setup.arc;
@@ -75,6 +91,17 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
   if (!built)
     throw InputError(arc.where, name + ": the extraction is built for one stage on out from in, or one internal "
                                        "node x with stages x from {in out} and out from {in x}");
+
+  // A node with off levels splits the output stage: the off-level table on
+  // the whole cell and the node's increment over the stage decks' own off
+  // level, so nothing on the output is counted twice
+  bool split = two_stage && !arc.csm_nodes[0].off_rails.empty();
+  bool on_subnet = !arc.csm_subnet_keep.empty();
+  if (on_subnet && !split)
+    throw InputError(arc.csm_subnet_where, name + ": a CSM sub-netlist needs an internal node with off levels (-off), "
+                                                  "so that the output's off-level table comes from the whole cell");
+  if (on_subnet && setup.netlist_folder.empty())
+    throw std::invalid_argument(name + ": no folder for the CSM sub-netlist");
 
   // Swings, grids and the circuit
   PinType input = setup.config->pin_type(cell.port(arc.from)->pin_type, condition.name);
@@ -105,7 +132,33 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
     x_grid = axis_grid(x_low, x_high, arc.csm_points);
     forced.push_back({x, arc.csm_nodes[0].spice, x_low});
   }
-  std::vector<std::string> instances = {"xdut " + fixture.nodes + " " + cell.name};
+
+  // Off levels: x's SPICE nodes grouped by the rail each is off at. A held
+  // input is left to the cell there, its pin tied low, which is the state
+  // that holding it at its low rail forces.
+  std::vector<DcForce> off_forced;
+  if (!held_input) off_forced.push_back(forced[0]);
+  off_forced.push_back(forced[1]);
+  if (split) {
+    const CsmNodeSpec& spec = arc.csm_nodes[0];
+    std::vector<std::string> nodes = split_words(spec.spice);
+    std::vector<std::string> rails;
+    for (const auto& rail : spec.off_rails)
+      if (std::find(rails.begin(), rails.end(), rail) == rails.end()) rails.push_back(rail);
+    for (size_t k = 0; k < rails.size(); ++k) {
+      std::vector<std::string> group;
+      for (size_t n = 0; n < nodes.size(); ++n)
+        if (spec.off_rails[n] == rails[k]) group.push_back(nodes[n]);
+      off_forced.push_back({"xo" + std::to_string(k + 1), join(group, " "), rail_volts(condition, rails[k])});
+    }
+  }
+
+  CsmCircuit whole;
+  whole.title = cell.name + " " + arc.from + "-" + arc.to;
+  whole.condition = &condition;
+  whole.includes = {cell.netlist_path};
+  whole.sources = sources;
+  whole.instances = {"xdut " + fixture.nodes + " " + cell.name};
 
   CsmExtraction result;
   auto timed = [&](const std::string& deck, const RunRequest& request) {
@@ -116,14 +169,68 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
     return run;
   };
 
+  // Levels of the whole cell's operating point with the arc's ties and its
+  // input at its low rail: for each joining net of the sub-netlist, which
+  // holds it there, and for each node of add_csm_hold, which every deck of
+  // the arc holds there
+  std::unique_ptr<SubnetPlan> plan;
+  std::vector<std::string> probes;
+  std::vector<std::string> probe_names;
+  if (on_subnet) {
+    SubnetRequest request{cell.netlist_path, cell.name, arc.csm_subnet_keep, driven_ports(cell, arc),
+                          arc.csm_subnet_where};
+    plan = std::make_unique<SubnetPlan>(plan_subnet(request));
+    for (const auto& net : plan->joining)
+      if (net.held) {
+        probes.push_back("xdut." + net.spice);
+        probe_names.push_back(net.name);
+      }
+  }
+  size_t joining = probes.size();
+  probes.insert(probes.end(), arc.csm_held.begin(), arc.csm_held.end());
+  std::vector<double> read;
+  if (!probes.empty()) {
+    CsmLevelsRequest levels;
+    static_cast<CsmCircuit&>(levels) = whole;
+    levels.title += " levels";
+    levels.forced = {};
+    if (!held_input) levels.forced.push_back(forced[0]);
+    levels.nodes = probes;
+    levels.template_path = setup.deck_folder + "/csm_levels.sp";
+    log << "  " << name << ": levels of " << joining << " joining nets and " << arc.csm_held.size()
+        << " held nodes on the whole cell\n" << std::flush;
+    read = csm_levels(levels, timed("levels", csm_levels_request(levels)));
+  }
+  std::string held_note;
+  for (size_t k = 0; k < arc.csm_held.size(); ++k) {
+    DcForce hold{"h" + std::to_string(k + 1), arc.csm_held[k], read[joining + k]};
+    forced.push_back(hold);
+    off_forced.push_back(hold);
+    log << "  " << name << ": " << arc.csm_held[k] << " held at " << format_number(hold.volts) << " V\n";
+    held_note += (held_note.empty() ? ", " : " and ") + arc.csm_held[k];
+  }
+  if (!held_note.empty()) held_note += " held at the operating point";
+  whole.forced = forced;
+
+  // Sub-netlist of the stage decks: the kept placements, each joining net
+  // held at its level
+  CsmCircuit stages = whole;
+  std::string subnet_note;
+  if (on_subnet) {
+    std::map<std::string, double> volts;
+    for (size_t k = 0; k < joining; ++k) volts[probe_names[k]] = read[k];
+    std::string path = setup.netlist_folder + "/" + cell.name + "." + arc.from + "-" + arc.to + ".csm.spice";
+    write_subnet(*plan, volts, path);
+    stages.includes = {path};
+    subnet_note = " on the sub-netlist of " + join(arc.csm_subnet_keep, " ");
+    log << "  " << name << ": stage decks on " << path << ", " << plan->transistors << " of "
+        << plan->whole_transistors << " transistors, " << joining << " joining nets held\n"
+        << std::flush;
+  }
+
   // DC currents, swept up and down
   CsmDcRequest dc;
-  dc.title = cell.name + " " + arc.from + "-" + arc.to;
-  dc.condition = &condition;
-  dc.includes = {cell.netlist_path};
-  dc.sources = sources;
-  dc.instances = instances;
-  dc.forced = forced;
+  static_cast<CsmCircuit&>(dc) = stages;
   dc.axes = two_stage ? std::vector<std::string>{"in", x, "out"} : std::vector<std::string>{"out", "in"};
   dc.grids = two_stage ? std::vector<DcGrid>{in_grid, x_grid, out_grid} : std::vector<DcGrid>{out_grid, in_grid};
   dc.currents = two_stage ? std::vector<std::string>{"out", x, "in"} : std::vector<std::string>{"out", "in"};
@@ -150,13 +257,9 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
     std::map<std::string, std::map<std::string, CsmTable>> columns;  // ramped -> source -> farads
     for (const std::string& ramped : {first, second}) {
       CsmRampRequest ramp;
+      static_cast<CsmCircuit&>(ramp) = stages;
       ramp.title = dc.title + " ramping " + ramped;
       if (two_stage) ramp.title += " against " + (ramped == first ? second : first);
-      ramp.condition = &condition;
-      ramp.includes = dc.includes;
-      ramp.sources = sources;
-      ramp.instances = instances;
-      ramp.forced = forced;
       ramp.axes = {first, second};
       ramp.grids = {first_grid.values(), second_grid.values()};
       ramp.ramped = ramped;
@@ -177,6 +280,48 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
     return charges;
   };
   ChargePaths outer = charges_of("in", in_grid, in_high - in_low, "out", out_grid, out_high - out_low);
+
+  // Off level of the output on one circuit: its DC current and its charge
+  // along out, x's nodes at their off levels and in as in off_forced; the
+  // ramp holds the last group of x's nodes (xo...) as its axis of one level
+  struct OffLevel {
+    CsmTable current;
+    CsmTable charge;
+  };
+  auto off_level = [&](const CsmCircuit& circuit, const std::string& where) {
+    CsmDcRequest line;
+    static_cast<CsmCircuit&>(line) = circuit;
+    line.title += " off level";
+    line.forced = off_forced;
+    line.axes = {"out"};
+    line.grids = {out_grid};
+    line.currents = {"out"};
+    line.template_path = setup.deck_folder + "/csm_dc.sp";
+    log << "  " << name << ": DC of out at the off level, " << where << "\n" << std::flush;
+    CsmDcTables tables = csm_dc_results(line, timed("dc_out_off_" + where, csm_dc_request(line)));
+    check_sweep_direction(tables.up.at("out"), tables.down.at("out"), "I_out at the off level, " + where + ", of " + name);
+
+    CsmRampRequest ramp;
+    static_cast<CsmCircuit&>(ramp) = circuit;
+    ramp.title += " ramping out at the off level";
+    ramp.forced = off_forced;
+    auto group = std::find_if(off_forced.rbegin(), off_forced.rend(),
+                              [](const DcForce& force) { return force.name.rfind("xo", 0) == 0; });
+    const DcForce& held = *group;
+    ramp.axes = {held.name, "out"};
+    ramp.grids = {{held.volts}, out_grid.values()};
+    ramp.ramped = "out";
+    ramp.rate = (out_high - out_low) / kCsmRampTime;
+    ramp.settle = kCsmRampSettle;
+    ramp.template_path = setup.deck_folder + "/csm_ramp.sp";
+    log << "  " << name << ": ramp of out at the off level, " << where << "\n" << std::flush;
+    auto currents = csm_ramp_currents(ramp, timed("ramp_out_off_" + where, csm_ramp_request(ramp)));
+    CsmTable dc_line = tables.up.at("out");
+    dc_line.axes = ramp.axes;
+    dc_line.grids = ramp.grids;
+    CsmTable farads = capacitance_column(currents.at("out"), dc_line, ramp.rate);
+    return OffLevel{tables.up.at("out"), charge_along(out_grid.values(), farads.values, "out")};
+  };
 
   // Model
   CsmModel& model = result.model;
@@ -216,6 +361,29 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
     model.charges_held = {"Q_out: every device of the cell on " + arc.to + ", " + x + " held",
                           "Q_" + x + ": every device on " + x + ", " + arc.from + " at its low rail",
                           "Q_in: every device of the cell on " + in_place + ", " + x + " at its low rail"};
+    if (split) {
+      // Increment of x over the stage decks' off level, and the off-level
+      // stage of the whole cell; out's grid is the same in every table
+      OffLevel own = off_level(stages, on_subnet ? "subnet" : "cell");
+      OffLevel cell_off = on_subnet ? off_level(whole, "cell") : own;
+      size_t count = out_grid.values().size();
+      for (size_t k = 0; k < out_stage.current.values.size(); ++k)
+        out_stage.current.values[k] -= own.current.values[k / (out_stage.current.values.size() / count)];
+      CsmTable& increment = out_stage.charges[0].table;
+      for (size_t k = 0; k < increment.values.size(); ++k) increment.values[k] -= own.charge.values[k % count];
+      CsmStage off_stage;
+      off_stage.node = "out";
+      off_stage.current = cell_off.current;
+      off_stage.charges = {{"out", cell_off.charge}};
+      model.stages = {node_stage, out_stage, off_stage};
+      model.charges_held = {
+          "Q_out,0: every device of the cell on " + arc.to + ", each node of " + x + " at its off level, " +
+              in_place + " at its low rail" + held_note,
+          "Q_out," + x + ": the increase on " + arc.to + " with " + x + " held over its off level" + subnet_note +
+              held_note,
+          "Q_" + x + ": every device on " + x + ", " + arc.from + " at its low rail" + subnet_note,
+          "Q_in: every device on " + in_place + ", " + x + " at its low rail" + subnet_note};
+    }
   }
 
   // Beyond a rail the device to that rail conducts backward, so the current

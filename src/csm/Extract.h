@@ -18,7 +18,8 @@ struct CsmArcSetup {
   const OperatingCondition* condition = nullptr;
   const Cell* cell = nullptr;
   const Arc* arc = nullptr;
-  std::string deck_folder;  // holds csm_dc.sp and csm_ramp.sp
+  std::string deck_folder;    // holds csm_dc.sp, csm_ramp.sp and csm_levels.sp
+  std::string netlist_folder; // where an arc's CSM sub-netlist is written
 };
 
 // Ramp of the capacitance decks: the swing in this many seconds, each
@@ -38,7 +39,13 @@ struct CsmExtraction {
 // capacitance matrix of (in, out) and of (x, out) from ramp decks with the
 // other node at its low rail, and the terminal charges integrated from
 // them. The model's in is the arc's input pin, or the nodes of
-// add_csm_input held together with the pin tied at its low rail. Every fit
+// add_csm_input held together with the pin tied at its low rail. When x
+// has off levels (add_csm_node -off) the output stage is split: a stage on
+// out from no fan-in holds the whole cell's current and charge with x's
+// nodes at their off levels, and the stage on out from {in, x} holds the
+// increase over the stage decks' own off level. The stage decks then run
+// on the arc's sub-netlist (add_csm_subnet) when it names one, each
+// joining net held at its level in the whole cell's operating point. Every fit
 // check that applies runs, and the first that fails throws CsmCheckError.
 // Any other structure throws InputError: it is not built.
 CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream& log);

@@ -336,6 +336,8 @@ class Reader {
 
 }  // namespace
 
+void check_csm_model(const CsmModel& model, const std::string& source) { ModelCheck(source, model).run(); }
+
 // ============================================================
 // Entry points
 // ============================================================

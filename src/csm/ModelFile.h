@@ -17,4 +17,8 @@ void write_csm_model(const CsmModel& model, const std::string& path, const std::
 // Throws std::runtime_error naming the file and the field at fault
 CsmModel read_csm_model(const std::string& path);
 
+// The checks the writer and the reader make, for a model built in memory:
+// throws std::runtime_error naming `source` and the field at fault
+void check_csm_model(const CsmModel& model, const std::string& source);
+
 }  // namespace cupring

@@ -126,25 +126,32 @@ RunRequest csm_dc_request(const CsmDcRequest& request) {
   for (const auto& force : request.forced)
     for (const auto& line : force_lines(force, format_number(force.volts))) data.lists["forced"].push_back({{"line", line}});
 
-  // Loops of the slowest axis when there are three
+  // One row of the fastest axis a dc statement, each from its own
+  // operating point: a row that starts where the last one ended, at the
+  // far end of the fast axis, can fail every stepping ngspice tries
   std::string currents;
   for (const auto& name : request.currents) currents += std::string(currents.empty() ? "" : " ") + force_source(name) + "#branch";
   size_t count = request.axes.size();
   auto& loops = data.lists["loops"];
-  auto dc_text = [&](bool upward) {
-    if (count == 1) return sweep_text(request.axes[0], request.grids[0], upward);
-    return sweep_text(request.axes[count - 1], request.grids[count - 1], upward) + " " +
-           sweep_text(request.axes[count - 2], request.grids[count - 2], upward);
-  };
   std::vector<double> outer = count == 3 ? request.grids[0].values() : std::vector<double>{0.0};
-  for (size_t k = 0; k < outer.size(); ++k) {
-    Fields loop;
-    loop["label"] = count == 3 ? request.axes[0] + " at " + format_number(outer[k]) + " V" : "sweep";
-    loop["alter"] = count == 3 ? "alter " + force_source(request.axes[0]) + " = " + format_number(outer[k]) : "";
-    loop["up"] = dc_text(true);
-    loop["down"] = dc_text(false);
-    loop["currents"] = currents;
-    loops.push_back(loop);
+  std::vector<double> slow = count >= 2 ? request.grids[count - 2].values() : std::vector<double>{0.0};
+  for (double outer_volts : outer) {
+    for (double slow_volts : slow) {
+      Fields loop;
+      std::string label, alter;
+      auto held = [&](const std::string& axis, double volts) {
+        label += (label.empty() ? "" : ", ") + axis + " at " + format_number(volts) + " V";
+        alter += (alter.empty() ? "" : "\n") + ("alter " + force_source(axis) + " = " + format_number(volts));
+      };
+      if (count == 3) held(request.axes[0], outer_volts);
+      if (count >= 2) held(request.axes[count - 2], slow_volts);
+      loop["label"] = label.empty() ? "sweep" : label;
+      loop["alter"] = alter;
+      loop["up"] = sweep_text(request.axes[count - 1], request.grids[count - 1], true);
+      loop["down"] = sweep_text(request.axes[count - 1], request.grids[count - 1], false);
+      loop["currents"] = currents;
+      loops.push_back(loop);
+    }
   }
 
   RunRequest run;
@@ -171,8 +178,9 @@ CsmDcTables csm_dc_results(const CsmDcRequest& request, const RunResult& run) {
   size_t slow = count >= 2 ? grids[count - 2].size() : 1;
   const std::vector<double>& fast_grid = grids[count - 1];
   size_t fast = fast_grid.size();
-  if (tables.size() != 2 * outer)
-    throw RunError(where + ": " + std::to_string(tables.size()) + " printed sweeps for " + std::to_string(2 * outer));
+  size_t rows = outer * slow;
+  if (tables.size() != 2 * rows)
+    throw RunError(where + ": " + std::to_string(tables.size()) + " printed sweeps for " + std::to_string(2 * rows));
 
   CsmDcTables out;
   for (const auto& name : request.currents) {
@@ -181,13 +189,13 @@ CsmDcTables csm_dc_results(const CsmDcRequest& request, const RunResult& run) {
       table.axes = request.axes;
       table.grids = grids;
       table.unit = "A";
-      table.values.assign(outer * slow * fast, 0.0);
+      table.values.assign(rows * fast, 0.0);
     }
   }
   for (size_t t = 0; t < tables.size(); ++t) {
     const Printed& printed = tables[t];
     bool upward = t % 2 == 0;
-    size_t loop = t / 2;
+    size_t row = t / 2;
     std::string what = where + " sweep " + std::to_string(t + 1);
     if (printed.columns.size() != 2 + request.currents.size())
       throw RunError(what + ": " + std::to_string(printed.columns.size()) + " columns");
@@ -195,26 +203,68 @@ CsmDcTables csm_dc_results(const CsmDcRequest& request, const RunResult& run) {
       if (lower(printed.columns[2 + c]) != lower(force_source(request.currents[c]) + "#branch"))
         throw RunError(what + ": column " + printed.columns[2 + c] + " where " + force_source(request.currents[c]) +
                        "#branch was asked");
-    if (printed.rows.size() != slow * fast)
-      throw RunError(what + ": " + std::to_string(printed.rows.size()) + " rows for " + std::to_string(slow * fast));
+    if (printed.rows.size() != fast)
+      throw RunError(what + ": " + std::to_string(printed.rows.size()) + " rows for " + std::to_string(fast));
     for (size_t r = 0; r < printed.rows.size(); ++r) {
-      const std::vector<double>& row = printed.rows[r];
-      if (row.size() != printed.columns.size()) throw RunError(what + ": row " + std::to_string(r) + " is short");
-      size_t i_slow = r / fast, i_fast = r % fast;
-      if (!upward) {
-        i_slow = slow - 1 - i_slow;
-        i_fast = fast - 1 - i_fast;
-      }
+      const std::vector<double>& line = printed.rows[r];
+      if (line.size() != printed.columns.size()) throw RunError(what + ": row " + std::to_string(r) + " is short");
+      size_t i_fast = upward ? r : fast - 1 - r;
       double step = request.grids[count - 1].step;
-      if (std::fabs(row[1] - fast_grid[i_fast]) > 1e-6 * step)
-        throw RunError(what + ": row " + std::to_string(r) + " sweeps " + format_number(row[1]) + " V where " +
+      if (std::fabs(line[1] - fast_grid[i_fast]) > 1e-6 * step)
+        throw RunError(what + ": row " + std::to_string(r) + " sweeps " + format_number(line[1]) + " V where " +
                        format_number(fast_grid[i_fast]) + " V was due");
-      size_t index = (loop * slow + i_slow) * fast + i_fast;
+      size_t index = row * fast + i_fast;
       for (size_t c = 0; c < request.currents.size(); ++c)
-        (upward ? out.up : out.down)[request.currents[c]].values[index] = row[2 + c];
+        (upward ? out.up : out.down)[request.currents[c]].values[index] = line[2 + c];
     }
   }
   return out;
+}
+
+// ============================================================
+// Operating point levels
+// ============================================================
+
+namespace {
+
+std::string level_name(size_t index) { return "level_" + std::to_string(index + 1); }
+
+void check_levels_request(const CsmLevelsRequest& request) {
+  if (request.nodes.empty()) throw std::invalid_argument(request.title + ": no node to read");
+  for (const auto& node : request.nodes)
+    if (node.empty() || split_words(node).size() != 1)
+      throw std::invalid_argument(request.title + ": '" + node + "' is not one SPICE node");
+}
+
+}  // namespace
+
+RunRequest csm_levels_request(const CsmLevelsRequest& request) {
+  check_levels_request(request);
+  TemplateData data = csm_circuit_data(request);
+  for (const auto& force : request.forced)
+    for (const auto& line : force_lines(force, format_number(force.volts))) data.lists["forced"].push_back({{"line", line}});
+  RunRequest run;
+  auto& probes = data.lists["probes"];
+  for (size_t k = 0; k < request.nodes.size(); ++k) {
+    probes.push_back({{"name", level_name(k)}, {"node", request.nodes[k]}});
+    run.measures.push_back(level_name(k));
+  }
+  run.name = "CSM levels " + request.title + " " + request.condition->name;
+  run.deck = render_template(read_file(request.template_path), data, request.template_path);
+  run.folder = std::filesystem::current_path().string();
+  return run;
+}
+
+std::vector<double> csm_levels(const CsmLevelsRequest& request, const RunResult& run) {
+  check_levels_request(request);
+  std::vector<double> levels;
+  for (size_t k = 0; k < request.nodes.size(); ++k) {
+    auto found = run.values.find(level_name(k));
+    if (found == run.values.end() || !std::isfinite(found->second))
+      throw RunError("run " + run.folder + ": no level of " + request.nodes[k]);
+    levels.push_back(found->second);
+  }
+  return levels;
 }
 
 }  // namespace cupring

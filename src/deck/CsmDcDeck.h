@@ -78,4 +78,16 @@ RunRequest csm_dc_request(const CsmDcRequest& request);
 // throws RunError naming the run.
 CsmDcTables csm_dc_results(const CsmDcRequest& request, const RunResult& run);
 
+// Operating point of a circuit with every forced node at its level, read
+// at SPICE nodes: the levels of a sub-netlist's joining nets
+struct CsmLevelsRequest : CsmCircuit {
+  std::vector<std::string> nodes;  // SPICE nodes, hierarchical names reach inside the cell
+};
+
+RunRequest csm_levels_request(const CsmLevelsRequest& request);
+
+// Volts of each node, in the request's order. A missing or unparsed value
+// throws RunError naming the run and the node.
+std::vector<double> csm_levels(const CsmLevelsRequest& request, const RunResult& run);
+
 }  // namespace cupring

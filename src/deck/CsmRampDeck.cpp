@@ -35,8 +35,12 @@ RampPlan plan_of(const CsmRampRequest& request) {
     throw std::invalid_argument(request.title + ": a ramp needs a positive rate and settling time");
   auto found = std::find(request.axes.begin(), request.axes.end(), request.ramped);
   if (found == request.axes.end()) throw std::invalid_argument(request.title + ": the ramped node is no axis");
-  for (const auto& grid : request.grids) {
-    if (grid.size() < 2) throw std::invalid_argument(request.title + ": an axis needs two points or more");
+  size_t ramped_axis = static_cast<size_t>(found - request.axes.begin());
+  for (size_t axis = 0; axis < 2; ++axis) {
+    const std::vector<double>& grid = request.grids[axis];
+    if (grid.size() < (axis == ramped_axis ? 2u : 1u))
+      throw std::invalid_argument(request.title + (axis == ramped_axis ? ": the ramped axis needs two points or more"
+                                                                        : ": the held axis needs a level"));
     for (size_t i = 1; i < grid.size(); ++i)
       if (!(grid[i] > grid[i - 1])) throw std::invalid_argument(request.title + ": an axis must increase");
   }
@@ -46,7 +50,7 @@ RampPlan plan_of(const CsmRampRequest& request) {
     if (!forced) throw std::invalid_argument(request.title + ": " + axis + " is not a forced node");
   }
   RampPlan plan;
-  plan.ramped = static_cast<size_t>(found - request.axes.begin());
+  plan.ramped = ramped_axis;
   plan.held = 1 - plan.ramped;
   const std::vector<double>& grid = request.grids[plan.ramped];
   double span = grid.back() - grid.front();

@@ -16,7 +16,8 @@ namespace cupring {
 
 // Two forced nodes, axes {first, second}: `ramped` runs across its grid at
 // `rate` volts per second at each level of the other. Every other forced
-// node stays at its level.
+// node stays at its level. The held axis may have one level, for the
+// capacitance of one node along its own range.
 struct CsmRampRequest : CsmCircuit {
   std::vector<std::string> axes;               // two forced names: the table's axes
   std::vector<std::vector<double>> grids;      // increasing volts of each axis

@@ -13,6 +13,7 @@
 #include <Eigen/Sparse>
 #include <Eigen/SparseLU>
 
+#include "csm/ModelFile.h"
 #include "util/Text.h"
 
 namespace cupring {
@@ -22,9 +23,6 @@ namespace cupring {
 // ============================================================
 
 double SourceWave::at(double time) const {
-  if (times.empty() || times.size() != volts.size())
-    throw std::invalid_argument("source wave of " + std::to_string(times.size()) + " times and " +
-                                std::to_string(volts.size()) + " values");
   if (time <= times.front()) return volts.front();
   if (time >= times.back()) return volts.back();
   size_t i = std::upper_bound(times.begin(), times.end(), time) - times.begin();
@@ -82,54 +80,23 @@ void Circuit::csm(const std::string& name, const CsmModel& model, const std::map
     if (pin != "in" && pin != "out") throw std::invalid_argument("CSM " + name + ": unknown pin " + pin);
   for (const char* pin : {"in", "out"})
     if (!pins.count(pin)) throw std::invalid_argument("CSM " + name + ": pin " + pin + " not connected");
-  if (!model.latency_node.empty() &&
-      std::find(model.internal_nodes.begin(), model.internal_nodes.end(), model.latency_node) ==
-          model.internal_nodes.end())
-    throw std::invalid_argument("CSM " + name + ": latency node " + model.latency_node + " is not an internal node");
+  try {
+    check_csm_model(model, "CSM " + name);
+  } catch (const std::runtime_error& error) {
+    throw std::invalid_argument(error.what());
+  }
 
   CsmInstance instance{name, model, {}};
   instance.nodes["in"] = node(pins.at("in"));
   instance.nodes["out"] = node(pins.at("out"));
   for (const std::string& internal : model.internal_nodes) instance.nodes[internal] = node(name + "/" + internal);
 
-  // Every table's axes and terminals on the model's nodes
-  auto known = [&](const std::string& model_node, const std::string& where) {
-    if (!instance.nodes.count(model_node))
-      throw std::invalid_argument("CSM " + name + ": " + where + " names " + model_node +
-                                  ", neither in, out nor an internal node");
-  };
-  auto check_table = [&](const CsmTable& table, const std::string& where) {
-    for (const std::string& axis : table.axes) known(axis, where);
-    std::vector<double> probe;
-    for (const auto& grid : table.grids) probe.push_back(grid.empty() ? 0.0 : grid.front());
-    table.at(probe);
-  };
-  for (const CsmStage& stage : model.stages) {
-    known(stage.node, "a stage");
-    if (stage.node == "in") throw std::invalid_argument("CSM " + name + ": a stage drives its input");
-    check_table(stage.current, "the current of " + stage.node);
-    for (const CsmCharge& charge : stage.charges) {
-      known(charge.terminal, "a charge of " + stage.node);
-      check_table(charge.table, "a charge of " + stage.node);
-    }
-  }
-  if (!model.input_charge.table.values.empty()) {
-    known(model.input_charge.terminal, "the input charge");
-    check_table(model.input_charge.table, "the input charge");
-  }
   csms_.push_back(std::move(instance));
 }
 
 // ============================================================
 // Node equations
 // ============================================================
-
-double table_slope(const CsmTable& table, const std::vector<double>& volts, size_t axis) {
-  std::vector<double> slopes;
-  table.at(volts, &slopes);
-  if (axis >= slopes.size()) throw std::invalid_argument("axis " + std::to_string(axis) + " of a table");
-  return slopes[axis];
-}
 
 namespace {
 

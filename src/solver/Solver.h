@@ -13,7 +13,8 @@
 namespace cupring {
 
 // Piecewise-linear voltage over time, held before the first and after the
-// last point; a constant source is one point.
+// last point; a constant source is one point. Circuit::source checks the
+// points before a wave is read.
 struct SourceWave {
   std::vector<double> times;
   std::vector<double> volts;
@@ -97,10 +98,5 @@ public:
 // the time and the node where Newton still misses its limit after the last
 // halving, and std::invalid_argument on a circuit or options it cannot run.
 Waveforms simulate(const Circuit& circuit, const SolverOptions& options);
-
-// Slope of a table along one axis at the given voltages: the difference
-// quotient of its grid interval there, 0 beyond the grid where the edge
-// value holds
-double table_slope(const CsmTable& table, const std::vector<double>& volts, size_t axis);
 
 }  // namespace cupring
