@@ -378,9 +378,13 @@ exists yet (signoff/pending), so the solver's time for a pad edge cannot be give
      - 60.3 ns
      - 0.29 s
    * - ngspice, the inverter at transistor level, same input and load, ``tran 1p``
+       (decks/study/inverter_edge.sp)
      - 60.3 ns
-     - 12.1 s
+     - 12.1 s from a copy outside the repository; 7.1 s for the committed deck at
+       commit f7ce835
    * - ngspice, the whole plain pad, one rising OUT edge of 100 ps into 2 pF on
-       PAD, the NLDM deck's ties and 10 ps step
+       PAD, the NLDM deck's ties and 10 ps step (decks/study/pad_out_edge.sp)
      - 6.5 ns
-     - 67.5 s, of which 48.1 s parse, expansion and operating point
+     - 67.5 s, of which 48.1 s parse, expansion and operating point, from a copy
+       outside the repository; 47.5 s for the committed deck at commit f7ce835
+       (PAD at half of VDDIO 2495.2 ps after OUT, slew 850.6 ps)

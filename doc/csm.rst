@@ -37,6 +37,9 @@ The stages of an arc are described in its CELL.inst by the commands below.
    * - ``add_csm_subnet -from A -to Y -keep {PLACEMENT ...}``
      - the stage decks run on the cell with only these placements kept, each
        joining net held at its level in the whole cell's operating point
+   * - ``add_csm_hold -from A -to Y -spice {NODE ...}``
+     - SPICE nodes that every deck of the arc holds at their level in the whole
+       cell's operating point; a node held so is no node of the model
 
 ``cupring flows/characterise_csm.tcl ?CORNER? ?CELL_LIST?`` extracts every described
 arc and writes build/models/CORNER/CELL.FROM-TO.csm.json, which ``make lib`` runs
@@ -95,7 +98,9 @@ arc's ties and its input pin low, the same ties that architecture 2.5 names. The
 off-level pair of the whole cell then comes from the whole cell, and every other
 table from the sub-netlist. A v() in a B source is no terminal to the sub-netlist
 planner, so a net that only a behavioural source reads is not held; every net of
-the pad's output path reaches a transistor.
+the pad's output path reaches a transistor. The same operating point gives the
+level of each node of ``add_csm_hold``, and every deck of the arc, on either
+netlist, holds it there by a source of its own (``vf_h1`` and on).
 
 3 Fit checks
 ============

@@ -191,8 +191,12 @@ output as the ngspice subcircuit of the same model waits for that subcircuit
 The inverter's table file of ``make lib`` at tt was played by ``cupring
 flows/solve_edge.tcl build/models/tt/sky130_fd_sc_hd__inv_2.A-Y.csm.json
 negative_unate 2e-12 100e-12 20e-9`` and compared with ngspice at transistor level on
-the same input (straight ramps of 100 ps slew, 2 pF on Y, 1 ps step in both). The
-figures are listed below. The 2 pF load lies beyond the inverter's NLDM grid.
+the same input (straight ramps of 100 ps slew, 2 pF on Y, 1 ps step in both), the
+transistor-level deck being decks/study/inverter_edge.sp. The figures are listed
+below. The 2 pF load lies beyond the inverter's NLDM grid. The deck was first run
+from a copy outside the repository (12.1 s); the committed deck, run again at
+commit f7ce835 on one core beside one other ngspice run, gave the same four
+figures to the last digit in 7.1 s.
 
 .. list-table::
    :header-rows: 1
@@ -220,5 +224,5 @@ figures are listed below. The 2 pF load lies beyond the inverter's NLDM grid.
      - +0.09 %
    * - wall time for 60.3 ns
      - 0.29 s
-     - 12.1 s
+     - 12.1 s (first run), 7.1 s (committed deck)
      -

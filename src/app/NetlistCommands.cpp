@@ -8,6 +8,7 @@
 #include <stdexcept>
 #include <string>
 
+#include "app/TclCommand.h"
 #include "netlist/Annotate.h"
 #include "netlist/Prepare.h"
 #include "netlist/Reduce.h"
@@ -119,26 +120,14 @@ void annotate_netlist_command(Tcl_Interp* interp, int objc, Tcl_Obj* const objv[
                       {"top_nets", top_nets}});
 }
 
-int netlist_command(ClientData data, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
-  using Command = void (*)(Tcl_Interp*, int, Tcl_Obj* const[]);
-  try {
-    reinterpret_cast<Command>(data)(interp, objc, objv);
-  } catch (const std::exception& error) {
-    Tcl_SetObjResult(interp, Tcl_NewStringObj(error.what(), -1));
-    return TCL_ERROR;
-  }
-  return TCL_OK;
-}
-
 }  // namespace
 
 void register_netlist_commands(Tcl_Interp* interp) {
-  using Command = void (*)(Tcl_Interp*, int, Tcl_Obj* const[]);
-  for (auto [name, command] : {std::pair<const char*, Command>{"write_schematic", write_schematic_command},
+  for (auto [name, command] : {std::pair<const char*, TclBody>{"write_schematic", write_schematic_command},
                                {"reduce_capacitors", reduce_capacitors_command},
                                {"prepare_extracted", prepare_extracted_command},
                                {"annotate_netlist", annotate_netlist_command}})
-    Tcl_CreateObjCommand(interp, name, netlist_command, reinterpret_cast<ClientData>(command), nullptr);
+    register_tcl_command(interp, name, command);
 }
 
 }  // namespace cupring

@@ -15,6 +15,7 @@
 #include <string>
 #include <vector>
 
+#include "app/TclCommand.h"
 #include "csm/ModelFile.h"
 #include "solver/Solver.h"
 #include "util/Text.h"
@@ -309,22 +310,11 @@ void csm_model(Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
   Tcl_SetObjResult(interp, dict);
 }
 
-template <void (*Command)(Tcl_Interp*, int, Tcl_Obj* const[])>
-int solver_command(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
-  try {
-    Command(interp, objc, objv);
-  } catch (const std::exception& error) {
-    Tcl_SetObjResult(interp, Tcl_NewStringObj(error.what(), -1));
-    return TCL_ERROR;
-  }
-  return TCL_OK;
-}
-
 }  // namespace
 
 void register_solver_commands(Tcl_Interp* interp) {
-  Tcl_CreateObjCommand(interp, "solve_circuit", solver_command<solve_circuit>, nullptr, nullptr);
-  Tcl_CreateObjCommand(interp, "csm_model", solver_command<csm_model>, nullptr, nullptr);
+  register_tcl_command(interp, "solve_circuit", solve_circuit);
+  register_tcl_command(interp, "csm_model", csm_model);
 }
 
 }  // namespace cupring
