@@ -42,6 +42,16 @@ struct Case {
 };
 
 
+// The extraction ends in a fit check's refusal that holds `words`
+void expect_refused(const CsmArcSetup& setup, Runner& runner, std::ostream& log, const std::string& words) {
+  try {
+    extract_csm(setup, runner, log);
+    ADD_FAILURE() << "the model passed every fit check";
+  } catch (const CsmCheckError& error) {
+    EXPECT_NE(std::string(error.what()).find(words), std::string::npos) << error.what();
+  }
+}
+
 }  // namespace
 
 // I_out = (1.8 - Vin - Vout) / 2k; Q_in = 3f Vin + 2f (Vin - Vout) and
@@ -197,12 +207,7 @@ TEST(CsmExtract, HeldNodeStaysAtItsLevel) {
   fs::create_directories(held.setup.netlist_folder);
   Runner runner = fresh_runner("csm_held_node");
   std::ostringstream log;
-  try {
-    extract_csm(held.setup, runner, log);
-    ADD_FAILURE() << "a model deaf to its input passed";
-  } catch (const CsmCheckError& error) {
-    EXPECT_NE(std::string(error.what()).find("output sign"), std::string::npos) << error.what();
-  }
+  expect_refused(held.setup, runner, log, "output sign");
   EXPECT_NE(log.str().find("xdut.xdrv.na held at 1.8 V"), std::string::npos) << log.str();
   size_t decks = 0, holding = 0;
   for (const auto& entry : fs::directory_iterator(fs::path(CUPRING_ROOT) / "build" / "test-runs" / "csm_held_node")) {
@@ -221,12 +226,7 @@ TEST(CsmExtract, HiddenStateIsRefused) {
   Case schmitt("schmitt_cell");
   Runner runner = fresh_runner("csm_extract_schmitt");
   std::ostringstream log;
-  try {
-    extract_csm(schmitt.setup, runner, log);
-    ADD_FAILURE() << "a Schmitt trigger passed as one stage";
-  } catch (const CsmCheckError& error) {
-    EXPECT_NE(std::string(error.what()).find("I_out of schmitt_cell"), std::string::npos) << error.what();
-  }
+  expect_refused(schmitt.setup, runner, log, "I_out of schmitt_cell");
 }
 
 // Garbled CSM descriptions fail at their line; 21 and 201 points are the

@@ -8,6 +8,7 @@
 #include <filesystem>
 #include <functional>
 #include <limits>
+#include <set>
 
 #include "Support.h"
 #include "config/Config.h"
@@ -69,8 +70,9 @@ struct Pair {
   Pair(const Pair&) = delete;
   Pair& operator=(const Pair&) = delete;
 
-  SubnetPlan plan(const std::vector<std::string>& keep, const std::string& netlist = kCases + "/pair.spice") const {
-    return plan_subnet({netlist, kCell, keep, driven_ports(*cell, cell->arcs[0]), Where{"pair.inst", 12}});
+  SubnetPlan plan(const std::vector<std::string>& keep, const std::string& netlist = kCases + "/pair.spice",
+                  const std::set<std::string>& forced = {}) const {
+    return plan_subnet({netlist, kCell, keep, driven_ports(*cell, cell->arcs[0]), Where{"pair.inst", 12}, forced});
   }
 };
 
@@ -174,6 +176,21 @@ TEST(Subnet, WrittenFileHoldsTheLevelAndListsWhatItLeftOut) {
   EXPECT_TRUE(mentions(text, "* dropped capacitor Cs 2f, left alone on S")) << text;
   EXPECT_TRUE(mentions(text, "* removed: Xbias")) << text;
   EXPECT_TRUE(mentions(text, "* held B at 0.9 V, behind it Xbias")) << text;
+}
+
+// A joining net that the deck forces is neither held nor floating, and the
+// file says so; an internal net of Xpath forced by name joins nothing.
+TEST(Subnet, ForcedJoiningNetIsNotHeld) {
+  Pair pair;
+  SubnetPlan plan = pair.plan({"Xpath", "Xload", "Xsense"}, kCases + "/pair.spice", {"b", "xpath.nothing"});
+  ASSERT_EQ(plan.joining.size(), 1u);
+  EXPECT_FALSE(plan.joining[0].held);
+  EXPECT_TRUE(plan.joining[0].forced);
+  fs::create_directories(kRuns);
+  std::string path = (kRuns / "forced.spice").string();
+  write_subnet(plan, {}, path);
+  EXPECT_EQ(card_text(path, kCell, "Vhold1"), "");
+  EXPECT_TRUE(mentions(read_file(path), "* joining net B, forced by the deck, behind it Xbias")) << read_file(path);
 }
 
 // Keeping Xsense alone leaves Y with the copy's controlling input and no

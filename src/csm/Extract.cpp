@@ -133,12 +133,10 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
     forced.push_back({x, arc.csm_nodes[0].spice, x_low});
   }
 
-  // Off levels: x's SPICE nodes grouped by the rail each is off at. A held
-  // input is left to the cell there, its pin tied low, which is the state
-  // that holding it at its low rail forces.
-  std::vector<DcForce> off_forced;
-  if (!held_input) off_forced.push_back(forced[0]);
-  off_forced.push_back(forced[1]);
+  // Off levels: in at its low rail, x's SPICE nodes grouped by the rail
+  // each is off at. On the whole cell a held input is left to the cell, its
+  // pin tied low, which is the state that holding it at its low rail forces.
+  std::vector<DcForce> off_forced = {forced[0], forced[1]};
   if (split) {
     const CsmNodeSpec& spec = arc.csm_nodes[0];
     std::vector<std::string> nodes = split_words(spec.spice);
@@ -178,7 +176,12 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
   std::vector<std::string> probe_names;
   if (on_subnet) {
     SubnetRequest request{cell.netlist_path, cell.name, arc.csm_subnet_keep, driven_ports(cell, arc),
-                          arc.csm_subnet_where};
+                          arc.csm_subnet_where, {}};
+    for (const auto& force : forced)
+      for (const auto& node : split_words(force.node))
+        if (lower(node).rfind("xdut.", 0) == 0) request.forced.insert(lower(node).substr(5));
+    for (const auto& node : arc.csm_held)
+      if (lower(node).rfind("xdut.", 0) == 0) request.forced.insert(lower(node).substr(5));
     plan = std::make_unique<SubnetPlan>(plan_subnet(request));
     for (const auto& net : plan->joining)
       if (net.held) {
@@ -282,17 +285,20 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
   ChargePaths outer = charges_of("in", in_grid, in_high - in_low, "out", out_grid, out_high - out_low);
 
   // Off level of the output on one circuit: its DC current and its charge
-  // along out, x's nodes at their off levels and in as in off_forced; the
+  // along out, x's nodes at their off levels and in at its low rail or,
+  // where free_input, left to the cell; the
   // ramp holds the last group of x's nodes (xo...) as its axis of one level
   struct OffLevel {
     CsmTable current;
     CsmTable charge;
   };
-  auto off_level = [&](const CsmCircuit& circuit, const std::string& where) {
+  auto off_level = [&](const CsmCircuit& circuit, const std::string& where, bool free_input) {
+    std::vector<DcForce> held = off_forced;
+    if (free_input) held.erase(held.begin());
     CsmDcRequest line;
     static_cast<CsmCircuit&>(line) = circuit;
     line.title += " off level";
-    line.forced = off_forced;
+    line.forced = held;
     line.axes = {"out"};
     line.grids = {out_grid};
     line.currents = {"out"};
@@ -304,12 +310,11 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
     CsmRampRequest ramp;
     static_cast<CsmCircuit&>(ramp) = circuit;
     ramp.title += " ramping out at the off level";
-    ramp.forced = off_forced;
-    auto group = std::find_if(off_forced.rbegin(), off_forced.rend(),
+    ramp.forced = held;
+    auto group = std::find_if(held.rbegin(), held.rend(),
                               [](const DcForce& force) { return force.name.rfind("xo", 0) == 0; });
-    const DcForce& held = *group;
-    ramp.axes = {held.name, "out"};
-    ramp.grids = {{held.volts}, out_grid.values()};
+    ramp.axes = {group->name, "out"};
+    ramp.grids = {{group->volts}, out_grid.values()};
     ramp.ramped = "out";
     ramp.rate = (out_high - out_low) / kCsmRampTime;
     ramp.settle = kCsmRampSettle;
@@ -364,8 +369,8 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
     if (split) {
       // Increment of x over the stage decks' off level, and the off-level
       // stage of the whole cell; out's grid is the same in every table
-      OffLevel own = off_level(stages, on_subnet ? "subnet" : "cell");
-      OffLevel cell_off = on_subnet ? off_level(whole, "cell") : own;
+      OffLevel own = off_level(stages, on_subnet ? "subnet" : "cell", false);
+      OffLevel cell_off = on_subnet ? off_level(whole, "cell", held_input) : own;
       size_t count = out_grid.values().size();
       for (size_t k = 0; k < out_stage.current.values.size(); ++k)
         out_stage.current.values[k] -= own.current.values[k / (out_stage.current.values.size() / count)];

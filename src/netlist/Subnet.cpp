@@ -100,6 +100,7 @@ SubnetPlan plan_subnet(const SubnetRequest& request) {
   std::set<std::string> ports;
   for (const auto& port : ports_of(net.blocks.at(lower(request.cell)))) ports.insert(lower(port));
   std::vector<bool> held(nets, false);
+  std::vector<bool> forced_net(nets, false);
   for (size_t n = 1; n < nets; ++n) {
     bool removed_side = !removed_on[n].empty() || removed_capacitor[n];
     if (kept_on[n].empty() || !removed_side || driven.count(static_cast<int>(n))) continue;
@@ -113,6 +114,11 @@ SubnetPlan plan_subnet(const SubnetRequest& request) {
     hold.spice = lower(where);
     std::replace(hold.spice.begin(), hold.spice.end(), '/', '.');
     hold.spice += (hold.spice.empty() ? "" : ".") + lower(hold.local);
+    if (request.forced.count(hold.spice)) {
+      hold.held = false;
+      hold.forced = true;
+      forced_net[n] = true;
+    }
     std::set<std::string> behind;
     for (size_t d : removed_on[n]) {
       int p = net.devices[d].placement;
@@ -134,7 +140,9 @@ SubnetPlan plan_subnet(const SubnetRequest& request) {
   }
 
   // Capacitors left with no device or source on one end
-  auto sourced = [&](int n) { return n == kGround || held[static_cast<size_t>(n)] || driven.count(n); };
+  auto sourced = [&](int n) {
+    return n == kGround || held[static_cast<size_t>(n)] || forced_net[static_cast<size_t>(n)] || driven.count(n);
+  };
   std::vector<bool> dropped(net.capacitors.size(), false);
   for (size_t c = 0; c < net.capacitors.size(); ++c) {
     const Capacitor& capacitor = net.capacitors[c];
@@ -219,6 +227,8 @@ void write_subnet(const SubnetPlan& plan, const std::map<std::string, double>& l
     if (hold.held)
       text << "* held " << hold.name << " at " << format_number(levels.at(hold.name)) << " V, behind it "
            << join(hold.behind, " ") << "\n";
+    else if (hold.forced)
+      text << "* joining net " << hold.name << ", forced by the deck, behind it " << join(hold.behind, " ") << "\n";
     else
       text << "* joining port " << hold.name << ", not held, behind it " << join(hold.behind, " ") << "\n";
   for (const auto& dropped : plan.dropped)

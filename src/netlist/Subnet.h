@@ -22,6 +22,7 @@ struct SubnetRequest {
   std::vector<std::string> keep;    // placement paths from the cell, `/` between levels, any case
   std::set<std::string> driven;     // cell ports as on the .subckt line
   Where where;                      // the CELL.inst line naming the placements
+  std::set<std::string> forced;     // nets inside the cell that the deck forces, as JoiningNet::spice
 };
 
 // Net joining a removed placement to a kept part. It is held by a source
@@ -33,6 +34,7 @@ struct JoiningNet {
   std::string local;                // its name in its own subcircuit
   int placement = 0;                // where it is local
   bool held = true;
+  bool forced = false;              // the deck's own source drives it, so it is not held
   std::vector<std::string> behind;  // removed placements it touches
 };
 
