@@ -200,7 +200,8 @@ TEST(CsmExtract, SplitOutputOnItsSubnet) {
 
 // The predriver's na held at its operating-point level, 1.8 V with A at
 // 0 V, in every deck: x then no longer follows in, so the output sign
-// check refuses the model, after every deck has held na there.
+// check refuses the model, after every deck has held na there. The arc
+// names its own ramp time.
 TEST(CsmExtract, HeldNodeStaysAtItsLevel) {
   Case held("split_output", "split_output_held");
   held.setup.netlist_folder = (fs::path(CUPRING_ROOT) / "build" / "test-runs" / "csm_held_netlist").string();
@@ -218,6 +219,17 @@ TEST(CsmExtract, HeldNodeStaysAtItsLevel) {
   }
   EXPECT_EQ(decks, 11u);
   EXPECT_EQ(holding, decks);
+
+  // -ramp_time 200 ps: x's 2.376 V from 5 % past each end of its grid at
+  // 1.8 V / 200 ps ends 264 ps after its 60 ps of settling (-settle_time)
+  size_t ramps = 0;
+  for (const auto& entry : fs::directory_iterator(fs::path(CUPRING_ROOT) / "build" / "test-runs" / "csm_held_node")) {
+    fs::path deck = entry.path() / "deck.sp";
+    if (!fs::exists(deck) || read_file(deck.string()).find("ramping x against out") == std::string::npos) continue;
+    ++ramps;
+    EXPECT_NE(read_file(deck.string()).find("\nvf_x fn_x 0 pwl(0 -0.288 6e-11 -0.288 3.24e-10 2.088 "), std::string::npos);
+  }
+  EXPECT_EQ(ramps, 1u);
 }
 
 // The Schmitt trigger's hidden node makes its sweeps differ, so its model
@@ -279,6 +291,13 @@ TEST(CsmExtract, GarbledDescriptionsFail) {
        "add_csm_subnet -from A -to Y -keep {Xb}", "sub-netlist is named twice"},
       {"add_csm_subnet -from A -to Y -keep {Xa}", "must come before"},
       {"add_csm_arc -from A -to Y -points 21\nadd_csm_subnet -from A -to Y", "usage: add_csm_subnet"},
+      {"add_csm_arc -from A -to Y -points 21 -ramp_time 1e-9", ""},
+      {"add_csm_arc -from A -to Y -points 21 -ramp_time 9.9e-12", "-ramp_time takes 10 ps to 10 ns"},
+      {"add_csm_arc -from A -to Y -points 21 -ramp_time 10.1e-9", "-ramp_time takes 10 ps to 10 ns"},
+      {"add_csm_arc -from A -to Y -points 21 -ramp_time fast", "-ramp_time"},
+      {"add_csm_arc -from A -to Y -points 21 -settle_time 2e-9 -ramp_time 1e-9", ""},
+      {"add_csm_arc -from A -to Y -points 21 -settle_time 9.9e-12", "-settle_time takes 10 ps to 10 ns"},
+      {"add_csm_arc -from A -to Y -points 21 -settle_time 10.1e-9", "-settle_time takes 10 ps to 10 ns"},
       {"add_csm_arc -from A -to Y -points 21\nadd_csm_hold -from A -to Y -spice {}", "names no SPICE node"},
       {"add_csm_arc -from A -to Y -points 21\nadd_csm_hold -from A -to Y -spice {n1 n1}", "held twice"},
       {"add_csm_arc -from A -to Y -points 21\nadd_csm_hold -from A -to Y -spice {n1}\n"

@@ -955,7 +955,7 @@ void Config::csm_command(const Where& at, Cell& cell, const std::string& command
   std::map<std::string, std::string> options;
   for (size_t i = 0; i + 1 < args.size(); i += 2) options[args[i]] = args[i + 1];
   auto usage = [&]() -> InputError {
-    if (command == "add_csm_arc") return InputError(at, "usage: add_csm_arc -from PIN -to PIN -points N");
+    if (command == "add_csm_arc") return InputError(at, "usage: add_csm_arc -from PIN -to PIN -points N ?-ramp_time SECONDS? ?-settle_time SECONDS?");
     if (command == "add_csm_node")
       return InputError(at, "usage: add_csm_node -from PIN -to PIN -name NODE -spice {NODE ...} -rails {LOW HIGH} "
                             "?-off {RAIL ...}?");
@@ -974,6 +974,10 @@ void Config::csm_command(const Where& at, Cell& cell, const std::string& command
   if (command == "add_csm_hold") allowed.insert("-spice");
   bool has_off = command == "add_csm_node" && options.count("-off");
   if (has_off) allowed.insert("-off");
+  bool has_ramp = command == "add_csm_arc" && options.count("-ramp_time");
+  if (has_ramp) allowed.insert("-ramp_time");
+  bool has_settle = command == "add_csm_arc" && options.count("-settle_time");
+  if (has_settle) allowed.insert("-settle_time");
   if (args.size() % 2 || options.size() * 2 != args.size() || options.size() != allowed.size()) throw usage();
   for (const auto& [key, value] : options)
     if (!allowed.count(key)) throw usage();
@@ -988,6 +992,16 @@ void Config::csm_command(const Where& at, Cell& cell, const std::string& command
     if (!(points >= 21) || points != std::floor(points) || points > 201)
       throw InputError(at, "a CSM table needs a whole number of 21 to 201 points per axis");
     arc->csm_points = static_cast<int>(points);
+    if (has_ramp) {
+      double seconds = parse_number(at, options["-ramp_time"], "-ramp_time");
+      if (!(seconds >= 10e-12 && seconds <= 10e-9)) throw InputError(at, "-ramp_time takes 10 ps to 10 ns");
+      arc->csm_ramp_time = seconds;
+    }
+    if (has_settle) {
+      double seconds = parse_number(at, options["-settle_time"], "-settle_time");
+      if (!(seconds >= 10e-12 && seconds <= 10e-9)) throw InputError(at, "-settle_time takes 10 ps to 10 ns");
+      arc->csm_settle_time = seconds;
+    }
     return;
   }
   if (!arc->csm_points) throw InputError(at, "add_csm_arc must come before the arc's nodes and stages");

@@ -171,6 +171,8 @@ struct Arc {
   std::string kit_when;  // `when` of the kit's group to compare with, empty for none
   Where where;
   int csm_points = 0;    // grid points per axis of its CSM tables, 0 for no CSM
+  double csm_ramp_time = 0.0;    // seconds for a swing in its ramp decks, 0 for the default
+  double csm_settle_time = 0.0;  // seconds each ramp row settles first, 0 for the default
   std::vector<CsmNodeSpec> csm_nodes;
   std::vector<CsmStageSpec> csm_stages;
   CsmNodeSpec csm_input;  // SPICE nodes held as the model's in, none for the arc's input pin

@@ -103,6 +103,9 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
   if (on_subnet && setup.netlist_folder.empty())
     throw std::invalid_argument(name + ": no folder for the CSM sub-netlist");
 
+  double ramp_time = arc.csm_ramp_time > 0.0 ? arc.csm_ramp_time : kCsmRampTime;
+  double settle_time = arc.csm_settle_time > 0.0 ? arc.csm_settle_time : kCsmRampSettle;
+
   // Swings, grids and the circuit
   PinType input = setup.config->pin_type(cell.port(arc.from)->pin_type, condition.name);
   PinType output = setup.config->pin_type(cell.port(arc.to)->pin_type, condition.name);
@@ -236,7 +239,10 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
   static_cast<CsmCircuit&>(dc) = stages;
   dc.axes = two_stage ? std::vector<std::string>{"in", x, "out"} : std::vector<std::string>{"out", "in"};
   dc.grids = two_stage ? std::vector<DcGrid>{in_grid, x_grid, out_grid} : std::vector<DcGrid>{out_grid, in_grid};
-  dc.currents = two_stage ? std::vector<std::string>{"out", x, "in"} : std::vector<std::string>{"out", "in"};
+  // Every current read enters the model or a capacitance's DC part: the
+  // one-stage DC gives both, the two-stage one the stage currents only,
+  // for the pairs' own DC decks give the capacitances' DC parts
+  dc.currents = two_stage ? std::vector<std::string>{"out", x} : std::vector<std::string>{"out", "in"};
   dc.template_path = setup.deck_folder + "/csm_dc.sp";
   log << "  " << name << ": DC of " << dc.axes.size() << " nodes, " << arc.csm_points << " points each\n"
       << std::flush;
@@ -256,6 +262,9 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
     if (two_stage) {
       log << "  " << name << ": DC of " << first << " and " << second << "\n" << std::flush;
       pair_steady = csm_dc_results(pair, timed("dc_" + first + "_" + second, csm_dc_request(pair)));
+      for (const auto& node : pair.currents)
+        check_sweep_direction(pair_steady.up.at(node), pair_steady.down.at(node),
+                              "I_" + node + " with " + (node == first ? second : first) + " of " + name);
     }
     std::map<std::string, std::map<std::string, CsmTable>> columns;  // ramped -> source -> farads
     for (const std::string& ramped : {first, second}) {
@@ -266,8 +275,8 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
       ramp.axes = {first, second};
       ramp.grids = {first_grid.values(), second_grid.values()};
       ramp.ramped = ramped;
-      ramp.rate = (ramped == first ? first_swing : second_swing) / kCsmRampTime;
-      ramp.settle = kCsmRampSettle;
+      ramp.rate = (ramped == first ? first_swing : second_swing) / ramp_time;
+      ramp.settle = settle_time;
       ramp.template_path = setup.deck_folder + "/csm_ramp.sp";
       log << "  " << name << ": ramp of " << ramped << "\n" << std::flush;
       std::string deck = two_stage ? "ramp_" + ramped + "_" + (ramped == first ? second : first) : "ramp_" + ramped;
@@ -316,8 +325,8 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
     ramp.axes = {group->name, "out"};
     ramp.grids = {{group->volts}, out_grid.values()};
     ramp.ramped = "out";
-    ramp.rate = (out_high - out_low) / kCsmRampTime;
-    ramp.settle = kCsmRampSettle;
+    ramp.rate = (out_high - out_low) / ramp_time;
+    ramp.settle = settle_time;
     ramp.template_path = setup.deck_folder + "/csm_ramp.sp";
     log << "  " << name << ": ramp of out at the off level, " << where << "\n" << std::flush;
     auto currents = csm_ramp_currents(ramp, timed("ramp_out_off_" + where, csm_ramp_request(ramp)));

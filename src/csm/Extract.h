@@ -23,7 +23,9 @@ struct CsmArcSetup {
 };
 
 // Ramp of the capacitance decks: the swing in this many seconds, each
-// step of the held node given this long to settle
+// step of the held node and each return of the ramped one given this long
+// to settle, unless the arc names its own (add_csm_arc -ramp_time,
+// -settle_time)
 constexpr double kCsmRampTime = 100e-12;
 constexpr double kCsmRampSettle = 50e-12;
 
