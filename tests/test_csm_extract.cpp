@@ -42,14 +42,20 @@ struct Case {
 };
 
 
-// The extraction ends in a fit check's refusal that holds `words`
-void expect_refused(const CsmArcSetup& setup, Runner& runner, std::ostream& log, const std::string& words) {
+// The extraction ends in a refusal whose first failure holds `words`; the
+// refusal is returned with every failure and the model as extracted
+std::vector<std::string> expect_refused(const CsmArcSetup& setup, Runner& runner, std::ostream& log,
+                                        const std::string& words, CsmModel* model = nullptr) {
   try {
     extract_csm(setup, runner, log);
     ADD_FAILURE() << "the model passed every fit check";
-  } catch (const CsmCheckError& error) {
-    EXPECT_NE(std::string(error.what()).find(words), std::string::npos) << error.what();
+  } catch (const CsmRefusal& refusal) {
+    EXPECT_NE(std::string(refusal.what()).find(words), std::string::npos) << refusal.what();
+    EXPECT_EQ(std::string(refusal.what()), refusal.failures.front());
+    if (model) *model = refusal.extraction.model;
+    return refusal.failures;
   }
+  return {};
 }
 
 }  // namespace
@@ -200,15 +206,18 @@ TEST(CsmExtract, SplitOutputOnItsSubnet) {
 
 // The predriver's na held at its operating-point level, 1.8 V with A at
 // 0 V, in every deck: x then no longer follows in, so the output sign
-// check refuses the model, after every deck has held na there. The arc
-// names its own ramp time.
+// check refuses the model, after every deck has held na there, and the
+// refusal holds the whole model. The arc names its own ramp time.
 TEST(CsmExtract, HeldNodeStaysAtItsLevel) {
   Case held("split_output", "split_output_held");
   held.setup.netlist_folder = (fs::path(CUPRING_ROOT) / "build" / "test-runs" / "csm_held_netlist").string();
   fs::create_directories(held.setup.netlist_folder);
   Runner runner = fresh_runner("csm_held_node");
   std::ostringstream log;
-  expect_refused(held.setup, runner, log, "output sign");
+  CsmModel refused;
+  std::vector<std::string> failures = expect_refused(held.setup, runner, log, "output sign", &refused);
+  EXPECT_EQ(failures.size(), 1u);
+  EXPECT_EQ(refused.stages.size(), 3u);
   EXPECT_NE(log.str().find("xdut.xdrv.na held at 1.8 V"), std::string::npos) << log.str();
   size_t decks = 0, holding = 0;
   for (const auto& entry : fs::directory_iterator(fs::path(CUPRING_ROOT) / "build" / "test-runs" / "csm_held_node")) {

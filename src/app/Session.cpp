@@ -524,7 +524,7 @@ void characterise(Session& session, const std::string& corner, const std::string
 // and left out, standing on the pending list with the check it fails,
 // when it does not.
 size_t characterise_csm(Session& session, const std::string& corner, const std::string& cell_name,
-                        const std::string& pending_path) {
+                        const std::string& pending_path, const std::string& refused_folder) {
   const Config& config = session.config;
   const OperatingCondition& condition = config.condition(corner);
   const Cell& cell = config.cell(cell_name);
@@ -550,9 +550,20 @@ size_t characterise_csm(Session& session, const std::string& corner, const std::
                   << "\n";
       std::cout << "  every fit check met; wrote " << path << "\n";
       verdicts.push_back({key, true, {}});
-    } catch (const CsmCheckError& error) {
-      std::cout << "  " << error.what() << "\n  the model is left out\n";
-      verdicts.push_back({key, false, {error.what()}});
+    } catch (const CsmRefusal& refusal) {
+      for (const auto& failure : refusal.failures) std::cout << "  " << failure << "\n";
+      std::cout << "  the model is left out\n";
+      if (!refused_folder.empty()) {
+        // A study plays a refused model; it never joins build/models
+        std::filesystem::create_directories(refused_folder);
+        std::string path = refused_folder + "/" + cell.name + "." + arc.from + "-" + arc.to + ".refused.csm.json";
+        write_csm_model(refusal.extraction.model, path,
+                        "Refused by " + std::to_string(refusal.failures.size()) +
+                            " fit check(s), the first: " + refusal.failures.front() +
+                            "; written by characterise_csm -refused for a study only, never a model of the flow");
+        std::cout << "  wrote the refused model to " << path << " for the study\n";
+      }
+      verdicts.push_back({key, false, {refusal.what()}});
     }
   }
   if (!verdicts.empty()) check_pending(read_pending(pending_path), pending_path, verdicts);
@@ -736,8 +747,10 @@ int flow_command(ClientData data, Tcl_Interp* interp, int objc, Tcl_Obj* const o
       annotate_cell(session.config.cell(need(options, "cell")));
     } else if (name == "characterise_csm") {
       auto pending = options.find("pending");
+      auto refused = options.find("refused");
       size_t count = characterise_csm(session, need(options, "corner"), need(options, "cell"),
-                                      pending == options.end() ? "signoff/pending" : pending->second);
+                                      pending == options.end() ? "signoff/pending" : pending->second,
+                                      refused == options.end() ? "" : refused->second);
       Tcl_SetObjResult(interp, Tcl_NewIntObj(static_cast<int>(count)));
       return TCL_OK;
     } else if (name == "driver_floors") {

@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <chrono>
+#include <functional>
 #include <memory>
 
 #include "csm/Checks.h"
@@ -162,6 +163,14 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
   whole.instances = {"xdut " + fixture.nodes + " " + cell.name};
 
   CsmExtraction result;
+  std::vector<std::string> failures;
+  auto checked = [&](const std::function<void()>& check) {
+    try {
+      check();
+    } catch (const CsmCheckError& error) {
+      failures.push_back(error.what());
+    }
+  };
   auto timed = [&](const std::string& deck, const RunRequest& request) {
     auto start = std::chrono::steady_clock::now();
     RunResult run = runner.run_all({request}).front();
@@ -248,7 +257,7 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
       << std::flush;
   CsmDcTables steady = csm_dc_results(dc, timed("dc", csm_dc_request(dc)));
   for (const auto& node : dc.currents)
-    check_sweep_direction(steady.up.at(node), steady.down.at(node), "I_" + node + " of " + name);
+    checked([&] { check_sweep_direction(steady.up.at(node), steady.down.at(node), "I_" + node + " of " + name); });
 
   // Capacitance matrix of a pair of nodes, the others held at their low
   // rails, and the charges integrated from it over (first, second)
@@ -263,8 +272,10 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
       log << "  " << name << ": DC of " << first << " and " << second << "\n" << std::flush;
       pair_steady = csm_dc_results(pair, timed("dc_" + first + "_" + second, csm_dc_request(pair)));
       for (const auto& node : pair.currents)
-        check_sweep_direction(pair_steady.up.at(node), pair_steady.down.at(node),
-                              "I_" + node + " with " + (node == first ? second : first) + " of " + name);
+        checked([&] {
+          check_sweep_direction(pair_steady.up.at(node), pair_steady.down.at(node),
+                                "I_" + node + " with " + (node == first ? second : first) + " of " + name);
+        });
     }
     std::map<std::string, std::map<std::string, CsmTable>> columns;  // ramped -> source -> farads
     for (const std::string& ramped : {first, second}) {
@@ -287,8 +298,8 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
     }
     ChargePaths charges = integrate_charges(columns[first][first], columns[second][first], columns[first][second],
                                             columns[second][second]);
-    check_charge_paths(charges.node_a, charges.node_b, "Q_" + first + " against " + second + " of " + name);
-    check_charge_paths(charges.out_a, charges.out_b, "Q_" + second + " against " + first + " of " + name);
+    checked([&] { check_charge_paths(charges.node_a, charges.node_b, "Q_" + first + " against " + second + " of " + name); });
+    checked([&] { check_charge_paths(charges.out_a, charges.out_b, "Q_" + second + " against " + first + " of " + name); });
     return charges;
   };
   ChargePaths outer = charges_of("in", in_grid, in_high - in_low, "out", out_grid, out_high - out_low);
@@ -314,7 +325,9 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
     line.template_path = setup.deck_folder + "/csm_dc.sp";
     log << "  " << name << ": DC of out at the off level, " << where << "\n" << std::flush;
     CsmDcTables tables = csm_dc_results(line, timed("dc_out_off_" + where, csm_dc_request(line)));
-    check_sweep_direction(tables.up.at("out"), tables.down.at("out"), "I_out at the off level, " + where + ", of " + name);
+    checked([&] {
+      check_sweep_direction(tables.up.at("out"), tables.down.at("out"), "I_out at the off level, " + where + ", of " + name);
+    });
 
     CsmRampRequest ramp;
     static_cast<CsmCircuit&>(ramp) = circuit;
@@ -405,9 +418,12 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
   std::vector<double> between;
   for (double volts : out_grid.values())
     if (volts >= out_low - 1e-9 && volts <= out_high + 1e-9) between.push_back(volts);
-  check_output_monotone(model, in_grid.values(), between, "I_out of " + name);
-  check_output_sign(model, in_low, in_high, arc.sense == "negative_unate", out_grid.values(), out_low, out_high,
-                    "I_out of " + name);
+  checked([&] { check_output_monotone(model, in_grid.values(), between, "I_out of " + name); });
+  checked([&] {
+    check_output_sign(model, in_low, in_high, arc.sense == "negative_unate", out_grid.values(), out_low, out_high,
+                      "I_out of " + name);
+  });
+  if (!failures.empty()) throw CsmRefusal(failures, result);
   return result;
 }
 

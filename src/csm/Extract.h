@@ -6,8 +6,11 @@
 #include <map>
 #include <ostream>
 #include <string>
+#include <utility>
+#include <vector>
 
 #include "config/Config.h"
+#include "csm/Checks.h"
 #include "csm/Model.h"
 #include "spice/Runner.h"
 
@@ -48,9 +51,21 @@ struct CsmExtraction {
 // increase over the stage decks' own off level. The stage decks then run
 // on the arc's sub-netlist (add_csm_subnet) when it names one, each
 // joining net held at its level in the whole cell's operating point. Every fit
-// check that applies runs, and the first that fails throws CsmCheckError.
+// check that applies runs; when any fails the extraction goes on to the end
+// and then throws CsmRefusal.
 // Any other structure throws InputError: it is not built.
 CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream& log);
+
+// A model that fails fit checks: its message is the first failure's, and it
+// holds every failure and the model as extracted, which a study may play
+// but the flow never writes as a model
+class CsmRefusal : public CsmCheckError {
+ public:
+  CsmRefusal(std::vector<std::string> all, CsmExtraction extracted)
+      : CsmCheckError(all.front()), failures(std::move(all)), extraction(std::move(extracted)) {}
+  std::vector<std::string> failures;
+  CsmExtraction extraction;
+};
 
 // Table with its axes in the given order of its axis names
 CsmTable permuted(const CsmTable& table, const std::vector<std::string>& order);
