@@ -259,7 +259,21 @@ therefore takes over an hour for OUT to PAD, where the latch stays in the DC pat
 With the latch outputs held as well (merged_gate_latched.inst) the same deck ran 2 of
 its 42 sweeps in 9 minutes, about 4 minutes a sweep. The measurement of the latch
 latencies (decks/study_latency.sp, three slews and both edges on the whole pad) took
-173.0 s.
+173.0 s; run again at commit f7ce835 beside one other ngspice run it took 80.2 s and
+gave the same latencies.
+
+The merged-gate candidate on the output path (doc/csm.rst section 6.1) took the
+times below, one core each, its decks named by their cache keys there. On the
+predriver and final driver alone (217 transistors) its DC over (in, x, PAD) at 21
+points a node, one row a ``dc`` statement, took 262.7 s (224.7 s without reading
+I_in), against 1037.8 s on the whole output path (385 transistors). The DC decks of
+its two pairs took 9.4 s and 11.8 s; its four ramps of 1 ns a swing with 2 ns of
+settling 38.6 to 41.5 s each, against 256.5 s and 262.0 s with 100 ps ramps and the
+same settling, whose finer step set the cost; the sub-netlist's off-level DC 6.5 s
+and ramp 8.9 s; the whole pad's operating point for the joining nets' levels 20.0 s.
+Without the whole pad's off-level decks, which failed (section 6.1 there), the
+candidate's decks come to about 9 minutes on one core, so the plan's CSM line (12
+minutes for three corners on two jobs) is not confirmed for OUT to PAD either.
 
 8 Sub-netlists, KLU and the faults' builds
 ==========================================

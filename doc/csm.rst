@@ -89,9 +89,8 @@ When the internal node names the off level of each of its SPICE nodes
 every node of x at its off level, and the stage on ``out`` from {in, x} holds the
 increase over the stage decks' own off level, so nothing on the output is counted
 twice. The off level takes one DC sweep of ``out`` and one ramp of ``out`` on each
-netlist, the ramp's held axis being one group of x's nodes at its one level. A
-held input is left to the cell in these decks, its pin tied low, which is the state
-that holding it at its low rail forces. With ``add_csm_subnet`` the stage decks run
+netlist, the ramp's held axis being one group of x's nodes at its one level, and
+``in`` held at its low rail. With ``add_csm_subnet`` the stage decks run
 on the sub-netlist written by src/netlist/Subnet.cpp; its joining nets are held at
 their levels in an operating point of the whole cell (decks/csm_levels.sp) with the
 arc's ties and its input pin low, the same ties that architecture 2.5 names. The
@@ -325,10 +324,89 @@ gmin stepping at 66 of their 882 points and one point reached only by ngspice's
 transient operating point, so the deck would have taken close to three hours on one
 core. It was stopped,
 and the candidate has no figures either. The whole pad is the wrong netlist for these
-tables: architecture 3.2 extracts the predriver stages on the output path alone, and
-that sub-netlist is the next step. The structures with one node per segment and with
-NBIAS and PBIAS need more internal nodes than the extraction handles. The study stands
-on signoff/pending.
+tables: architecture 3.2 extracts the predriver stages on the output path alone.
+
+6.1 The merged gate on the output path
+--------------------------------------
+
+config/study/sky130_fd_io__top_gpiov2.merged_gate_opath.inst describes the same
+candidate with its stage decks on a sub-netlist (``add_csm_subnet``), its output split
+at the segments' off levels (``-off``: PU_H_N[3:1] off at VDDIO, PD_H[4:1] at VSSIO)
+so that I_o,0 and Q_out,0 come from the whole pad, and NBIAS and PBIAS held
+(``add_csm_hold``). ``cupring flows/study_csm.tcl sky130_fd_io__top_gpiov2
+config/study/sky130_fd_io__top_gpiov2.merged_gate_opath.inst`` ran it at tt, one
+core, in the steps listed below; each deck is named by the first twelve digits of its
+cache key, so that a run can be found again. The runs were made at this issue's
+commits f7ce835 to the one that adds this section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - step
+     - outcome
+   * - stage decks on Xopath_q0 (385 of 1009 transistors), NBIAS and PBIAS free,
+       two axes a ``dc`` statement
+     - DC (1e22c1b17ce0): the first row at the second level of in, which starts
+       where the row before ended, failed dynamic and true gmin stepping and source
+       stepping, and ngspice's transient operating point ran for over 4 minutes;
+       stopped. Rows were then made one ``dc`` statement each (section 2)
+   * - the same, one row a ``dc`` statement
+     - DC (ec0a71c47608): stopped in the transient operating point at in = -0.132
+       V. The operating point at in = -0.132 V, x = -0.132 V, out = -0.33 V alone
+       failed within 100 s, and converged in 14.8 s with NBIAS and PBIAS forced.
+       The pad's own operating point holds NBIAS at 18.8 nV and PBIAS at 3.300 V
+       with OUT low, and 1.08 uV and 3.300 V with OUT high: their disabled levels,
+       at which the candidate now holds them
+   * - NBIAS and PBIAS held, stage decks on Xopath_q0
+     - DC (7797f259602d) 1037.8 s, four points reached only by the transient
+       operating point; refused by the charge paths of Q_in, 0.646 pC against
+       1.570 pC at in = 1.848 V, out = 3.63 V: the level shifter and latch ahead of
+       the held input take milliamperes from its source and stay in the ramps
+   * - stage decks on the predriver and final driver alone (Xopath_q0/Xodrvr_q0,
+       Xopath_q0/Xopath_q0/Xpredrvr_q0, 217 transistors), the latch outputs forced
+       as joining nets (``SubnetRequest::forced``)
+     - DC (218058d55b58) 262.7 s; refused by the sweep direction of I_in, -1.466
+       uA upward against 9.5 pA downward at in = 0.066 V, x = -0.132 V, out = -0.33
+       V. No table of the model uses that current: the two-stage DC no longer reads
+       it, and the DC decks of each pair, whose currents are the capacitances' DC
+       parts, are checked up against down instead (DC rerun 224.7 s)
+   * - ramps of 100 ps a swing, 50 ps settling
+     - refused by the charge paths of Q_in, 30.88 fC against 35.60 fC at in =
+       -0.132 V, out = 2.046 V, limit 0.71 fC
+   * - ramps of 1 ns, 50 ps settling
+     - Q_in 19.04 fC against 39.73 fC at in = -0.132 V, out = -0.132 V. After the
+       ramped node returns, 50 ps leave the predriver unsettled: the first sample
+       of the first row reads -0.673 mA and that of every later row -0.070 mA
+   * - ramps of 100 ps, 2 ns settling (``add_csm_arc -settle_time``)
+     - Q_in 68.79 fC against 70.76 fC at in = 0.066 V, out = 3.63 V, limit 1.42
+       fC; the two ramps of in and out took 256.5 s and 262.0 s
+   * - ramps of 1 ns, 2 ns settling (``-ramp_time 1e-9``), the candidate as
+       committed
+     - Q_in meets its check. Q_x: 18.19 fC against 17.41 fC at x = 0.066 V, out =
+       2.046 V, limit 0.36 fC. There Q_x is the small difference of terms near 0.4
+       pC (C_xx 874 fF and C_xo -175 fF); the check takes 2 % of the local charge.
+       Ramps 38.6 to 41.5 s each; the sub-netlist's off-level DC 6.5 s and ramp
+       8.9 s
+   * - the whole pad's off level: DC of out with in, the gates and the bias nodes
+       held
+     - (028e68a8a0a8): the upward sweep converged; the downward one failed at out
+       = -0.33 V, "Timestep too small" in ngspice's transient operating point,
+       where an operating point started there converges (36.6 s with parse). With
+       the latch outputs left free the first point already went to the transient
+       operating point for over 6 minutes (a04145b77317), stopped
+
+So no model of the candidate exists to play: the extraction stops in the whole pad's
+off-level deck, which no other step replaces, and before that the candidate was
+refused by the charge paths of Q_x. A refused model would have been written under
+build/study/tt for the study (``characterise_csm -refused``), but a failed run
+leaves none. The structure study therefore still has no delay figures, and stands on
+signoff/pending with these findings. The next steps are the whole pad's DC of PAD
+below its low rail with the driver's gates off, where the two sweep directions reach
+different states, and a review of the charge-path limit at points where the charge
+is the small difference of large terms. The structures with one node per segment and
+with NBIAS and PBIAS as model nodes need more internal nodes than the extraction
+handles.
 
 7 Tests
 =======
@@ -400,11 +478,12 @@ circuit's charges.
 8 Not built
 ===========
 
-OUT to PAD needs the predriver's input held at the latch outputs (section 6), more
-internal nodes than the extraction handles (the segment gates, NBIAS and PBIAS),
-their extraction on the output path and the final driver, the off-level tables and
-per-segment increments, the latency stage in the model file, Q_out,0 and the
-structure study's figures. PAD to IN needs a model that meets the charge-path check and decks
-that fit CI. Supply
-currents and charges, the ss and ff corners, the ngspice subcircuit and the playback
+OUT to PAD needs a whole-pad off-level deck that reaches PAD below its low rail
+(section 6.1), a model that meets the charge-path check, more internal nodes than the
+extraction handles (the segment gates, NBIAS and PBIAS), the per-segment increments
+on the final driver alone, the latency stage in the model file, the additivity check
+on the whole pad and the structure study's figures; the off-level split, the stage
+decks on a sub-netlist and the held input and bias nodes are built. PAD to IN needs a
+model that meets the charge-path check and decks that fit CI. Supply currents and
+charges, the ss and ff corners, the ngspice subcircuit and the playback
 check are not built either. Each stands on signoff/pending.

@@ -138,8 +138,7 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
   }
 
   // Off levels: in at its low rail, x's SPICE nodes grouped by the rail
-  // each is off at. On the whole cell a held input is left to the cell, its
-  // pin tied low, which is the state that holding it at its low rail forces.
+  // each is off at
   std::vector<DcForce> off_forced = {forced[0], forced[1]};
   if (split) {
     const CsmNodeSpec& spec = arc.csm_nodes[0];
@@ -305,16 +304,14 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
   ChargePaths outer = charges_of("in", in_grid, in_high - in_low, "out", out_grid, out_high - out_low);
 
   // Off level of the output on one circuit: its DC current and its charge
-  // along out, x's nodes at their off levels and in at its low rail or,
-  // where free_input, left to the cell; the
+  // along out, x's nodes at their off levels and in at its low rail; the
   // ramp holds the last group of x's nodes (xo...) as its axis of one level
   struct OffLevel {
     CsmTable current;
     CsmTable charge;
   };
-  auto off_level = [&](const CsmCircuit& circuit, const std::string& where, bool free_input) {
-    std::vector<DcForce> held = off_forced;
-    if (free_input) held.erase(held.begin());
+  auto off_level = [&](const CsmCircuit& circuit, const std::string& where) {
+    const std::vector<DcForce>& held = off_forced;
     CsmDcRequest line;
     static_cast<CsmCircuit&>(line) = circuit;
     line.title += " off level";
@@ -391,8 +388,8 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
     if (split) {
       // Increment of x over the stage decks' off level, and the off-level
       // stage of the whole cell; out's grid is the same in every table
-      OffLevel own = off_level(stages, on_subnet ? "subnet" : "cell", false);
-      OffLevel cell_off = on_subnet ? off_level(whole, "cell", held_input) : own;
+      OffLevel own = off_level(stages, on_subnet ? "subnet" : "cell");
+      OffLevel cell_off = on_subnet ? off_level(whole, "cell") : own;
       size_t count = out_grid.values().size();
       for (size_t k = 0; k < out_stage.current.values.size(); ++k)
         out_stage.current.values[k] -= own.current.values[k / (out_stage.current.values.size() / count)];
