@@ -241,6 +241,47 @@ TEST(CsmExtract, HeldNodeStaysAtItsLevel) {
   EXPECT_EQ(ramps, 1u);
 }
 
+// A sub-netlist needs an output split at off levels, whose off-level table
+// comes from the whole cell, and a folder to be written to; both are refused
+// before any deck runs.
+TEST(CsmExtract, SubnetWithoutOffLevelsOrFolderIsRefused) {
+  fs::path folder = fs::path(CUPRING_ROOT) / "build" / "test-runs" / "csm_subnet_refused";
+  fs::create_directories(folder);
+  std::string text = read_file(kCases + "/split_output.inst");
+  std::string plain = text;
+  plain.replace(plain.find(" -off {vdd vss}"), std::string(" -off {vdd vss}").size(), "");
+  write_file((folder / "no_off.inst").string(), plain);
+  Tcl_Interp* interp = Tcl_CreateInterp();
+  Tcl_SetVar(interp, "case_folder", kCases.c_str(), TCL_GLOBAL_ONLY);
+  Config config;
+  config.register_commands(interp);
+  config.read_configuration(interp, kCases + "/configure.tcl");
+  const Cell& cell = config.read_cell(interp, "split_output", (folder / "no_off.inst").string());
+  CsmArcSetup setup;
+  setup.config = &config;
+  setup.condition = &config.condition("tt");
+  setup.cell = &cell;
+  setup.arc = &cell.arcs[0];
+  setup.deck_folder = std::string(CUPRING_ROOT) + "/decks";
+  setup.netlist_folder = folder.string();
+  Runner runner = fresh_runner("csm_subnet_refused_runs");
+  std::ostringstream log;
+  try {
+    extract_csm(setup, runner, log);
+    ADD_FAILURE() << "a sub-netlist without off levels was extracted";
+  } catch (const InputError& error) {
+    EXPECT_NE(std::string(error.what()).find("needs an internal node with off levels"), std::string::npos)
+        << error.what();
+    EXPECT_NE(std::string(error.what()).find("no_off.inst:"), std::string::npos) << error.what();
+  }
+  Tcl_DeleteInterp(interp);
+
+  Case split("split_output");
+  split.setup.netlist_folder = "";
+  EXPECT_THROW(extract_csm(split.setup, runner, log), std::invalid_argument);
+  EXPECT_EQ(runner.runs_done(), 0u);
+}
+
 // The Schmitt trigger's hidden node makes its sweeps differ, so its model
 // is refused by the sweep-direction check.
 TEST(CsmExtract, HiddenStateIsRefused) {

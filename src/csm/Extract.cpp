@@ -70,7 +70,6 @@ CsmTable permuted(const CsmTable& table, const std::vector<std::string>& order) 
   return out;
 }
 
-
 CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream& log) {
   const Cell& cell = *setup.cell;
   const Arc& arc = *setup.arc;
