@@ -437,6 +437,17 @@ The tests below run on made-up circuits in tests/cases/csm.
        0.6 V, and the off-level decks hold the two gate groups at 1.8 V and 0 V;
        ``-off`` of the wrong count or rail and ``add_csm_subnet`` twice, empty or
        before ``add_csm_arc`` fail
+   * - test_csm_extract (held node, refusal)
+     - a node of the predriver held at its operating-point level, 1.8 V, in all 11
+       decks of the arc; the model then no longer follows in and is refused by the
+       output sign check, the refusal holding that one failure and the whole model
+       of three stages; ``-ramp_time`` 200 ps and ``-settle_time`` 60 ps place x's
+       ramp as computed by hand; either time just outside 10 ps to 10 ns and
+       ``add_csm_hold`` empty or twice fail at their line; a sub-netlist without
+       off levels, or without a folder, is refused before any deck runs
+   * - test_subnet (forced)
+     - a joining net that the deck forces is neither held nor taken for a floating
+       net, and the written file says it is forced
    * - test_csm_dc (levels)
      - the operating point of the resistor network puts the free node at 0.54 V
        within 1 nV; a missing level names its node; an empty node list or a node

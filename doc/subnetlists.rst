@@ -32,6 +32,9 @@ hierarchy and sorts every net by what still touches it. The rules are listed bel
    * - port the deck drives by an ideal source (rails, source ties, the arc's input,
        held inputs)
      - neither held nor checked: whatever hangs on it only loads that source
+   * - joining net inside the cell that the deck forces by its hierarchical name
+       (``SubnetRequest::forced``; a CSM's held input, doc/csm.rst)
+     - not held, since the deck's own source drives it, and named in the header
    * - capacitor left with no device or source on one of its nets
      - dropped, and listed in the sub-netlist's header
    * - kept net with no DC path to ground, a held net or a driven port
