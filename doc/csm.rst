@@ -45,7 +45,8 @@ The stages of an arc are described in its CELL.inst by the commands below.
 arc and writes build/models/CORNER/CELL.FROM-TO.csm.json, which ``make lib`` runs
 after the NLDM flow. The file holds the tables with their axes and units, the nodes
 and fan-ins, the latency stage, the thresholds and swings, what each stored charge
-stands for, and the cache key of every run it came from. Its reader
+stands for, each rail's DC current and terminal charge (``supplies``, section 2), and
+the cache key of every run it came from. Its reader
 (src/csm/ModelFile.cpp) refuses a missing or garbled field by name, and the writer
 applies the same checks, so a file that could not be read back is never written.
 
@@ -82,6 +83,16 @@ out) for both stage currents, and the matrices of (in, out) with x at its low ra
 and of (x, out) with ``in`` at its low rail, each with a DC deck of its pair for the
 subtraction. Q_in comes from the first matrix, Q_x and Q_out from the second.
 Other structures are refused as not built.
+
+A one-stage model also reads every supply and ground rail's source: its branch
+current in the DC deck, over the stage's own axes, and in both ramps, from which
+the rail's terminal charge over (in, out) is integrated along the same two paths as
+Q_in and Q_out and checked the same way. The file stores them as ``supplies``, the
+current being the one the circuit drives into the rail's source (negative where the
+rail feeds the cell) and the charge the one the cell holds on the rail, zero at the
+grid's first corner. Where no tie or held input's source takes charge as well, the
+terminals' charges must then sum to their zero at every point (section 3). Models
+with an internal node hold no rails yet (``"supplies": []``, signoff/pending).
 
 When the internal node names the off level of each of its SPICE nodes
 (``-off``), the output stage is split as architecture 3.2 stores it: a stage on
@@ -127,6 +138,10 @@ table and the worst point. The limits are the constants of src/csm/Checks.h.
    * - additivity
      - a whole equals its off-level table plus the increments of the segments that
        are on, within 2 % (1 uA or 0.1 fC at least)
+   * - charge sum
+     - where the charges of every terminal are recorded (in, out and each rail, no
+       tie or held input), they sum to zero at every point within 2 % of the largest
+       of them or 0.1 fC; a rail's charge paths are checked as Q_in's
 
 The architecture asks for monotonicity at every Vout. Beyond an output rail the
 device to that rail conducts backward, so the current is not monotone there. On the
@@ -164,6 +179,15 @@ and gave the figures below.
 
 The input charge of the model agrees with the NLDM deck's own measurement of A,
 made by a separate transient of the whole inverter, within 0.1 %.
+
+With its rails read (``cupring flows/characterise_csm.tcl tt config/cells.ci`` at
+the commit that adds them, one core, DC 6.4 s and ramps 13.1 s and 13.7 s), the
+model holds VPWR, VPB, VGND and VNB. Their DC currents run from -339 uA to 94 uA
+(VPWR) and from -274 uA to 716 uA (VGND) over the grid, and their charges up to
+1.42 fC, 2.08 fC, 1.61 fC and 1.10 fC. The charges of all six terminals sum to at
+most 2.3e-21 C at any grid point, against 7.42 fC for the largest terminal charge:
+the ramps conserve charge to the solver's precision, a check independent of the
+two-path one.
 
 5 PAD to IN at tt, a study
 ==========================
@@ -437,6 +461,19 @@ The tests below run on made-up circuits in tests/cases/csm.
        0.6 V, and the off-level decks hold the two gate groups at 1.8 V and 0 V;
        ``-off`` of the wrong count or rail and ``add_csm_subnet`` twice, empty or
        before ``add_csm_arc`` fail
+   * - test_csm_extract (rails)
+     - a made-up one-stage cell fed from VPWR (tests/cases/csm/supplied.*): the
+       current driven into VPWR's source, -(1.8 - Vin - Vout) / 2k, within 1 nA, no
+       DC current into VGND, and the rails' charges, -2 fF a volt of in and -3 fF a
+       volt of out on VPWR and -1 fF a volt of out on VGND, within 1 %, as written
+       out by hand; the file reads them back
+   * - test_csm_checks (charge sum)
+     - a sum just inside and just past 2 % of the largest charge and the 0.1 fC
+       floor, with the terminals in both orders; the worse of two failing points in
+       both orders; one table, tables on other grids or a value not finite refused
+   * - test_csm_file (rails)
+     - the rails' round trip, and a missing, empty, repeated or garbled rail field
+       refused at its field
    * - test_csm_extract (held node, refusal)
      - a node of the predriver held at its operating-point level, 1.8 V, in all 11
        decks of the arc; the model then no longer follows in and is refused by the

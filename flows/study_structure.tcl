@@ -72,7 +72,7 @@ if {$argc > 1} {
  \"input_charge\": {\"terminal\": \"in\", \"table\": {\"axes\": \[\"in\"\], \"grids\": \[\[$a, $b\]\], \"unit\": \"C\",
                   \"values\": \[0.0, 0.0\]}},
  \"latency\": {\"node\": \"\", \"capacitance\": 0.0},
- \"charges_held\": \[\"Q_out: the stage's own 10 pF\"\], \"deck_hashes\": {}}"
+ \"charges_held\": \[\"Q_out: the stage's own 10 pF\"\], \"supplies\": \[\], \"deck_hashes\": {}}"
   close $file
   set chain [list [list csm latency $latency {in in out lat}]]
 }

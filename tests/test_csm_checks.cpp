@@ -3,6 +3,7 @@
 // ============================================================
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <functional>
 #include <limits>
@@ -543,6 +544,59 @@ TEST(ChargePaths, NamesWorstPoint) {
   EXPECT_TRUE(has(message, "out = 0 V: path A 5e-14 C, path B 5.5e-14 C")) << message;
   message = failure([&] { check_charge_paths(a, line_table(grid, {53e-15, 50e-15, 55e-15}, "C"), "Q_x"); });
   EXPECT_TRUE(has(message, "out = 1.8 V: path A 5e-14 C, path B 5.5e-14 C")) << message;
+}
+
+// ============================================================
+// Charge sum
+// ============================================================
+
+// Three terminals on two points: the first point sums to zero, the second
+// to `left` over terminals of 100, -60 and -40 + left fC
+void sum_of(double left, bool reversed = false) {
+  std::vector<double> grid{0.0, 1.8};
+  std::vector<CsmTable> terminals = {line_table(grid, {0.0, 100e-15}, "C"), line_table(grid, {0.0, -60e-15}, "C"),
+                                     line_table(grid, {0.0, -40e-15 + left}, "C")};
+  if (reversed) std::reverse(terminals.begin(), terminals.end());
+  check_charge_sum(terminals, "Q of nokit_inv");
+}
+
+TEST(ChargeSum, ShareOfTheLargestAndFloor) {
+  // 2 % of the largest terminal, 100 fC, in either order of the terminals
+  for (bool reversed : {false, true}) {
+    EXPECT_NO_THROW(sum_of(1.99e-15, reversed));
+    EXPECT_NO_THROW(sum_of(-1.99e-15, reversed));
+    EXPECT_THROW(sum_of(2.01e-15, reversed), CsmCheckError);
+    EXPECT_THROW(sum_of(-2.01e-15, reversed), CsmCheckError);
+  }
+  std::string message = failure([] { sum_of(3e-15); });
+  EXPECT_TRUE(has(message, "charge sum: Q of nokit_inv at out = 1.8 V: the terminals' charges sum to 3e-15 C, limit 2e-15 C"))
+      << message;
+
+  // 0.1 fC floor where every charge is small
+  std::vector<double> grid{0.0, 1.8};
+  auto small = [&](double left) {
+    check_charge_sum({line_table(grid, {0.0, 1e-15}, "C"), line_table(grid, {0.0, -1e-15 + left}, "C")}, "Q");
+  };
+  EXPECT_NO_THROW(small(0.099e-15));
+  EXPECT_THROW(small(0.101e-15), CsmCheckError);
+}
+
+TEST(ChargeSum, NamesWorstPoint) {
+  std::vector<double> grid{0.0, 0.9, 1.8};
+  CsmTable a = line_table(grid, {50e-15, 50e-15, 50e-15}, "C");
+  std::string message = failure(
+      [&] { check_charge_sum({a, line_table(grid, {-45e-15, -50e-15, -47e-15}, "C")}, "Q"); });
+  EXPECT_TRUE(has(message, "out = 0 V: the terminals' charges sum to 5e-15 C")) << message;
+  message = failure([&] { check_charge_sum({a, line_table(grid, {-47e-15, -50e-15, -45e-15}, "C")}, "Q"); });
+  EXPECT_TRUE(has(message, "out = 1.8 V: the terminals' charges sum to 5e-15 C")) << message;
+}
+
+TEST(ChargeSum, GarbledInputThrows) {
+  std::vector<double> grid{0.0, 1.8};
+  CsmTable a = line_table(grid, {0.0, 1e-15}, "C");
+  EXPECT_THROW(check_charge_sum({a}, "Q"), std::invalid_argument);
+  EXPECT_THROW(check_charge_sum({a, line_table({0.0, 2.5}, {0.0, -1e-15}, "C")}, "Q"), std::invalid_argument);
+  EXPECT_THROW(check_charge_sum({a, line_table(grid, {0.0, kNaN}, "C")}, "Q"), std::invalid_argument);
 }
 
 TEST(ChargePaths, GarbledInputThrows) {

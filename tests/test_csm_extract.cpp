@@ -93,6 +93,41 @@ TEST(CsmExtract, OneStageMatchesItsCircuit) {
   EXPECT_EQ(read.input_charge.table.values, model.input_charge.table.values);
 }
 
+// The rails of a one-stage model, from the circuit by hand: VPWR gives what
+// Y takes, so the current the circuit drives into VPWR's source is
+// -(1.8 - Vin - Vout) / 2k, and VGND's is 0. The charge on VPWR falls by
+// 2 fF a volt of in and 3 fF a volt of out, that on VGND by 1 fF a volt of
+// out, from the grid's first corner (-0.18 V, -0.18 V).
+TEST(CsmExtract, RailsHoldTheirCurrentsAndCharges) {
+  Case supplied("supplied");
+  Runner runner = fresh_runner("csm_supplied");
+  std::ostringstream log;
+  CsmModel model = extract_csm(supplied.setup, runner, log).model;
+  ASSERT_EQ(model.supplies.size(), 2u);
+  const CsmSupply& vpwr = model.supplies[0];
+  const CsmSupply& vgnd = model.supplies[1];
+  EXPECT_EQ(vpwr.rail, "VPWR");
+  EXPECT_EQ(vgnd.rail, "VGND");
+  EXPECT_EQ(vpwr.current.axes, (std::vector<std::string>{"out", "in"}));
+  EXPECT_EQ(vpwr.charge.axes, (std::vector<std::string>{"in", "out"}));
+  for (double vout : {-0.18, 0.3, 1.2, 1.98})
+    for (double vin : {-0.18, 0.45, 1.35, 1.98}) {
+      EXPECT_NEAR(vpwr.current.at({vout, vin}), -(1.8 - vin - vout) / 2e3, 1e-9) << vout << " " << vin;
+      EXPECT_NEAR(vgnd.current.at({vout, vin}), 0.0, 1e-9) << vout << " " << vin;
+      double a = vin + 0.18, b = vout + 0.18;
+      EXPECT_NEAR(vpwr.charge.at({vin, vout}), -2e-15 * a - 3e-15 * b, 0.01 * 11e-15) << vin << " " << vout;
+      EXPECT_NEAR(vgnd.charge.at({vin, vout}), -1e-15 * b, 0.01 * 2.2e-15) << vin << " " << vout;
+    }
+  EXPECT_NE(model.charges_held.back().find("Q_VGND"), std::string::npos);
+
+  // The table file reads the rails back
+  std::string path = (fs::path(CUPRING_ROOT) / "build" / "test-runs" / "csm_supplied" / "supplied.csm.json").string();
+  write_csm_model(model, path, "test");
+  CsmModel read = read_csm_model(path);
+  ASSERT_EQ(read.supplies.size(), 2u);
+  EXPECT_EQ(read.supplies[0].charge.values, vpwr.charge.values);
+}
+
 // I_x = (1.8 - Vin - Vx) / 10k and I_out = (Vx - Vout) / 1k; with the
 // other node at its low rail, Q_in = 3f Vin, Q_x = 4f Vx + 1f (Vx - Vout)
 // and Q_out = 5f Vout + 1f (Vout - Vx), all from (-0.18 V, -0.18 V).
@@ -143,7 +178,7 @@ TEST(CsmExtract, InputHeldInsideTheCell) {
       EXPECT_NEAR(model.input_charge.table.at({vin, vout}), 4e-15 * a + 2e-15 * (a - b), 0.01 * 10e-15);
       EXPECT_NEAR(stage.charges[0].table.at({vin, vout}), 5e-15 * b + 2e-15 * (b - a), 0.01 * 14e-15);
     }
-  EXPECT_NE(model.charges_held.back().find("the held input xdut.x"), std::string::npos);
+  EXPECT_NE(model.charges_held.at(1).find("Q_in: every device of the cell on the held input xdut.x"), std::string::npos);
   std::string deck = read_file(std::string(CUPRING_ROOT) + "/build/test-runs/csm_extract_held/" +
                                model.deck_hashes.at("dc") + "/deck.sp");
   EXPECT_NE(deck.find("\nvA A 0 0\n"), std::string::npos);

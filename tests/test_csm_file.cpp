@@ -70,6 +70,8 @@ CsmModel two_stage_model() {
   model.latency_node = "x1";
   model.latency_capacitance = 1.234567890123457e-15;
   model.charges_held = {"in gate", "out drain"};
+  model.supplies.push_back({"VPWR", table({"out", "in"}, {node4, in3}, "A", -2.9e-4), table({"in", "out"}, {in3, node4}, "C", -3.1e-15)});
+  model.supplies.push_back({"VGND", table({"out", "in"}, {node4, in3}, "A", 2.7e-4), table({"in", "out"}, {in3, node4}, "C", 1.3e-15)});
   model.deck_hashes = {{"input_charge", "4b1e0c9d"}, {"stages[0].current", "a3f27710"}};
   return model;
 }
@@ -144,6 +146,12 @@ TEST(CsmFile, RoundTripIsExact) {
   EXPECT_EQ(back.latency_node, model.latency_node);
   EXPECT_EQ(back.latency_capacitance, model.latency_capacitance);
   EXPECT_EQ(back.charges_held, model.charges_held);
+  ASSERT_EQ(back.supplies.size(), model.supplies.size());
+  for (size_t k = 0; k < model.supplies.size(); ++k) {
+    EXPECT_EQ(back.supplies[k].rail, model.supplies[k].rail);
+    expect_same(back.supplies[k].current, model.supplies[k].current);
+    expect_same(back.supplies[k].charge, model.supplies[k].charge);
+  }
   EXPECT_EQ(back.deck_hashes, model.deck_hashes);
 
   // Tag and generator
@@ -227,6 +235,15 @@ TEST(CsmFile, EditedFilesAreRejectedAtTheirField) {
       {"missing latency capacitance", [](json& j) { j["latency"].erase("capacitance"); },
        {"latency.capacitance: missing"}},
       {"missing deck hashes", [](json& j) { j.erase("deck_hashes"); }, {"deck_hashes: missing"}},
+      {"missing supplies", [](json& j) { j.erase("supplies"); }, {"supplies: missing"}},
+      {"supplies as an object", [](json& j) { j["supplies"] = json::object(); }, {"supplies: expected an array"}},
+      {"missing supply charge", [](json& j) { j["supplies"][1].erase("charge"); }, {"supplies[1].charge: missing"}},
+      {"empty rail", [](json& j) { j["supplies"][0]["rail"] = ""; }, {"supplies[0].rail: empty"}},
+      {"rail twice", [](json& j) { j["supplies"][1]["rail"] = "VPWR"; }, {"supplies[1].rail:", "listed twice"}},
+      {"supply current in coulombs", [](json& j) { j["supplies"][0]["current"]["unit"] = "C"; },
+       {"supplies[0].current.unit:"}},
+      {"supply charge on an unknown node", [](json& j) { j["supplies"][1]["charge"]["axes"][0] = "vdd"; },
+       {"supplies[1].charge.axes[0]:", "neither in, out nor an internal node"}},
       {"cell as a number", [](json& j) { j["cell"] = 5; }, {"cell: expected a string"}},
       {"fan-in as a string", [](json& j) { j["stages"][0]["fan_in"] = "in"; },
        {"stages[0].fan_in: expected an array"}},

@@ -458,6 +458,43 @@ void check_charge_paths(const CsmTable& path_a, const CsmTable& path_b, const st
   compare_tables(path_a, path_b, kChargePathShare, kChargePathFloor, "charge paths", name, "path A", "path B");
 }
 
+void check_charge_sum(const std::vector<CsmTable>& charges, const std::string& name) {
+  const std::string check = "charge sum";
+  if (charges.size() < 2) throw std::invalid_argument(check + " of " + name + " needs two terminals or more");
+  for (size_t k = 0; k < charges.size(); ++k) {
+    require_table(charges[k], check + " table " + std::to_string(k) + " of " + name);
+    require_same_grid(charges[0], charges[k], check + " tables of " + name);
+  }
+
+  // Terms are added in sorted order so that the terminals' order never moves the sum
+  auto sum_at = [&](size_t i) {
+    std::vector<double> terms;
+    for (const auto& table : charges) terms.push_back(table.values[i]);
+    std::sort(terms.begin(), terms.end());
+    return std::accumulate(terms.begin(), terms.end(), 0.0);
+  };
+  auto limit_at = [&](size_t i) {
+    double largest = 0.0;
+    for (const auto& table : charges) largest = std::max(largest, std::fabs(table.values[i]));
+    return std::max(kChargePathShare * largest, kChargePathFloor);
+  };
+  bool failed = false;
+  double worst_ratio = 0.0;
+  size_t worst = 0;
+  for (size_t i = 0; i < charges[0].values.size(); ++i) {
+    double ratio = std::fabs(sum_at(i)) / limit_at(i);
+    if (ratio <= 1.0) continue;
+    if (!failed || ratio > worst_ratio) {
+      failed = true;
+      worst_ratio = ratio;
+      worst = i;
+    }
+  }
+  if (!failed) return;
+  throw CsmCheckError(check + ": " + name + " at " + place(charges[0], worst) + ": the terminals' charges sum to " +
+                      with_unit(sum_at(worst), "C") + ", limit " + with_unit(limit_at(worst), "C"));
+}
+
 // ============================================================
 // Additivity
 // ============================================================

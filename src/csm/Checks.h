@@ -90,6 +90,12 @@ ChargePaths integrate_charges(const CsmTable& c_nn, const CsmTable& c_no, const 
 // The two paths of one charge agree at every grid point.
 void check_charge_paths(const CsmTable& path_a, const CsmTable& path_b, const std::string& name);
 
+// Where every terminal's charge is recorded, the inputs', the outputs' and
+// the rails', their sum stays at its zero of the grid's first corner: at
+// every point within the charge-path share of the largest of them, or the
+// charge-path floor. All tables share one grid.
+void check_charge_sum(const std::vector<CsmTable>& charges, const std::string& name);
+
 // ============================================================
 // Additivity
 // ============================================================

@@ -122,6 +122,15 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
   std::vector<std::string> sources;
   for (const auto& source : fixture.sources) sources.push_back(source.at("line"));
 
+  // Rail sources, whose currents and charges a one-stage model holds
+  std::vector<std::string> rails, rail_sources;
+  if (!two_stage)
+    for (const auto& port : cell.ports)
+      if (port.kind == PortClass::Supply || port.kind == PortClass::Ground) {
+        rails.push_back(port.name);
+        rail_sources.push_back("v" + node_of(port.name));
+      }
+
   // A model whose in is held inside the cell, at a latch's outputs for
   // example, ties the arc's input pin at its low rail
   if (held_input) sources.push_back("v" + node_of(arc.from) + " " + node_of(arc.from) + " 0 " + format_number(pin_low));
@@ -250,15 +259,22 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
   // one-stage DC gives both, the two-stage one the stage currents only,
   // for the pairs' own DC decks give the capacitances' DC parts
   dc.currents = two_stage ? std::vector<std::string>{"out", x} : std::vector<std::string>{"out", "in"};
+  dc.supplies = rail_sources;
   dc.template_path = setup.deck_folder + "/csm_dc.sp";
   log << "  " << name << ": DC of " << dc.axes.size() << " nodes, " << arc.csm_points << " points each\n"
       << std::flush;
   CsmDcTables steady = csm_dc_results(dc, timed("dc", csm_dc_request(dc)));
   for (const auto& node : dc.currents)
     checked([&] { check_sweep_direction(steady.up.at(node), steady.down.at(node), "I_" + node + " of " + name); });
+  for (size_t k = 0; k < rails.size(); ++k)
+    checked([&] {
+      check_sweep_direction(steady.supply_up.at(rail_sources[k]), steady.supply_down.at(rail_sources[k]),
+                            "I_" + rails[k] + " of " + name);
+    });
 
   // Capacitance matrix of a pair of nodes, the others held at their low
   // rails, and the charges integrated from it over (first, second)
+  std::map<std::string, CsmTable> rail_charges;  // rail -> Q over (in, out)
   auto charges_of = [&](const std::string& first, const DcGrid& first_grid, double first_swing,
                         const std::string& second, const DcGrid& second_grid, double second_swing) {
     CsmDcRequest pair = dc;
@@ -287,12 +303,25 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
       ramp.rate = (ramped == first ? first_swing : second_swing) / ramp_time;
       ramp.settle = settle_time;
       ramp.template_path = setup.deck_folder + "/csm_ramp.sp";
+      ramp.supplies = rail_sources;
       log << "  " << name << ": ramp of " << ramped << "\n" << std::flush;
       std::string deck = two_stage ? "ramp_" + ramped + "_" + (ramped == first ? second : first) : "ramp_" + ramped;
       auto currents = csm_ramp_currents(ramp, timed(deck, csm_ramp_request(ramp)));
       for (const std::string& source : {first, second})
         columns[ramped][source] =
             capacitance_column(currents.at(source), permuted(pair_steady.up.at(source), {first, second}), ramp.rate);
+      for (const std::string& source : rail_sources)
+        columns[ramped][source] = capacitance_column(
+            currents.at(source), permuted(pair_steady.supply_up.at(source), {first, second}), ramp.rate);
+    }
+
+    // Each rail's charge over the pair, along the same two paths
+    for (size_t k = 0; k < rails.size(); ++k) {
+      const std::string& source = rail_sources[k];
+      ChargePaths paths =
+          integrate_charges(columns[first][source], columns[second][source], columns[first][source], columns[second][source]);
+      checked([&] { check_charge_paths(paths.node_a, paths.node_b, "Q_" + rails[k] + " of " + name); });
+      rail_charges[rails[k]] = paths.node_a;
     }
     ChargePaths charges = integrate_charges(columns[first][first], columns[second][first], columns[first][second],
                                             columns[second][second]);
@@ -366,6 +395,18 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
     model.stages = {stage};
     model.charges_held = {"Q_out: every device of the cell on " + arc.to,
                           "Q_in: every device of the cell on " + in_place};
+    std::vector<CsmTable> terminals = {outer.node_a, outer.out_a};
+    for (size_t k = 0; k < rails.size(); ++k) {
+      model.supplies.push_back({rails[k], steady.supply_up.at(rail_sources[k]), rail_charges.at(rails[k])});
+      model.charges_held.push_back("Q_" + rails[k] + ": the charge of the cell on its rail " + rails[k]);
+      terminals.push_back(rail_charges.at(rails[k]));
+    }
+    // The sum closes only where no tie or held input's source takes charge too
+    bool every_terminal = !held_input && arc.ties.empty() &&
+                          std::none_of(cell.ports.begin(), cell.ports.end(),
+                                       [](const Port& port) { return port.kind == PortClass::Tie; });
+    if (!rails.empty() && every_terminal)
+      checked([&] { check_charge_sum(terminals, "Q_in, Q_out and the rails' of " + name); });
   } else {
     ChargePaths inner = charges_of(x, x_grid, x_high - x_low, "out", out_grid, out_high - out_low);
     model.internal_nodes = {x};

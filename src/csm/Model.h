@@ -41,6 +41,15 @@ struct CsmStage {
   std::vector<CsmCharge> charges;
 };
 
+// Terminal of a supply or ground rail: the DC current the circuit drives
+// into the rail's source and the charge the circuit holds on the rail, from
+// which the supply's charge and energy per transition follow
+struct CsmSupply {
+  std::string rail;   // the cell's supply or ground port
+  CsmTable current;   // over the axes of the output stage's current
+  CsmTable charge;    // over (in, out), zero at the grid's first corner
+};
+
 // One arc's model at one operating condition
 struct CsmModel {
   std::string cell;
@@ -56,6 +65,7 @@ struct CsmModel {
   std::string latency_node;    // "" when the arc has no latency stage
   double latency_capacitance = 0.0;  // farads on the latency node
   std::vector<std::string> charges_held;  // what the model's charges stand for, so a chain counts each once
+  std::vector<CsmSupply> supplies;        // every rail of the cell, or none where not extracted
   std::map<std::string, std::string> deck_hashes;  // table or charge -> cache key of its source run
 };
 

@@ -65,6 +65,17 @@ class ModelCheck {
     for (size_t s = 0; s < model_.stages.size(); ++s) stage(model_.stages[s], item("stages", s));
     charge(model_.input_charge, "input_charge");
 
+    // Supplies
+    std::set<std::string> rails;
+    for (size_t k = 0; k < model_.supplies.size(); ++k) {
+      const CsmSupply& supply = model_.supplies[k];
+      std::string field = item("supplies", k);
+      if (supply.rail.empty()) fail(file_, field + ".rail", "empty");
+      if (!rails.insert(supply.rail).second) fail(file_, field + ".rail", quote(supply.rail) + " is listed twice");
+      table(supply.current, field + ".current", "A");
+      table(supply.charge, field + ".charge", "C");
+    }
+
     // Latency
     if (!model_.latency_node.empty() && !internal_.count(model_.latency_node))
       fail(file_, "latency.node", quote(model_.latency_node) + " is not an internal node");
@@ -323,6 +334,11 @@ class Reader {
 
     // Provenance
     out.charges_held = texts(member(root, "charges_held"));
+    Field supplies = member(root, "supplies");
+    for (size_t i = 0; i < array(supplies).size(); ++i) {
+      Field one = element(supplies, i);
+      out.supplies.push_back({text(member(one, "rail")), table(member(one, "current")), table(member(one, "charge"))});
+    }
     Field hashes = member(root, "deck_hashes");
     if (!hashes.value.is_object()) fail(file_, hashes.name, "expected an object");
     for (const auto& entry : hashes.value.items())
@@ -373,6 +389,14 @@ void write_csm_model(const CsmModel& model, const std::string& path, const std::
   out["latency"]["node"] = model.latency_node;
   out["latency"]["capacitance"] = model.latency_capacitance;
   out["charges_held"] = model.charges_held;
+  out["supplies"] = ordered_json::array();
+  for (const CsmSupply& supply : model.supplies) {
+    ordered_json one;
+    one["rail"] = supply.rail;
+    one["current"] = table_json(supply.current);
+    one["charge"] = table_json(supply.charge);
+    out["supplies"].push_back(one);
+  }
   out["deck_hashes"] = ordered_json::object();
   for (const auto& [key, hash] : model.deck_hashes) out["deck_hashes"][key] = hash;
 

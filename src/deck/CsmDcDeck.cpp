@@ -38,6 +38,17 @@ void check_request(const CsmDcRequest& request) {
   for (const auto& name : request.currents)
     if ((force_source(name) + "#branch").size() > 15)
       throw std::invalid_argument(request.title + ": forced node name " + name + " is longer than 5 characters");
+  for (const auto& source : request.supplies)
+    if (source.empty() || (source + "#branch").size() > 15)
+      throw std::invalid_argument(request.title + ": rail source '" + source + "' is empty or longer than 8 characters");
+}
+
+// Printed columns: the read forced sources, then the rail sources
+std::vector<std::string> printed_columns(const CsmDcRequest& request) {
+  std::vector<std::string> columns;
+  for (const auto& name : request.currents) columns.push_back(force_source(name) + "#branch");
+  for (const auto& source : request.supplies) columns.push_back(source + "#branch");
+  return columns;
 }
 
 std::string sweep_text(const std::string& name, const DcGrid& grid, bool upward) {
@@ -129,8 +140,7 @@ RunRequest csm_dc_request(const CsmDcRequest& request) {
   // One row of the fastest axis a dc statement, each from its own
   // operating point: a row that starts where the last one ended, at the
   // far end of the fast axis, can fail every stepping ngspice tries
-  std::string currents;
-  for (const auto& name : request.currents) currents += std::string(currents.empty() ? "" : " ") + force_source(name) + "#branch";
+  std::string currents = join(printed_columns(request), " ");
   size_t count = request.axes.size();
   auto& loops = data.lists["loops"];
   std::vector<double> outer = count == 3 ? request.grids[0].values() : std::vector<double>{0.0};
@@ -183,26 +193,32 @@ CsmDcTables csm_dc_results(const CsmDcRequest& request, const RunResult& run) {
     throw RunError(where + ": " + std::to_string(tables.size()) + " printed sweeps for " + std::to_string(2 * rows));
 
   CsmDcTables out;
-  for (const auto& name : request.currents) {
-    for (auto* side : {&out.up, &out.down}) {
-      CsmTable& table = (*side)[name];
+  std::vector<std::string> columns = printed_columns(request);
+  std::vector<CsmTable*> up, down;  // one a printed column
+  for (size_t c = 0; c < columns.size(); ++c) {
+    bool supply = c >= request.currents.size();
+    const std::string& key = supply ? request.supplies[c - request.currents.size()] : request.currents[c];
+    for (auto* side : supply ? std::vector<std::map<std::string, CsmTable>*>{&out.supply_up, &out.supply_down}
+                             : std::vector<std::map<std::string, CsmTable>*>{&out.up, &out.down}) {
+      CsmTable& table = (*side)[key];
       table.axes = request.axes;
       table.grids = grids;
       table.unit = "A";
       table.values.assign(rows * fast, 0.0);
     }
+    up.push_back(&(supply ? out.supply_up : out.up)[key]);
+    down.push_back(&(supply ? out.supply_down : out.down)[key]);
   }
   for (size_t t = 0; t < tables.size(); ++t) {
     const Printed& printed = tables[t];
     bool upward = t % 2 == 0;
     size_t row = t / 2;
     std::string what = where + " sweep " + std::to_string(t + 1);
-    if (printed.columns.size() != 2 + request.currents.size())
+    if (printed.columns.size() != 2 + columns.size())
       throw RunError(what + ": " + std::to_string(printed.columns.size()) + " columns");
-    for (size_t c = 0; c < request.currents.size(); ++c)
-      if (lower(printed.columns[2 + c]) != lower(force_source(request.currents[c]) + "#branch"))
-        throw RunError(what + ": column " + printed.columns[2 + c] + " where " + force_source(request.currents[c]) +
-                       "#branch was asked");
+    for (size_t c = 0; c < columns.size(); ++c)
+      if (lower(printed.columns[2 + c]) != lower(columns[c]))
+        throw RunError(what + ": column " + printed.columns[2 + c] + " where " + columns[c] + " was asked");
     if (printed.rows.size() != fast)
       throw RunError(what + ": " + std::to_string(printed.rows.size()) + " rows for " + std::to_string(fast));
     for (size_t r = 0; r < printed.rows.size(); ++r) {
@@ -214,8 +230,7 @@ CsmDcTables csm_dc_results(const CsmDcRequest& request, const RunResult& run) {
         throw RunError(what + ": row " + std::to_string(r) + " sweeps " + format_number(line[1]) + " V where " +
                        format_number(fast_grid[i_fast]) + " V was due");
       size_t index = row * fast + i_fast;
-      for (size_t c = 0; c < request.currents.size(); ++c)
-        (upward ? out.up : out.down)[request.currents[c]].values[index] = line[2 + c];
+      for (size_t c = 0; c < columns.size(); ++c) (upward ? up : down)[c]->values[index] = line[2 + c];
     }
   }
   return out;

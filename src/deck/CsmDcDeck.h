@@ -62,13 +62,16 @@ struct CsmDcRequest : CsmCircuit {
   std::vector<std::string> axes;       // forced names swept
   std::vector<DcGrid> grids;
   std::vector<std::string> currents;   // forced names read
+  std::vector<std::string> supplies;   // rail sources read too, by their SPICE names
 };
 
 // Tables of every read current, axes named by the swept sources, upward
-// and downward
+// and downward; the rail sources' by their SPICE names
 struct CsmDcTables {
   std::map<std::string, CsmTable> up;
   std::map<std::string, CsmTable> down;
+  std::map<std::string, CsmTable> supply_up;
+  std::map<std::string, CsmTable> supply_down;
 };
 
 RunRequest csm_dc_request(const CsmDcRequest& request);

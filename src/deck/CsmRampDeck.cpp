@@ -49,6 +49,9 @@ RampPlan plan_of(const CsmRampRequest& request) {
     for (const auto& force : request.forced) forced = forced || force.name == axis;
     if (!forced) throw std::invalid_argument(request.title + ": " + axis + " is not a forced node");
   }
+  for (const auto& source : request.supplies)
+    if (source.empty() || std::find(request.axes.begin(), request.axes.end(), source) != request.axes.end())
+      throw std::invalid_argument(request.title + ": rail source '" + source + "' is empty or named as an axis");
   RampPlan plan;
   plan.ramped = ramped_axis;
   plan.held = 1 - plan.ramped;
@@ -68,6 +71,22 @@ double sample_time(const RampPlan& plan, const CsmRampRequest& request, size_t r
 
 std::string sample_name(const std::string& source, size_t row, size_t column) {
   return "i_" + source + "_" + std::to_string(row) + "_" + std::to_string(column);
+}
+
+// Sampled sources: each axis by its force source, then each rail source;
+// keys name the tables and the samples
+struct Sampled {
+  std::string key;
+  std::string source;
+  std::string label;
+};
+
+std::vector<Sampled> sampled_of(const CsmRampRequest& request) {
+  std::vector<Sampled> out;
+  for (const auto& axis : request.axes) out.push_back({axis, force_source(axis), axis});
+  for (size_t k = 0; k < request.supplies.size(); ++k)
+    out.push_back({request.supplies[k], request.supplies[k], "s" + std::to_string(k + 1)});
+  return out;
 }
 
 }  // namespace
@@ -110,9 +129,9 @@ RunRequest csm_ramp_request(const CsmRampRequest& request) {
   for (size_t row = 0; row < levels.size(); ++row) {
     for (size_t column = 0; column < across.size(); ++column) {
       double time = sample_time(plan, request, row, across[column]);
-      for (const auto& source : request.axes) {
-        std::string name = sample_name(source, row, column);
-        samples.push_back({{"name", name}, {"source", force_source(source)}, {"time", format_number(time)}});
+      for (const auto& sampled : sampled_of(request)) {
+        std::string name = sample_name(sampled.label, row, column);
+        samples.push_back({{"name", name}, {"source", sampled.source}, {"time", format_number(time)}});
         run.measures.push_back(name);
       }
     }
@@ -130,15 +149,15 @@ RunRequest csm_ramp_request(const CsmRampRequest& request) {
 std::map<std::string, CsmTable> csm_ramp_currents(const CsmRampRequest& request, const RunResult& run) {
   RampPlan plan = plan_of(request);
   std::map<std::string, CsmTable> tables;
-  for (const auto& source : request.axes) {
-    CsmTable& table = tables[source];
+  for (const auto& sampled : sampled_of(request)) {
+    CsmTable& table = tables[sampled.key];
     table.axes = request.axes;
     table.grids = request.grids;
     table.unit = "A";
     table.values.assign(request.grids[0].size() * request.grids[1].size(), 0.0);
     for (size_t row = 0; row < request.grids[plan.held].size(); ++row) {
       for (size_t column = 0; column < request.grids[plan.ramped].size(); ++column) {
-        std::string name = sample_name(source, row, column);
+        std::string name = sample_name(sampled.label, row, column);
         auto found = run.values.find(name);
         if (found == run.values.end()) throw RunError("run " + run.folder + " lacks " + name);
         size_t i0 = plan.ramped == 0 ? column : row;

@@ -24,13 +24,15 @@ struct CsmRampRequest : CsmCircuit {
   std::string ramped;                          // one of the axes
   double rate = 0.0;                           // volts per second
   double settle = 0.0;                         // seconds after each step of the held node
+  std::vector<std::string> supplies;           // rail sources sampled too, by their SPICE names
 };
 
 RunRequest csm_ramp_request(const CsmRampRequest& request);
 
 // Branch currents of both axes' sources at every grid point while the
-// ramped node runs, tables over the request's axes. A missing sample
-// throws RunError naming the run.
+// ramped node runs, tables over the request's axes keyed by axis name, and
+// the rail sources' keyed by their SPICE names. A missing sample throws
+// RunError naming the run.
 std::map<std::string, CsmTable> csm_ramp_currents(const CsmRampRequest& request, const RunResult& run);
 
 // Column of the capacitance matrix from one ramp: the circuit draws
