@@ -50,7 +50,13 @@ alone, a segment-gate ramp and one pad's loop edges. The driver-mode study
 (doc/driver_modes.rst) runs `cupring flows/study.tcl custom|active|active_waveform`
 against the plain run, and `cupring flows/driver_floor.tcl CELL INST` prints the
 floor of each active driver. `cupring flows/study_csm.tcl CELL INST` extracts the
-CSM arcs of a study description, such as PAD to IN on the whole pad (doc/csm.rst).
+CSM arcs of a study description, such as PAD to IN on the whole pad or the
+merged-gate candidate of OUT to PAD on the output path
+(config/study/sky130_fd_io__top_gpiov2.merged_gate_opath.inst), and writes a model
+that its fit checks refuse under build/study for the study only (doc/csm.rst).
+`ngspice -b decks/study/inverter_edge.sp` and `decks/study/pad_out_edge.sp` are
+the transistor-level edges that the solver's figures are set against
+(doc/solver.rst, doc/budget.rst).
 
 The transient solver (doc/solver.rst) plays CSM table files with resistors,
 capacitors and piecewise-linear sources from a flow script (`solve_circuit`,
