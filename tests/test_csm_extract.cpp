@@ -42,6 +42,13 @@ struct Case {
 };
 
 
+// The model a case extracts, its runs under build/test-runs/FOLDER
+CsmModel extracted(const Case& c, const std::string& folder) {
+  Runner runner = fresh_runner(folder);
+  std::ostringstream log;
+  return extract_csm(c.setup, runner, log).model;
+}
+
 // The extraction ends in a refusal whose first failure holds `words`; the
 // refusal is returned with every failure and the model as extracted
 std::vector<std::string> expect_refused(const CsmArcSetup& setup, Runner& runner, std::ostream& log,
@@ -100,9 +107,7 @@ TEST(CsmExtract, OneStageMatchesItsCircuit) {
 // out, from the grid's first corner (-0.18 V, -0.18 V).
 TEST(CsmExtract, RailsHoldTheirCurrentsAndCharges) {
   Case supplied("supplied");
-  Runner runner = fresh_runner("csm_supplied");
-  std::ostringstream log;
-  CsmModel model = extract_csm(supplied.setup, runner, log).model;
+  CsmModel model = extracted(supplied, "csm_supplied");
   ASSERT_EQ(model.supplies.size(), 2u);
   const CsmSupply& vpwr = model.supplies[0];
   const CsmSupply& vgnd = model.supplies[1];
@@ -133,9 +138,7 @@ TEST(CsmExtract, RailsHoldTheirCurrentsAndCharges) {
 // and Q_out = 5f Vout + 1f (Vout - Vx), all from (-0.18 V, -0.18 V).
 TEST(CsmExtract, TwoStageMatchesItsCircuit) {
   Case two("two_stage");
-  Runner runner = fresh_runner("csm_extract_two");
-  std::ostringstream log;
-  CsmModel model = extract_csm(two.setup, runner, log).model;
+  CsmModel model = extracted(two, "csm_extract_two");
   ASSERT_EQ(model.internal_nodes, std::vector<std::string>{"x"});
   ASSERT_EQ(model.stages.size(), 2u);
   const CsmStage& x = model.stages[0];
@@ -164,9 +167,7 @@ TEST(CsmExtract, TwoStageMatchesItsCircuit) {
 // from A at 0 V lands on the held source, not in the model.
 TEST(CsmExtract, InputHeldInsideTheCell) {
   Case held("held_input");
-  Runner runner = fresh_runner("csm_extract_held");
-  std::ostringstream log;
-  CsmModel model = extract_csm(held.setup, runner, log).model;
+  CsmModel model = extracted(held, "csm_extract_held");
   ASSERT_EQ(model.stages.size(), 1u);
   const CsmStage& stage = model.stages[0];
   for (double vout : {-0.18, 0.3, 1.2, 1.98})

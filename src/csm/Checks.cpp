@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <functional>
 #include <map>
 #include <numeric>
 #include <tuple>
@@ -84,6 +85,21 @@ std::string place(const CsmTable& table, size_t index, size_t omit = size_t(-1))
 
 std::string volts_text(const std::string& node, double volts) { return node + " = " + format_number(volts) + " V"; }
 
+// Index of the point whose ratio of difference to limit is largest past 1,
+// the first of equal ratios, or count when every point is within its limit
+size_t worst_point(size_t count, const std::function<double(size_t)>& ratio_at) {
+  size_t worst = count;
+  double worst_ratio = 1.0;
+  for (size_t i = 0; i < count; ++i) {
+    double ratio = ratio_at(i);
+    if (ratio > worst_ratio) {
+      worst_ratio = ratio;
+      worst = i;
+    }
+  }
+  return worst;
+}
+
 // Both tables point by point, within `share` of the larger magnitude or `floor`.
 // The scan runs in voltage order and keeps the first of equal ratios.
 void compare_tables(const CsmTable& first, const CsmTable& second, double share, double floor,
@@ -93,21 +109,11 @@ void compare_tables(const CsmTable& first, const CsmTable& second, double share,
   require_table(second, check + " table " + name + " " + second_label);
   require_same_grid(first, second, check + " tables " + name + " " + first_label + " and " + second_label);
 
-  bool failed = false;
-  double worst_ratio = 0.0;
-  size_t worst = 0;
-  for (size_t i = 0; i < first.values.size(); ++i) {
+  size_t worst = worst_point(first.values.size(), [&](size_t i) {
     double a = first.values[i], b = second.values[i];
-    double limit = std::max(share * std::max(std::fabs(a), std::fabs(b)), floor);
-    double ratio = std::fabs(a - b) / limit;
-    if (ratio <= 1.0) continue;
-    if (!failed || ratio > worst_ratio) {
-      failed = true;
-      worst_ratio = ratio;
-      worst = i;
-    }
-  }
-  if (!failed) return;
+    return std::fabs(a - b) / std::max(share * std::max(std::fabs(a), std::fabs(b)), floor);
+  });
+  if (worst == first.values.size()) return;
 
   double a = first.values[worst], b = second.values[worst];
   double limit = std::max(share * std::max(std::fabs(a), std::fabs(b)), floor);
@@ -478,19 +484,8 @@ void check_charge_sum(const std::vector<CsmTable>& charges, const std::string& n
     for (const auto& table : charges) largest = std::max(largest, std::fabs(table.values[i]));
     return std::max(kChargePathShare * largest, kChargePathFloor);
   };
-  bool failed = false;
-  double worst_ratio = 0.0;
-  size_t worst = 0;
-  for (size_t i = 0; i < charges[0].values.size(); ++i) {
-    double ratio = std::fabs(sum_at(i)) / limit_at(i);
-    if (ratio <= 1.0) continue;
-    if (!failed || ratio > worst_ratio) {
-      failed = true;
-      worst_ratio = ratio;
-      worst = i;
-    }
-  }
-  if (!failed) return;
+  size_t worst = worst_point(charges[0].values.size(), [&](size_t i) { return std::fabs(sum_at(i)) / limit_at(i); });
+  if (worst == charges[0].values.size()) return;
   throw CsmCheckError(check + ": " + name + " at " + place(charges[0], worst) + ": the terminals' charges sum to " +
                       with_unit(sum_at(worst), "C") + ", limit " + with_unit(limit_at(worst), "C"));
 }
