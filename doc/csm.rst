@@ -318,10 +318,35 @@ follows about 0.7 ns later, as listed below.
      - 1836.7
 
 A quasi-static table follows OUT with no such delay, so the study plays each model
-once as it is and once behind an RC latency stage whose time constant is the
-least-squares fit to the six on-side latencies (``flows/study_structure.tcl`` with the
-listing of decks/study_latency.sp). An RC lag grows by less than these latencies
-with the slew, so the fit leaves an rms error of its own, which the flow prints.
+once as it is and once behind a latency stage fitted to the six on-side latencies
+(``flows/study_structure.tcl`` with the listing of decks/study_latency.sp). The
+latencies grow with the slew by about a tenth of the ramp on a rise and a fifth on a
+fall, as if the latch turned when OUT passed a threshold above half its swing on a
+rise and below it on a fall. The stage of flows/lib/latency.tcl
+(``fit_threshold_latency``, ``write_threshold_latency``) is that: its node turns
+toward the rail past the threshold that its own side selects, with a time constant
+each way, so that a rise lags by (th_rise - 0.5) T + tau_rise ln 2 behind a ramp of
+length T, and a fall by (0.5 - th_fall) T + tau_fall ln 2. Fitted by least squares a
+line an edge to the latencies above (the listing of the run at commit f7ce835), it
+gives the figures below against the RC lag of the first study, which grows by less
+than the latencies with the slew.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - figure
+     - threshold stage
+     - RC lag
+   * - thresholds of OUT's swing, rise and fall
+     - 0.6024 and 0.2897
+     - 0.5 and 0.5
+   * - time constants, rise and fall
+     - 1962.4 ps and 1914.1 ps
+     - 2145.0 ps
+   * - rms error over the six latencies
+     - 24.3 ps
+     - 138.2 ps
 
 The merged-gate extraction was run by ``cupring flows/study_csm.tcl
 sky130_fd_io__top_gpiov2 config/study/sky130_fd_io__top_gpiov2.merged_gate.inst`` at
@@ -500,7 +525,13 @@ The tests below run on made-up circuits in tests/cases/csm.
      - the RC lag's half crossing against a step (tau ln 2), a long ramp and the
        closed form by hand; latencies made from a known tau fitted back within
        0.5 ps; two unequal latencies in both orders fit the same; a missing or
-       garbled listing value refused
+       garbled listing value refused. The threshold stage: latencies made by hand
+       from thresholds 0.6 and 0.3 and time constants 1.9 and 1.8 ns fitted back
+       exactly in either order, the rms of one moved latency against its closed
+       form, each threshold just inside and just past its limit (the swing, the
+       fall below the rise), a time constant not positive, one ramp an edge and
+       garbled points refused, and the written stage played in the solver within 2
+       ps of the made latencies on both edges at three ramps
    * - test_csm_ramp
      - a linear two-node circuit gives C_nn 30 fF, C_no and C_on -20 fF and C_oo
        50 fF within 1 %, after its 10 kohm DC current is taken off

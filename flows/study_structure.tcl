@@ -6,8 +6,8 @@
 # tt sample grid (slews 0.01 and 1.5 ns, external loads 0.009995 and
 # 14.462485 pF on PAD), one rising and one falling OUT edge each, at a 1 ps
 # step, and prints delays and slews by the model's thresholds. Given the
-# listing of decks/study_latency.sp, an RC latency stage fitted to the
-# latch's latencies is chained ahead of the model. PIN_SWING, the low and
+# listing of decks/study_latency.sp, a threshold latency stage fitted to
+# the latch's latencies is chained ahead of the model. PIN_SWING, the low and
 # high volts of OUT, is given when the model's in is held inside the pad
 # (add_csm_input); the latency stage then maps OUT onto the model's swing.
 # Not run in CI.
@@ -25,8 +25,8 @@ source [file dirname [info script]]/lib/latency.tcl
 
 # Latency stage
 # The latch output that turns a segment on moves last on each edge (DRVHI_H
-# on a rise, DRVLO_H_N on a fall); tau is the least-squares fit of the RC
-# lag to those six latencies.
+# on a rise, DRVLO_H_N on a fall); the threshold stage of flows/lib is
+# fitted to those six latencies, OUT's swing in and the model's in out.
 set chain {}
 if {$argc > 1} {
   set file [open [lindex $argv 1]]
@@ -34,46 +34,16 @@ if {$argc > 1} {
   close $file
   set measured {}
   foreach k {0 1 2} {
-    foreach name [list hi_rise_$k lo_fall_$k] {
-      lappend measured [list [expr {[lindex $slews $k] / $share}] [listing_value $listing $name [lindex $argv 1]]]
-    }
+    set ramp [expr {[lindex $slews $k] / $share}]
+    lappend measured [list rise $ramp [listing_value $listing hi_rise_$k [lindex $argv 1]]]
+    lappend measured [list fall $ramp [listing_value $listing lo_fall_$k [lindex $argv 1]]]
   }
-  lassign [fit_latency $measured] tau rms
-  puts [format "latency stage: tau %.1f ps, rms error %.1f ps over %d latencies" [expr {$tau * 1e12}] \
-            [expr {$rms * 1e12}] [llength $measured]]
-
-  # A 10 pF node fed by (in - V_L) C / tau, with in mapped onto the model's
-  # swing; linear, so two points an axis hold it
-  set farads 10e-12
-  set g [expr {$farads / $tau}]
-  set a [expr {$low - 0.5}]
-  set b [expr {$high + 0.5}]
-  set c [expr {$model_low - 0.5}]
-  set d [expr {$model_high + 0.5}]
-  set scale [expr {($model_high - $model_low) / ($high - $low)}]
-  set mapped_a [expr {$model_low + ($a - $low) * $scale}]
-  set mapped_b [expr {$model_low + ($b - $low) * $scale}]
-  set values [list [expr {$g * ($mapped_a - $c)}] [expr {$g * ($mapped_b - $c)}] \
-                   [expr {$g * ($mapped_a - $d)}] [expr {$g * ($mapped_b - $d)}]]
-  file mkdir build/study
-  set latency build/study/latency.csm.json
-  set file [open $latency w]
-  puts $file "{\"format\": \"cupring-csm 1\",
- \"generator\": \"written by flows/study_structure.tcl: an RC latency stage of $tau s\",
- \"cell\": \"latency\", \"arc\": \"in-out\", \"corner\": \"[dict get $model corner]\",
- \"swings\": {\"in\": \[$low, $high\], \"out\": \[$model_low, $model_high\]},
- \"thresholds\": {\"delay_level\": 0.5, \"slew_low\": 0.2, \"slew_high\": 0.8},
- \"internal_nodes\": \[\],
- \"stages\": \[{\"node\": \"out\", \"fan_in\": \[\"in\"\],
-   \"current\": {\"axes\": \[\"out\", \"in\"\], \"grids\": \[\[$c, $d\], \[$a, $b\]\], \"unit\": \"A\",
-               \"values\": \[[join $values {, }]\]},
-   \"charges\": \[{\"terminal\": \"out\", \"table\": {\"axes\": \[\"out\"\], \"grids\": \[\[$c, $d\]\], \"unit\": \"C\",
-               \"values\": \[[expr {$farads * $c}], [expr {$farads * $d}]\]}}\]}\],
- \"input_charge\": {\"terminal\": \"in\", \"table\": {\"axes\": \[\"in\"\], \"grids\": \[\[$a, $b\]\], \"unit\": \"C\",
-                  \"values\": \[0.0, 0.0\]}},
- \"latency\": {\"node\": \"\", \"capacitance\": 0.0},
- \"charges_held\": \[\"Q_out: the stage's own 10 pF\"\], \"supplies\": \[\], \"deck_hashes\": {}}"
-  close $file
+  set fit [fit_threshold_latency $measured]
+  puts [format "latency stage: thresholds %.4f and %.4f of OUT's swing, tau %.1f ps and %.1f ps, rms error %.1f ps over %d latencies" \
+            [dict get $fit th_rise] [dict get $fit th_fall] [expr {[dict get $fit tau_rise] * 1e12}] \
+            [expr {[dict get $fit tau_fall] * 1e12}] [expr {[dict get $fit rms] * 1e12}] [llength $measured]]
+  set latency [write_threshold_latency $fit build/study/latency.csm.json [list $low $high] \
+                   [list $model_low $model_high] 10e-12 [dict get $model corner]]
   set chain [list [list csm latency $latency {in in out lat}]]
 }
 
