@@ -490,8 +490,8 @@ The tests below run on made-up circuits in tests/cases/csm.
      - a made-up one-stage cell fed from VPWR (tests/cases/csm/supplied.*): the
        current driven into VPWR's source, -(1.8 - Vin - Vout) / 2k, within 1 nA, no
        DC current into VGND, and the rails' charges, -2 fF a volt of in and -3 fF a
-       volt of out on VPWR and -1 fF a volt of out on VGND, within 1 %, as written
-       out by hand; the file reads them back
+       volt of out on VPWR and -1 fF a volt of out on VGND, within 1 %, as the circuit's equations give them; the
+       file reads them back
    * - test_csm_checks (charge sum)
      - a sum just inside and just past 2 % of the largest charge and the 0.1 fC
        floor, with the terminals in both orders; the worse of two failing points in
@@ -504,7 +504,7 @@ The tests below run on made-up circuits in tests/cases/csm.
        decks of the arc; the model then no longer follows in and is refused by the
        output sign check, the refusal holding that one failure and the whole model
        of three stages; ``-ramp_time`` 200 ps and ``-settle_time`` 60 ps place x's
-       ramp as computed by hand; either time just outside 10 ps to 10 ns and
+       ramp as its closed form gives; either time just outside 10 ps to 10 ns and
        ``add_csm_hold`` empty or twice fail at their line; a sub-netlist without
        off levels, or without a folder, is refused before any deck runs
    * - test_subnet (forced)
@@ -525,8 +525,8 @@ The tests below run on made-up circuits in tests/cases/csm.
      - the RC lag's half crossing against a step (tau ln 2), a long ramp and the
        closed form by hand; latencies made from a known tau fitted back within
        0.5 ps; two unequal latencies in both orders fit the same; a missing or
-       garbled listing value refused. The threshold stage: latencies made by hand
-       from thresholds 0.6 and 0.3 and time constants 1.9 and 1.8 ns fitted back
+       garbled listing value refused. The threshold stage: latencies computed in
+       closed form from thresholds 0.6 and 0.3 and time constants 1.9 and 1.8 ns fitted back
        exactly in either order, the rms of one moved latency against its closed
        form, each threshold just inside and just past its limit (the swing, the
        fall below the rise), a time constant not positive, one ramp an edge and

@@ -100,7 +100,7 @@ TEST(CsmExtract, OneStageMatchesItsCircuit) {
   EXPECT_EQ(read.input_charge.table.values, model.input_charge.table.values);
 }
 
-// The rails of a one-stage model, from the circuit by hand: VPWR gives what
+// The rails of a one-stage model, from the circuit's equations: VPWR gives what
 // Y takes, so the current the circuit drives into VPWR's source is
 // -(1.8 - Vin - Vout) / 2k, and VGND's is 0. The charge on VPWR falls by
 // 2 fF a volt of in and 3 fF a volt of out, that on VGND by 1 fF a volt of

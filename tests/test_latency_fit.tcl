@@ -43,7 +43,7 @@ expect_error "garbled value" {listing_value $listing lo_fall_0 run.log} "run.log
 expect_error "missing value" {listing_value $listing hi_rise_1 run.log} "run.log: no hi_rise_1"
 
 # Threshold latency stage
-# Latencies made by hand from thresholds 0.6 and 0.3 and time constants 1.9
+# Latencies computed in closed form from thresholds 0.6 and 0.3 and time constants 1.9
 # and 1.8 ns at three ramps each come back exactly, in either order.
 proc made {th_rise th_fall tau_rise tau_fall {rise_ramps {1e-11 1.2e-9 2.5e-9}}} {
   set points {}
