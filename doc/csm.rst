@@ -490,8 +490,8 @@ The tests below run on made-up circuits in tests/cases/csm.
      - a made-up one-stage cell fed from VPWR (tests/cases/csm/supplied.*): the
        current driven into VPWR's source, -(1.8 - Vin - Vout) / 2k, within 1 nA, no
        DC current into VGND, and the rails' charges, -2 fF a volt of in and -3 fF a
-       volt of out on VPWR and -1 fF a volt of out on VGND, within 1 %, as the circuit's equations give them; the
-       file reads them back
+       volt of out on VPWR and -1 fF a volt of out on VGND, within 1 %, as the
+       circuit's equations give them; the file reads them back
    * - test_csm_checks (charge sum)
      - a sum just inside and just past 2 % of the largest charge and the 0.1 fC
        floor, with the terminals in both orders; the worse of two failing points in
