@@ -541,6 +541,11 @@ The tests below run on made-up circuits in tests/cases/csm.
        two-stage inverter gives both stage currents and Q_in, Q_x and Q_out the
        same way; a Schmitt cell is refused; garbled CSM descriptions fail at
        their line
+   * - test_csm_extract (hidden state of a pair)
+     - the two-stage inverter with a keeper on A (tests/cases/csm/two_stage_keeper.*),
+       whose stage currents are single-valued and whose current into A is not, is
+       refused by the sweep direction of I_in in the DC deck of the pair (in, out),
+       and by no check of the stage currents
    * - test_csm_checks
      - every check just inside and just past its limit, worst points in both
        orders, garbled inputs, a two-segment additivity case with one increment

@@ -327,6 +327,21 @@ TEST(CsmExtract, HiddenStateIsRefused) {
   expect_refused(schmitt.setup, runner, log, "I_out of schmitt_cell");
 }
 
+// A keeper on the input leaves the stage currents single-valued but makes
+// the current into A differ up and down; only the DC deck of the pair
+// (in, out), whose currents are the capacitances' DC parts, reads it.
+TEST(CsmExtract, HiddenStateOfAPairIsRefused) {
+  Case keeper("two_stage_keeper");
+  Runner runner = fresh_runner("csm_extract_keeper");
+  std::ostringstream log;
+  std::vector<std::string> failures =
+      expect_refused(keeper.setup, runner, log, "sweep direction: I_in with out of two_stage_keeper");
+  for (const std::string& failure : failures) {
+    EXPECT_EQ(failure.find("I_out of two_stage_keeper"), std::string::npos) << failure;
+    EXPECT_EQ(failure.find("I_x of two_stage_keeper"), std::string::npos) << failure;
+  }
+}
+
 // Garbled CSM descriptions fail at their line; 21 and 201 points are the
 // limits of a table's axis.
 TEST(CsmExtract, GarbledDescriptionsFail) {
