@@ -6,7 +6,9 @@
 * are set by alter, so the netlist is parsed once and each row starts
 * from its own operating point. Each row runs upward and then downward,
 * and prints the branch current of every read source, which is the
-* current the circuit drives into that node.
+* current the circuit drives into that node. Each sweep's plot is
+* destroyed once printed: the whole pad's 882 sweeps of every node
+* outgrew the machine's 23 GB and the run was killed.
 .options klu
 .lib '{{model_lib}}' {{model_section}}
 {{#includes}}
@@ -39,8 +41,10 @@ set width=1000
 {{alter}}
 dc {{up}}
 print {{currents}}
+destroy all
 dc {{down}}
 print {{currents}}
+destroy all
 {{/loops}}
 quit
 .endc

@@ -271,9 +271,20 @@ its two pairs took 9.4 s and 11.8 s; its four ramps of 1 ns a swing with 2 ns of
 settling 38.6 to 41.5 s each, against 256.5 s and 262.0 s with 100 ps ramps and the
 same settling, whose finer step set the cost; the sub-netlist's off-level DC 6.5 s
 and ramp 8.9 s; the whole pad's operating point for the joining nets' levels 20.0 s.
-Without the whole pad's off-level decks, which failed (section 6.1 there), the
-candidate's decks come to about 9 minutes on one core, so the plan's CSM line (12
-minutes for three corners on two jobs) is not confirmed for OUT to PAD either.
+Without the whole pad's off-level decks, which failed then (section 6.1 there), the
+candidate's decks came to about 9 minutes on one core.
+
+Since each sweep's plot is destroyed once printed (doc/csm.rst section 2), the same
+DC over (in, x, PAD) took 96.1 s against 331.1 s the run before on the same decks
+otherwise, beside one other ngspice run, and the pairs' DC decks 13.2 s and 12.6 s.
+The whole pad's off-level line, its bias nodes free and swept at a tenth of the grid
+step, took 152.6 s for its DC and 82.7 s for its ramp; the levels' operating point
+38.7 s and the four ramps 47.1 to 57.6 s each in that session. The candidate's decks
+at tt then come to 96.1 + 13.2 + 12.6 + 9.0 + 152.6 + 82.7 + 38.7 + 47.1 + 57.6 +
+47.7 + 47.8 + 7.6 = 612.7 s, about 10.2 minutes on one core, for a structure whose
+figures miss its bound; three corners on two jobs come to about 15 minutes for OUT to
+PAD alone, so the plan's CSM line (12 minutes for three corners on two jobs) is not
+confirmed. The latencies of decks/study_latency.sp took 132.5 s run again.
 
 8 Sub-netlists, KLU and the faults' builds
 ==========================================

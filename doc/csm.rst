@@ -38,8 +38,9 @@ The stages of an arc are described in its CELL.inst by the commands below.
      - the stage decks run on the cell with only these placements kept, each
        joining net held at its level in the whole cell's operating point
    * - ``add_csm_hold -from A -to Y -spice {NODE ...}``
-     - SPICE nodes that every deck of the arc holds at their level in the whole
-       cell's operating point; a node held so is no node of the model
+     - SPICE nodes that the arc's decks hold at their level in the whole cell's
+       operating point, all but the whole cell's off-level pair of a sub-netlist
+       arc; a node held so is no node of the model
 
 ``cupring flows/characterise_csm.tcl ?CORNER? ?CELL_LIST?`` extracts every described
 arc and writes build/models/CORNER/CELL.FROM-TO.csm.json, which ``make lib`` runs
@@ -64,7 +65,17 @@ that ngspice has, where the same row started from its own operating point conver
 (21 rows of 21 points in under 45 s). The branch current of each read
 source, which is the current the circuit drives into that node, is printed and read
 back from the listing; ngspice's notes go to a file of their own, so they never
-split a printed line.
+split a printed line. Each sweep's plot is destroyed once printed: kept, the 882
+sweeps of PAD to IN's whole-pad deck (section 5) held every node of the pad and grew
+past the development machine's 23 GB at sweep 690, where the run was killed. A deck
+may sweep its fastest axis at a fraction of the grid step and read it at the grid
+points (``CsmDcRequest::substeps``, 1 to 100); the off-level lines of the output do,
+at a tenth (section 6.1). A point that ngspice reaches only by its transient
+operating point is read as any other, and that state need not be the DC one: in a
+trial on the whole pad with NBIAS and PBIAS held, the first point of a downward line,
+reached so, read -7.08 uA at PAD = 3.63 V where a sweep reaching it by continuation
+read -72.7 nA. Such a point is caught by the sweep-direction check only where the
+other direction reaches it by continuation; no check refuses it by itself.
 
 Capacitances come from decks/csm_ramp.sp. One node is ramped across its grid at a
 fixed rate at every level of the other, all in one transient, and the ramp runs 5 %
@@ -110,7 +121,13 @@ table from the sub-netlist. A v() in a B source is no terminal to the sub-netlis
 planner, so a net that only a behavioural source reads is not held; every net of
 the pad's output path reaches a transistor. The same operating point gives the
 level of each node of ``add_csm_hold``, and every deck of the arc, on either
-netlist, holds it there by a source of its own (``vf_h1`` and on).
+netlist, holds it there by a source of its own (``vf_h1`` and on), except the whole
+cell's off-level pair beside a sub-netlist. Those decks force every node of x at
+its off level, so a held node ahead of them changes no current on the output, and
+held, the pad's NBIAS and PBIAS cut nodes of their bias chains off every DC path:
+the whole pad's operating point at PAD = -0.33 V then failed gmin and source
+stepping and the transient operating point, and with them free it converges
+(section 6.1).
 
 3 Fit checks
 ============
@@ -439,23 +456,93 @@ commits f7ce835 to the one that adds this section.
        8.9 s
    * - the whole pad's off level: DC of out with in, the gates and the bias nodes
        held
-     - (028e68a8a0a8): the upward sweep converged; the downward one failed at out
-       = -0.33 V, "Timestep too small" in ngspice's transient operating point,
-       where an operating point started there converges (36.6 s with parse). With
-       the latch outputs left free the first point already went to the transient
-       operating point for over 6 minutes (a04145b77317), stopped
+     - (028e68a8a0a8): the operating point of the upward sweep's first point,
+       out = -0.33 V, failed gmin and source stepping and ngspice's transient
+       operating point ("Timestep too small"); the downward sweep, which the
+       listing holds, reached -0.33 V by continuation (0.533 uA). An earlier
+       reading of that listing had it the other way round. With the latch outputs
+       left free the first point already went to the transient operating point for
+       over 6 minutes (a04145b77317), stopped
+   * - the same operating point alone, one ngspice run each
+     - with NBIAS and PBIAS held it fails as in the sweep (91.5 s); with them free
+       it converges by true gmin stepping (63.1 s) and gives 0.53298 uA, against
+       0.53301 uA at the end of the held downward sweep. Held, they leave nodes of
+       their bias chains on no DC path (one reads -3e-57 V). The whole cell's
+       off-level decks now leave the held nodes free (section 2)
+   * - the whole pad's off level, bias nodes free, at the grid step
+     - (ae82a6839168): the upward sweep lost Newton after its first point and
+       ran ngspice's transient operating point for over 8 minutes; stopped
+   * - the same upward sweep at a tenth of the grid step, one run
+     - converged over all 201 points in 190.8 s, the input buffer switching at
+       PAD = 1.927 V. The off-level lines now sweep at a tenth (section 2)
+   * - the candidate as committed, on the decks of section 2 as they now stand
+       (one core)
+     - levels 38.7 s; stage DC on the sub-netlist 96.1 s (331.1 s before plots
+       were destroyed, section 2), the two pairs' DC 13.2 s and 12.6 s, the
+       sub-netlist's off-level DC 9.0 s; the four ramps of the pairs (47.1, 57.6,
+       47.7 and 47.8 s) and the sub-netlist's off-level ramp (7.6 s) from the
+       run just before, whose decks were the same; the whole pad's off-level DC 152.6 s
+       (830861253429) and ramp 82.7 s (6d07217ce0e0). Refused by two charge-path
+       checks: Q_x as before, and Q_out against x, -1.91 fC against 4.80 fC at x
+       = 1.65 V, out = 2.64 V against the 0.1 fC floor, where the increment's
+       charge is near zero. Written to build/study/tt for the study
 
-So no model of the candidate exists to play: the extraction stops in the whole pad's
-off-level deck, which no other step replaces, and before that the candidate was
-refused by the charge paths of Q_x. A refused model would have been written under
-build/study/tt for the study (``characterise_csm -refused``), but a failed run
-leaves none. The structure study therefore still has no delay figures, and stands on
-signoff/pending with these findings. The next steps are the whole pad's DC of PAD
-below its low rail with the driver's gates off, where the two sweep directions reach
-different states, and a review of the charge-path limit at points where the charge
-is the small difference of large terms. The structures with one node per segment and
-with NBIAS and PBIAS as model nodes need more internal nodes than the extraction
-handles.
+The refused model was played in the solver at the four corners of the sample grid
+behind the threshold latency stage (``cupring flows/study_structure.tcl
+build/study/tt/sky130_fd_io__top_gpiov2.OUT-PAD.refused.csm.json LISTING "0 1.8"``,
+the listing of decks/study_latency.sp run again at this commit with the latencies
+of section 6, 132.5 s on one core; the solver's four runs took 1.9 s). The solver's
+operating point from 0 V with OUT low missed its Newton limit on PAD, having left
+the model's grid where the slope is 0, so the study starts PAD low and x at its
+high rail and lets them settle over the 15 ns before the first edge. Its figures
+and their errors against the references of section 6 are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 19 19 19 19
+
+   * - slew (ns)
+     - load (pF)
+     - rise (ps)
+     - fall (ps)
+     - rise slew (ps)
+     - fall slew (ps)
+   * - 0.01
+     - 0.009995
+     - 2110.5 (+18.8 %)
+     - 2481.1 (+35.7 %)
+     - 156.4 (-73.7 %)
+     - 182.3 (-64.5 %)
+   * - 0.01
+     - 14.462485
+     - 2880.0 (-18.3 %)
+     - 3018.7 (-22.8 %)
+     - 1133.5 (-30.0 %)
+     - 583.9 (-73.6 %)
+   * - 1.5
+     - 0.009995
+     - 2364.8 (+16.5 %)
+     - 3003.9 (+27.8 %)
+     - 156.4 (-73.7 %)
+     - 182.3 (-64.5 %)
+   * - 1.5
+     - 14.462485
+     - 3134.4 (-17.1 %)
+     - 3541.5 (-20.1 %)
+     - 1133.5 (-30.0 %)
+     - 583.9 (-73.6 %)
+
+The merged gate's worst delay error is +35.7 % (fall, 0.01 ns, 0.009995 pF) and its
+worst slew error -73.7 % (rise, small load), far outside the specification's 5 % or
+2 ps. PAD moves too fast at the small load and too slowly to start: all seven
+segments turn on together once the latency stage has passed its threshold, where the
+pad turns PU_H_N[1] to [3] on over 1.5 ns in order (architecture 3.1). The model is
+also one that the fit checks refuse, so these figures judge the structure with that
+caveat. It is the only structure with figures, and so the one kept for now; the
+arc's miss stands on signoff/pending with these figures. The structures with one
+node per segment and with NBIAS and PBIAS as model nodes need more internal nodes
+than the extraction handles, and the charge-path limit at points where a charge is
+the small difference of large terms is raised for review.
 
 7 Tests
 =======
@@ -562,12 +649,13 @@ circuit's charges.
 8 Not built
 ===========
 
-OUT to PAD needs a whole-pad off-level deck that reaches PAD below its low rail
-(section 6.1), a model that meets the charge-path check, more internal nodes than the
-extraction handles (the segment gates, NBIAS and PBIAS), the per-segment increments
-on the final driver alone, the latency stage in the model file, the additivity check
-on the whole pad and the structure study's figures; the off-level split, the stage
-decks on a sub-netlist and the held input and bias nodes are built. PAD to IN needs a
+OUT to PAD needs a model that meets the charge-path checks, a structure within the
+specification's 5 % or 2 ps (the merged gate misses by +35.7 % in delay and -73.7 % in
+slew, section 6.1), more internal nodes than the extraction handles (the segment
+gates, NBIAS and PBIAS), the per-segment increments on the final driver alone, the
+latency stage in the model file and the additivity check on the whole pad; the
+off-level split with the whole pad's off level, the stage decks on a sub-netlist, the
+held input and bias nodes and the merged gate's figures are built. PAD to IN needs a
 model that meets the charge-path check and decks that fit CI. Supply currents and
 charges, the ss and ff corners, the ngspice subcircuit and the playback
 check are not built either. Each stands on signoff/pending.

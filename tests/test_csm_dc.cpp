@@ -59,6 +59,38 @@ TEST(CsmDc, ResistorNetworkMatchesOhmsLaw) {
   EXPECT_EQ(tables.up.at("a").axes, (std::vector<std::string>{"c", "a", "b"}));
 }
 
+// Swept at a third of B's grid step, the network reads the same tables at
+// the grid points; a listing of whole grid steps is refused for such a
+// request, and sub-steps outside 1 to 100 are refused before any run.
+TEST(CsmDc, SubstepsReadTheGridPoints) {
+  OperatingCondition condition = made_up_condition();
+  CsmDcRequest request = network_request(condition);
+  request.substeps = 3;
+  RunRequest deck = csm_dc_request(request);
+  EXPECT_NE(deck.deck.find("\ndc vf_b -0.18 1.98 0.24\n"), std::string::npos) << deck.deck;
+  EXPECT_NE(deck.deck.find("\ndc vf_b 1.98 -0.18 -0.24\n"), std::string::npos) << deck.deck;
+  Runner runner = fresh_runner("csm_dc_substeps");
+  CsmDcTables tables = csm_dc_results(request, runner.run_all({deck}).front());
+  for (const auto* side : {&tables.up, &tables.down}) {
+    const CsmTable& into_a = side->at("a");
+    ASSERT_EQ(into_a.values.size(), 2u * 5u * 4u);
+    for (double vc : into_a.grids[0])
+      for (double va : into_a.grids[1])
+        for (double vb : into_a.grids[2])
+          EXPECT_NEAR(into_a.at({vc, va, vb}), (vb - va) / 1e3 + (vc - va) / 2e3, 1e-12);
+  }
+
+  CsmDcRequest whole = network_request(condition);
+  RunResult plain = runner.run_all({csm_dc_request(whole)}).front();
+  EXPECT_THROW(csm_dc_results(request, plain), RunError);
+  for (int substeps : {0, 101}) {
+    request.substeps = substeps;
+    EXPECT_THROW(csm_dc_request(request), std::invalid_argument) << substeps;
+  }
+  request.substeps = 100;
+  EXPECT_NO_THROW(csm_dc_request(request));
+}
+
 // A and B held together by one source: its current is what flows into both,
 // (VC - V) / 2k + (VC - V) / 4k, the 1 kohm between them carrying none
 TEST(CsmDc, NodesHeldTogetherSumTheirCurrents) {

@@ -5,6 +5,7 @@
 
 #include <cmath>
 #include <filesystem>
+#include <set>
 #include <sstream>
 
 #include "Support.h"
@@ -237,13 +238,15 @@ TEST(CsmExtract, SplitOutputOnItsSubnet) {
   EXPECT_NE(whole_off.find("tests/cases/csm/split_output.spice"), std::string::npos);
   EXPECT_NE(whole_off.find("\nvf_xo1 xdut.xdrv.g1 0 1.8\n"), std::string::npos);
   EXPECT_NE(whole_off.find("\nvf_xo2 xdut.xdrv.g2 0 0\n"), std::string::npos);
+  EXPECT_NE(whole_off.find("\ndc vf_out -0.18 1.98 0.0108\n"), std::string::npos) << whole_off;
   EXPECT_EQ(model.deck_hashes.size(), 12u);
 }
 
 // The predriver's na held at its operating-point level, 1.8 V with A at
-// 0 V, in every deck: x then no longer follows in, so the output sign
-// check refuses the model, after every deck has held na there, and the
-// refusal holds the whole model. The arc names its own ramp time.
+// 0 V, in every stage deck and the sub-netlist's off level, and left free
+// in the whole cell's off level, whose gates are forced: x then no longer
+// follows in, so the output sign check refuses the model, and the refusal
+// holds the whole model. The arc names its own ramp time.
 TEST(CsmExtract, HeldNodeStaysAtItsLevel) {
   Case held("split_output", "split_output_held");
   held.setup.netlist_folder = (fs::path(CUPRING_ROOT) / "build" / "test-runs" / "csm_held_netlist").string();
@@ -255,15 +258,25 @@ TEST(CsmExtract, HeldNodeStaysAtItsLevel) {
   EXPECT_EQ(failures.size(), 1u);
   EXPECT_EQ(refused.stages.size(), 3u);
   EXPECT_NE(log.str().find("xdut.xdrv.na held at 1.8 V"), std::string::npos) << log.str();
-  size_t decks = 0, holding = 0;
+  std::set<std::string> free = {refused.deck_hashes.at("dc_out_off_cell"), refused.deck_hashes.at("ramp_out_off_cell")};
+  size_t decks = 0, holding = 0, freed = 0;
   for (const auto& entry : fs::directory_iterator(fs::path(CUPRING_ROOT) / "build" / "test-runs" / "csm_held_node")) {
     fs::path deck = entry.path() / "deck.sp";
     if (!fs::exists(deck) || read_file(deck.string()).find("CSM levels") != std::string::npos) continue;
     ++decks;
-    if (read_file(deck.string()).find("\nvf_h1 xdut.xdrv.na 0 1.8\n") != std::string::npos) ++holding;
+    bool holds = read_file(deck.string()).find("\nvf_h1 xdut.xdrv.na 0 1.8\n") != std::string::npos;
+    if (free.count(entry.path().filename().string())) {
+      EXPECT_FALSE(holds) << deck;
+      EXPECT_NE(read_file(deck.string()).find("\nvf_xo1 xdut.xdrv.g1 0 1.8\n"), std::string::npos) << deck;
+      ++freed;
+    } else {
+      EXPECT_TRUE(holds) << deck;
+      ++holding;
+    }
   }
   EXPECT_EQ(decks, 11u);
-  EXPECT_EQ(holding, decks);
+  EXPECT_EQ(freed, 2u);
+  EXPECT_EQ(holding, 9u);
 
   // -ramp_time 200 ps: x's 2.376 V from 5 % past each end of its grid at
   // 1.8 V / 200 ps ends 264 ps after its 60 ps of settling (-settle_time)

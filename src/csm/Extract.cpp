@@ -223,6 +223,11 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
         << " held nodes on the whole cell\n" << std::flush;
     read = csm_levels(levels, timed("levels", csm_levels_request(levels)));
   }
+  // The whole cell's own off level, beside the stage decks' sub-netlist,
+  // forces x's nodes and leaves the held nodes free: they feed the stages
+  // ahead of the forced gates, and held they cut nodes of the pad's bias
+  // chain off every DC path (doc/csm.rst, section 6.1)
+  const std::vector<DcForce> off_free = off_forced;
   std::string held_note;
   for (size_t k = 0; k < arc.csm_held.size(); ++k) {
     DcForce hold{"h" + std::to_string(k + 1), arc.csm_held[k], read[joining + k]};
@@ -338,8 +343,8 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
     CsmTable current;
     CsmTable charge;
   };
-  auto off_level = [&](const CsmCircuit& circuit, const std::string& where) {
-    const std::vector<DcForce>& held = off_forced;
+  auto off_level = [&](const CsmCircuit& circuit, const std::string& where, bool holds) {
+    const std::vector<DcForce>& held = holds ? off_forced : off_free;
     CsmDcRequest line;
     static_cast<CsmCircuit&>(line) = circuit;
     line.title += " off level";
@@ -347,6 +352,9 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
     line.axes = {"out"};
     line.grids = {out_grid};
     line.currents = {"out"};
+    // At a tenth of the grid step: at whole steps, Newton lost the whole
+    // pad's upward line where the input buffer switches (doc/csm.rst, 6.1)
+    line.substeps = 10;
     line.template_path = setup.deck_folder + "/csm_dc.sp";
     log << "  " << name << ": DC of out at the off level, " << where << "\n" << std::flush;
     CsmDcTables tables = csm_dc_results(line, timed("dc_out_off_" + where, csm_dc_request(line)));
@@ -428,8 +436,8 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
     if (split) {
       // Increment of x over the stage decks' off level, and the off-level
       // stage of the whole cell; out's grid is the same in every table
-      OffLevel own = off_level(stages, on_subnet ? "subnet" : "cell");
-      OffLevel cell_off = on_subnet ? off_level(whole, "cell") : own;
+      OffLevel own = off_level(stages, on_subnet ? "subnet" : "cell", true);
+      OffLevel cell_off = on_subnet ? off_level(whole, "cell", false) : own;
       size_t count = out_grid.values().size();
       for (size_t k = 0; k < out_stage.current.values.size(); ++k)
         out_stage.current.values[k] -= own.current.values[k / (out_stage.current.values.size() / count)];
@@ -442,7 +450,7 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
       model.stages = {node_stage, out_stage, off_stage};
       model.charges_held = {
           "Q_out,0: every device of the cell on " + arc.to + ", each node of " + x + " at its off level, " +
-              in_place + " at its low rail" + held_note,
+              in_place + " at its low rail" + (on_subnet ? "" : held_note),
           "Q_out," + x + ": the increase on " + arc.to + " with " + x + " held over its off level" + subnet_note +
               held_note,
           "Q_" + x + ": every device on " + x + ", " + arc.from + " at its low rail" + subnet_note,

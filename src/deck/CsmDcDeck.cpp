@@ -30,6 +30,9 @@ void check_request(const CsmDcRequest& request) {
   for (const auto& grid : request.grids)
     if (grid.count < 2 || !(grid.step > 0) || !std::isfinite(grid.start))
       throw std::invalid_argument(request.title + ": a grid needs two points or more and a positive step");
+  if (request.substeps < 1 || request.substeps > 100)
+    throw std::invalid_argument(request.title + ": " + std::to_string(request.substeps) +
+                                " sub-steps a grid step, expected 1 to 100");
   for (const auto& name : request.axes) forced_by_name(request, name);
   if (request.currents.empty()) throw std::invalid_argument(request.title + ": no current to read");
   for (const auto& name : request.currents) forced_by_name(request, name);
@@ -51,11 +54,12 @@ std::vector<std::string> printed_columns(const CsmDcRequest& request) {
   return columns;
 }
 
-std::string sweep_text(const std::string& name, const DcGrid& grid, bool upward) {
+std::string sweep_text(const std::string& name, const DcGrid& grid, int substeps, bool upward) {
   double first = grid.start;
   double last = grid.start + (grid.count - 1) * grid.step;
+  double step = grid.step / substeps;
   return force_source(name) + " " + format_number(upward ? first : last) + " " + format_number(upward ? last : first) + " " +
-         format_number(upward ? grid.step : -grid.step);
+         format_number(upward ? step : -step);
 }
 
 // One printed table of the listing: its column names and rows
@@ -157,8 +161,8 @@ RunRequest csm_dc_request(const CsmDcRequest& request) {
       if (count >= 2) held(request.axes[count - 2], slow_volts);
       loop["label"] = label.empty() ? "sweep" : label;
       loop["alter"] = alter;
-      loop["up"] = sweep_text(request.axes[count - 1], request.grids[count - 1], true);
-      loop["down"] = sweep_text(request.axes[count - 1], request.grids[count - 1], false);
+      loop["up"] = sweep_text(request.axes[count - 1], request.grids[count - 1], request.substeps, true);
+      loop["down"] = sweep_text(request.axes[count - 1], request.grids[count - 1], request.substeps, false);
       loop["currents"] = currents;
       loops.push_back(loop);
     }
@@ -219,13 +223,16 @@ CsmDcTables csm_dc_results(const CsmDcRequest& request, const RunResult& run) {
     for (size_t c = 0; c < columns.size(); ++c)
       if (lower(printed.columns[2 + c]) != lower(columns[c]))
         throw RunError(what + ": column " + printed.columns[2 + c] + " where " + columns[c] + " was asked");
-    if (printed.rows.size() != fast)
-      throw RunError(what + ": " + std::to_string(printed.rows.size()) + " rows for " + std::to_string(fast));
+    size_t substeps = static_cast<size_t>(request.substeps);
+    size_t printed_rows = (fast - 1) * substeps + 1;
+    if (printed.rows.size() != printed_rows)
+      throw RunError(what + ": " + std::to_string(printed.rows.size()) + " rows for " + std::to_string(printed_rows));
     for (size_t r = 0; r < printed.rows.size(); ++r) {
       const std::vector<double>& line = printed.rows[r];
       if (line.size() != printed.columns.size()) throw RunError(what + ": row " + std::to_string(r) + " is short");
-      size_t i_fast = upward ? r : fast - 1 - r;
-      double step = request.grids[count - 1].step;
+      if (r % substeps) continue;
+      size_t i_fast = upward ? r / substeps : fast - 1 - r / substeps;
+      double step = request.grids[count - 1].step / substeps;
       if (std::fabs(line[1] - fast_grid[i_fast]) > 1e-6 * step)
         throw RunError(what + ": row " + std::to_string(r) + " sweeps " + format_number(line[1]) + " V where " +
                        format_number(fast_grid[i_fast]) + " V was due");

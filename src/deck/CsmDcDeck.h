@@ -57,12 +57,14 @@ struct CsmCircuit {
 TemplateData csm_circuit_data(const CsmCircuit& circuit);
 
 // One table deck: 1 to 3 swept sources, first slowest, and the sources
-// whose currents are read
+// whose currents are read. The fastest axis is swept at its grid step
+// over `substeps` (1 to 100) and read at its grid points.
 struct CsmDcRequest : CsmCircuit {
   std::vector<std::string> axes;       // forced names swept
   std::vector<DcGrid> grids;
   std::vector<std::string> currents;   // forced names read
   std::vector<std::string> supplies;   // rail sources read too, by their SPICE names
+  int substeps = 1;
 };
 
 // Tables of every read current, axes named by the swept sources, upward
