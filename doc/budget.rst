@@ -284,7 +284,10 @@ at tt then come to 96.1 + 13.2 + 12.6 + 9.0 + 152.6 + 82.7 + 38.7 + 47.1 + 57.6 
 47.7 + 47.8 + 7.6 = 612.7 s, about 10.2 minutes on one core, for a structure whose
 figures miss its bound; three corners on two jobs come to about 15 minutes for OUT to
 PAD alone, so the plan's CSM line (12 minutes for three corners on two jobs) is not
-confirmed. The latencies of decks/study_latency.sp took 132.5 s run again.
+confirmed. The latencies of decks/study_latency.sp took 132.5 s run again. The seven
+segment decks that the additivity check reads (doc/csm.rst section 2) took 10.0 to
+13.2 s each, 79.1 s in all, beside one other ngspice run, which brings the candidate's
+decks to 691.8 s at tt, about 17 minutes for three corners on two jobs.
 
 8 Sub-netlists, KLU and the faults' builds
 ==========================================

@@ -129,6 +129,14 @@ the whole pad's operating point at PAD = -0.33 V then failed gmin and source
 stepping and the transient operating point, and with them free it converges
 (section 6.1).
 
+Each SPICE node of a split x is a segment of the output stage. For each, one DC deck
+on the stage decks' circuit sweeps (that node, ``out``) with every other node of x
+at its off level and ``in`` at its low rail; less the stage decks' own off level,
+it is that segment's increment. The increments are not stored, for the model has
+one node x, but the additivity check holds the stage's own current, read at ``in``'s
+low rail with all of x's nodes at one voltage, against the off level plus the sum
+of the increments at every (x, out) of the grid (section 3).
+
 3 Fit checks
 ============
 
@@ -164,9 +172,9 @@ The architecture asks for monotonicity at every Vout. Beyond an output rail the
 device to that rail conducts backward, so the current is not monotone there. On the
 inverter at tt, at Vout = -0.18 V, the current into Y rises from 112.4 uA to
 133.3 uA as A goes from 0.99 V to 1.08 V, through the NMOS with Y as its source.
-The check therefore runs between the rails. Additivity is written and tested, and
-applies to the pad's segmented output stage, whose extraction is not built. The
-playback check needs the solver and the ngspice subcircuit, and comes with them.
+The check therefore runs between the rails. Additivity runs on every split output,
+the pad's OUT to PAD among them (section 6.1). The playback check needs the ngspice
+subcircuit, and comes with it.
 
 4 The inverter at tt
 ====================
@@ -475,8 +483,8 @@ commits f7ce835 to the one that adds this section.
    * - the same upward sweep at a tenth of the grid step, one run
      - converged over all 201 points in 190.8 s, the input buffer switching at
        PAD = 1.927 V. The off-level lines now sweep at a tenth (section 2)
-   * - the candidate as committed, on the decks of section 2 as they now stand
-       (one core)
+   * - the candidate on the decks of section 2 before the segment decks were
+       added (one core)
      - levels 38.7 s; stage DC on the sub-netlist 96.1 s (331.1 s before plots
        were destroyed, section 2), the two pairs' DC 13.2 s and 12.6 s, the
        sub-netlist's off-level DC 9.0 s; the four ramps of the pairs (47.1, 57.6,
@@ -486,6 +494,20 @@ commits f7ce835 to the one that adds this section.
        checks: Q_x as before, and Q_out against x, -1.91 fC against 4.80 fC at x
        = 1.65 V, out = 2.64 V against the 0.1 fC floor, where the increment's
        charge is near zero. Written to build/study/tt for the study
+   * - the candidate as committed: the same decks from the cache and the seven
+       segment decks (section 2), one core
+     - segment decks 10.0 to 13.2 s each, 79.1 s in all. Refused as well by
+       additivity: at x = 1.254 V, out = 2.838 V the stage's current is 0.253 mA
+       and the off level plus the seven increments -0.064 mA, apart by 0.317 mA
+       against 5.1 uA. Read again from the decks' listings for every x, the sum
+       meets the check (at most 0.7 of its limit) for x up to 0.858 V and from
+       2.442 V up, where only the pull-up or only the pull-down segments conduct,
+       and misses it from 1.056 to 2.244 V, by up to 62.6 times its limit, where
+       both conduct at once. The segments reach PAD through shared nodes of the
+       final driver, so their currents add up only while one side is off; with
+       its gates merged, the candidate forces that band, which the pad's own
+       predriver avoids by turning one side off before it turns the other on
+       (architecture 3.1)
 
 The refused model was played in the solver at the four corners of the sample grid
 behind the threshold latency stage (``cupring flows/study_structure.tcl
@@ -628,11 +650,17 @@ The tests below run on made-up circuits in tests/cases/csm.
        two-stage inverter gives both stage currents and Q_in, Q_x and Q_out the
        same way; a Schmitt cell is refused; garbled CSM descriptions fail at
        their line
+   * - test_csm_extract (segments)
+     - on the split output, one DC deck a segment with the other at its off level,
+       whose increments add up to the stage's current; the same cell with both
+       segments behind one shared 1 kohm (tests/cases/csm/split_shared.*) refused by
+       additivity alone
    * - test_csm_extract (hidden state of a pair)
-     - the two-stage inverter with a keeper on A (tests/cases/csm/two_stage_keeper.*),
-       whose stage currents are single-valued and whose current into A is not, is
-       refused by the sweep direction of I_in in the DC deck of the pair (in, out),
-       and by no check of the stage currents
+     - the two-stage inverter with a keeper on A
+       (tests/cases/csm/two_stage_keeper.*),
+       whose stage currents are single-valued and whose current into A is not,
+       is refused by the sweep direction of I_in in the DC deck of the pair (in,
+       out), and by no check of the stage currents
    * - test_csm_checks
      - every check just inside and just past its limit, worst points in both
        orders, garbled inputs, a two-segment additivity case with one increment
@@ -649,13 +677,14 @@ circuit's charges.
 8 Not built
 ===========
 
-OUT to PAD needs a model that meets the charge-path checks, a structure within the
-specification's 5 % or 2 ps (the merged gate misses by +35.7 % in delay and -73.7 % in
-slew, section 6.1), more internal nodes than the extraction handles (the segment
-gates, NBIAS and PBIAS), the per-segment increments on the final driver alone, the
-latency stage in the model file and the additivity check on the whole pad; the
-off-level split with the whole pad's off level, the stage decks on a sub-netlist, the
-held input and bias nodes and the merged gate's figures are built. PAD to IN needs a
-model that meets the charge-path check and decks that fit CI. Supply currents and
+OUT to PAD needs a model that meets the charge-path and additivity checks, a
+structure within the specification's 5 % or 2 ps (the merged gate misses by +35.7 %
+in delay and -73.7 % in slew, section 6.1), more internal nodes than the extraction
+handles (the segment gates, NBIAS and PBIAS), the per-segment increments on the
+final driver alone and stored as stages on their own gates, and the latency stage in
+the model file; the off-level split with the whole pad's off level, the stage decks
+on a sub-netlist, the held input and bias nodes, the segment decks with the
+additivity check and the merged gate's figures are built. PAD to IN needs a model
+that meets the charge-path check and decks that fit CI. Supply currents and
 charges, the ss and ff corners, the ngspice subcircuit and the playback
 check are not built either. Each stands on signoff/pending.

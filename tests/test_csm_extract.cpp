@@ -239,7 +239,33 @@ TEST(CsmExtract, SplitOutputOnItsSubnet) {
   EXPECT_NE(whole_off.find("\nvf_xo1 xdut.xdrv.g1 0 1.8\n"), std::string::npos);
   EXPECT_NE(whole_off.find("\nvf_xo2 xdut.xdrv.g2 0 0\n"), std::string::npos);
   EXPECT_NE(whole_off.find("\ndc vf_out -0.18 1.98 0.0108\n"), std::string::npos) << whole_off;
-  EXPECT_EQ(model.deck_hashes.size(), 12u);
+
+  // Each segment swept alone on the sub-netlist, the other at its off level;
+  // their increments add up to the stage's, so additivity passes
+  std::string first = read_file(root + model.deck_hashes.at("dc_segment_1") + "/deck.sp");
+  std::string second = read_file(root + model.deck_hashes.at("dc_segment_2") + "/deck.sp");
+  EXPECT_NE(first.find("split_output.A-Y.csm.spice"), std::string::npos);
+  EXPECT_NE(first.find("\nvf_s xdut.xdrv.g1 0 0\n"), std::string::npos) << first;
+  EXPECT_NE(first.find("\nalter vf_s = 1.98\n"), std::string::npos) << first;
+  EXPECT_NE(first.find("\nvf_o2 xdut.xdrv.g2 0 0\n"), std::string::npos) << first;
+  EXPECT_NE(second.find("\nvf_s xdut.xdrv.g2 0 0\n"), std::string::npos) << second;
+  EXPECT_NE(second.find("\nvf_o1 xdut.xdrv.g1 0 1.8\n"), std::string::npos) << second;
+  EXPECT_NE(log.str().find("DC of segment 2 of 2, xdut.xdrv.g2"), std::string::npos) << log.str();
+  EXPECT_EQ(model.deck_hashes.size(), 14u);
+}
+
+// The same cell with its two segments behind one shared 1 kohm: each
+// segment's increment is taken with the other off, so with both on the
+// stage's current is not their sum and additivity refuses the model.
+TEST(CsmExtract, SharedSegmentsDoNotAddUp) {
+  Case shared("split_shared");
+  shared.setup.netlist_folder = (fs::path(CUPRING_ROOT) / "build" / "test-runs" / "csm_shared_netlist").string();
+  fs::create_directories(shared.setup.netlist_folder);
+  Runner runner = fresh_runner("csm_shared");
+  std::ostringstream log;
+  std::vector<std::string> failures =
+      expect_refused(shared.setup, runner, log, "additivity: I_out of the segments of x of split_shared");
+  EXPECT_EQ(failures.size(), 1u);
 }
 
 // The predriver's na held at its operating-point level, 1.8 V with A at
@@ -274,9 +300,9 @@ TEST(CsmExtract, HeldNodeStaysAtItsLevel) {
       ++holding;
     }
   }
-  EXPECT_EQ(decks, 11u);
+  EXPECT_EQ(decks, 13u);
   EXPECT_EQ(freed, 2u);
-  EXPECT_EQ(holding, 9u);
+  EXPECT_EQ(holding, 11u);
 
   // -ramp_time 200 ps: x's 2.376 V from 5 % past each end of its grid at
   // 1.8 V / 200 ps ends 264 ps after its 60 ps of settling (-settle_time)

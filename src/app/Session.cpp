@@ -338,7 +338,7 @@ void characterise(Session& session, const std::string& corner, const std::string
   for (size_t i = 0; i < arcs.size(); ++i) {
     const Arc& arc = *arcs[i].arc;
     if (arc.subnet_keep.empty()) continue;
-    SubnetRequest request{cell.netlist_path, cell.name, arc.subnet_keep, driven_ports(cell, arc), arc.subnet_where};
+    SubnetRequest request{cell.netlist_path, cell.name, arc.subnet_keep, driven_ports(cell, arc), arc.subnet_where, {}};
     SubnetRun& subnet = subnets[i];
     subnet.arc = arc.from + "-" + arc.to;
     subnet.plan = plan_subnet(request);

@@ -25,6 +25,7 @@ constexpr double kSignFloor        = 1e-6;   // sign points, least current in am
 constexpr double kChargePathShare  = 0.02;   // charge paths, of the larger magnitude
 constexpr double kChargePathFloor  = 1e-16;  // charge paths, coulombs
 constexpr double kAdditivityShare  = 0.02;   // additivity, of the whole
+constexpr double kAdditivityFloor  = 1e-6;   // additivity of currents, amperes
 
 // A model that fails a check. The message names the check, the table and the
 // worst point with its voltages and both values.

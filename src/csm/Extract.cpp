@@ -438,6 +438,50 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
       // stage of the whole cell; out's grid is the same in every table
       OffLevel own = off_level(stages, on_subnet ? "subnet" : "cell", true);
       OffLevel cell_off = on_subnet ? off_level(whole, "cell", false) : own;
+
+      // Segments: out's current with one node of x swept and the others at
+      // their off levels, on the stage decks' circuit; over that circuit's
+      // off level it is the segment's increment, and with x's nodes held
+      // together the stage's current must be the off level plus the sum
+      const CsmNodeSpec& spec = arc.csm_nodes[0];
+      std::vector<std::string> segments = split_words(spec.spice);
+      std::vector<CsmTable> with_segment;
+      for (size_t k = 0; k < segments.size(); ++k) {
+        CsmDcRequest segment;
+        static_cast<CsmCircuit&>(segment) = stages;
+        segment.title += " segment " + std::to_string(k + 1);
+        segment.forced = {forced[0], forced[1], {"s", segments[k], x_low}};
+        for (size_t n = 0; n < segments.size(); ++n)
+          if (n != k) segment.forced.push_back({"o" + std::to_string(n + 1), segments[n], rail_volts(condition, spec.off_rails[n])});
+        for (size_t f = 3; f < forced.size(); ++f) segment.forced.push_back(forced[f]);  // held nodes
+        segment.axes = {"s", "out"};
+        segment.grids = {x_grid, out_grid};
+        segment.currents = {"out"};
+        segment.template_path = setup.deck_folder + "/csm_dc.sp";
+        log << "  " << name << ": DC of segment " << k + 1 << " of " << segments.size() << ", " << segments[k] << "\n"
+            << std::flush;
+        CsmDcTables tables =
+            csm_dc_results(segment, timed("dc_segment_" + std::to_string(k + 1), csm_dc_request(segment)));
+        checked([&] {
+          check_sweep_direction(tables.up.at("out"), tables.down.at("out"),
+                                "I_out with " + segments[k] + " of " + name);
+        });
+        with_segment.push_back(tables.up.at("out"));
+      }
+      std::vector<AdditivityPoint> points;
+      const CsmTable& merged = steady.up.at("out");  // over (in, x, out)
+      for (double x_volts : x_grid.values()) {
+        for (size_t j = 0; j < out_grid.values().size(); ++j) {
+          double out_volts = out_grid.values()[j];
+          AdditivityPoint point{x + " = " + format_number(x_volts) + " V, out = " + format_number(out_volts) + " V",
+                                merged.at({in_low, x_volts, out_volts}),
+                                {own.current.values[j]}};
+          for (const CsmTable& table : with_segment)
+            point.parts.push_back(table.at({x_volts, out_volts}) - own.current.values[j]);
+          points.push_back(point);
+        }
+      }
+      checked([&] { check_additivity(points, kAdditivityFloor, "I_out of the segments of " + x + " of " + name); });
       size_t count = out_grid.values().size();
       for (size_t k = 0; k < out_stage.current.values.size(); ++k)
         out_stage.current.values[k] -= own.current.values[k / (out_stage.current.values.size() / count)];
