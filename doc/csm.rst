@@ -75,7 +75,10 @@ operating point is read as any other, and that state need not be the DC one: in 
 trial on the whole pad with NBIAS and PBIAS held, the first point of a downward line,
 reached so, read -7.08 uA at PAD = 3.63 V where a sweep reaching it by continuation
 read -72.7 nA. Such a point is caught by the sweep-direction check only where the
-other direction reaches it by continuation; no check refuses it by itself.
+other direction reaches it by continuation; no check refuses it by itself, and the
+extraction's log names each deck that holds such points and their count
+(``transient_operating_points`` in src/spice/Runner.h). The merged gate's stage DC
+over (in, x, PAD) holds one (section 6.1).
 
 Capacitances come from decks/csm_ramp.sp. One node is ramped across its grid at a
 fixed rate at every level of the other, all in one transient, and the ramp runs 5 %

@@ -58,6 +58,12 @@ TEST(Runner, ParsesNameEqualsValueLines) {
 
 TEST(Runner, FindsErrorLines) {
   EXPECT_EQ(first_error_line("Circuit: x\nDoing analysis\n"), "");
+  EXPECT_EQ(transient_operating_points(""), 0);
+  EXPECT_EQ(transient_operating_points("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"), 0);
+  EXPECT_EQ(transient_operating_points("Note: Transient op started\nNote: Transient op finished successfully\n"
+                                       "Note: Transient op started\nError: Transient op failed, timestep too small\n"
+                                       "Note: Transient op started\nNote: Transient op finished successfully\n"),
+            2);
   EXPECT_NE(first_error_line("Error on line 4 or its substitute:\n"), "");
   EXPECT_NE(first_error_line(" meas tran bad trig v(a) val=5 rise=1 failed!\n"), "");
 }

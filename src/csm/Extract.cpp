@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <chrono>
+#include <filesystem>
 #include <functional>
 #include <memory>
 
@@ -183,6 +184,15 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
     RunResult run = runner.run_all({request}).front();
     result.seconds[deck] = run.cached ? 0.0 : std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     result.model.deck_hashes[deck] = run.key;
+    // A point reached only by the transient operating point is read as any
+    // other; the log names how many there were
+    std::string notes = run.folder + "/err.txt";
+    int transient = std::filesystem::exists(notes) ? transient_operating_points(read_file(notes)) : 0;
+    if (transient) {
+      result.transient_ops[deck] = transient;
+      log << "  " << name << ": " << deck << ": " << transient
+          << " operating points reached only by ngspice's transient operating point\n";
+    }
     return run;
   };
 

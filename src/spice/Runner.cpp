@@ -81,6 +81,15 @@ std::map<std::string, double> parse_measures(const std::string& listing) {
   return values;
 }
 
+int transient_operating_points(const std::string& notes) {
+  std::istringstream in(notes);
+  std::string line;
+  int count = 0;
+  while (std::getline(in, line))
+    if (lower(trim(line)) == "note: transient op finished successfully") ++count;
+  return count;
+}
+
 std::string first_error_line(const std::string& listing) {
   std::istringstream in(listing);
   std::string line;

@@ -66,4 +66,9 @@ std::map<std::string, double> parse_measures(const std::string& listing);
 // The first line that marks an ngspice error, or "" when there is none.
 std::string first_error_line(const std::string& listing);
 
+// How many operating points ngspice's notes say it reached only by its
+// transient operating point, every other stepping having failed: such a
+// state need not be the DC one.
+int transient_operating_points(const std::string& notes);
+
 }  // namespace cupring
