@@ -138,7 +138,9 @@ at its off level and ``in`` at its low rail; less the stage decks' own off level
 it is that segment's increment. The increments are not stored, for the model has
 one node x, but the additivity check holds the stage's own current, read at ``in``'s
 low rail with all of x's nodes at one voltage, against the off level plus the sum
-of the increments at every (x, out) of the grid (section 3).
+of the increments at every (x, out) of the grid (section 3). Architecture 4.2 holds
+the sum against the whole pad; this check holds it against the stage decks' own
+circuit, and the whole pad's side is not built (signoff/pending).
 
 3 Fit checks
 ============
