@@ -504,7 +504,9 @@ commits f7ce835 to the one that adds this section.
      - segment decks 10.0 to 13.2 s each, 79.1 s in all. Refused as well by
        additivity: at x = 1.254 V, out = 2.838 V the stage's current is 0.253 mA
        and the off level plus the seven increments -0.064 mA, apart by 0.317 mA
-       against 5.1 uA. Read again from the decks' listings for every x, the sum
+       against 5.1 uA. The stage's current, read at in's low rail between two
+       rows of its grid, moves by at most 19 uA between those rows (at x =
+       -0.132 V, against 38 mA). Read again from the decks' listings for every x, the sum
        meets the check (at most 0.7 of its limit) for x up to 0.858 V and from
        2.442 V up, where only the pull-up or only the pull-down segments conduct,
        and misses it from 1.056 to 2.244 V, by up to 62.6 times its limit, where

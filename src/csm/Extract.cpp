@@ -479,6 +479,9 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
         with_segment.push_back(tables.up.at("out"));
       }
       std::vector<AdditivityPoint> points;
+      // The stage's current is read at in's low rail, between two rows of
+      // its grid, as the segment decks hold in there; with x forced it
+      // hardly moves with in (19 uA in 38 mA on the pad, doc/csm.rst 6.1)
       const CsmTable& merged = steady.up.at("out");  // over (in, x, out)
       for (double x_volts : x_grid.values()) {
         for (size_t j = 0; j < out_grid.values().size(); ++j) {
