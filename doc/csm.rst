@@ -506,14 +506,17 @@ commits f7ce835 to the one that adds this section.
        and the off level plus the seven increments -0.064 mA, apart by 0.317 mA
        against 5.1 uA. The stage's current, read at in's low rail between two
        rows of its grid, moves by at most 19 uA between those rows (at x =
-       -0.132 V, against 38 mA). Read again from the decks' listings for every x, the sum
-       meets the check (at most 0.7 of its limit) for x up to 0.858 V and from
-       2.442 V up, where only the pull-up or only the pull-down segments conduct,
-       and misses it from 1.056 to 2.244 V, by up to 62.6 times its limit, where
-       both conduct at once. The segments reach PAD through shared nodes of the
-       final driver, so their currents add up only while one side is off; with
-       its gates merged, the candidate forces that band, which the pad's own
-       predriver avoids by turning one side off before it turns the other on
+       -0.132 V, against 38 mA). Read again from the decks' listings for every
+       x (by a script outside the project), the sum meets the check (at most 0.7
+       of its limit) for x up to 0.858 V and from 2.442 V up, where only the
+       pull-up or only the pull-down segments conduct, and misses it from 1.056
+       to 2.244 V, by up to 62.6 times its limit, where both conduct at once. In
+       the final driver (sky130_fd_io__gpiov2_odrvr_sub) the strong segments
+       meet at PAD itself, but the strong-slow pair, PU_H_N[1] and PD_H[1],
+       meet at strong_slow_pad and reach PAD through one resistor and 250 ohm,
+       so their currents add up only while one of them is off; with its gates
+       merged, the candidate forces that band, which the pad's own predriver
+       avoids by turning one side off before it turns the other on
        (architecture 3.1)
 
 The refused model was played in the solver at the four corners of the sample grid
