@@ -499,6 +499,12 @@ commits f7ce835 to the one that adds this section.
        checks: Q_x as before, and Q_out against x, -1.91 fC against 4.80 fC at x
        = 1.65 V, out = 2.64 V against the 0.1 fC floor, where the increment's
        charge is near zero. Written to build/study/tt for the study
+   * - the same with ramps of 2 ns (a copy of the description outside the
+       project), one core
+     - the four ramps of the pairs 39.8 to 47.5 s, the off-level ramps 10.8 s
+       and 80.1 s; still refused by Q_x, 17.04 fC against 16.44 fC at x = 0.264
+       V, out = 2.838 V, limit 0.34 fC, and by Q_out against x as before; the
+       committed description keeps 1 ns
    * - the candidate as committed: the same decks from the cache and the seven
        segment decks (section 2), one core
      - segment decks 10.0 to 13.2 s each, 79.1 s in all. Refused as well by
