@@ -530,10 +530,11 @@ behind the threshold latency stage (``cupring flows/study_structure.tcl
 build/study/tt/sky130_fd_io__top_gpiov2.OUT-PAD.refused.csm.json LISTING "0 1.8"``,
 the listing of decks/study_latency.sp run again at this commit with the latencies
 of section 6, 132.5 s on one core; the solver's four runs took 1.9 s). The solver's
-operating point from 0 V with OUT low missed its Newton limit on PAD, having left
-the model's grid where the slope is 0, so the study starts PAD low and x at its
-high rail and lets them settle over the 15 ns before the first edge. Its figures
-and their errors against the references of section 6 are listed below.
+Newton from 0 V with OUT low left the model's grid, where the slope is 0, and missed
+its operating point; the pseudo-transient of doc/solver.rst section 2 finds it, and a
+first run that instead started PAD low and x at its high rail, settling over the
+15 ns before the first edge, gave the same figures. They and their errors against
+the references of section 6 are listed below.
 
 .. list-table::
    :header-rows: 1

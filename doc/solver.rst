@@ -89,9 +89,19 @@ point, the node with the largest last update and the count of halvings, for exam
 halvings of the step``. A singular matrix stops the run at its time point.
 
 Without given initial voltages, the operating point at t = 0 is solved with the
-sources at their first values. The gmin conductance sets a node that has only
-capacitive paths to 0 V there. Initial voltages, when given, must name every free
-node and no driven one.
+sources at their first values, by Newton from every free node at 0 V. The gmin
+conductance sets a node that has only capacitive paths to 0 V there. Newton can leave
+a table's grid, where the edge value holds and the slope is 0, and walk on there: the
+merged-gate model of OUT to PAD (doc/csm.rst section 6.1) did so with OUT low, PAD
+going below -0.33 V half a volt an iteration. When Newton misses, a pseudo-transient
+leads the nodes in by the circuit's own charges: backward Euler from the same start
+with the sources held at their first values, at the run's step doubled after each
+step that Newton takes and halved when it misses, until Newton of the operating point
+converges from the state reached, at most ``kOperatingSteps`` (200) steps and ten
+halvings over the search. The run reports its steps (``operating_steps``); the
+error, when both miss, names the node and the steps taken. Played so, the merged-gate
+model gives the figures of doc/csm.rst section 6.1 to the 0.1 ps printed. Initial
+voltages, when given, must name every free node and no driven one.
 
 Note that the trapezoidal rule is not L-stable. A step much longer than a node's time
 constant makes it ring around the solution, so a case with such nodes takes backward
@@ -120,7 +130,7 @@ A flow script runs a solver case with the commands below.
    * - command
      - does
    * - ``solve_circuit NAME -elements LIST -step S -stop S``
-     - builds and runs the circuit; options ``-method trapezoidal|backward_euler``, ``-initial {NODE VOLTS ...}``, ``-measures LIST``, ``-swings {NODE {LOW HIGH} ...}``, ``-thresholds {DELAY LOW HIGH}``, ``-derate FACTOR`` and ``-waveforms build/PATH``; returns a dict of the measures in seconds, the wall time, steps, Newton iterations, halved steps and each source's charge
+     - builds and runs the circuit; options ``-method trapezoidal|backward_euler``, ``-initial {NODE VOLTS ...}``, ``-measures LIST``, ``-swings {NODE {LOW HIGH} ...}``, ``-thresholds {DELAY LOW HIGH}``, ``-derate FACTOR`` and ``-waveforms build/PATH``; returns a dict of the measures in seconds, the wall time, steps, Newton iterations, halved steps, the pseudo-transient's steps to the operating point and each source's charge
    * - ``csm_model FILE``
      - reads a table file and returns its cell, arc, corner, swings, thresholds, internal nodes and stage count
 
@@ -170,6 +180,8 @@ ctest, are listed below.
      - a nonlinear step past a limit of four is taken as two halves, equal to a run at half the step, and stops naming its time and node with no halving allowed
    * - ``Newton.DampedUpdateReachesAnArctangentRoot``
      - a current of -1 mA atan((V - 0.9) / 0.05) into 1 fF at 1 ns steps settles at 0.9 V only with the damped update
+   * - ``Newton.OperatingPointByPseudoTransient``
+     - a made-up two-node model shaped after the merged gate, which Newton from 0 V walks off its grid, settles by the pseudo-transient at its roots by hand, 3.25875 V and 0.0348 V, within 1 uV; a steady 1 mA into 1 pF, with no operating point short of 1e9 V, stops with the named error
    * - ``Newton.OperatingPointFromTheSources``, ``Newton.PartialInitialVoltagesAreRefused``
      - a divider's operating point by hand, and initial voltages that miss a free node, name a driven or unknown one, or come with no step, refused
    * - ``SourceWave.*``, ``Csm.UnknownPinsAndNodesAreRefused``

@@ -47,18 +47,6 @@ if {$argc > 1} {
   set chain [list [list csm latency $latency {in in out lat}]]
 }
 
-# Start
-# The nodes start at OUT low's levels and settle over the first hold:
-# from 0 V, the solver's operating point left the merged-gate model's grid,
-# where the edge value holds and the slope is 0, and missed its Newton
-# limit (doc/csm.rst, 6.1). PAD starts low and every internal node, a gate
-# of the output stage, at its high rail, the pull-up off and pull-down on.
-set initial [list out [lindex [dict get $model swings out] 0]]
-foreach node [dict get $model internal_nodes] {
-  lappend initial dut/$node [lindex [dict get $model swings $node] 1]
-}
-if {$chain ne ""} { lappend initial lat $model_low }
-
 # Corners
 puts [format "%-8s %-12s %10s %10s %10s %10s" slew_ns load_pf rise_ps fall_ps rise_tr_ps fall_tr_ps]
 foreach slew {0.01e-9 1.5e-9} {
@@ -70,7 +58,7 @@ foreach slew {0.01e-9 1.5e-9} {
     set driven [expr {$chain eq "" ? "in" : "lat"}]
     set elements [concat [list [list source in [list 0 $low $hold $low $t2 $high $t3 $high $t4 $low]]] $chain \
                       [list [list csm dut $path [list in $driven out out]] [list capacitor out 0 $load]]]
-    set figures [solve_circuit "OUT-PAD $slew $load" -elements $elements -step 1e-12 -initial $initial \
+    set figures [solve_circuit "OUT-PAD $slew $load" -elements $elements -step 1e-12 \
                      -stop [expr {$t4 + $hold}] -swings [list in [list $low $high]] \
                      -measures {{delay rise in rise out rise} {delay fall in fall out fall}
                                 {slew rise_tr out rise} {slew fall_tr out fall}}]

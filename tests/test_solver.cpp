@@ -499,6 +499,72 @@ TEST(Newton, OperatingPointFromTheSources) {
   EXPECT_NEAR(waves.volts.at("a").back(), 0.9, 1e-8);
 }
 
+// A made-up two-node model shaped after the pad's merged gate (doc/csm.rst,
+// section 6.1) on six grid points a volt: x pulled toward its root
+// between 2.838 and 3.63 V, out pulled up while x is low and down once it
+// is high. From 0 V Newton's first update puts out below the grid, where
+// the slope is 0 and out walks on downward; the pseudo-transient leads both
+// in. By hand: I_x crosses 0 at 2.838 + 0.792 * 1.878 / (1.878 + 1.674) =
+// 3.25875 V; there I_out is 30.855 mA at -0.33 V and -36.128 mA at
+// 0.462 V, so out sits at -0.33 + 0.792 * 30.855 / 66.983 = 0.0348 V.
+TEST(Newton, OperatingPointByPseudoTransient) {
+  std::vector<double> grid{-0.33, 0.462, 1.254, 2.046, 2.838, 3.63};
+  CsmModel model;
+  model.internal_nodes = {"x"};
+  CsmStage x_stage;
+  x_stage.node = "x";
+  x_stage.current = {{"x"}, {grid}, {4.74e-3, 4.499e-3, 4.211e-3, 3.658e-3, 1.878e-3, -1.674e-3}, "A"};
+  x_stage.charges = {{"x", {{"x"}, {grid}, {}, "C"}}};
+  for (double v : grid) x_stage.charges[0].table.values.push_back(1e-12 * v);
+  CsmStage out_stage;
+  out_stage.node = "out";
+  out_stage.fan_in = {"x"};
+  out_stage.current = {{"out", "x"}, {grid, grid},
+                       {43.511, 29.166, 24.694, 23.342, 28.199, 33.224,    // out = -0.33 V
+                        40.641, 26.922, 8.667, -17.89, -31.693, -40.081,   // 0.462 V
+                        36.809, 24.427, 6.793, -25.865, -52.301, -75.585,  // 1.254 V
+                        29.144, 20.544, 4.763, -27.86, -56.529, -82.981,   // 2.046 V
+                        13.357, 10.376, 0.253, -29.195, -58.772, -86.375,  // 2.838 V
+                        -11.07, -9.181, -13.384, -34.494, -60.089, -88.753},
+                       "A"};
+  for (double& value : out_stage.current.values) value *= 1e-3;
+  out_stage.charges = {{"out", {{"out"}, {grid}, {}, "C"}}};
+  for (double v : grid) out_stage.charges[0].table.values.push_back(2e-12 * v);
+  model.stages = {x_stage, out_stage};
+  model.input_charge = {"in", {{"in"}, {{-0.33, 3.63}}, {0.0, 0.0}, "C"}};
+  Circuit circuit;
+  circuit.source("a", {{0.0}, {0.0}});
+  circuit.csm("u1", model, {{"in", "a"}, {"out", "y"}});
+  SolverOptions options;
+  options.step = 1e-12;
+  options.stop = 2e-12;
+  Waveforms waves = simulate(circuit, options);
+  EXPECT_GT(waves.operating_steps, 0);
+  double x = 2.838 + 0.792 * 1.878 / (1.878 + 1.674);
+  double b = (x - 2.838) / 0.792;
+  double low = 28.199 * (1 - b) + 33.224 * b, high = -31.693 * (1 - b) - 40.081 * b;
+  EXPECT_NEAR(waves.volts.at("u1/x").front(), x, 1e-6);
+  EXPECT_NEAR(waves.volts.at("y").front(), -0.33 + 0.792 * low / (low - high), 1e-6);
+  EXPECT_NEAR(waves.volts.at("y").back(), -0.33 + 0.792 * low / (low - high), 1e-6);
+
+  // A steady 1 mA into 1 pF has no operating point short of 1e9 V across
+  // gmin: Newton misses it and so does the pseudo-transient, whose steps
+  // Newton misses in turn until the step has been halved ten times
+  CsmModel pump;
+  CsmStage push;
+  push.node = "out";
+  push.current = {{"out"}, {{0.0, 1.0}}, {1e-3, 1e-3}, "A"};
+  pump.stages = {push};
+  pump.input_charge = model.input_charge;
+  Circuit charged;
+  charged.source("a", {{0.0}, {0.0}});
+  charged.csm("u1", pump, {{"in", "a"}, {"out", "y"}});
+  charged.capacitor("y", "0", 1e-12);
+  expect_solver_error([&] { simulate(charged, options); },
+                      {"operating point at t = 0 s", "on node y",
+                       "pseudo-transient steps of the most " + std::to_string(kOperatingSteps)});
+}
+
 TEST(Newton, PartialInitialVoltagesAreRefused) {
   Circuit circuit;
   circuit.source("in", {{0.0}, {1.0}});

@@ -213,8 +213,8 @@ void solve_circuit(Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
   }
   double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
   std::cout << where << ": " << waves.times.size() - 1 << " steps, " << waves.newton_iterations
-            << " Newton iterations, " << waves.halved_steps << " halved steps, " << format_number(seconds)
-            << " s\n"
+            << " Newton iterations, " << waves.halved_steps << " halved steps, " << waves.operating_steps
+            << " pseudo-transient steps to the operating point, " << format_number(seconds) << " s\n"
             << std::flush;
 
   // Measures by the crossing rule
@@ -275,6 +275,7 @@ void solve_circuit(Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
   figures["steps"] = std::to_string(waves.times.size() - 1);
   figures["newton_iterations"] = std::to_string(waves.newton_iterations);
   figures["halved_steps"] = std::to_string(waves.halved_steps);
+  figures["operating_steps"] = std::to_string(waves.operating_steps);
   for (const auto& [node, charge] : waves.source_charge) figures["charge_" + node] = format_number(charge);
   Tcl_Obj* dict = Tcl_NewDictObj();
   for (const auto& [key, value] : figures)

@@ -377,13 +377,57 @@ Waveforms simulate(const Circuit& circuit, const SolverOptions& options) {
       for (int u = 0; u < equations.unknowns(); ++u) f[u] = e.i[equations.free_node(u)];
       j = e.di;
     };
+    std::vector<double> start = volts;
     NewtonResult found = newton(equations, dc, volts, options.newton_limit, options.voltage_tolerance, options.max_update, linear);
     out.newton_iterations += found.iterations;
+
+    // Pseudo-transient
+    // Newton can leave a table's grid, where the edge value holds and the
+    // slope is 0, and walk on there; the circuit's own charges lead the
+    // nodes in from their start instead
+    if (!found.converged) {
+      std::vector<double> state = start;
+      Evaluation before, after;
+      equations.evaluate(state, false, before);
+      double h = options.step;
+      int halvings = 0;  // at most options.halvings over the whole search
+      while (out.operating_steps < kOperatingSteps) {
+        ++out.operating_steps;
+        std::vector<double> trial = state;
+        Residual pseudo = [&](const std::vector<double>& v, Eigen::VectorXd& f, Triplets& j) {
+          equations.evaluate(v, true, after);
+          for (int u = 0; u < equations.unknowns(); ++u) {
+            int n = equations.free_node(u);
+            f[u] = (after.q[n] - before.q[n]) / h + after.i[n];
+          }
+          j.clear();
+          for (const auto& t : after.dq) j.emplace_back(t.row(), t.col(), t.value() / h);
+          for (const auto& t : after.di) j.emplace_back(t.row(), t.col(), t.value());
+        };
+        NewtonResult taken = newton(equations, pseudo, trial, options.newton_limit, options.voltage_tolerance,
+                                    options.max_update, linear);
+        out.newton_iterations += taken.iterations;
+        if (!taken.converged) {
+          if (++halvings > options.halvings) break;
+          h /= 2;
+          continue;
+        }
+        state.swap(trial);
+        equations.evaluate(state, false, before);
+        h *= 2;
+        volts = state;
+        found = newton(equations, dc, volts, options.newton_limit, options.voltage_tolerance, options.max_update, linear);
+        out.newton_iterations += found.iterations;
+        if (found.converged) break;
+      }
+    }
     if (found.singular) throw SolverError("operating point at t = 0 s: singular matrix");
     if (!found.converged)
       throw SolverError("operating point at t = 0 s: Newton missed its limit of " +
                         std::to_string(options.newton_limit) + " iterations on node " +
-                        (found.worst >= 0 ? names[equations.free_node(found.worst)] : std::string("?")));
+                        (found.worst >= 0 ? names[equations.free_node(found.worst)] : std::string("?")) +
+                        ", from 0 V and after " + std::to_string(out.operating_steps) +
+                        " pseudo-transient steps of the most " + std::to_string(kOperatingSteps));
   }
 
   // State at the last accepted time

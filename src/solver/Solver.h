@@ -86,6 +86,7 @@ struct Waveforms {
   std::map<std::string, double> source_charge;      // coulombs each source delivered over the run
   long newton_iterations = 0;
   long halved_steps = 0;
+  int operating_steps = 0;  // pseudo-transient steps the operating point took, 0 when Newton found it at once
   bool sparse = false;  // sparse LU, at kDenseLimit free nodes and above
 };
 
@@ -94,9 +95,19 @@ public:
   using std::runtime_error::runtime_error;
 };
 
-// Integrates the circuit from 0 to options.stop. Throws SolverError naming
-// the time and the node where Newton still misses its limit after the last
-// halving, and std::invalid_argument on a circuit or options it cannot run.
+// Steps of the pseudo-transient that looks for an operating point when
+// Newton from the sources' levels misses it
+constexpr int kOperatingSteps = 200;
+
+// Integrates the circuit from 0 to options.stop. Without initial voltages
+// the operating point at time 0 is Newton's from every free node at 0 V;
+// when that misses, a pseudo-transient from there, the sources held at
+// their time-0 levels, backward Euler at options.step doubled after each
+// step Newton takes and halved when it misses, runs until Newton of the
+// operating point converges from the state it has reached, at most
+// kOperatingSteps steps and options.halvings halvings. Throws SolverError naming the time and the node
+// where Newton still misses its limit after the last halving, and
+// std::invalid_argument on a circuit or options it cannot run.
 Waveforms simulate(const Circuit& circuit, const SolverOptions& options);
 
 }  // namespace cupring
