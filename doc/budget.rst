@@ -249,7 +249,10 @@ On the whole pad a DC point costs 39 ms in the three-node deck and 134 ms in the
 two-node one, against 4 ms (6.8 s for 1681 points) on the output path alone in the
 plan, so the plan's CSM line (12 minutes for three
 corners on two jobs) cannot hold with PAD to IN on the whole pad: its four decks at
-tt take 21.7 minutes on one job before its (in_b, out) decks.
+tt take 21.7 minutes on one job before its (in_b, out) decks. Run again at this
+issue's later commits, with one ``dc`` statement a row and 1 ns ramps with 2 ns of
+settling (doc/csm.rst section 5), all seven of its decks took 4022.2 s, 67 minutes of
+one core, of which 2067.3 s went to the three-node DC.
 
 The merged-gate candidate of OUT to PAD (doc/csm.rst section 6) ran its DC deck over
 (OUT, the held gates, PAD) on the whole pad at about 240 ms a point, 20 of its 42

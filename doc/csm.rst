@@ -257,9 +257,58 @@ paths give 32.1 fC and 167.6 fC, apart by 135.5 fC against a limit of 3.4 fC. Be
 VSSD the pad's ESD diodes conduct, and the steady current then far exceeds the
 capacitive current that the ramp adds, so small differences between the DC and the
 transient currents enter the matrix. The (in_b, out) decks did not run, because the
-extraction stops at the first failed check. The arc stands on signoff/pending with
-that figure. The four decks alone took 21.7 minutes, which does not fit beside CI's
-other steps, so the arc runs outside CI.
+extraction stopped then at the first failed check. The four decks alone took 21.7
+minutes, which does not fit beside CI's other steps, so the arc runs outside CI.
+
+The description now ramps 1 ns a swing and lets each row settle 2 ns, as OUT to
+PAD's candidate does (section 6.1), and the extraction goes on past a failed check.
+Run again so (``cupring flows/study_csm.tcl sky130_fd_io__top_gpiov2
+config/study/sky130_fd_io__top_gpiov2.csm.inst`` at this stop's commits, one core,
+beside one other ngspice run most of the time), its decks took the wall times below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 56 14 30
+
+   * - deck
+     - wall time
+     - content
+   * - DC over (in, in_b, out)
+     - 2067.3 s
+     - 21 x 21 x 21, up and down, one row a ``dc`` statement
+   * - DC over (in, out), in_b at 0 V
+     - 153.2 s
+     - 21 x 21, up and down
+   * - ramps of in and of out against each other
+     - 369.7 s and 370.0 s
+     - 21 ramps in one transient each
+   * - DC over (in_b, out), in at 0 V
+     - 186.4 s
+     - 21 x 21, up and down
+   * - ramps of in_b and of out against each other
+     - 453.9 s and 421.7 s
+     - 21 ramps in one transient each
+
+The three-node DC took almost three times as long as at commit 1b35c6a, each of its
+441 rows being one ``dc`` statement from its own operating point (section 2); its
+first run at this stop, which kept every sweep's plot, was killed at sweep 690 when
+it outgrew the machine's memory. Q_in now meets its charge-path check: the earlier
+miss at the second grid level came from rows that started unsettled. Both stage
+currents meet the sweep-direction check again. The model is refused by three checks:
+
+- charge paths of Q_in_b, 57.7 fC against 66.9 fC at in_b = 0.66 V, out = 0.036 V,
+  limit 1.34 fC;
+- charge paths of Q_out against in_b, -23.1 fC against 15.5 fC at in_b = 1.254 V,
+  out = 1.98 V, limit 0.46 fC, where the charge is near zero;
+- output monotonicity: at in = 1.452 V, out = 0.036 V the current into in_b falls
+  through zero twice over in_b's grid, so the check finds no single equilibrium. The
+  Schmitt buffer holds either state there, which the model is meant to keep in its
+  own dynamics (architecture 3.1); the check, which takes one equilibrium of every
+  internal node (DR-11), cannot judge such a node, and that is raised for review.
+
+The refused model is written to build/study/tt for a study, and the arc stands on
+signoff/pending with these figures. Its decks took 67 minutes of one core
+(4022.2 s in all), so the arc runs outside CI.
 
 6 Structure study of OUT to PAD
 ===============================
