@@ -751,6 +751,7 @@ final driver alone and stored as stages on their own gates, and the latency stag
 the model file; the off-level split with the whole pad's off level, the stage decks
 on a sub-netlist, the held input and bias nodes, the segment decks with the
 additivity check and the merged gate's figures are built. PAD to IN needs a model
-that meets the charge-path check and decks that fit CI. Supply currents and
+that meets the charge-path checks of Q_in_b and Q_out, a monotonicity check that can
+judge its bistable in_b, and decks that fit CI. Supply currents and
 charges, the ss and ff corners, the ngspice subcircuit and the playback
 check are not built either. Each stands on signoff/pending.
