@@ -290,7 +290,9 @@ PAD alone, so the plan's CSM line (12 minutes for three corners on two jobs) is 
 confirmed. The latencies of decks/study_latency.sp took 132.5 s run again. The seven
 segment decks that the additivity check reads (doc/csm.rst section 2) took 10.0 to
 13.2 s each, 79.1 s in all, beside one other ngspice run, which brings the candidate's
-decks to 691.8 s at tt, about 17 minutes for three corners on two jobs.
+decks to 691.8 s at tt, about 17 minutes for three corners on two jobs. The whole
+pad's two lines that the additivity check holds against the segments took 62.7 s and
+45.2 s more, 799.7 s in all at tt, about 20 minutes for three corners on two jobs.
 
 8 Sub-netlists, KLU and the faults' builds
 ==========================================

@@ -138,9 +138,13 @@ at its off level and ``in`` at its low rail; less the stage decks' own off level
 it is that segment's increment. The increments are not stored, for the model has
 one node x, but the additivity check holds the stage's own current, read at ``in``'s
 low rail with all of x's nodes at one voltage, against the off level plus the sum
-of the increments at every (x, out) of the grid (section 3). Architecture 4.2 holds
-the sum against the whole pad; this check holds it against the stage decks' own
-circuit, and the whole pad's side is not built (signoff/pending).
+of the increments at every (x, out) of the grid (section 3). Beside a sub-netlist the
+sum is also held against the whole cell, as architecture 4.2 asks: two lines of
+``out`` on the whole cell, with x's nodes together at the grid levels next inside
+x's rails, so that one side's segments are on, the held nodes free as in the whole
+cell's off level and the line at a tenth of the grid step, against the whole cell's
+off level plus the sub-netlist's increments at that level. Between the rails the
+whole cell is not swept over x.
 
 3 Fit checks
 ============
@@ -573,6 +577,15 @@ commits f7ce835 to the one that adds this section.
        merged, the candidate forces that band, which the pad's own predriver
        avoids by turning one side off before it turns the other on
        (architecture 3.1)
+   * - the whole pad against the segments (section 2), at this stop's last
+       commit, one core
+     - the whole pad's lines of PAD with x at 0.066 V and at 3.234 V, 62.7 s
+       and 45.2 s: the whole pad's off level plus the seven increments of the
+       sub-netlist meet the whole pad's current within 0.038 and 0.034 of the
+       check's limit (32.296 mA against 32.272 mA, -70.671 mA against -70.624
+       mA at the worst points, read again from the listings by a script
+       outside the project), so the output path's increments carry over to the
+       whole pad while one side is on
 
 The refused model was played in the solver at the four corners of the sample grid
 behind the threshold latency stage (``cupring flows/study_structure.tcl
@@ -718,9 +731,12 @@ The tests below run on made-up circuits in tests/cases/csm.
        their line
    * - test_csm_extract (segments)
      - on the split output, one DC deck a segment with the other at its off level,
-       whose increments add up to the stage's current; the same cell with both
-       segments behind one shared 1 kohm (tests/cases/csm/split_shared.*) refused by
-       additivity alone
+       whose increments add up to the stage's current and to the whole cell's
+       lines at x = 0.036 V and 1.764 V; the same cell with both segments behind
+       one shared 1 kohm (tests/cases/csm/split_shared.*) refused by both
+       additivity checks and no other; with its bias made from Y on the whole cell and held on the
+       sub-netlist (tests/cases/csm/split_coupled.*), refused by the whole cell's
+       additivity alone, at x = 1.764 V
    * - test_csm_extract (hidden state of a pair)
      - the two-stage inverter with a keeper on A
        (tests/cases/csm/two_stage_keeper.*),

@@ -251,12 +251,37 @@ TEST(CsmExtract, SplitOutputOnItsSubnet) {
   EXPECT_NE(second.find("\nvf_s xdut.xdrv.g2 0 0\n"), std::string::npos) << second;
   EXPECT_NE(second.find("\nvf_o1 xdut.xdrv.g1 0 1.8\n"), std::string::npos) << second;
   EXPECT_NE(log.str().find("DC of segment 2 of 2, xdut.xdrv.g2"), std::string::npos) << log.str();
-  EXPECT_EQ(model.deck_hashes.size(), 14u);
+
+  // The whole cell's lines with x at the grid levels next inside its rails
+  std::string low = read_file(root + model.deck_hashes.at("dc_out_cell_x_low") + "/deck.sp");
+  std::string high = read_file(root + model.deck_hashes.at("dc_out_cell_x_high") + "/deck.sp");
+  EXPECT_NE(low.find("tests/cases/csm/split_output.spice"), std::string::npos);
+  EXPECT_NE(low.find("\nvf_x fn_x 0 0.036\n"), std::string::npos) << low;
+  EXPECT_NE(high.find("\nvf_x fn_x 0 1.764\n"), std::string::npos) << high;
+  EXPECT_NE(high.find("\ndc vf_out -0.18 1.98 0.0108\n"), std::string::npos) << high;
+  EXPECT_EQ(model.deck_hashes.size(), 16u);
+}
+
+// The same cell with its bias B made from Y on the whole cell and held on
+// the sub-netlist: the segments add up on the sub-netlist, but with the
+// pull-down on the whole cell's current is not the whole cell's off level
+// plus the sub-netlist's increments, and additivity refuses the model.
+TEST(CsmExtract, WholeCellAgainstTheSegments) {
+  Case coupled("split_coupled");
+  coupled.setup.netlist_folder = (fs::path(CUPRING_ROOT) / "build" / "test-runs" / "csm_coupled_netlist").string();
+  fs::create_directories(coupled.setup.netlist_folder);
+  Runner runner = fresh_runner("csm_coupled");
+  std::ostringstream log;
+  std::vector<std::string> failures = expect_refused(
+      coupled.setup, runner, log,
+      "additivity: I_out of the whole cell against the segments of x of split_coupled A-Y at tt at the whole cell, x = 1.764 V");
+  EXPECT_EQ(failures.size(), 1u);
 }
 
 // The same cell with its two segments behind one shared 1 kohm: each
 // segment's increment is taken with the other off, so with both on the
-// stage's current is not their sum and additivity refuses the model.
+// stage's current is not their sum and both additivity checks refuse the
+// model, the whole cell's at x = 1.764 V where the pull-up is still 2 % on.
 TEST(CsmExtract, SharedSegmentsDoNotAddUp) {
   Case shared("split_shared");
   shared.setup.netlist_folder = (fs::path(CUPRING_ROOT) / "build" / "test-runs" / "csm_shared_netlist").string();
@@ -265,12 +290,15 @@ TEST(CsmExtract, SharedSegmentsDoNotAddUp) {
   std::ostringstream log;
   std::vector<std::string> failures =
       expect_refused(shared.setup, runner, log, "additivity: I_out of the segments of x of split_shared");
-  EXPECT_EQ(failures.size(), 1u);
+  ASSERT_EQ(failures.size(), 2u);
+  EXPECT_NE(failures[1].find("additivity: I_out of the whole cell against the segments of x of split_shared"),
+            std::string::npos)
+      << failures[1];
 }
 
 // The predriver's na held at its operating-point level, 1.8 V with A at
 // 0 V, in every stage deck and the sub-netlist's off level, and left free
-// in the whole cell's off level, whose gates are forced: x then no longer
+// in the whole cell's decks, whose gates are forced: x then no longer
 // follows in, so the output sign check refuses the model, and the refusal
 // holds the whole model. The arc names its own ramp time.
 TEST(CsmExtract, HeldNodeStaysAtItsLevel) {
@@ -284,7 +312,8 @@ TEST(CsmExtract, HeldNodeStaysAtItsLevel) {
   EXPECT_EQ(failures.size(), 1u);
   EXPECT_EQ(refused.stages.size(), 3u);
   EXPECT_NE(log.str().find("xdut.xdrv.na held at 1.8 V"), std::string::npos) << log.str();
-  std::set<std::string> free = {refused.deck_hashes.at("dc_out_off_cell"), refused.deck_hashes.at("ramp_out_off_cell")};
+  std::set<std::string> free = {refused.deck_hashes.at("dc_out_off_cell"), refused.deck_hashes.at("ramp_out_off_cell"),
+                                 refused.deck_hashes.at("dc_out_cell_x_low"), refused.deck_hashes.at("dc_out_cell_x_high")};
   size_t decks = 0, holding = 0, freed = 0;
   for (const auto& entry : fs::directory_iterator(fs::path(CUPRING_ROOT) / "build" / "test-runs" / "csm_held_node")) {
     fs::path deck = entry.path() / "deck.sp";
@@ -293,15 +322,15 @@ TEST(CsmExtract, HeldNodeStaysAtItsLevel) {
     bool holds = read_file(deck.string()).find("\nvf_h1 xdut.xdrv.na 0 1.8\n") != std::string::npos;
     if (free.count(entry.path().filename().string())) {
       EXPECT_FALSE(holds) << deck;
-      EXPECT_NE(read_file(deck.string()).find("\nvf_xo1 xdut.xdrv.g1 0 1.8\n"), std::string::npos) << deck;
+      EXPECT_NE(read_file(deck.string()).find(" xdut.xdrv.g1 "), std::string::npos) << deck;
       ++freed;
     } else {
       EXPECT_TRUE(holds) << deck;
       ++holding;
     }
   }
-  EXPECT_EQ(decks, 13u);
-  EXPECT_EQ(freed, 2u);
+  EXPECT_EQ(decks, 15u);
+  EXPECT_EQ(freed, 4u);
   EXPECT_EQ(holding, 11u);
 
   // -ramp_time 200 ps: x's 2.376 V from 5 % past each end of its grid at

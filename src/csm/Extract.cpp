@@ -495,6 +495,49 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
         }
       }
       checked([&] { check_additivity(points, kAdditivityFloor, "I_out of the segments of " + x + " of " + name); });
+
+      // The whole cell beside a sub-netlist: out's current with x's nodes at
+      // the grid levels next inside x's rails, one side's segments on, must be
+      // the whole cell's off level plus the sub-netlist's increments there;
+      // the held nodes are free, as in the whole cell's off level
+      if (on_subnet) {
+        std::vector<double> x_values = x_grid.values();
+        double near_low = *std::find_if(x_values.begin(), x_values.end(), [&](double v) { return v >= x_low - 1e-9; });
+        double near_high = *std::find_if(x_values.rbegin(), x_values.rend(), [&](double v) { return v <= x_high + 1e-9; });
+        std::vector<AdditivityPoint> whole_points;
+        for (double level : {near_low, near_high}) {
+          CsmDcRequest line;
+          static_cast<CsmCircuit&>(line) = whole;
+          line.title += " x at " + format_number(level) + " V";
+          line.forced = {forced[0], forced[1], {x, spec.spice, level}};
+          line.axes = {"out"};
+          line.grids = {out_grid};
+          line.currents = {"out"};
+          line.substeps = 10;
+          line.template_path = setup.deck_folder + "/csm_dc.sp";
+          std::string deck = "dc_out_cell_" + std::string(level == near_low ? "x_low" : "x_high");
+          log << "  " << name << ": DC of out on the whole cell, " << x << " at " << format_number(level) << " V\n"
+              << std::flush;
+          CsmDcTables tables = csm_dc_results(line, timed(deck, csm_dc_request(line)));
+          checked([&] {
+            check_sweep_direction(tables.up.at("out"), tables.down.at("out"),
+                                  "I_out of the whole cell with " + x + " at " + format_number(level) + " V of " + name);
+          });
+          for (size_t j = 0; j < out_grid.values().size(); ++j) {
+            double out_volts = out_grid.values()[j];
+            AdditivityPoint point{"the whole cell, " + x + " = " + format_number(level) + " V, out = " +
+                                      format_number(out_volts) + " V",
+                                  tables.up.at("out").values[j], {cell_off.current.values[j]}};
+            for (const CsmTable& table : with_segment)
+              point.parts.push_back(table.at({level, out_volts}) - own.current.values[j]);
+            whole_points.push_back(point);
+          }
+        }
+        checked([&] {
+          check_additivity(whole_points, kAdditivityFloor,
+                           "I_out of the whole cell against the segments of " + x + " of " + name);
+        });
+      }
       size_t count = out_grid.values().size();
       for (size_t k = 0; k < out_stage.current.values.size(); ++k)
         out_stage.current.values[k] -= own.current.values[k / (out_stage.current.values.size() / count)];
