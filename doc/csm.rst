@@ -754,7 +754,11 @@ The tests below run on made-up circuits in tests/cases/csm.
 The planted fault tests/faults/negated_miller.patch negates the cross terms C_no and
 C_on before the charges are integrated. It is caught by
 ``CsmExtract.OneStageMatchesItsCircuit``, whose Q_in and Q_out then miss the made-up
-circuit's charges.
+circuit's charges. The planted fault tests/faults/segment_counted_twice.patch counts
+the first segment's increment twice in the sum that the additivity check holds
+against a split output's stage current; ``CsmExtract.SplitOutputOnItsSubnet`` then
+fails, the made-up driver being refused by additivity (a sum of 0.341 mA against 53.4
+uA at x = 0.9 V, out = 1.224 V, in a run of the patched copy).
 
 8 Not built
 ===========
