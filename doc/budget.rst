@@ -396,8 +396,12 @@ is reviewed.
 The solver's tests add under a few seconds to ctest. The dense and sparse ladders
 take most of it (about 1.5 s on one core), and the pi network's ngspice run about
 0.1 s. The runs below were made on the development machine, one core each, to
-compare the solver with ngspice at transistor level. No table file of OUT to PAD
-exists yet (signoff/pending), so the solver's time for a pad edge cannot be given.
+compare the solver with ngspice at transistor level. The refused merged-gate model
+of OUT to PAD (doc/csm.rst section 6.1), behind the threshold latency stage, played
+a rising and a falling edge of the structure study (45.0 to 50.0 ns at a 1 ps step,
+45034 to 50000 steps) in 0.35 to 0.73 s a run, its operating point found by the
+pseudo-transient in 5 to 7 steps, against 47.5 s for one edge of the whole pad in
+ngspice below.
 
 .. list-table::
    :header-rows: 1
@@ -421,3 +425,39 @@ exists yet (signoff/pending), so the solver's time for a pad edge cannot be give
      - 67.5 s, of which 48.1 s parse, expansion and operating point, from a copy
        outside the repository; 47.5 s for the committed deck at commit f7ce835
        (PAD at half of VDDIO 2495.2 ps after OUT, slew 850.6 ps)
+
+11 CSM structure study and additivity
+=====================================
+
+``bash .ci/run`` in a fresh clone of commit be4249c with an empty HOME, pinned to
+cores 0 and 1 while no other ngspice run went on the machine, passed in 24 min 28 s
+(1468 s). Its steps took the wall times listed below; the run stamps only these, so
+the build, the NLDM sample and the inverter's CSM are one figure. The study decks
+of doc/csm.rst sections 5 and 6.1 run outside CI (section 7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 50
+
+   * - step
+     - wall time
+     - content
+   * - ``make test``
+     - 1348 s
+     - package check, build, the pad's extraction and back-annotation, the NLDM
+       sample and the inverter's CSM at tt, and ctest
+   * - of which ctest
+     - 123.3 s
+     - 43 of 43 tests passed
+   * - signoff run (tt)
+     - 120 s
+     - arcs 46 s and logic 54 s side by side, then the four planted faults in
+       65 s; SIGNOFF OPEN with only the pad's 'tool:' logic row open
+   * - total
+     - 1468 s
+     - 24 min 28 s of the 60 minutes
+
+The same run at commit 351ed7a, before the whole cell's additivity lines and the
+fourth fault, took 1426 s (``make test`` 1264 s, ctest 122.4 s, signoff 162 s with
+three faults in 76 s). About 35 minutes of the 60 remain for the parts still to
+come.
