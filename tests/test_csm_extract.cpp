@@ -242,8 +242,9 @@ TEST(CsmExtract, SplitOutputOnItsSubnet) {
 
   // Each segment swept alone on the sub-netlist, the other at its off level;
   // their increments add up to the stage's, so additivity passes
-  std::string first = read_file(root + model.deck_hashes.at("dc_segment_1") + "/deck.sp");
-  std::string second = read_file(root + model.deck_hashes.at("dc_segment_2") + "/deck.sp");
+  auto deck_of = [&](const std::string& key) { return read_file(root + model.deck_hashes.at(key) + "/deck.sp"); };
+  std::string first = deck_of("dc_segment_1");
+  std::string second = deck_of("dc_segment_2");
   EXPECT_NE(first.find("split_output.A-Y.csm.spice"), std::string::npos);
   EXPECT_NE(first.find("\nvf_s xdut.xdrv.g1 0 0\n"), std::string::npos) << first;
   EXPECT_NE(first.find("\nalter vf_s = 1.98\n"), std::string::npos) << first;
@@ -253,8 +254,8 @@ TEST(CsmExtract, SplitOutputOnItsSubnet) {
   EXPECT_NE(log.str().find("DC of segment 2 of 2, xdut.xdrv.g2"), std::string::npos) << log.str();
 
   // The whole cell's lines with x at the grid levels next inside its rails
-  std::string low = read_file(root + model.deck_hashes.at("dc_out_cell_x_low") + "/deck.sp");
-  std::string high = read_file(root + model.deck_hashes.at("dc_out_cell_x_high") + "/deck.sp");
+  std::string low = deck_of("dc_out_cell_x_low");
+  std::string high = deck_of("dc_out_cell_x_high");
   EXPECT_NE(low.find("tests/cases/csm/split_output.spice"), std::string::npos);
   EXPECT_NE(low.find("\nvf_x fn_x 0 0.036\n"), std::string::npos) << low;
   EXPECT_NE(high.find("\nvf_x fn_x 0 1.764\n"), std::string::npos) << high;

@@ -188,11 +188,9 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
     // other; the log names how many there were
     std::string notes = run.folder + "/err.txt";
     int transient = std::filesystem::exists(notes) ? transient_operating_points(read_file(notes)) : 0;
-    if (transient) {
-      result.transient_ops[deck] = transient;
+    if (transient)
       log << "  " << name << ": " << deck << ": " << transient
           << " operating points reached only by ngspice's transient operating point\n";
-    }
     return run;
   };
 
@@ -353,24 +351,29 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
     CsmTable current;
     CsmTable charge;
   };
-  auto off_level = [&](const CsmCircuit& circuit, const std::string& where, bool holds) {
-    const std::vector<DcForce>& held = holds ? off_forced : off_free;
+  // One DC line of out on a circuit with `forces` held, checked up against
+  // down, at a tenth of the grid step: at whole steps, Newton lost the
+  // whole pad's upward line where the input buffer switches (doc/csm.rst,
+  // 6.1)
+  auto out_line = [&](const CsmCircuit& circuit, const std::vector<DcForce>& forces, const std::string& title,
+                      const std::string& deck, const std::string& what) {
     CsmDcRequest line;
     static_cast<CsmCircuit&>(line) = circuit;
-    line.title += " off level";
-    line.forced = held;
+    line.title += title;
+    line.forced = forces;
     line.axes = {"out"};
     line.grids = {out_grid};
     line.currents = {"out"};
-    // At a tenth of the grid step: at whole steps, Newton lost the whole
-    // pad's upward line where the input buffer switches (doc/csm.rst, 6.1)
     line.substeps = 10;
     line.template_path = setup.deck_folder + "/csm_dc.sp";
-    log << "  " << name << ": DC of out at the off level, " << where << "\n" << std::flush;
-    CsmDcTables tables = csm_dc_results(line, timed("dc_out_off_" + where, csm_dc_request(line)));
-    checked([&] {
-      check_sweep_direction(tables.up.at("out"), tables.down.at("out"), "I_out at the off level, " + where + ", of " + name);
-    });
+    log << "  " << name << ": DC of out " << what << "\n" << std::flush;
+    CsmDcTables tables = csm_dc_results(line, timed(deck, csm_dc_request(line)));
+    checked([&] { check_sweep_direction(tables.up.at("out"), tables.down.at("out"), "I_out " + what + ", of " + name); });
+    return tables;
+  };
+  auto off_level = [&](const CsmCircuit& circuit, const std::string& where, bool holds) {
+    const std::vector<DcForce>& held = holds ? off_forced : off_free;
+    CsmDcTables tables = out_line(circuit, held, " off level", "dc_out_off_" + where, "at the off level, " + where);
 
     CsmRampRequest ramp;
     static_cast<CsmCircuit&>(ramp) = circuit;
@@ -478,6 +481,14 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
         });
         with_segment.push_back(tables.up.at("out"));
       }
+      // An off level and each segment's increment at x = level and the
+      // j-th point of out
+      auto parts_at = [&](double off, double level, size_t j) {
+        std::vector<double> parts{off};
+        for (const CsmTable& table : with_segment)
+          parts.push_back(table.at({level, out_grid.values()[j]}) - own.current.values[j]);
+        return parts;
+      };
       std::vector<AdditivityPoint> points;
       // The stage's current is read at in's low rail, between two rows of
       // its grid, as the segment decks hold in there; with x forced it
@@ -486,12 +497,8 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
       for (double x_volts : x_grid.values()) {
         for (size_t j = 0; j < out_grid.values().size(); ++j) {
           double out_volts = out_grid.values()[j];
-          AdditivityPoint point{x + " = " + format_number(x_volts) + " V, out = " + format_number(out_volts) + " V",
-                                merged.at({in_low, x_volts, out_volts}),
-                                {own.current.values[j]}};
-          for (const CsmTable& table : with_segment)
-            point.parts.push_back(table.at({x_volts, out_volts}) - own.current.values[j]);
-          points.push_back(point);
+          points.push_back({x + " = " + format_number(x_volts) + " V, out = " + format_number(out_volts) + " V",
+                            merged.at({in_low, x_volts, out_volts}), parts_at(own.current.values[j], x_volts, j)});
         }
       }
       checked([&] { check_additivity(points, kAdditivityFloor, "I_out of the segments of " + x + " of " + name); });
@@ -506,32 +513,14 @@ CsmExtraction extract_csm(const CsmArcSetup& setup, Runner& runner, std::ostream
         double near_high = *std::find_if(x_values.rbegin(), x_values.rend(), [&](double v) { return v <= x_high + 1e-9; });
         std::vector<AdditivityPoint> whole_points;
         for (double level : {near_low, near_high}) {
-          CsmDcRequest line;
-          static_cast<CsmCircuit&>(line) = whole;
-          line.title += " x at " + format_number(level) + " V";
-          line.forced = {forced[0], forced[1], {x, spec.spice, level}};
-          line.axes = {"out"};
-          line.grids = {out_grid};
-          line.currents = {"out"};
-          line.substeps = 10;
-          line.template_path = setup.deck_folder + "/csm_dc.sp";
-          std::string deck = "dc_out_cell_" + std::string(level == near_low ? "x_low" : "x_high");
-          log << "  " << name << ": DC of out on the whole cell, " << x << " at " << format_number(level) << " V\n"
-              << std::flush;
-          CsmDcTables tables = csm_dc_results(line, timed(deck, csm_dc_request(line)));
-          checked([&] {
-            check_sweep_direction(tables.up.at("out"), tables.down.at("out"),
-                                  "I_out of the whole cell with " + x + " at " + format_number(level) + " V of " + name);
-          });
-          for (size_t j = 0; j < out_grid.values().size(); ++j) {
-            double out_volts = out_grid.values()[j];
-            AdditivityPoint point{"the whole cell, " + x + " = " + format_number(level) + " V, out = " +
-                                      format_number(out_volts) + " V",
-                                  tables.up.at("out").values[j], {cell_off.current.values[j]}};
-            for (const CsmTable& table : with_segment)
-              point.parts.push_back(table.at({level, out_volts}) - own.current.values[j]);
-            whole_points.push_back(point);
-          }
+          CsmDcTables tables =
+              out_line(whole, {forced[0], forced[1], {x, spec.spice, level}}, " x at " + format_number(level) + " V",
+                       "dc_out_cell_" + std::string(level == near_low ? "x_low" : "x_high"),
+                       "on the whole cell with " + x + " at " + format_number(level) + " V");
+          for (size_t j = 0; j < out_grid.values().size(); ++j)
+            whole_points.push_back({"the whole cell, " + x + " = " + format_number(level) + " V, out = " +
+                                        format_number(out_grid.values()[j]) + " V",
+                                    tables.up.at("out").values[j], parts_at(cell_off.current.values[j], level, j)});
         }
         checked([&] {
           check_additivity(whole_points, kAdditivityFloor,

@@ -36,7 +36,6 @@ constexpr double kCsmRampSettle = 50e-12;
 struct CsmExtraction {
   CsmModel model;
   std::map<std::string, double> seconds;  // deck -> ngspice wall time, 0 for a cache hit
-  std::map<std::string, int> transient_ops;  // deck -> points reached only by ngspice's transient operating point
 };
 
 // The model of an arc whose CSM is one stage on out from in, or one

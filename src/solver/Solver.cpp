@@ -242,6 +242,23 @@ class Equations {
 // Residual on the free nodes and its Jacobian at one vector of voltages
 using Residual = std::function<void(const std::vector<double>&, Eigen::VectorXd&, Triplets&)>;
 
+// Residual of one step over h from the state evaluated in `now`, evaluating
+// into `next`: the change of each free node's charge over h plus theta of
+// the new current and the rest of the old (theta 1: backward Euler)
+Residual step_residual(const Equations& equations, const Evaluation& now, Evaluation& next, double h, double theta) {
+  return [&equations, &now, &next, h, theta](const std::vector<double>& v, Eigen::VectorXd& f, Triplets& j) {
+    equations.evaluate(v, true, next);
+    for (int u = 0; u < equations.unknowns(); ++u) {
+      int n = equations.free_node(u);
+      f[u] = (next.q[n] - now.q[n]) / h + theta * next.i[n] + (1.0 - theta) * now.i[n];
+    }
+    j.clear();
+    j.reserve(next.dq.size() + next.di.size());
+    for (const auto& t : next.dq) j.emplace_back(t.row(), t.col(), t.value() / h);
+    for (const auto& t : next.di) j.emplace_back(t.row(), t.col(), theta * t.value());
+  };
+}
+
 struct NewtonResult {
   bool converged = false;
   bool singular = false;
@@ -394,17 +411,7 @@ Waveforms simulate(const Circuit& circuit, const SolverOptions& options) {
       while (out.operating_steps < kOperatingSteps) {
         ++out.operating_steps;
         std::vector<double> trial = state;
-        Residual pseudo = [&](const std::vector<double>& v, Eigen::VectorXd& f, Triplets& j) {
-          equations.evaluate(v, true, after);
-          for (int u = 0; u < equations.unknowns(); ++u) {
-            int n = equations.free_node(u);
-            f[u] = (after.q[n] - before.q[n]) / h + after.i[n];
-          }
-          j.clear();
-          for (const auto& t : after.dq) j.emplace_back(t.row(), t.col(), t.value() / h);
-          for (const auto& t : after.di) j.emplace_back(t.row(), t.col(), t.value());
-        };
-        NewtonResult taken = newton(equations, pseudo, trial, options.newton_limit, options.voltage_tolerance,
+        NewtonResult taken = newton(equations, step_residual(equations, before, after, h, 1.0), trial, options.newton_limit, options.voltage_tolerance,
                                     options.max_update, linear);
         out.newton_iterations += taken.iterations;
         if (!taken.converged) {
@@ -445,18 +452,7 @@ Waveforms simulate(const Circuit& circuit, const SolverOptions& options) {
   std::function<void(double, double, int)> step = [&](double time, double h, int depth) {
     std::vector<double> trial = volts;
     equations.drive(trial, time + h);
-    Residual transient = [&](const std::vector<double>& v, Eigen::VectorXd& f, Triplets& j) {
-      equations.evaluate(v, true, next);
-      for (int u = 0; u < equations.unknowns(); ++u) {
-        int n = equations.free_node(u);
-        f[u] = (next.q[n] - now.q[n]) / h + theta * next.i[n] + (1.0 - theta) * now.i[n];
-      }
-      j.clear();
-      j.reserve(next.dq.size() + next.di.size());
-      for (const auto& t : next.dq) j.emplace_back(t.row(), t.col(), t.value() / h);
-      for (const auto& t : next.di) j.emplace_back(t.row(), t.col(), theta * t.value());
-    };
-    NewtonResult found = newton(equations, transient, trial, options.newton_limit, options.voltage_tolerance,
+    NewtonResult found = newton(equations, step_residual(equations, now, next, h, theta), trial, options.newton_limit, options.voltage_tolerance,
                                 options.max_update, linear);
     out.newton_iterations += found.iterations;
     if (found.singular)
