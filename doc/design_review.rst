@@ -589,3 +589,22 @@ switch waits on signoff/pending for its CI cost.
        figures are in doc/budget.rst. signoff on the back-annotated pad with
        ``step_ns = 20`` took 773 s for its arcs and 17 min 47 s in all
        (doc/pad_at_tt.rst, section 8.4); that step lands with the switch.
+
+8 Defects found after landing
+=============================
+
+Defects of the documents found after a part landed are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 40 30 20
+
+   * - issue
+     - failing case
+     - fix
+     - covered by
+   * - 37
+     - The README said that ``make lib`` extracts and back-annotates the pad, which
+       it characterises on its plain prepared netlist.
+     - The README names the netlists that ``make lib`` characterises.
+     - README, section 1.

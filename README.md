@@ -2,14 +2,18 @@
 
 Cupring characterises the sky130 GPIO pad (sky130_fd_io__top_gpiov2) and the hd
 inverter sky130_fd_sc_hd__inv_2 with ngspice 45 and writes NLDM Liberty that
-OpenSTA and Yosys read. The pad is simulated from a prepared copy of the kit
-netlist (doc/pad_netlist.rst) with the capacitance and junction geometry of the
-kit's layout written back into its hierarchy (doc/pad_netlist_study.rst), and its
-arcs are compared with the kit's own tables before they are written
-(doc/pad_at_tt.rst). A CELL.inst may name a sub-netlist for an arc, which the
-flow proves against the whole cell first (doc/subnetlists.rst). It is one C++17 program, `cupring`, with an embedded
-Tcl 8.6 interpreter that runs flow scripts from flows/. The configuration
-(config/configure.tcl and one CELL.inst a cell) follows the scheme of
+OpenSTA and Yosys read. Both cells are characterised on the kit's SPICE
+netlists, the pad on a prepared copy (doc/pad_netlist.rst), and the pad's arcs
+are compared with the kit's own tables before they are written
+(doc/pad_at_tt.rst). These netlists hold no junction or wiring capacitance, so
+the written pin capacitances lie below the kit's (PAD 611 fF against 1117 fF,
+doc/pad_at_tt.rst section 5). The pad's back-annotated netlist
+(doc/pad_netlist_study.rst) is a study outside `make lib` (doc/pad_at_tt.rst
+section 8). A CELL.inst may name a sub-netlist for an arc, which the flow proves
+against the whole cell first (doc/subnetlists.rst). It is one C++17 program,
+`cupring`, with an embedded Tcl 8.6 interpreter that runs flow scripts from
+flows/. The configuration (config/configure.tcl and one CELL.inst a cell)
+follows the scheme of
 "SiliconSmart Basics: Understanding the Basic Files and Commands (Part 1)",
 sections "Global Settings" and "Pin type definitions": `set_config_opt` and
 `define_parameters default` set active_pvts, run_list_maxsize and
@@ -25,7 +29,7 @@ packages of scripts/install-deps.sh, the CMake build) before they run.
 
 | command | what it does |
 |---|---|
-| `make lib` | main job: matches and extracts the pad's layout with `signoff extract` and back-annotates its netlist, characterises the CI sample at tt, and writes build/lib/tt/CELL.lib and the CSM table files build/models/tt/CELL.ARC.csm.json (doc/csm.rst) |
+| `make lib` | main job: characterises the CI sample at tt on those netlists, and writes build/lib/tt/CELL.lib and the CSM table files build/models/tt/CELL.ARC.csm.json (doc/csm.rst) |
 | `make test` | runs `make lib`, then every test under ctest (GoogleTest, and the written Liberty through OpenSTA and Yosys) |
 
 CI runs `bash .ci/run`, which calls `make test`, prints signoff/pending and runs
